@@ -56,6 +56,8 @@ xcounter clk rst_n start shift ro_n ro_p osc_en sdo done sync_n sync_p vdd_count
 xdriver sel wid0 wid1 wid2 wid3 wl vdd_driver vsm_driver 0 inuwel_driver
 xarray wl pre_n we din bl blb vsma logic 0 inuwel_array
 xcwire_osc_en osc_en 0 cparasitic c=5f
+xcwire_ro_n ro_n 0 cparasitic c=10f
+xcwire_ro_p ro_p 0 cparasitic c=10f
 
 * tester loads on the outputs
 xl_sdo sdo_pad sdo logic 0 sg13g2_buf_1

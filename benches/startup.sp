@@ -16,12 +16,12 @@ xenable osc_en enable_source vdd vss sg13g2_buf_1
 xsensor osc_en ro_n ro_p vdd vss inuwel_sensor
 
 * counter clock load on each ring
-xsync_n1 sync_n1 sync_n1_b ro_n vss vdd vdd vss sg13g2_dfrbp_1
-xsync_n2 sync_n2 sync_n2_b ro_n vss vdd vdd vss sg13g2_dfrbp_1
+xsync_n1 sync_n1 ro_n vss vdd vdd vss sg13g2_dfrbpq_1
+xsync_n2 sync_n2 ro_n vss vdd vdd vss sg13g2_dfrbpq_1
 xgate_n gclk_n ro_n vss vdd vss sg13g2_lgcp_1
 xwire_n ro_n vss cparasitic c=10f   $ estimated wire load
-xsync_p1 sync_p1 sync_p1_b ro_p vss vdd vdd vss sg13g2_dfrbp_1
-xsync_p2 sync_p2 sync_p2_b ro_p vss vdd vdd vss sg13g2_dfrbp_1
+xsync_p1 sync_p1 ro_p vss vdd vdd vss sg13g2_dfrbpq_1
+xsync_p2 sync_p2 ro_p vss vdd vdd vss sg13g2_dfrbpq_1
 xgate_p gclk_p ro_p vss vdd vss sg13g2_lgcp_1
 xwire_p ro_p vss cparasitic c=10f   $ estimated wire load
 

@@ -13,4 +13,6 @@ xdriver sel wid0 wid1 wid2 wid3 wl vdd vsm vss inuwel_driver
 * estimated wire loads
 xcwire_osc_en osc_en vss cparasitic c=5f    $ estimated wire load, counter to both ring enables
 xcwire_wl wl vss cparasitic c=4f            $ estimated wire load, driver output to the row's first cell
+xcwire_ro_n ro_n vss cparasitic c=10f       $ estimated wire load, ring to the counter's clock pins
+xcwire_ro_p ro_p vss cparasitic c=10f
 .ends

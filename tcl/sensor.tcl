@@ -27,12 +27,12 @@ xbuffer osc_en en_source vdd 0 sg13g2_buf_1
 xsensor osc_en ro_n ro_p vdd 0 inuwel_sensor
 
 * counter clock loads
-xsync_n1 sync_n1 sync_n1b ro_n 0 vdd vdd 0 sg13g2_dfrbp_1
-xsync_n2 sync_n2 sync_n2b ro_n 0 vdd vdd 0 sg13g2_dfrbp_1
+xsync_n1 sync_n1 ro_n 0 vdd vdd 0 sg13g2_dfrbpq_1
+xsync_n2 sync_n2 ro_n 0 vdd vdd 0 sg13g2_dfrbpq_1
 xgate_n gated_n ro_n 0 vdd 0 sg13g2_lgcp_1
 xwire_n ro_n 0 cparasitic c=10f
-xsync_p1 sync_p1 sync_p1b ro_p 0 vdd vdd 0 sg13g2_dfrbp_1
-xsync_p2 sync_p2 sync_p2b ro_p 0 vdd vdd 0 sg13g2_dfrbp_1
+xsync_p1 sync_p1 ro_p 0 vdd vdd 0 sg13g2_dfrbpq_1
+xsync_p2 sync_p2 ro_p 0 vdd vdd 0 sg13g2_dfrbpq_1
 xgate_p gated_p ro_p 0 vdd 0 sg13g2_lgcp_1
 xwire_p ro_p 0 cparasitic c=10f
 
