@@ -217,6 +217,9 @@ foreach sample [dict get $waves v(wl)] {
     }
 }
 
+# Take the word line's dip below ground as the pull-down lets go at each select
+set undershoot [expr {-1e3 * [inuwel::lowest [dict get $waves v(wl)] 0 43e-9]}]
+
 inuwel::report [dict create \
     errors $errors \
     count_n $n_count \
@@ -224,4 +227,5 @@ inuwel::report [dict create \
     code $code \
     read_dv_mv [expr {1e3 * $read_dv}] \
     wl_level_mv [expr {1e3 * $level}] \
-    wl_settle_ns [expr {1e9 * ($settled - $select_rise)}]]
+    wl_settle_ns [expr {1e9 * ($settled - $select_rise)}] \
+    wl_undershoot_mv $undershoot]

@@ -139,3 +139,24 @@ proc inuwel::seconds {word} {
     }
     error "'$word' is not a time"
 }
+
+# Lowest value of a sampled signal inside a window
+proc inuwel::lowest {samples from to} {
+    if {$to <= $from} {
+        error "the window ends at $to, before it starts at $from"
+    }
+    set lowest {}
+    foreach sample $samples {
+        if {[llength $sample] != 2 || ![string is double -strict [lindex $sample 0]] || ![string is double -strict [lindex $sample 1]]} {
+            error "the sample '$sample' is not a time and a value"
+        }
+        lassign $sample time value
+        if {$time >= $from && $time <= $to && ($lowest eq {} || $value < $lowest)} {
+            set lowest $value
+        }
+    }
+    if {$lowest eq {}} {
+        error "no sample lies between $from and $to"
+    }
+    return $lowest
+}

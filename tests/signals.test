@@ -97,4 +97,24 @@ test seconds-2 {a garbled time fails} -body {
     inuwel::seconds 15x
 } -returnCodes error -match glob -result {*not a time*}
 
+test lowest-1 {the dip of a known pulse} -body {
+    inuwel::lowest {{0 0} {1e-9 -0.13} {2e-9 0.5} {3e-9 1.1}} 0 3e-9
+} -result -0.13
+
+test lowest-2 {a dip outside the window is not taken} -body {
+    inuwel::lowest {{0 -0.2} {1e-9 -0.13} {2e-9 0.5} {3e-9 -0.05}} 0.5e-9 3e-9
+} -result -0.13
+
+test lowest-3 {the same dip found with the samples in either order of depth} -body {
+    list [inuwel::lowest {{0 -0.1} {1e-9 -0.3}} 0 1e-9] [inuwel::lowest {{0 -0.3} {1e-9 -0.1}} 0 1e-9]
+} -result {-0.3 -0.3}
+
+test lowest-4 {a garbled sample fails} -body {
+    inuwel::lowest {{0 0} {1e-9 low}} 0 1e-9
+} -returnCodes error -match glob -result {*not a time and a value*}
+
+test lowest-5 {an empty window fails} -body {
+    inuwel::lowest {{0 0} {1e-9 0.1}} 2e-9 3e-9
+} -returnCodes error -match glob -result {*no sample*}
+
 cleanupTests
