@@ -43,7 +43,20 @@ xbwe we low_src logic 0 sg13g2_buf_1
 xdriver sel wid0 wid1 wid2 wid3 wl vdd vsm 0 inuwel_driver
 xrow wl pre_n we 0 bl blb vsma logic 0 inuwel_array
 
-.save wl i(vdd) i(vsm)
+* Start every bit cell with qb 20 mV above q, standing in for the mismatch that picks a cell's
+* state at power-up. The schematic cells are exactly symmetric and would otherwise sit at their
+* metastable point while VSMA is up, each drawing 1 to 28 uA through both inverters. At 125 C the
+* offset leaks away while the rails are down, so only the first sequence surely starts resolved.
+.ic v(xrow.xrow0.q)=0 v(xrow.xrow0.qb)=0.02 v(xrow.xrow1.q)=0 v(xrow.xrow1.qb)=0.02 v(xrow.xrow2.q)=0 v(xrow.xrow2.qb)=0.02 v(xrow.xrow3.q)=0 v(xrow.xrow3.qb)=0.02
++ v(xrow.xrow4.q)=0 v(xrow.xrow4.qb)=0.02 v(xrow.xrow5.q)=0 v(xrow.xrow5.qb)=0.02 v(xrow.xrow6.q)=0 v(xrow.xrow6.qb)=0.02 v(xrow.xrow7.q)=0 v(xrow.xrow7.qb)=0.02
++ v(xrow.xrow8.q)=0 v(xrow.xrow8.qb)=0.02 v(xrow.xrow9.q)=0 v(xrow.xrow9.qb)=0.02 v(xrow.xrow10.q)=0 v(xrow.xrow10.qb)=0.02 v(xrow.xrow11.q)=0 v(xrow.xrow11.qb)=0.02
++ v(xrow.xrow12.q)=0 v(xrow.xrow12.qb)=0.02 v(xrow.xrow13.q)=0 v(xrow.xrow13.qb)=0.02 v(xrow.xrow14.q)=0 v(xrow.xrow14.qb)=0.02 v(xrow.xrow15.q)=0 v(xrow.xrow15.qb)=0.02
++ v(xrow.xcol1.q)=0 v(xrow.xcol1.qb)=0.02 v(xrow.xcol2.q)=0 v(xrow.xcol2.qb)=0.02 v(xrow.xcol3.q)=0 v(xrow.xcol3.qb)=0.02 v(xrow.xcol4.q)=0 v(xrow.xcol4.qb)=0.02
++ v(xrow.xcol5.q)=0 v(xrow.xcol5.qb)=0.02 v(xrow.xcol6.q)=0 v(xrow.xcol6.qb)=0.02 v(xrow.xcol7.q)=0 v(xrow.xcol7.qb)=0.02 v(xrow.xcol8.q)=0 v(xrow.xcol8.qb)=0.02
++ v(xrow.xcol9.q)=0 v(xrow.xcol9.qb)=0.02 v(xrow.xcol10.q)=0 v(xrow.xcol10.qb)=0.02 v(xrow.xcol11.q)=0 v(xrow.xcol11.qb)=0.02 v(xrow.xcol12.q)=0 v(xrow.xcol12.qb)=0.02
++ v(xrow.xcol13.q)=0 v(xrow.xcol13.qb)=0.02 v(xrow.xcol14.q)=0 v(xrow.xcol14.qb)=0.02 v(xrow.xcol15.q)=0 v(xrow.xcol15.qb)=0.02
+
+.save wl i(vdd) i(vsm) i(vsma)
 
 * Cap the step at 20 ns, because a kit buffer on a dead rail otherwise stops the run with
 * 'timestep too small'.
@@ -62,6 +75,14 @@ let vdd_backfeed_ua = backfeed * 1e6
 let wl_reverse_mv = wl_reverse * 1e3
 let reverse_vdd_ma = -reverse_draw * 1e3
 let vsm_idle_ua = -vsm_idle * 1e6
-print wl_max_mv vdd_backfeed_ua wl_reverse_mv reverse_vdd_ma vsm_idle_ua
+
+* Take the array's draw in the datasheet order, averaged over the VSM ramp and with both rails up.
+* The cells flip within a few ns of each other, so a peak at this step size would not be resolved.
+let vsma_draw = -i(vsma)
+meas tran vsma_ramp_charge integ vsma_draw from=0 to=1u
+meas tran vsma_steady find vsma_draw at=3.5u
+let vsma_ramp_ua = vsma_ramp_charge / 1u * 1e6
+let vsma_steady_na = vsma_steady * 1e9
+print wl_max_mv vdd_backfeed_ua wl_reverse_mv reverse_vdd_ma vsm_idle_ua vsma_ramp_ua vsma_steady_na
 .endc
 .end

@@ -108,10 +108,14 @@ xmn_pd wl pd_gate vss vss sg13_lv_nmos w=2u l=0.13u   $ outweighs the VDD twins 
 * VDD-loss detector on VSM
 * Drive both pull-downs from the detector's first stage alone, because a buffer chain on VSM
 * stays undecided below 0.4 V while det follows VSM from 0 V up.
+* Couple det to VSM through a pMOS gate and give the hold a long channel, because the n-well
+* junctions and gates of the units lift wl by about a quarter of a VSM ramp until the hold
+* conducts, and at -40 C neither the det pMOS nor a 0.13 um nMOS conducts below about 0.35 V.
 xmp_det det vdd vsm vsm sg13_lv_pmos w=1u l=0.6u   $ wide, so det keeps up with a 1 V/us VSM ramp from 0.3 V
 xmn_det det vdd vss vss sg13_lv_nmos w=0.3u l=0.6u   $ trips near VDD 0.6 V, det at 15 mV by VDD 0.9 V
+xmp_boot vsm det vsm vsm sg13_lv_pmos w=4u l=4u   $ gate capacitance 16 times the hold gate, holds det at 0.9 of a rising VSM
 xmn_force sel_latch det vss vss sg13_lv_nmos w=1u l=0.13u   $ overrides the 0.3 um latch pMOS
-xmn_hold wl det vss vss sg13_lv_nmos w=2u l=0.13u   $ no wider, since its gate couples the det ramp into wl at -40 C
+xmn_hold wl det vss vss sg13_lv_nmos w=0.5u l=2u   $ long, since 0.13 um conducts 500 times less at 0.25 V and -40 C; narrow, so it leaks 12 nA at ff, 125 C
 
 * estimated wire loads
 xcwl wl vss cparasitic c=10f   $ estimated wire load, along the 30-unit row

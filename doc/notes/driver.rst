@@ -42,7 +42,54 @@ wl lifted while VSM ramped with VDD off
    latch and the wl hold nMOS) are now driven from the detector's first stage,
    whose pMOS was widened to 1 um so that det follows VSM. A pMOS from VSM to
    each VSM twin's gate, gated by VDD, holds those gates at VSM while VDD is
-   low. wl_max_mv is 62 mV at ff, 125 C and 91 mV at tt, 25 C.
+   low. That left wl at 62 mV at ff, 125 C and 91 mV at tt, 25 C, and above
+   100 mV at -40 C (next entry).
+
+wl lifted at -40 C while VSM ramped with VDD off
+   While no pull-down conducts, the p+ drains of the 30 units in the VSM
+   n-well and the units' gates couple about a quarter of the VSM ramp into wl
+   (about 11 fF against 31 fF to ground). At -40 C the det pMOS lagged VSM by
+   about 0.3 V, and the kit's 0.13 um nMOS has a high threshold at that
+   temperature, so the 2 um hold carried the 11 nA of the ramp only once VSM
+   reached 0.37 V. By then wl stood at 99 to 116 mV. A wider short hold did not
+   help, because its own gate couples the det step into wl. A 4 um by 4 um
+   pMOS gate from det to VSM (``xmp_boot``) now carries det up at about 0.9 of
+   VSM, and the hold is 0.5 um wide and 2 um long. A 2 um channel conducts
+   about 500 times more than a 0.13 um one at 0.25 V and -40 C, and the narrow
+   width keeps its leak at ff, 125 C near 12 nA, as before. A hold of 2 um by
+   1 um gave 70 mV at ss, -40 C but leaked 73 nA at ff, 125 C and lowered the
+   level there by 0.1 mV, so you should not widen it. The capacitor's gate
+   leak adds 1 to 6 nA to the driver's idle VSM current. With VDD off, wl
+   now peaks at 61, 74, 50, 69 and 55 mV at -40 C (tt, ss, ff, sf, fs), from
+   ``signoff sim signoff/inuwel.toml powerup --corner CORNER --at temp=-40``.
+   At 125 C the worst case is the order in which VDD leads VSM, with 49, 60,
+   38, 65 and 45 mV from the same command at ``temp=125``, and at
+   ``--corner tt --at temp=25`` wl peaks at 46 mV. The level, crowbar and mismatch figures did not move
+   (deviation 0.43 mV at tt, 1.05 mV at ss and 1.07 mV at ff from
+   ``signoff sim signoff/inuwel.toml level --corner CORNER``, 86.3 uA from
+   ``signoff sim signoff/inuwel.toml crowbar --corner ff --at temp=-40,125
+   --at vdd=0.95,1.05``, and a sigma of 0.26 mV from ``signoff sim
+   signoff/inuwel.toml mismatch --corner tt --samples 30``). All these figures
+   are from the schematic.
+
+VSMA current in the power-up run
+   The power-up testbench showed 268 uA from VSMA at tt, 25 C, 397 uA at tt,
+   125 C and 855 uA at ff, 125 C with wl low (hand runs of
+   ``benches/powerup.sp`` at 3 us, schematic). The schematic cells are
+   exactly symmetric, so while VSMA ramps every one of the 31 cells follows
+   its metastable point (q and qb both at 0.55 V at tt, 25 C) and conducts
+   through both inverters for as long as VSMA stays up. The current flows in
+   the datasheet order from VSMA 0.7 V on and again in the order where VDD
+   leads. The precharge shifter and the write driver carry no static current
+   there, and resolved cells leak at most 242 nA (ff, 125 C). In silicon the cells' mismatch picks a state
+   within nanoseconds. The testbench now starts each cell with qb 20 mV above
+   q, and prints ``vsma_ramp_ua`` (the average over the first VSM ramp) and
+   ``vsma_steady_na`` (both rails up, at 3.5 us). At tt, 25 C they read
+   0.16 uA and 0.36 nA, and at ff, 125 C 0.33 uA and 242 nA (``signoff sim
+   signoff/inuwel.toml powerup --corner tt --at temp=25`` and ``--corner ff
+   --at temp=125``, schematic). The testbench prints no peak, because the
+   identical cells flip within a few nanoseconds of each other and the 20 ns
+   step does not resolve that spike.
 
 Time step too small on a dead rail
    At tt the power-up run stopped with ``timestep too small`` on the inner
@@ -52,20 +99,19 @@ Time step too small on a dead rail
 Open items
 ----------
 
-* At -40 C a 1 V/us VSM ramp with VDD off still lifts wl to 99 to 116 mV
-  (tt 105, ff 99, ss 116, sf 114, fs 103 mV) while VSM passes 0.3 to 0.4 V.
-  No device on VSM is above threshold there, and a wider hold nMOS made it
-  worse because its gate couples the det ramp into wl. The 100 mV target is
-  met at 125 C at every corner and at tt, 25 C. The row is judged at ff, 125 C.
-* In the forbidden order (VDD at 1.05 V with VSM at 0 V) wl stays below 75 mV,
-  but the VDD twins' sources and the VDD twin gate clamps forward-bias into
-  the n-well and draw 161 mA from VDD at ff, 125 C (``reverse_vdd_ma``).
-  The model has no series resistance, so the figure only shows that this
-  order must not happen.
-* The power-up testbench showed 175 uA from VSMA at tt, 25 C (0.83 mA at
-  ff, 125 C) with wl low and pre_n high. The array alone at tt, 25 C, with
-  pre_n high through a kit buffer and both rails steady, draws 0.9 nA from
-  VSMA, so that current comes from the power-up testbench's conditions and
-  has not been traced further. The testbench gives the array a VSM source
-  of its own, so that ``vsm_idle_ua`` is the driver's alone (0.29 uA at
-  ff, 125 C).
+* The powerup_wl row is judged at ff, 125 C, where wl peaks at 38 mV. The
+  worst case is ss, -40 C at 74 mV (``signoff sim signoff/inuwel.toml powerup
+  --corner ss --at temp=-40``, schematic).
+* In the forbidden order (VDD at 1.05 V with VSM at 0 V) wl stays below 75 mV
+  (72 mV at sf, 125 C), but the VDD twins' sources and the VDD twin gate
+  clamps forward-bias into the n-well and draw 161 mA from VDD at ff, 125 C
+  (``reverse_vdd_ma`` from ``signoff sim signoff/inuwel.toml powerup --corner
+  ff --at temp=125``, schematic). The model has no series resistance, so the
+  figure only shows that this order must not happen.
+* At 125 C the cells' start offset leaks away while the rails are down, so in
+  the later sequences of the power-up testbench the cells sit at their
+  metastable point again and VSMA draws up to 855 uA there (ff, 125 C, hand
+  run of ``benches/powerup.sp``, schematic). The VSMA figures are therefore
+  taken in the datasheet order alone. The kit's mismatch models would resolve
+  the cells as silicon does, but one hand run with them at tt, 25 C (seed 2)
+  stopped with ``timestep too small`` in a kit buffer.
