@@ -10,9 +10,12 @@ CELLS_SP := $(STDCELL)/spice/sg13g2_stdcell.spice
 BUILD       := build
 COUNTER_RTL := rtl/inuwel_counter.sv
 
-.PHONY: all counter counter-tb run test calibrate clean
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+DRIVER_GDS := $(BUILD)/layout/inuwel_driver.gds
 
-all: counter spice/inuwel_array.spice
+.PHONY: all counter counter-tb layout rules screenshot run test calibrate crossings clean
+
+all: counter spice/inuwel_array.spice layout
 
 # regular netlist typed out by a script
 spice/inuwel_array.spice: scripts/array_netlist.tcl
@@ -48,6 +51,22 @@ counter-tb: $(BUILD)/inuwel_counter_tb.vvp
 	vvp -n $< | tee $(BUILD)/inuwel_counter_tb.log
 	grep -q '^failures = 0$$' $(BUILD)/inuwel_counter_tb.log
 
+# driver layout from the kit's PCells
+layout: $(DRIVER_GDS)
+
+$(DRIVER_GDS): layout/inuwel_driver.py
+	mkdir -p $(dir $@)
+	$(KLAYOUT) -r layout/inuwel_driver.py -rd output=$@
+	test -s $@
+
+# own measure of LU.b and the wide-metal spacing on the drawn driver
+rules: $(DRIVER_GDS)
+	$(KLAYOUT) -r layout/rule_check.py -rd gds=$(DRIVER_GDS) -rd top=inuwel_driver
+
+# picture of the drawn driver for the datasheet
+screenshot: $(DRIVER_GDS)
+	$(KLAYOUT) -r layout/screenshot.py -rd gds=$(DRIVER_GDS) -rd output=doc/inuwel_driver_layout.png
+
 # main job at the typical corner
 run: all
 	signoff sim signoff/inuwel.toml system --corner tt
@@ -58,6 +77,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 test: all
 	tclsh tests/run.tcl
 	$(MAKE) counter-tb
+	$(MAKE) rules
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
@@ -66,7 +86,11 @@ test: all
 calibrate: all
 	tclsh scripts/calibrate.tcl
 
+# each block's shortest testbench at the crossings of the ranges, rewrites doc/crossings.rst
+crossings: all
+	tclsh scripts/crossings.tcl
+
 clean:
 	rm -f $(BUILD)/inuwel_counter.v $(BUILD)/inuwel_counter.spice $(BUILD)/inuwel_counter.vvp
 	rm -f $(BUILD)/inuwel_counter_tb.vvp $(BUILD)/inuwel_counter_tb.log $(BUILD)/inuwel_counter.synth.log
-	rm -f $(BUILD)/sg13g2_lgcp_1.v
+	rm -f $(BUILD)/sg13g2_lgcp_1.v $(DRIVER_GDS)

@@ -12,12 +12,13 @@ vdd vdd 0 {vdd}
 vsm vsm 0 {vsm}
 vlogic logic 0 {vdd}
 
-* select, then codes 0 to 15 at 2 ns each from 1 ns
+* select, then codes 0 to 15 at 4 ns each from 1 ns
+* Give each code 4 ns, because a code change glitches wl for about 1.5 ns at ss.
 vsel sel_src 0 pwl(0 0 0.3n 0 0.4n {vdd})
-vw0 wid0_src 0 pulse(0 {vdd} 2.95n 100p 100p 1.9n 4n)
-vw1 wid1_src 0 pulse(0 {vdd} 4.95n 100p 100p 3.9n 8n)
-vw2 wid2_src 0 pulse(0 {vdd} 8.95n 100p 100p 7.9n 16n)
-vw3 wid3_src 0 pulse(0 {vdd} 16.95n 100p 100p 15.9n 32n)
+vw0 wid0_src 0 pulse(0 {vdd} 4.95n 100p 100p 3.9n 8n)
+vw1 wid1_src 0 pulse(0 {vdd} 8.95n 100p 100p 7.9n 16n)
+vw2 wid2_src 0 pulse(0 {vdd} 16.95n 100p 100p 15.9n 32n)
+vw3 wid3_src 0 pulse(0 {vdd} 32.95n 100p 100p 31.9n 64n)
 vpre pre_src 0 {vdd}
 vwe we_src 0 0
 xbsel sel sel_src logic 0 sg13g2_buf_1
@@ -41,13 +42,13 @@ vunit_d unit_d 0 {vsm-0.05}
 xunit unit_d 0 vsm vsm sg13_lv_pmos w=0.5u l=0.6u ng=1
 
 .save wl i(vdd) i(vunit_d)
-.tran 20p 33n
+.tran 20p 65n
 .control
 run
 let worst = 0
 let code = 0
 while code < 16
-  let at_time = 2.8e-9 + code * 2e-9
+  let at_time = 4.8e-9 + code * 4e-9
   meas tran current find i(vdd) at=$&at_time
   meas tran level find v(wl) at=$&at_time
   echo code $&code level $&level current $&current
@@ -58,7 +59,7 @@ while code < 16
 end
 let vsm_to_vdd_ua = worst * 1e6
 print vsm_to_vdd_ua
-meas tran unit_current find i(vunit_d) at=30n
+meas tran unit_current find i(vunit_d) at=60n
 let unit_ron_kohm = 0.05 / abs(unit_current) / 1e3
 print unit_ron_kohm
 .endc

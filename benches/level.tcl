@@ -3,7 +3,9 @@
 lappend auto_path [file join [pwd] tcl]
 package require inuwel
 
-# Step the selected driver through codes 0 to 15, 2 ns each from 1 ns
+# Step the selected driver through codes 0 to 15, 4 ns each from 1 ns.
+# Give each code 4 ns, because a code change first lets go of one twin and then turns on the other
+# through a level shifter's weak latch pMOS, and wl takes about 1.5 ns at ss to settle from the glitch.
 set body {
 .option method=gear reltol=1e-4
 
@@ -14,10 +16,10 @@ vlogic logic 0 {vdd}
 
 * inputs
 vsel sel_src 0 pwl(0 0 0.3n 0 0.4n {vdd})
-vw0 wid0_src 0 pulse(0 {vdd} 2.95n 100p 100p 1.9n 4n)
-vw1 wid1_src 0 pulse(0 {vdd} 4.95n 100p 100p 3.9n 8n)
-vw2 wid2_src 0 pulse(0 {vdd} 8.95n 100p 100p 7.9n 16n)
-vw3 wid3_src 0 pulse(0 {vdd} 16.95n 100p 100p 15.9n 32n)
+vw0 wid0_src 0 pulse(0 {vdd} 4.95n 100p 100p 3.9n 8n)
+vw1 wid1_src 0 pulse(0 {vdd} 8.95n 100p 100p 7.9n 16n)
+vw2 wid2_src 0 pulse(0 {vdd} 16.95n 100p 100p 15.9n 32n)
+vw3 wid3_src 0 pulse(0 {vdd} 32.95n 100p 100p 31.9n 64n)
 vpre pre_src 0 {vdd}
 vwe we_src 0 0
 xbsel sel sel_src logic 0 sg13g2_buf_1
@@ -37,7 +39,7 @@ xrow wl pre_n we 0 bl blb vsm logic 0 inuwel_array
 .ic v(xrow.xrow0.q)=0 v(xrow.xrow1.q)=0 v(xrow.xrow2.q)=0 v(xrow.xrow3.q)=0 v(xrow.xrow4.q)=0 v(xrow.xrow5.q)=0 v(xrow.xrow6.q)=0 v(xrow.xrow7.q)=0 v(xrow.xrow8.q)=0 v(xrow.xrow9.q)=0 v(xrow.xrow10.q)=0 v(xrow.xrow11.q)=0 v(xrow.xrow12.q)=0 v(xrow.xrow13.q)=0 v(xrow.xrow14.q)=0 v(xrow.xrow15.q)=0
 
 .save wl
-.tran 20p 33n
+.tran 20p 65n
 .control
 run
 
@@ -45,7 +47,7 @@ run
 let settle_mv = 0
 let code = 0
 while code < 16
-  let at_time = 2.8e-9 + code * 2e-9
+  let at_time = 4.8e-9 + code * 4e-9
   let early_time = at_time - 0.4e-9
   let level = -1
   let early = -1

@@ -117,15 +117,4 @@ xmp_boot vsm det vsm vsm sg13_lv_pmos w=4u l=4u   $ gate capacitance 16 times th
 xmn_force sel_latch det vss vss sg13_lv_nmos w=1u l=0.13u   $ overrides the 0.3 um latch pMOS
 xmn_hold wl det vss vss sg13_lv_nmos w=0.5u l=2u   $ long, since 0.13 um conducts 500 times less at 0.25 V and -40 C; narrow, so it leaks 12 nA at ff, 125 C
 
-* estimated wire loads
-xcwl wl vss cparasitic c=10f   $ estimated wire load, along the 30-unit row
-xcvsm0 gate_vsm0 vss cparasitic c=1f   $ estimated wire load
-xcvdd0 gate_vdd0 vss cparasitic c=1f   $ estimated wire load
-xcvsm1 gate_vsm1 vss cparasitic c=1f   $ estimated wire load
-xcvdd1 gate_vdd1 vss cparasitic c=1f   $ estimated wire load
-xcvsm2 gate_vsm2 vss cparasitic c=2f   $ estimated wire load
-xcvdd2 gate_vdd2 vss cparasitic c=2f   $ estimated wire load
-xcvsm3 gate_vsm3 vss cparasitic c=4f   $ estimated wire load
-xcvdd3 gate_vdd3 vss cparasitic c=4f   $ estimated wire load
-xcsel sel_vsm vss cparasitic c=3f   $ estimated wire load, to all eight NAND2
 .ends

@@ -1,0 +1,174 @@
+Word-line driver layout
+=======================
+
+The driver and its five level shifters are drawn by one KLayout script,
+``layout/inuwel_driver.py``, from the kit's PCells (library SG13_dev). You
+build the GDS with::
+
+   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/inuwel_driver.py
+
+or with ``make layout``. It writes ``build/layout/inuwel_driver.gds``
+(``-rd output=PATH`` writes elsewhere) and stops with an error if a PCell
+draws nothing. ``make screenshot`` runs ``layout/screenshot.py``, which draws
+the picture below.
+
+.. figure:: ../inuwel_driver_layout.png
+
+   Drawn layout of inuwel_driver, build/layout/inuwel_driver.gds from
+   layout/inuwel_driver.py, pictured by layout/screenshot.py. The unit row is
+   at the top, then the power-up band, the VSM logic and the level shifters.
+
+Placement
+---------
+
+The block is 60.6 um wide and 63.6 um tall (3855.4 um2). It is built of four
+bands, stacked from the top. Each band has a row of pMOS in its n-wells, a
+channel of horizontal Metal2 tracks, and a row of nMOS below. Every device
+terminal drops to its band's channel on a Metal1 stub and meets its net's
+track through a via. Where a pMOS and an nMOS of the same length form a CMOS
+pair, they share one column.
+
+======== ======== ====================================================================
+Band     Width    Content
+======== ======== ====================================================================
+units    59.6 um  30 pull-up units and two dummies in one row, one VSM n-well
+power-up 37.2 um  gate clamps, VDD-loss detector, pull-down and its VDD inverter
+logic    33.4 um  select buffer and the eight NAND2, one VSM n-well
+shifters 37.5 um  latches in two VSM n-wells, the five input inverters in a VDD n-well between them
+======== ======== ====================================================================
+
+The units are sg13_lv_pmos with w 0.5 um, l 0.6 um and one finger, at a
+pitch of 1.8 um, all in the same orientation. From left to right the row
+reads as follows, where S is a VSM twin, D a VDD twin, the digit the leg and
+X a dummy::
+
+   X S3 D3 S2 D2 D3 S3 D1 S1 S3 D3 D2 S2 D3 S3 D0 S0 S3 D3 S2 D2 D3 S3 S1 D1 S3 D3 D2 S2 D3 S3 X
+
+Every twin of legs 1 to 3 is mirrored about the centre of the row, so each
+leg's VDD and VSM twins share a centroid. Leg 0 has one unit a twin, so its
+two units sit side by side at the centre, 1.8 um apart. The dummies have
+gate, source and drain on VSM, and LVS drops them. The ``UNITS`` table at the
+head of the script lists each position with its twin, its source rail and
+whether its drain is wired, so that one line changes a unit's source or
+leaves its drain open.
+
+The power-up band holds the schematic's clamp, pull-down and detector groups.
+They are listed in ``POWER_UP``, which you can edit on its own. The band is
+placed at the left under the unit row and leaves about 22 um free on its
+right.
+
+Wells and taps
+--------------
+
+The unit row sits in one n-well with a 59.6 um ntap1 strip along its top,
+tied to VSM. Every n-well of the other bands carries its own 1 um ntap1 on its
+own rail, and wells on VDD and VSM are kept at least 2.5 um apart, because a
+VSM well touching a VDD well would short the rails. Substrate ties are 1 um
+ptap1 cells in the nMOS rows, all on vss, the only net that taps the
+substrate. ``make rules`` measures LU.b and the wide-metal spacing on the
+drawn GDS with the project's own script, ``layout/rule_check.py``, and the
+farthest N+ area lies 11.9 um from a ptap1. The kit's DRC deck, which signoff
+runs, checks LU.a and LU.b as well.
+
+Metals
+------
+
+======== =====================================================================
+Layer    Use
+======== =====================================================================
+Metal1   device terminals, stubs to the tracks, units' sources up to the strip
+Metal2   channel tracks, 0.26 um wide, and 0.6 um rails for wl, vsm, vdd, vss
+Metal3   vertical risers that join one net's tracks in different bands
+======== =====================================================================
+
+In the unit band the sources rise above the row: the VSM twins' sources go
+straight to the ntap1 strip, which a Metal2 rail covers, and the VDD twins'
+sources meet a Metal2 vdd rail between the row and the strip. The channel
+below the row carries wl and the eight gate nets only. The ports are labelled
+on Metal2 (text on 10/25 and a pin shape on 10/2) in the top cell.
+
+======= ======================================
+Port    Labelled on
+======= ======================================
+wl      wl track below the unit row
+vdd     vdd rail above the unit row
+vsm     Metal2 rail over the ntap1 strip
+vss     vss rail of the power-up band
+sel     sel track of the power-up band
+wid0-3  input tracks of the level shifters
+======= ======================================
+
+Results
+-------
+
+The figures come from ``signoff run`` on a configuration equal to
+``signoff/inuwel_driver.toml`` whose schematic is ``spice/inuwel_driver.spice``
+without its estimated wire loads. The wiring capacitance is Magic's
+extraction with parasitics ``c``.
+
+============================== ==========================================
+Check                          Result
+============================== ==========================================
+DRC, kit deck, main and extra  no marker
+LVS (Magic and netgen)         110 devices and 9 ports match
+area                           3855.4 um2
+wiring capacitance             295.4 fF in all
+driver_span at tt              200.0 mV (at least 150 mV)
+============================== ==========================================
+
+================ ============ ================ ============
+Net              Wiring (fF)  Net              Wiring (fF)
+================ ============ ================ ============
+wl               22.4         sel_vsm          24.0
+gate_vsm3        27.2         gate_vdd3        25.4
+gate_vsm2        22.4         gate_vdd2        20.6
+gate_vsm1        18.3         gate_vdd1        17.1
+gate_vsm0        15.1         gate_vdd0        14.4
+en_vsm*, en_vdd* 7.2 to 9.8   sel_latchb       7.5
+================ ============ ================ ============
+
+A net's figure is the sum of its capacitance to ground and its coupling to
+other nets. The schematic estimated 10 fF for wl and 1 to 4 fF for the gate
+nets.
+
+The level testbench, run with ``signoff sim`` on the extracted driver at the
+five corners and -40, 25 and 125 C, gives a largest deviation of 1.07 mV, a
+span of 200 mV, a largest step of 15.7 mV and a smallest step of 11.5 mV. In
+the last 0.4 ns of a 2 ns code window wl still moves up to 5.9 mV at ss,
+125 C, where the schematic moves less than 0.01 mV. The code steps are slower
+because each level shifter's 0.3 um latch pMOS now charges 7 to 10 fF of
+wiring on its output.
+
+Design failures
+---------------
+
+Neighbouring pMOS' pSD too close together
+   The kit's pmos PCell draws pSD 0.18 um beyond the active, so units at a
+   1.8 um pitch left 0.16 um between their pSD shapes and broke pSD.b
+   (0.31 um) 31 times. The same gap came back between the detector's pMOS
+   and the new gate capacitor beside it. The script now bridges every pSD
+   gap under 0.31 um between neighbouring pMOS.
+
+PCell drew nothing for ng with a unit
+   Given ``ng`` as ``"1u"``, the pmos and nmos PCells failed in their own code
+   and KLayout went on with empty cells. The script passes ``ng`` as a plain
+   ``"1"`` and stops on any PCell that draws no contact.
+
+Wiring slowed the select path
+   The first drawing placed every device in a column of its own and took all
+   sources down into the channels, which gave 484 fF of wiring, 48 fF on wl
+   and up to 45 fF on a gate net. With 354 fF left after the tracks were
+   reordered, a hand run of the level testbench's deck at ss, -40 C, VDD
+   0.95 V and VSM 1.14 V showed wl coming within 5 mV of its code 0 level
+   2.00 ns after sel, against 1.15 ns in the schematic. The CMOS pairs now
+   share columns, the units' sources rise above the row, the rails lie next
+   to the rows that they feed, and the power-up band sits next to the unit
+   row. With the present power-up group the same run gives 1.89 ns with
+   295 fF of wiring, against 1.13 ns in the schematic, just inside the 2 ns
+   target.
+
+Span row reached the level shifter
+   The first span testbench loaded wl with inuwel_array, whose precharge is
+   driven through an inuwel_ls, so signoff judged the row on a cell with no
+   layout. driver_level now loads wl with the sixteen cells of the critical
+   row, their bit lines held at VSM as after precharge.
