@@ -16,11 +16,22 @@ if {"-reuse" ni $argv} {
 
 # Read each corner's table
 set found [dict create]
+set views [dict create]
 foreach corner $corners {
     set paths [glob -nocomplain [file join $root build signoff inuwel.sim.calibration spec calibration $corner* calibration.txt]]
     if {[llength $paths] != 1} {
         error "calibrate: found [llength $paths] tables for corner $corner"
     }
+    set folder [file dirname [lindex $paths 0]]
+
+    # Note whether the run simulated the drawn driver, from the cells that signoff gave it
+    set cells [inuwel::read_file [file join $folder cells.spice]]
+    set view [expr {[regexp -line {^\* inuwel_driver, extracted} $cells] ? "extracted layout" : "schematic"}]
+    if {![regexp -line {^\* inuwel_driver} $cells]} {
+        error "calibrate: the run of corner $corner holds no inuwel_driver"
+    }
+    dict lappend views $view $corner
+
     set lines [split [string trim [inuwel::read_file [lindex $paths 0]]] \n]
     set record [dict create]
     foreach line $lines {
@@ -39,8 +50,10 @@ foreach corner $corners {
     dict set found $corner $record
 }
 
-# Pick each corner's code with the largest worst margin over the row conditions
+# Pick each corner's code with the largest worst margin over the row conditions.
+# Judge each code with its neighbours, because one count of ring phase moves the fused code by one.
 set fit {}
+set corner_worst {}
 dict for {corner record} $found {
     set worst [lrepeat 16 Inf]
     set nominal [lrepeat 16 {}]
@@ -53,27 +66,28 @@ dict for {corner record} $found {
         set margin [expr {min($rsnm - $read_limit, $trip - $write_limit)}]
         lset worst $code [expr {min([lindex $worst $code], $margin)}]
     }
-    set best 0
-    for {set code 1} {$code < 16} {incr code} {
-        if {[lindex $worst $code] > [lindex $worst $best]} {
-            set best $code
-        }
-    }
+    lassign [inuwel::best_code $worst 1] best guarded
     set window {}
     for {set code 0} {$code < 16} {incr code} {
         if {[lindex $worst $code] >= 0} {
             lappend window $code
         }
     }
+    lappend corner_worst $worst
     dict set found $corner best $best
+    dict set found $corner guarded $guarded
     dict set found $corner worst $worst
     dict set found $corner window $window
     dict set found $corner target_mv [lindex $nominal $best]
     dict set found $corner nominal $nominal
     lappend fit [list [dict get $record count_n] [dict get $record count_p] $best]
-    puts [format "calibrate: %s counts %.2f and %.2f, best code %d (worst margin %.1f mV), valid codes %s" $corner \
-        [dict get $record count_n] [dict get $record count_p] $best [lindex $worst $best] [expr {[llength $window] ? $window : {none}}]]
+    puts [format "calibrate: %s counts %.2f and %.2f, best code %d (worst margin %.1f mV, %.1f mV with its neighbours), valid codes %s" $corner \
+        [dict get $record count_n] [dict get $record count_p] $best [lindex $worst $best] $guarded [expr {[llength $window] ? $window : {none}}]]
 }
+
+# Pick the best code that every corner could share, for comparison with the trim
+lassign [inuwel::best_code [inuwel::worst_of $corner_worst]] fixed_code fixed_margin
+puts [format "calibrate: best fixed code %d, worst margin %.1f mV over the corners" $fixed_code $fixed_margin]
 
 # Fit code = a + b n + c p by least squares
 proc solve3 {matrix vector} {
@@ -134,8 +148,9 @@ append text "    variable n_range {$n_range}\n"
 append text "    variable p_range {$p_range}\n"
 append text "    variable ratio_range {$ratio_range}\n"
 append text "    variable typical_code $typical_code\n"
+append text "    variable fixed_code $fixed_code\n"
 append text "    variable targets {\n"
-set record "Corner | n count | p count | best code | valid codes | fused code | target level (mV) | level error before trim (mV) | level error after trim (mV)\n"
+set record "Corner | n count | p count | best code | its worst margin with neighbours (mV) | valid codes | fused code | target level (mV) | level error before trim (mV) | level error after trim (mV)\n"
 dict for {corner data} $found {
     set n [dict get $data count_n]
     set p [dict get $data count_p]
@@ -144,11 +159,12 @@ dict for {corner data} $found {
     set before [expr {[lindex [dict get $data nominal] $typical_code] - $target}]
     set after [expr {[lindex [dict get $data nominal] $fused] - $target}]
     append text [format "        %s %.1f\n" $corner $target]
-    append record [format "%s | %.2f | %.2f | %d | %s | %d | %.1f | %.1f | %.1f\n" $corner $n $p [dict get $data best] \
+    append record [format "%s | %.2f | %.2f | %d | %.1f | %s | %d | %.1f | %.1f | %.1f\n" $corner $n $p [dict get $data best] [dict get $data guarded] \
         [expr {[llength [dict get $data window]] ? [dict get $data window] : "none"}] $fused $target $before $after]
 }
 append text "    }\n}\n"
 inuwel::write_file [file join $root tcl calibration.tcl] $text
-inuwel::write_file [file join $root doc calibration_record.txt] "# Generated by scripts/calibrate.tcl (make calibrate), schematic, from the calibration bench\n$record"
+append record [format "Best fixed code %d, worst margin %.1f mV over the corners (margins are the lower of read SNM less 120 mV and write trip less 150 mV)\n" $fixed_code $fixed_margin]
+inuwel::write_file [file join $root doc calibration_record.txt] "# Generated by scripts/calibrate.tcl (make calibrate) from the calibration bench, with the driver as [join [lmap {view names} $views {format "%s at %s" $view [join $names {, }]}] {, and }]\n$record"
 puts "calibrate: wrote tcl/calibration.tcl and doc/calibration_record.txt"
 puts $record

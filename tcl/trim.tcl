@@ -39,3 +39,51 @@ proc inuwel::possible_counts {frequency_hz gate_s} {
     }
     return [lsort -integer -unique [list [expr {int(floor($periods))}] [expr {int(ceil($periods))}]]]
 }
+
+# Code with the largest margin, each code judged with its neighbours up to the given distance
+proc inuwel::best_code {margins {neighbours 0}} {
+    if {![llength $margins]} {
+        error "there are no margins to pick a code from"
+    }
+    if {![string is integer -strict $neighbours] || $neighbours < 0} {
+        error "the neighbour distance '$neighbours' is not a whole number"
+    }
+    foreach margin $margins {
+        if {![string is double -strict $margin]} {
+            error "the margin '$margin' is not a number"
+        }
+    }
+
+    # Take each code's worst over itself and the codes that a count of phase error gives
+    set last [expr {[llength $margins] - 1}]
+    set best {}
+    for {set code 0} {$code <= $last} {incr code} {
+        set from [expr {max(0, $code - $neighbours)}]
+        set to [expr {min($last, $code + $neighbours)}]
+        set guarded [tcl::mathfunc::min {*}[lrange $margins $from $to]]
+        if {$best eq {} || $guarded > [lindex $best 1]} {
+            set best [list $code $guarded]
+        }
+    }
+    return $best
+}
+
+# Worst margin of each code over several lists of margins
+proc inuwel::worst_of {lists} {
+    if {![llength $lists]} {
+        error "there are no margin lists"
+    }
+    set length [llength [lindex $lists 0]]
+    set worst {}
+    for {set code 0} {$code < $length} {incr code} {
+        set values {}
+        foreach margins $lists {
+            if {[llength $margins] != $length} {
+                error "the margin lists differ in length"
+            }
+            lappend values [lindex $margins $code]
+        }
+        lappend worst [tcl::mathfunc::min {*}$values]
+    }
+    return $worst
+}

@@ -74,4 +74,36 @@ test counts-3 {a stopped ring fails} -body {
     inuwel::possible_counts 0 128e-9
 } -returnCodes error -match glob -result {*gives no count*}
 
+test best-1 {the largest margin wins when neighbours do not count} -body {
+    inuwel::best_code {5 9 30 12 8}
+} -result {2 30}
+
+test best-2 {a weak neighbour moves the pick} -body {
+    inuwel::best_code {5 9 30 12 8 20 22 21 3} 1
+} -result {6 20}
+
+test best-3 {the same margins in reverse order give the mirrored pick} -body {
+    inuwel::best_code [lreverse {5 9 30 12 8 20 22 21 3}] 1
+} -result {2 20}
+
+test best-4 {the end codes have one neighbour} -body {
+    inuwel::best_code {40 39 2 3} 1
+} -result {0 39}
+
+test best-5 {a garbled margin fails} -body {
+    inuwel::best_code {5 x 7} 1
+} -returnCodes error -match glob -result {*not a number*}
+
+test best-6 {no margins fail} -body {
+    inuwel::best_code {} 1
+} -returnCodes error -match glob -result {*no margins*}
+
+test worst-1 {the worst of each code over corners, in either order} -body {
+    list [inuwel::worst_of {{5 9 30} {7 2 31}}] [inuwel::worst_of {{7 2 31} {5 9 30}}]
+} -result {{5 2 30} {5 2 30}}
+
+test worst-2 {lists of unequal length fail} -body {
+    inuwel::worst_of {{5 9 30} {7 2}}
+} -returnCodes error -match glob -result {*differ in length*}
+
 cleanupTests
