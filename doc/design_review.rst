@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who saw only the requirements and the plan. A second set of cases came from a later reading of the plan and the specification. Each finding below gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it.
+The plan was reviewed before any design work by reviewers who saw only the requirements and the plan. A second set of cases (S) came from a later reading of the plan and the specification, and a third (P) from a reading of the landed netlists, testbenches and waveforms. Each finding below gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it.
 
 Findings
 --------
@@ -73,8 +73,38 @@ Findings
    * - S4
      - The extracted-level row could pass on the schematic, because no configuration of kind analog judges the drawn driver.
      - high
-     - A configuration of kind analog for the driver will hold level_accuracy on the extracted netlist. The layout is not drawn yet, so the row is on the pending list.
-     - signoff/pending (driver layout)
+     - The driver is drawn (layout/inuwel_driver.py), and signoff/inuwel.toml gives it a layout key, so level_accuracy and every other row that uses the driver simulate the extracted netlist. signoff/inuwel_driver.toml, of kind analog, runs DRC, LVS and extraction on it.
+     - level_accuracy, signoff/inuwel_driver.toml
+   * - P1
+     - With VDD off and VSM ramping at 1 V/us, wl reached 99 to 116 mV at -40 C at every corner, above the 100 mV of powerup_wl, which was judged at ff, 125 C alone. The units' n-well junctions couple a quarter of the ramp into wl while the det pMOS and the short hold nMOS are still below threshold.
+     - high
+     - A 4 um by 4 um pMOS gate from det to VSM carries det up with VSM, and the hold nMOS is 0.5 um by 2 um, which conducts at -40 C where a 0.13 um one does not. powerup_wl now holds at every corner at -40 and 125 C.
+     - powerup_wl
+   * - P2
+     - The trim bought nothing in the worst case. The best fixed code kept both margins 72.0 mV above their limits, and the trimmed figure was 71.4 mV, because one count of ring phase moves the fused code by one step.
+     - high
+     - The calibration picks each corner's code for the largest worst margin over the code and its neighbours, and the margins testbench prints the margins of the best fixed code and of the typical code beside the trimmed ones.
+     - margins bench (rsnm_fixed_mv, write_trip_fixed_mv, rsnm_typical_mv, write_trip_typical_mv), make calibrate (doc/calibration_record.txt), tests/trim.test
+   * - P3
+     - The power-up testbench drew 175 uA from VSMA at tt with wl low. Every schematic bit cell is exactly symmetric, so each followed its metastable point and conducted through both inverters. No circuit path carries it.
+     - medium
+     - The testbench starts each cell 20 mV off balance, as mismatch does in silicon, and prints the array's draw over the first ramp and with both rails up.
+     - powerup bench (vsma_ramp_ua, vsma_steady_na)
+   * - P4
+     - In run A of the system testbench an ideal bridge drove osc_en and the rings drove no counter load, so the ring outputs overshot the rails by about 0.12 V at every edge at ss.
+     - medium
+     - Every bridge output of the counter passes a kit buffer, and each ring drives the counter's own clock pins (two sg13g2_dfrbpq_1 and one sg13g2_lgcp_1) and a 10 fF wire estimate, as in the ring frequency testbench.
+     - system bench
+   * - P5
+     - wl dips about 130 mV below ground at select, because the pull-down lets go while the enabled units' gates fall and kick wl through their overlap.
+     - low
+     - No change to the circuit, because the dip stays far from a junction's forward bias. The system testbench prints it, and a row of the project's own holds it to 300 mV at every corner.
+     - wl_undershoot
+   * - P6
+     - The read SNM holds the bit lines through the precharge devices, not at VSMA, so the figure is about 2 mV above one with the bit lines clamped.
+     - low
+     - No change. Every place that quotes the figure names this definition.
+     - README, doc/notes/memory.rst
 
 Run times (R1)
 --------------

@@ -130,9 +130,10 @@ POWER_UP = [("taps", "vsm"),
             ("mp_vddclamp3", "p", 1, 0.13, "gate_vdd3", "vsm", "vdd", "vsm"),
             # VDD-loss detector on VSM
             (("mp_det", "p", 1, 0.6, "det", "vdd", "vsm", "vsm"), ("mn_det", "n", 0.3, 0.6, "det", "vdd", "vss", "vss")),
-            ("mp_boot", "p", 4, 4, "vsm", "det", "vsm", "vsm"),
+            ("mp_boot1", "p", 4, 4, "vsm", "det", "vsm", "vsm"),
+            ("mp_boot2", "p", 4, 4, "vsm", "det", "vsm", "vsm"),
             ("mn_force", "n", 1, 0.13, "sel_latch", "det", "vss", "vss"),
-            ("mn_hold", "n", 0.5, 2, "wl", "det", "vss", "vss"),
+            ("mn_hold", "n", 1, 2, "wl", "det", "vss", "vss"),
             ("taps", "vsm"), ("gap", 3.0), ("taps", "vdd"),
             # pull-down from VDD logic
             (("mp_pdinv", "p", 1, 0.13, "pd_gate", "sel", "vdd", "vdd"), ("mn_pdinv", "n", 0.5, 0.13, "pd_gate", "sel", "vss", "vss")),
@@ -275,6 +276,11 @@ for band in bands:
     band.vias = {net: [round(band.x + x, 3) for x in xs] for net, xs in band.vias.items()}
     band.up = {net: [round(band.x + x, 3) for x in xs] for net, xs in band.up.items()}
 
+# wl shield
+# Run a vss track between wl and the gate tracks below the unit row, because the VSM twins' gates
+# follow VSM while VDD is off and their tracks would couple the ramp into wl.
+bands[0].vias["vss"] = [min(bands[0].vias["wl"]), max(bands[0].vias["wl"])]
+
 # risers
 # Join each net's tracks in different bands by one Metal3 riser, in the first free slot nearest
 # to where the tracks overlap.
@@ -328,7 +334,8 @@ for band in bands:
             else:
                 packed.append([TRACK, [(x0, x1, net)]])
         rows += packed
-    band.track_rows = rows + [[WIDE[net], [(x0, x1, net)]] for x0, x1, net in spans if net == "vss"]
+    vss = [[WIDE[net], [(x0, x1, net)]] for x0, x1, net in spans if net == "vss"]
+    band.track_rows = rows[:1] + vss + rows[1:] if band.name == "units" else rows + vss
 
 y = 0.0
 for band in bands:

@@ -30,7 +30,7 @@ set benches {
 set runs {}
 foreach {name process temp vdd vsm} $crossings {
     dict for {group names} $benches {
-        set command [list signoff sim signoff/inuwel.toml {*}$names --corner $process --at temp=$temp --at vdd=$vdd]
+        set command [list signoff sim signoff/inuwel.toml {*}$names -j 2 --corner $process --at temp=$temp --at vdd=$vdd]
         if {$group ne "sensor"} {
             lappend command --at vsm=$vsm
         }
@@ -39,7 +39,7 @@ foreach {name process temp vdd vsm} $crossings {
     }
 }
 
-# Run them a few at a time, each a single process on one core
+# Run four at a time, each on two cores
 set pending $runs
 set active 0
 set results [dict create]

@@ -1,7 +1,7 @@
 Word-line driver notes
 ======================
 
-Every figure in these notes is from the schematic, in runs of the named testbench (``signoff sim`` or a hand run of the same deck) made while the block was designed.
+Every figure in these notes comes from a run of the named testbench (``signoff sim`` or a hand run of the same deck) made while the block was designed, on the schematic unless the entry names the extracted driver.
 
 Design failures
 ---------------
@@ -72,6 +72,23 @@ wl lifted at -40 C while VSM ramped with VDD off
    signoff/inuwel.toml mismatch --corner tt --samples 30``). All these figures
    are from the schematic.
 
+wl lifted again on the extracted driver
+   The drawn driver put the gate_vsm3 track next to the wl track below the
+   unit row, 6.3 fF of coupling from a net that follows VSM while VDD is off,
+   and det picked up 13 fF of wiring, so it followed VSM at only 0.82 of the
+   ramp. wl rose at about a third of VSM and peaked at 113 mV at ss, -40 C and
+   105 mV at sf, -40 C (``signoff run signoff/inuwel.toml --only faults``,
+   whose clean run simulates every row, extracted driver). A vss track now
+   runs between wl and the gate tracks, which leaves 1.7 fF between wl and
+   gate_vsm3. The det capacitor is two 4 um by 4 um pMOS gates, and the hold
+   is 1 um wide, which leaks about 25 nA at ff, 125 C. With VDD off wl now
+   peaks at 68, 83, 55, 75 and 61 mV at -40 C (tt, ss, ff, sf, fs), and at
+   125 C, where the order in which VDD leads is the worst, at 69, 80, 49, 87
+   and 64 mV (``signoff sim signoff/inuwel.toml powerup``, extracted driver).
+   This is the third recorded attempt at this case. Hand runs of the same
+   deck showed that a wider hold alone (2 um) gives only 103 mV, because det's
+   lag, not the hold's width, sets when wl is caught.
+
 VSMA current in the power-up run
    The power-up testbench showed 268 uA from VSMA at tt, 25 C, 397 uA at tt,
    125 C and 855 uA at ff, 125 C with wl low (hand runs of
@@ -99,9 +116,8 @@ Time step too small on a dead rail
 Open items
 ----------
 
-* The powerup_wl row is judged at ff, 125 C, where wl peaks at 38 mV. The
-  worst case is ss, -40 C at 74 mV (``signoff sim signoff/inuwel.toml powerup
-  --corner ss --at temp=-40``, schematic).
+* powerup_wl is judged at every corner at -40 and 125 C. Its worst case on
+  the extracted driver is sf, 125 C at 87 mV, 13 mV inside the limit.
 * In the forbidden order (VDD at 1.05 V with VSM at 0 V) wl stays below 75 mV
   (72 mV at sf, 125 C), but the VDD twins' sources and the VDD twin gate
   clamps forward-bias into the n-well and draw 161 mA from VDD at ff, 125 C

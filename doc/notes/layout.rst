@@ -21,7 +21,7 @@ the picture below.
 Placement
 ---------
 
-The block is 60.6 um wide and 63.6 um tall (3855.4 um2). It is built of four
+The block is 60.6 um wide and 64.0 um tall (3876 um2). It is built of four
 bands, stacked from the top. Each band has a row of pMOS in its n-wells, a
 channel of horizontal Metal2 tracks, and a row of nMOS below. Every device
 terminal drops to its band's channel on a Metal1 stub and meets its net's
@@ -84,7 +84,10 @@ Metal3   vertical risers that join one net's tracks in different bands
 In the unit band the sources rise above the row: the VSM twins' sources go
 straight to the ntap1 strip, which a Metal2 rail covers, and the VDD twins'
 sources meet a Metal2 vdd rail between the row and the strip. The channel
-below the row carries wl and the eight gate nets only. The ports are labelled
+below the row carries wl and the eight gate nets, with a vss track between
+wl and the gate tracks. The shield keeps the VSM twins' gates, which follow
+VSM while VDD is off, from coupling the ramp into wl (1.7 fF from gate_vsm3
+to wl against 6.3 fF without it). The ports are labelled
 on Metal2 (text on 10/25 and a pin shape on 10/2) in the top cell.
 
 ======= ======================================
@@ -101,43 +104,39 @@ wid0-3  input tracks of the level shifters
 Results
 -------
 
-The figures come from ``signoff run`` on a configuration equal to
-``signoff/inuwel_driver.toml`` whose schematic is ``spice/inuwel_driver.spice``
-without its estimated wire loads. The wiring capacitance is Magic's
+The figures come from ``signoff run signoff/inuwel_driver.toml`` (DRC, LVS
+and extraction of the drawn driver) and from ``signoff sim`` runs of the
+named testbenches on the extracted driver. The wiring capacitance is Magic's
 extraction with parasitics ``c``.
 
 ============================== ==========================================
 Check                          Result
 ============================== ==========================================
 DRC, kit deck, main and extra  no marker
-LVS (Magic and netgen)         110 devices and 9 ports match
-area                           3855.4 um2
-wiring capacitance             295.4 fF in all
-driver_span at tt              200.0 mV (at least 150 mV)
+LVS (Magic and netgen)         111 devices and 9 ports match
+area                           3876 um2
+wiring capacitance             309.0 fF in all
 ============================== ==========================================
 
 ================ ============ ================ ============
 Net              Wiring (fF)  Net              Wiring (fF)
 ================ ============ ================ ============
-wl               22.4         sel_vsm          24.0
-gate_vsm3        27.2         gate_vdd3        25.4
-gate_vsm2        22.4         gate_vdd2        20.6
-gate_vsm1        18.3         gate_vdd1        17.1
-gate_vsm0        15.1         gate_vdd0        14.4
-en_vsm*, en_vdd* 7.2 to 9.8   sel_latchb       7.5
+wl               22.3         sel_vsm          24.0
+gate_vsm3        28.6         gate_vdd3        26.4
+det              13.0
 ================ ============ ================ ============
 
 A net's figure is the sum of its capacitance to ground and its coupling to
 other nets. The schematic estimated 10 fF for wl and 1 to 4 fF for the gate
 nets.
 
-The level testbench, run with ``signoff sim`` on the extracted driver at the
-five corners and -40, 25 and 125 C, gives a largest deviation of 1.07 mV, a
-span of 200 mV, a largest step of 15.7 mV and a smallest step of 11.5 mV. In
-the last 0.4 ns of a 2 ns code window wl still moves up to 5.9 mV at ss,
-125 C, where the schematic moves less than 0.01 mV. The code steps are slower
-because each level shifter's 0.3 um latch pMOS now charges 7 to 10 fF of
-wiring on its output.
+A code change on the drawn driver first lets go of one twin and then turns
+on the other through a level shifter's 0.3 um latch pMOS, which now charges
+7 to 10 fF of wiring. wl glitches by up to 140 mV and settles in about
+1.5 ns at ss, -40 C, VDD 0.95 V and VSM 1.14 V (hand run of the level
+testbench's deck, extracted driver). The fuses never change while a row is
+selected, so this is no limit of the product, but the level and crowbar
+testbenches give each code 4 ns so that they read settled levels.
 
 Design failures
 ---------------

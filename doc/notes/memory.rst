@@ -3,6 +3,17 @@ Memory monitor notes
 
 Every figure in these notes is from the schematic, in runs of the named testbench (``signoff sim`` or a hand run of the same deck) made while the block was designed.
 
+Read margin definition
+----------------------
+
+The read static noise margin is Seevinck's butterfly square on two half
+cells whose bit lines are held by the precharge devices, which stay on, and
+not clamped at VSMA. The access device then pulls its bit line slightly
+below VSMA, which raises the figure by about 2 mV. An independent check with
+the bit lines clamped at VSMA gave 281.3 mV where the margins testbench gave
+283.6 mV (tt, -40 C, VDD 0.95 V, code 9, schematic). Every read SNM that the
+project quotes uses the precharge definition.
+
 Design failures
 ---------------
 
