@@ -101,7 +101,7 @@ Findings
      - No change to the circuit, because the dip stays far from a junction's forward bias. The system testbench prints it, and a row of the project's own holds it to 300 mV at every corner.
      - wl_undershoot
    * - P6
-     - The read SNM holds the bit lines through the precharge devices, not at VSMA, so the figure is about 2 mV above one with the bit lines clamped.
+     - The read SNM holds the bit lines through the precharge devices, not at VSMA, so the figure is 2 to 4 mV above one with the bit lines clamped (3.6 mV at fs, -40 C, VDD 0.95 V, code 9, in a hand run of the margins deck).
      - low
      - No change. Every place that quotes the figure names this definition.
      - README, doc/notes/memory.rst

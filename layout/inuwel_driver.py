@@ -129,7 +129,7 @@ POWER_UP = [("taps", "vsm"),
             ("mp_vddclamp2", "p", 1, 0.13, "gate_vdd2", "vsm", "vdd", "vsm"),
             ("mp_vddclamp3", "p", 1, 0.13, "gate_vdd3", "vsm", "vdd", "vsm"),
             # VDD-loss detector on VSM
-            (("mp_det", "p", 1, 0.6, "det", "vdd", "vsm", "vsm"), ("mn_det", "n", 0.3, 0.6, "det", "vdd", "vss", "vss")),
+            (("mp_det", "p", 1, 0.6, "det", "vdd", "vsm", "vsm"), ("mn_det", "n", 1, 0.6, "det", "vdd", "vss", "vss")),
             ("mp_boot1", "p", 4, 4, "vsm", "det", "vsm", "vsm"),
             ("mp_boot2", "p", 4, 4, "vsm", "det", "vsm", "vsm"),
             ("mn_force", "n", 1, 0.13, "sel_latch", "det", "vss", "vss"),

@@ -112,7 +112,7 @@ xmn_pd wl pd_gate vss vss sg13_lv_nmos w=2u l=0.13u   $ outweighs the VDD twins 
 * junctions and gates of the units lift wl by about a quarter of a VSM ramp until the hold
 * conducts, and at -40 C neither the det pMOS nor a 0.13 um nMOS conducts below about 0.35 V.
 xmp_det det vdd vsm vsm sg13_lv_pmos w=1u l=0.6u   $ wide, so det keeps up with a 1 V/us VSM ramp from 0.3 V
-xmn_det det vdd vss vss sg13_lv_nmos w=0.3u l=0.6u   $ trips near VDD 0.6 V, det at 15 mV by VDD 0.9 V
+xmn_det det vdd vss vss sg13_lv_nmos w=1u l=0.6u   $ trips near VDD 0.5 V, and empties the det capacitor within a few ns of VDD rising
 xmp_boot1 vsm det vsm vsm sg13_lv_pmos w=4u l=4u   $ two gates, 16 times the hold gate, hold det at 0.9 of a rising VSM against its wiring
 xmp_boot2 vsm det vsm vsm sg13_lv_pmos w=4u l=4u
 xmn_force sel_latch det vss vss sg13_lv_nmos w=1u l=0.13u   $ overrides the 0.3 um latch pMOS

@@ -173,7 +173,9 @@ proc inuwel::cell_margins {name code args} {
     append deck ".control\n"
     append deck "set wr_singlescale\nset wr_vecnames\n"
     append deck "save wl blw xwrite.q\n"
-    append deck "tran 100p [expr {10 + $ramp_ns}]n uic\n"
+    # Cap the step at 1 ns, because a longer one stopped the ramp with 'timestep too small' in the
+    # kit's select buffer at ff, -40 C, VDD 0.95 V.
+    append deck "tran 100p [expr {10 + $ramp_ns}]n 0 1n uic\n"
     append deck "meas tran settled find v(wl) at=9.9n\n"
     append deck "let settled_mv = 1000 * settled\n"
     append deck "print settled_mv\n"

@@ -82,9 +82,9 @@ wl lifted again on the extracted driver
    runs between wl and the gate tracks, which leaves 1.7 fF between wl and
    gate_vsm3. The det capacitor is two 4 um by 4 um pMOS gates, and the hold
    is 1 um wide, which leaks about 25 nA at ff, 125 C. With VDD off wl now
-   peaks at 68, 83, 55, 75 and 61 mV at -40 C (tt, ss, ff, sf, fs), and at
-   125 C, where the order in which VDD leads is the worst, at 69, 80, 49, 87
-   and 64 mV (``signoff sim signoff/inuwel.toml powerup``, extracted driver).
+   peaks at 68, 84, 55, 76 and 61 mV at -40 C (tt, ss, ff, sf, fs), and at
+   125 C, where the order in which VDD leads is the worst, at 70, 81, 49, 88
+   and 65 mV (``signoff sim signoff/inuwel.toml powerup``, extracted driver).
    This is the third recorded attempt at this case. Hand runs of the same
    deck showed that a wider hold alone (2 um) gives only 103 mV, because det's
    lag, not the hold's width, sets when wl is caught.
@@ -107,6 +107,16 @@ VSMA current in the power-up run
    --at temp=125``, schematic). The testbench prints no peak, because the
    identical cells flip within a few nanoseconds of each other and the 20 ns
    step does not resolve that spike.
+
+det held wl down after VDD came up
+   With twice the det capacitor, the 0.3 um det nMOS took more than 8 ns to
+   discharge det once VDD was up, so the hold still pulled wl 5 mV below its
+   level 8 ns after select at tt, 125 C, VDD 0.95 V, and the calibration
+   bench stopped on its check that the transient level equals the DC one
+   (``make calibrate``, extracted driver). The det nMOS is now 1 um wide,
+   which moves the detector's trip from about VDD 0.6 V to about 0.5 V, and
+   the same run settles to within 0.02 mV of the DC level (hand run of the
+   calibration bench's deck). The power-up figures moved by less than 1.5 mV.
 
 Time step too small on a dead rail
    At tt the power-up run stopped with ``timestep too small`` on the inner

@@ -1,7 +1,7 @@
 Memory monitor notes
 ====================
 
-Every figure in these notes is from the schematic, in runs of the named testbench (``signoff sim`` or a hand run of the same deck) made while the block was designed.
+Every figure in these notes comes from a run of the named testbench (``signoff sim`` or a hand run of the same deck) made while the block was designed, on the schematic unless the entry names the extracted driver.
 
 Read margin definition
 ----------------------
@@ -9,10 +9,11 @@ Read margin definition
 The read static noise margin is Seevinck's butterfly square on two half
 cells whose bit lines are held by the precharge devices, which stay on, and
 not clamped at VSMA. The access device then pulls its bit line slightly
-below VSMA, which raises the figure by about 2 mV. An independent check with
-the bit lines clamped at VSMA gave 281.3 mV where the margins testbench gave
-283.6 mV (tt, -40 C, VDD 0.95 V, code 9, schematic). Every read SNM that the
-project quotes uses the precharge definition.
+below VSMA, which raises the figure by 2 to 4 mV. A hand run of the margins
+testbench's deck at fs, -40 C, VDD 0.95 V, code 9 (schematic driver) gave
+261.4 mV as the testbench runs it and 257.8 mV with both bit lines clamped at
+VSMA by sources. Every read SNM that the project quotes uses the precharge
+definition.
 
 Design failures
 ---------------
@@ -47,3 +48,12 @@ Kit cells missing from the command testbench
    ``$SIGNOFF_NETLIST`` holds only the project's cells, so the select and code
    buffers (``sg13g2_buf_1``) were unknown. The deck now includes the kit's
    standard-cell netlist as the sensor testbench does.
+
+Time step too small in the write ramp
+   With the extracted driver, the calibration bench stopped at ff, -40 C,
+   VDD 0.95 V, code 10, with ``timestep too small`` on the input node of the
+   kit's select buffer 225 ns into the 300 ns bit-line ramp, where nothing
+   switches (``make calibrate``). A maximum step of 1 ns in the transient of
+   ``inuwel::cell_margins`` lets the same deck finish, with the word line at
+   1082.2 mV as before (hand runs of the bench's deck with 1 ns and 2 ns
+   caps, extracted driver).

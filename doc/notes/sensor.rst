@@ -1,7 +1,7 @@
 Sensor and counter notes
 ========================
 
-Every figure in these notes is from the schematic, in runs of the named testbench (``signoff sim`` or a hand run of the same deck) made while the block was designed.
+Every figure in these notes comes from a run of the named testbench (``signoff sim`` or a hand run of the same deck) made while the block was designed, on the schematic unless the entry names the extracted driver.
 
 The rings alternate slow and fast inverting stages behind an enable NAND. In
 inuwel_ro_n the slow stages pull down through a 0.15 um nMOS against a 3 um
