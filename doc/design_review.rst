@@ -109,28 +109,34 @@ Findings
 Run times (R1)
 --------------
 
-These are the wall times of the single-threaded ngspice runs inside ``signoff run signoff/inuwel.toml -j 7`` on 8 cores, taken from the run folders' file times. Each run had a core of its own, so the wall time stands for its CPU time.
+These are the wall times of the single-threaded ngspice runs inside ``signoff run signoff/inuwel.toml`` on 8 cores, taken from the run folders' file times in the last ``.ci/run``, with the driver extracted and the rings loaded by the counter's clock pins. Each run had a core of its own, so the wall time stands for its CPU time. Run A now takes more than one and a half times the plan's estimate. It grew when the kit cells that load each ring and buffer the counter's outputs were added and the driver was extracted, and the two causes were not timed apart. The bench keeps its ``minutes = 25``.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Estimate in the plan
-     - Measured
+     - Measured (first cut, schematic)
+     - Measured (extracted driver)
    * - system, run A at tt (counter in Icarus, 355 ns)
      - about 6 min
      - 450 s
+     - 780 s
    * - system, run B at tt (write and read, 43 ns)
      - about 4 min
      - 37 s
+     - 51 s
    * - system, run A at ff
      - about 6 min
      - 554 s
+     - 916 s
    * - system, run B at ff
      - about 4 min
      - 41 s
+     - 62 s
    * - power at tt (counter as 172 kit cells, 90 ns)
      - about 13 min
      - 680 s
+     - 802 s
 
-The whole ``signoff run`` took about 14 minutes of wall time. ``.ci/run`` on a clean clone with an empty HOME (package install, build, tests and ``signoff run`` on 8 cores) took 13 min 20 s of wall time and 71 min 40 s of user CPU time.
+``.ci/run`` on a clean clone with an empty HOME (package install, build, layout, tests, the own rule check and ``signoff run`` on both configurations, with both planted faults, on 8 cores) took 20 min 51 s of wall time and 113 min 50 s of user CPU time.

@@ -104,7 +104,7 @@ wid0-3  input tracks of the level shifters
 Results
 -------
 
-The figures come from ``signoff run signoff/inuwel_driver.toml`` (DRC, LVS
+The figures come from ``signoff run signoff/inuwel_driver.toml`` in the last ``.ci/run`` (DRC, LVS
 and extraction of the drawn driver) and from ``signoff sim`` runs of the
 named testbenches on the extracted driver. The wiring capacitance is Magic's
 extraction with parasitics ``c``.
@@ -115,7 +115,7 @@ Check                          Result
 DRC, kit deck, main and extra  no marker
 LVS (Magic and netgen)         111 devices and 9 ports match
 area                           3876 um2
-wiring capacitance             309.0 fF in all
+wiring capacitance             309.1 fF in all
 ============================== ==========================================
 
 ================ ============ ================ ============
@@ -123,7 +123,7 @@ Net              Wiring (fF)  Net              Wiring (fF)
 ================ ============ ================ ============
 wl               22.3         sel_vsm          24.0
 gate_vsm3        28.6         gate_vdd3        26.4
-det              13.0
+det              13.1
 ================ ============ ================ ============
 
 A net's figure is the sum of its capacitance to ground and its coupling to
@@ -137,6 +137,31 @@ on the other through a level shifter's 0.3 um latch pMOS, which now charges
 testbench's deck, extracted driver). The fuses never change while a row is
 selected, so this is no limit of the product, but the level and crowbar
 testbenches give each code 4 ns so that they read settled levels.
+
+Own rule check
+--------------
+
+``layout/rule_check.py`` measures two of the kit's rules on a GDS, apart from
+signoff. LU.b takes N+ active as Activ outside pSD, the nSD block, NWell and
+the PWell block, and a substrate tie as Activ under pSD outside them, as the
+kit's deck does, and it requires every part of each N+ area within 20 um of a
+tie. The spacing rules take the wide part of a metal by shrinking and growing
+it by half the width limit, and measure from it with projection metrics over
+a run above the limit: M1.e (0.22 um beside Metal1 wider than 0.3 um), M2.e to
+M5.e (0.24 um beside metal wider than 0.39 um), M1.f to M5.f (0.6 um where
+width and run pass 10 um) and TM2.bR (5 um beside TopMetal2 wider than 5 um
+over a run above 50 um). It exits 0 on a pass, 1 on a violation and 2 when it
+cannot run. tests/rule_check.test builds small layouts with known answers
+for each rule, a pass and a fail by a small margin, and a missing, garbled or
+truncated GDS, each of which must fail.
+
+On those test layouts the kit's DRC deck and the own check disagree in three
+cases, from hand runs of the kit's run_drc.py on them. The deck passes two
+lines 0.31 um wide and 0.21 um apart, and two wide pads 0.59 um apart, because
+the shielding of its own-layer separation hides the gap, where the own check
+fails both. It also passes an N+ area whose far end lies 20.05 um from the
+tie, because it only asks that some part of the area touches the grown ties.
+The drawn driver passes both checks, with its farthest N+ 11.9 um from a tie.
 
 Design failures
 ---------------

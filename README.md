@@ -23,61 +23,81 @@ INUWEL is a word-line underdrive controller for the SRAM of an automotive microc
 
 ## Results
 
-Every figure below comes from `signoff run signoff/inuwel.toml`, run by `.ci/run` on a clean clone, on the schematic (no layout is drawn yet), with estimated wire loads, over the five corners of the locked limits (tt, ss at 0.95 V and -40 C, ff at 1.05 V and -40 C, sf and fs) and each row's own temperatures and supplies. Rows still on `signoff/pending` show no figure. The supply current counts the driver's VSM current and its return into VDD each by magnitude.
+Every figure below comes from one run of `.ci/run` on a clean clone of this repository with an empty HOME, that is `signoff run signoff/inuwel.toml` and `signoff run signoff/inuwel_driver.toml`, over the five corners of the locked limits (tt, ss at 0.95 V and -40 C, ff at 1.05 V and -40 C, sf and fs) and each row's own temperatures and supplies. The driver and its level shifters are drawn (layout/inuwel_driver.py), and every row that uses the driver simulates its extracted layout (Magic, capacitance only). The sensor, the bit cells, the precharge, the write driver and the array stay schematics with estimated wire loads, so signoff's status for the rows of signoff/inuwel.toml reads "on the schematic" even where the driver in them is extracted. The View column says which. Rows still on `signoff/pending` show no figure. The supply current counts the driver's VSM current and its return into VDD each by magnitude.
 
-| Row | Limit | Worst (schematic) | Where |
-|---|---|---|---|
-| word-line level against typical, every code | at most 15 mV | 1.07 mV | ff, 125 C |
-| span, code 15 less code 0 | at least 150 mV | 200.0 mV | tt |
-| largest step | at most 20 mV | 15.4 mV | tt |
-| smallest step (monotonic) | at least 0.1 mV | 11.7 mV | tt |
-| current from VSM into VDD, worst code | at most 150 uA | 86.3 uA | ff, -40 C, VDD 0.95 V |
-| read static noise margin, trimmed code, VSM 1.14 V | at least 120 mV | 202.7 mV | ff, 125 C |
-| write trip, trimmed code, VSM 1.14 V | at least 150 mV | 221.4 mV | fs, -40 C |
-| sensor, counter and driver current | at most 500 uA | 300.1 uA (rings 110.7, counter 100.0, driver 89.5) | tt |
-| whole circuit, errors (measure, trim, write and read) | 0 | 0 at every corner | tt, ss, ff, sf, fs |
-| ring start-up after osc_en | at most 10 ns | 3.3 ns | ss |
-| word line with sel low through power-up (own row) | at most 100 mV | 62.0 mV | ff, 125 C |
-| level sigma under mismatch, code 8 (stretch) | at most 3 mV | 0.26 mV | tt, 30 samples |
-| Verilog-A model against transistors | at most 5 mV | not built | |
-| counter logic bench and reset test | 0 | not built | |
-| counter flow: routing, setup and hold slack | 0, at least 0 ns | not built | |
+| Row | Limit | Worst | Where | View |
+|---|---|---|---|---|
+| word-line level against typical, every code | at most 15 mV | 1.08 mV | ff, 125 C | extracted driver |
+| span, code 15 less code 0 | at least 150 mV | 200.0 mV | tt | extracted driver |
+| largest step | at most 20 mV | 15.4 mV | tt | extracted driver |
+| smallest step (monotonic) | at least 0.1 mV | 11.7 mV | tt | extracted driver |
+| current from VSM into VDD, worst code | at most 150 uA | 86.3 uA | ff, -40 C, VDD 0.95 V | extracted driver |
+| read static noise margin, trimmed code, VSM 1.14 V | at least 120 mV | 202.7 mV | ff, 125 C | extracted driver, schematic cells |
+| write trip, trimmed code, VSM 1.14 V | at least 150 mV | 237.7 mV | fs, -40 C | extracted driver, schematic cells |
+| sensor, counter and driver current | at most 500 uA | 307.5 uA (rings 118.5, counter 99.5, driver 89.5) | tt | extracted driver, schematic rings, counter as kit cells |
+| whole circuit, errors (measure, trim, write and read) | 0 | 0 at every corner | tt, ss, ff, sf, fs | extracted driver, schematic rest, counter RTL |
+| ring start-up after osc_en | at most 10 ns | 3.3 ns | ss | schematic |
+| word line with sel low through power-up (own row) | at most 100 mV | 87.6 mV | sf, 125 C | extracted driver |
+| word line's dip below ground at select (own row) | at most 300 mV | 154.7 mV | ff | extracted driver |
+| level sigma under mismatch, code 8 (stretch) | at most 3 mV | 0.22 mV | tt, 30 samples | extracted driver |
+| span of the drawn driver alone (own row, signoff/inuwel_driver.toml) | at least 150 mV | 200.0 mV | tt | extracted driver |
+| DRC (kit deck), LVS (Magic and netgen) of the drawn driver | 0 errors, match | 0, match (111 devices) | | layout |
+| LU.b and wide-metal spacing, own check (`make rules`) | 0 violations | 0 (farthest N+ 11.9 um from a tie) | | layout |
+| Verilog-A model against transistors | at most 5 mV | not built | | |
+| counter logic bench and reset test | 0 | not built | | |
+| counter flow: routing, setup and hold slack | 0, at least 0 ns | not built | | |
 
-The margin rows judge every code that either ring phase can give (both rounded counts of each ring) at VDD 0.95 V and 1.05 V. The trim itself, with the counts that the system testbench shifted out at each corner, is in the table below. The target level of a corner is the 25 C, nominal-supply level of the code with the largest worst-case margin at that corner, from `make calibrate` (schematic, record in doc/calibration_record.txt).
+The read SNM is Seevinck's square with the bit lines held by the precharge devices, not clamped at VSMA, which reads 2 to 4 mV higher (doc/notes/memory.rst). The margin rows judge every code that either ring phase can give (both rounded counts of each ring) at VDD 0.95 V and 1.05 V. The planted faults are caught in the same run: a VDD twin unit sourced from VSM in schematic and layout alike fails level_monotonic, and a unit drain left off wl in the layout fails LVS. Each block's shortest testbench was also run once at the crossings of the ranges (ss cold at low supply, ff hot at low supply, and the widest and narrowest rail gap at sf and fs, both temperatures), outside CI, and every row held there except the span and step rows, which are stated at nominal supplies only (doc/crossings.rst).
+
+## Trim
+
+At test the rings are counted at 25 C, VDD 1.0 V and VSM 1.2 V, and `inuwel::fuse_code` maps the two counts to the fuse code. `make calibrate` picks each corner's code for the largest worst margin over that code and its two neighbours, because one count of ring phase moves the fused code by one, and fits the map to those codes (record in doc/calibration_record.txt, extracted driver). The target level of a corner is the 25 C, nominal-supply level of its picked code.
 
 | Corner | n count | p count | Code | Level error before trim | Level error after trim |
 |---|---|---|---|---|---|
-| tt | 48 | 48 | 9 | 0 mV | 0 mV |
-| ss | 34 | 34 | 12 | -37.3 mV | 0 mV |
-| ff | 63 | 65 | 7 | 26.2 mV | 0 mV |
-| sf | 44 | 52 | 14 | -61.9 mV | 0 mV |
-| fs | 50 | 43 | 4 | 67.4 mV | 0 mV |
+| tt | 47 | 48 | 10 | 0 mV | 0 mV |
+| ss | 34 | 34 | 13 | -24.6 mV | 11.9 mV |
+| ff | 63 | 64 | 7 | 39.0 mV | 0 mV |
+| sf | 44 | 52 | 15 | -60.9 mV | 0 mV |
+| fs | 50 | 43 | 5 | 66.0 mV | 0 mV |
 
-"Before trim" is the level at the code that typical silicon takes (9), and "after trim" the level at the corner's own code, both against the corner's target. The counts are those of the system testbench at each corner, taken at 25 C, VDD 1.0 V and VSM 1.2 V. Because either ring can read one count more or less depending on its phase at the gate, a part can also be fused one code away. The margins testbench prints the level error of the worst such code as level_error_after_mv, which was -13.0 mV at tt and -12.2 mV at ss in `signoff sim signoff/inuwel.toml margins --corner tt,ss --at temp=-40` (schematic).
+The counts and codes are those that the system testbench shifted out and mapped at each corner in the CI run. "Before trim" is the level at the code that typical silicon takes (10), and "after trim" the level at the corner's fused code, both against the corner's target. The margins testbench also prints the level error of the worst code that either ring phase can give (level_error_after_mv), between -14.0 mV (fs) and 13.2 mV (ff) in the CI run.
+
+The trim pays for itself in the worst case. The table gives the lower of the two margins over their limits (read SNM less 120 mV, write trip less 150 mV), worst over -40 and 125 C and VDD 0.95 and 1.05 V at VSM 1.14 V, from the margins testbench in the CI run (extracted driver). "Trimmed" takes every code that either ring phase gives, "fixed" is the best single code for every corner (11), and "typical" is the code of typical silicon (10).
+
+| Corner | Trimmed | Fixed code 11 | Typical code 10 |
+|---|---|---|---|
+| tt | 99.2 mV | 97.1 mV | 99.2 mV |
+| ss | 113.4 mV | 113.9 mV | 106.0 mV |
+| ff | 82.7 mV | 76.8 mV | 78.7 mV |
+| sf | 113.9 mV | 83.2 mV | 71.8 mV |
+| fs | 83.7 mV | 72.0 mV | 73.9 mV |
+| worst | 82.7 mV | 72.0 mV | 71.8 mV |
 
 ## Getting started
 
-You need the tools of the IHP SG13G2 open PDK flow on the machine (ngspice 45, Yosys with read_slang, Icarus Verilog, KLayout) with the PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges the project. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the tools of the IHP SG13G2 open PDK flow on the machine (ngspice 45, Yosys with read_slang, Icarus Verilog, KLayout, and Magic and netgen for signoff's extraction) with the PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges the project. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Run the main job at the typical corner (measure both rings, shift the counts out, trim, drive the word line, then write and read the monitor row):
 
     make run
 
-Run the tests (the Tcl unit tests, then `signoff run` on every configuration in `signoff/`):
+Run the tests (the Tcl unit tests, the counter's RTL testbench, the own rule check on the drawn driver, then `signoff run` on every configuration in `signoff/`):
 
     make test
 
-`make calibrate` repeats the calibration sweep at the five corners and rewrites `tcl/calibration.tcl`, which `inuwel::fuse_code` reads.
+`make layout` draws the driver into build/layout/inuwel_driver.gds with KLayout, and `make screenshot` renders doc/inuwel_driver_layout.png from it. `make calibrate` repeats the calibration sweep at the five corners and rewrites `tcl/calibration.tcl`, which `inuwel::fuse_code` reads. `make crossings` runs each block's shortest testbench at the crossings of the ranges and rewrites doc/crossings.rst (about 40 minutes on 8 cores).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block (inuwel_array.spice is typed out by scripts/array_netlist.tcl) |
+| layout/ | the KLayout script that draws the driver, its picture script and the own rule check |
 | rtl/ | the counter in SystemVerilog and its testbench |
 | benches/ | ngspice decks and Tcl command testbenches |
 | tcl/ | the `inuwel` Tcl package (trim, measurements, simulation helpers) |
-| scripts/ | synthesis, netlist conversion and calibration scripts |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | Tcl tests, with their inputs in tests/cases/ |
+| scripts/ | synthesis, netlist conversion, calibration and crossing scripts |
+| signoff/ | the sign-off configurations (inuwel.toml for the whole design, inuwel_driver.toml for the drawn driver), the locked limits and the pending list |
+| tests/ | Tcl tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | design review, design notes and records |
