@@ -51,7 +51,7 @@ proc start_next {} {
     set pending [lassign $pending run]
     lassign $run name group command
     puts "crossings: starting $name $group"
-    file delete -force [lindex $command end]
+    file delete -force [lindex $command end] [lindex $command end].log
     set pipe [open [list | {*}$command 2>@1] r]
     fconfigure $pipe -blocking 0
     fileevent $pipe readable [list collect $pipe $name $group [lindex $command end]]
