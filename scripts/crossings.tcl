@@ -1,6 +1,8 @@
 # Crossings of the specification's ranges
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+package require inuwel
 cd $root
 set out [file join build crossings]
 set parallel 4
@@ -51,18 +53,18 @@ proc start_next {} {
     set pending [lassign $pending run]
     lassign $run name group command
     puts "crossings: starting $name $group"
-    file delete -force [lindex $command end] [lindex $command end].log
+    set folder [lindex $command end]
+    file delete -force $folder
+    set log [open $folder.log w]
     set pipe [open [list | {*}$command 2>@1] r]
     fconfigure $pipe -blocking 0
-    fileevent $pipe readable [list collect $pipe $name $group [lindex $command end]]
+    fileevent $pipe readable [list collect $pipe $log $name $group]
     incr active
 }
-proc collect {pipe name group folder} {
+proc collect {pipe log name group} {
     global active
     if {[gets $pipe line] >= 0} {
-        set handle [open $folder.log a]
-        puts $handle $line
-        close $handle
+        puts $log $line
         return
     }
     if {![eof $pipe]} {
@@ -73,6 +75,7 @@ proc collect {pipe name group folder} {
     if {[catch {close $pipe}]} {
         set status "exit non-zero"
     }
+    close $log
     puts "crossings: finished $name $group ($status)"
     incr active -1
     start_next
@@ -108,9 +111,7 @@ foreach {name process temp vdd vsm} $crossings {
             append text "   * - $name\n     - $conditions\n     - [join $names {, }]\n     - \n     - \n     - not run, see $out/${name}_$group.log\n"
             continue
         }
-        set handle [open $table]
-        set lines [split [string trim [read $handle]] \n]
-        close $handle
+        set lines [split [string trim [inuwel::read_file $table]] \n]
         foreach line [lrange $lines 2 end] {
             set cells [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
             if {[llength $cells] != 8} {
@@ -122,7 +123,5 @@ foreach {name process temp vdd vsm} $crossings {
     }
 }
 append text "\nThe design has no kit resistor or capacitor, so the crossing of passives against transistors does not apply.\n"
-set handle [open [file join doc crossings.rst] w]
-puts -nonewline $handle $text
-close $handle
+inuwel::write_file [file join doc crossings.rst] $text
 puts "crossings: wrote doc/crossings.rst"
