@@ -12,10 +12,11 @@ COUNTER_RTL := rtl/inuwel_counter.sv
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 DRIVER_GDS := $(BUILD)/layout/inuwel_driver.gds
+MODEL_OSDI := $(BUILD)/model/inuwel.osdi
 
-.PHONY: all counter counter-tb layout rules screenshot run test calibrate crossings clean
+.PHONY: all counter counter-tb model layout rules screenshot run test calibrate crossings settling ring-fit plots clean
 
-all: counter spice/inuwel_array.spice layout
+all: counter spice/inuwel_array.spice layout model
 
 # regular netlist typed out by a script
 spice/inuwel_array.spice: scripts/array_netlist.tcl
@@ -35,21 +36,29 @@ $(BUILD)/inuwel_counter.spice: $(BUILD)/inuwel_counter.v scripts/netlist_to_spic
 	tclsh scripts/netlist_to_spice.tcl $< $(CELLS_SP) $(CELLS_V) $@
 
 # RTL for d_cosim
-# Take the clock-gate model alone, because Icarus rejects the specify blocks of other kit cells.
-$(BUILD)/sg13g2_lgcp_1.v: $(CELLS_V) | $(BUILD)
-	awk '/^module sg13g2_lgcp_1 /,/^endmodule/' $< > $@
-	test -s $@
+# Take the clock-gate and buffer models alone, because Icarus rejects the specify blocks of other kit cells.
+$(BUILD)/kit_cells.v: $(CELLS_V) | $(BUILD)
+	awk '/^module (sg13g2_lgcp_1|sg13g2_buf_1) /,/^endmodule/' $< > $@
+	test $$(grep -c '^module' $@) -eq 2
 
-$(BUILD)/inuwel_counter.vvp: $(COUNTER_RTL) $(BUILD)/sg13g2_lgcp_1.v $(UDP_V)
+$(BUILD)/inuwel_counter.vvp: $(COUNTER_RTL) $(BUILD)/kit_cells.v $(UDP_V)
 	iverilog -g2012 -s inuwel_counter -o $@ $^
 
 # RTL testbench
-$(BUILD)/inuwel_counter_tb.vvp: rtl/inuwel_counter_tb.sv $(COUNTER_RTL) $(BUILD)/sg13g2_lgcp_1.v $(UDP_V)
+$(BUILD)/inuwel_counter_tb.vvp: rtl/inuwel_counter_tb.sv $(COUNTER_RTL) $(BUILD)/kit_cells.v $(UDP_V)
 	iverilog -g2012 -s inuwel_counter_tb -o $@ $^
 
 counter-tb: $(BUILD)/inuwel_counter_tb.vvp
 	vvp -n $< | tee $(BUILD)/inuwel_counter_tb.log
 	grep -q '^failures = 0$$' $(BUILD)/inuwel_counter_tb.log
+
+# behavioural model for ngspice
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/inuwel.va model/ring_fit.vams
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+	test -s $@
 
 # driver layout from the kit's PCells
 layout: $(DRIVER_GDS)
@@ -90,7 +99,20 @@ calibrate: all
 crossings: all
 	tclsh scripts/crossings.tcl
 
+# ring counts of the model fitted to the rings over process, temperature and supply, rewrites model/ring_fit.vams
+ring-fit: all
+	tclsh scripts/fit_rings.tcl
+	$(MAKE) model
+
+# datasheet curves from the last signoff run of signoff/inuwel.toml and the ring fit record
+plots:
+	tclsh scripts/plots.tcl
+
+# word-line settling into 64, 128 and 256-cell rows at ss, rewrites doc/settling_record.txt
+settling: all
+	tclsh scripts/settling.tcl
+
 clean:
 	rm -f $(BUILD)/inuwel_counter.v $(BUILD)/inuwel_counter.spice $(BUILD)/inuwel_counter.vvp
 	rm -f $(BUILD)/inuwel_counter_tb.vvp $(BUILD)/inuwel_counter_tb.log $(BUILD)/inuwel_counter.synth.log
-	rm -f $(BUILD)/sg13g2_lgcp_1.v $(DRIVER_GDS)
+	rm -f $(BUILD)/kit_cells.v $(DRIVER_GDS) $(MODEL_OSDI)

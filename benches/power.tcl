@@ -27,7 +27,9 @@ vlogic logic 0 {vdd}
 * bench inputs through kit buffers
 vclock clock_source 0 pulse(0 {vdd} 4n 100p 100p 3.9n 8n)
 vreset reset_source 0 pwl(0 0 2n 0 2.1n {vdd})
-vstart start_source 0 pwl(0 0 14n 0 14.1n {vdd} 22n {vdd} 22.1n 0)
+vpd pd_source 0 0
+* Start on the 8th clock after reset, because the counter first wakes the rings.
+vstart start_source 0 pwl(0 0 70n 0 70.1n {vdd} 78n {vdd} 78.1n 0)
 vshift shift_source 0 0
 vselect select_source 0 pwl(0 0 6n 0 6.1n {vdd})
 vwid0 wid0_source 0 0
@@ -41,6 +43,7 @@ xb_clock clk clock_source logic 0 sg13g2_buf_1
 xb_reset rst_n reset_source logic 0 sg13g2_buf_1
 xb_start start start_source logic 0 sg13g2_buf_1
 xb_shift shift shift_source logic 0 sg13g2_buf_1
+xb_pd pd pd_source logic 0 sg13g2_buf_1
 xb_select sel select_source logic 0 sg13g2_buf_1
 xb_wid0 wid0 wid0_source logic 0 sg13g2_buf_1
 xb_wid1 wid1 wid1_source logic 0 sg13g2_buf_1
@@ -51,13 +54,15 @@ xb_we we we_source logic 0 sg13g2_buf_1
 xb_din din din_source logic 0 sg13g2_buf_1
 
 * blocks
-xsensor osc_en ro_n ro_p vdd_sensor 0 inuwel_sensor
-xcounter clk rst_n start shift ro_n ro_p osc_en sdo done sync_n sync_p vdd_counter 0 inuwel_counter
+xsensor osc_en ro_off ro_hold ro_n ro_p vdd_sensor 0 inuwel_sensor
+xcounter clk rst_n start shift ro_n ro_p pd osc_en sdo done sync_n sync_p ro_off ro_hold vdd_counter 0 inuwel_counter
 xdriver sel wid0 wid1 wid2 wid3 wl vdd_driver vsm_driver 0 inuwel_driver
 xarray wl pre_n we din bl blb vsma logic 0 inuwel_array
 xcwire_osc_en osc_en 0 cparasitic c=5f
 xcwire_ro_n ro_n 0 cparasitic c=10f
 xcwire_ro_p ro_p 0 cparasitic c=10f
+xcwire_ro_off ro_off 0 cparasitic c=3f
+xcwire_ro_hold ro_hold 0 cparasitic c=3f
 
 * tester loads on the outputs
 xl_sdo sdo_pad sdo logic 0 sg13g2_buf_1
@@ -65,7 +70,7 @@ xl_done done_pad done logic 0 sg13g2_buf_1
 xl_sync_n sync_n_pad sync_n logic 0 sg13g2_buf_1
 xl_sync_p sync_p_pad sync_p logic 0 sg13g2_buf_1
 
-.tran 10p 90n
+.tran 10p 145n
 .control
 save v(osc_en) i(vsensor) i(vcounter) i(vdriver) i(vdriver_vsm) v(ro_n) v(ro_p) v(wl)
 run

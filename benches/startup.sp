@@ -13,7 +13,7 @@ vsource enable_source 0 pulse(0 {vdd} 1.5n 100p 100p 100n 200n)
 xenable osc_en enable_source vdd vss sg13g2_buf_1
 
 * sensor under test
-xsensor osc_en ro_n ro_p vdd vss inuwel_sensor
+xsensor osc_en vss vss ro_n ro_p vdd vss inuwel_sensor
 
 * counter clock load on each ring
 xsync_n1 sync_n1 ro_n vss vdd vdd vss sg13g2_dfrbpq_1

@@ -8,18 +8,7 @@ set folder $::env(SIGNOFF_DIR)
 set errors 0
 set mid_code 8
 
-# Link the counter's Icarus build into the run folder, because ngspice lowers the case of sim_args paths
-set build [file join $root build inuwel_counter.vvp]
-if {![file exists $build]} {
-    error "there is no Icarus build of the counter $build; run make first"
-}
-file delete [file join $folder counter.vvp]
-file link -symbolic [file join $folder counter.vvp] $build
-set cosim [string map [list {$ROOT/build/inuwel_counter.vvp} ./counter.vvp] [inuwel::read_file [file join $root spice inuwel_counter_cosim.spice]]]
-if {![string match *./counter.vvp* $cosim]} {
-    error "spice/inuwel_counter_cosim.spice does not load \$ROOT/build/inuwel_counter.vvp"
-}
-inuwel::write_file [file join $folder counter_cosim.spice] $cosim
+inuwel::cosim_counter $root $folder
 
 # Circuit shared by both runs
 proc circuit {code} {
@@ -48,13 +37,14 @@ xb_clock clk clock_source logic 0 sg13g2_buf_1
 xb_reset rst_n reset_source logic 0 sg13g2_buf_1
 xb_start start start_source logic 0 sg13g2_buf_1
 xb_shift shift shift_source logic 0 sg13g2_buf_1
+xb_pd pd pd_source logic 0 sg13g2_buf_1
 xb_select sel select_source logic 0 sg13g2_buf_1
 xb_pre pre_n pre_source logic 0 sg13g2_buf_1
 xb_we we we_source logic 0 sg13g2_buf_1
 xb_din din din_source logic 0 sg13g2_buf_1
 
 * controller and monitor row
-xtop clk rst_n start shift sdo done sel wid0 wid1 wid2 wid3 wl sync_n sync_p vdd vsm 0 inuwel_top
+xtop clk rst_n start shift pd sdo done sel wid0 wid1 wid2 wid3 wl sync_n sync_p vdd vsm 0 inuwel_top
 xarray wl pre_n we din bl blb vsma logic 0 inuwel_array
 
 * tester loads on the outputs
@@ -71,14 +61,16 @@ set deck [inuwel::test_header]
 append deck [circuit $mid_code] "
 vclock clock_source 0 pulse(0 {vdd} 4n 100p 100p 3.9n 8n)
 vreset reset_source 0 pwl(0 0 10n 0 10.1n {vdd})
-vstart start_source 0 pwl(0 0 25n 0 25.1n {vdd} 33n {vdd} 33.1n 0)
-vshift shift_source 0 pwl(0 0 225n 0 225.1n {vdd})
+vpd pd_source 0 0
+* Start on the 8th clock after reset, because the counter first wakes the rings.
+vstart start_source 0 pwl(0 0 81n 0 81.1n {vdd} 89n {vdd} 89.1n 0)
+vshift shift_source 0 pwl(0 0 281n 0 281.1n {vdd})
 vselect select_source 0 pwl(0 0 12n 0 12.1n {vdd})
 vpre pre_source 0 {vdd}
 vwe we_source 0 0
 vdin din_source 0 0
 
-.tran 10p 355n
+.tran 10p 411n
 .control
 set wr_singlescale
 set wr_vecnames
@@ -94,10 +86,10 @@ set vdd 1.0
 # Read the 16 bits, one before each shift edge
 set bits {}
 for {set k 0} {$k < 16} {incr k} {
-    set time [expr {226e-9 + 8e-9 * $k}]
+    set time [expr {282e-9 + 8e-9 * $k}]
     lappend bits [inuwel::logic_level [inuwel::value_at [dict get $waves v(sdo)] $time] $vdd]
 }
-if {![inuwel::logic_level [inuwel::value_at [dict get $waves v(done)] 225e-9] $vdd]} {
+if {![inuwel::logic_level [inuwel::value_at [dict get $waves v(done)] 281e-9] $vdd]} {
     puts "done was low when shifting began"
     incr errors
 }
@@ -134,6 +126,7 @@ set deck [inuwel::header]
 append deck [circuit $code] "
 vclock clock_source 0 0
 vreset reset_source 0 0
+vpd pd_source 0 0
 vstart start_source 0 0
 vshift shift_source 0 0
 vselect select_source 0 pwl(0 0 4n 0 4.1n {vdd} 9n {vdd} 9.1n 0 15n 0 15.1n {vdd} 19n {vdd} 19.1n 0 25n 0 25.1n {vdd} 30n {vdd} 30.1n 0 36n 0 36.1n {vdd} 40n {vdd} 40.1n 0)

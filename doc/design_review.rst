@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who saw only the requirements and the plan. A second set of cases (S) came from a later reading of the plan and the specification, and a third (P) from a reading of the landed netlists, testbenches and waveforms. Each finding below gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it.
+The plan was reviewed before any design work by reviewers who saw only the requirements and the plan. A second set of cases (S) came from a later reading of the plan and the specification, and a third (P) from a reading of the landed netlists, testbenches and waveforms. The sensor's power-down changed the architecture, so its plan (doc/notes/power_down.rst) was reviewed on its own before design by a reviewer who saw only the specification and that note (PD). That reviewer's hand runs used a ring of its own making, not the project's rings. Each finding below gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it.
 
 Findings
 --------
@@ -54,7 +54,7 @@ Findings
      - The driver's settling into a full macro row is not stated.
      - medium
      - The datasheet will state settling into 64, 128 and 256-cell rows from a recorded make target.
-     - not built yet (pending)
+     - make settling (doc/settling_record.txt), datasheet
    * - S1
      - The margin rows take VDD from the corner, but the fuse code is fixed while logic may run from 0.95 to 1.05 V, so the worst wl for the trimmed code is never tested.
      - high
@@ -105,6 +105,31 @@ Findings
      - low
      - No change. Every place that quotes the figure names this definition.
      - README, doc/notes/memory.rst
+   * - PD1
+     - The header was sized as one 40 um finger, outside the kit model's 10 um a finger. Drawn in fingers of 10 um, a 0.13 um header of the planned drop leaks about 0.4 uA at ff, 125 C, so the sensor in power-down would draw about 0.26 uA against a 0.3 uA budget and save only 40% (reviewer's hand run).
+     - medium
+     - The header is 60 um by 0.25 um in 6 fingers.
+     - powerdown_current (ff, 125 C)
+   * - PD2
+     - A pd during a measurement dropped osc_en at once. The ring then makes at most one more edge, often a runt, so each ring's synchroniser and clock-gate enable could stay high through power-down and pass ring edges into the cleared count at the next start.
+     - medium
+     - An abort ends like a measurement, the gate first and osc_en 2 clocks later, then ro_hold and ro_off a clock apart. Every accepted start also clears each ring's synchroniser with its ripple count.
+     - logic bench (pd during a measurement, then a measurement after wake)
+   * - PD3
+     - The in-rush into a discharged ring rail had no budget, and a fast header draws about 7 mA for about a nanosecond at ff, -40 C, 1.05 V.
+     - low
+     - The header's gate buffer ends in a weak long-channel nMOS, so the header turns on over several nanoseconds.
+     - powerdown_inrush (ff, -40 C)
+   * - PD4
+     - With the pd synchroniser reset to 0, a reset released with pd high moves the counter to Waking for one clock, so the header pulses on.
+     - low
+     - Both pd synchroniser flops reset to 1.
+     - logic bench (reset with pd held high, ro_off never falls)
+   * - PD5
+     - The wake latency was given as 56 ns, but with pd launched on a clock edge the first start is taken on the 8th edge, and an earlier start is ignored without a flag.
+     - low
+     - The latency is stated as 8 clocks in the note and the datasheet, and the testbenches start on the 8th edge.
+     - logic bench (start on the 7th edge ignored, on the 8th taken), powerdown_wake
 
 Run times (R1)
 --------------

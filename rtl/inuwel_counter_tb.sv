@@ -9,7 +9,8 @@ module inuwel_counter_tb;
     logic shift = 1'b0;
     logic ro_n = 1'b0;
     logic ro_p = 1'b0;
-    logic osc_en, sdo, done, sync_n, sync_p;
+    logic pd = 1'b0;
+    logic osc_en, sdo, done, sync_n, sync_p, ro_off, ro_hold;
 
     realtime period_n = 2.7;
     realtime period_p = 2.9;
@@ -92,7 +93,7 @@ module inuwel_counter_tb;
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
         repeat (3) @(negedge clk);
-        check("unknown outputs after reset", (^{osc_en, sdo, done, sync_n, sync_p}) === 1'bx, 0);
+        check("unknown outputs after reset", (^{osc_en, sdo, done, sync_n, sync_p, ro_off, ro_hold}) === 1'bx, 0);
         check("osc_en after reset", osc_en, 0);
 
         // shift before any measurement

@@ -61,7 +61,7 @@ proc inuwel::replace_card {text card value} {
 }
 
 proc inuwel::number {value what} {
-    if {![string is double -strict $value]} {
+    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
         error "$what '$value' is not a number"
     }
     return $value

@@ -10,10 +10,10 @@ proc inuwel::test_header {} {
     return [header -temp 25 -vdd 1.0 -vsm 1.2]
 }
 
-# Run both rings at the test conditions and measure their frequencies
-proc inuwel::ring_frequencies {name} {
+# Run both rings and measure their frequencies, at the test conditions unless a header is given
+proc inuwel::ring_frequencies {name {header ""}} {
     variable stdcells
-    set deck [test_header]
+    set deck [expr {$header eq "" ? [test_header] : $header}]
     append deck "
 .include $::env(SIGNOFF_NETLIST)
 .include $stdcells
@@ -24,7 +24,7 @@ vdd vdd 0 dc {vdd} pwl(0 0 0.5n {vdd})
 * enable through a kit buffer
 ven en_source 0 pwl(0 0 1.5n 0 1.6n {vdd})
 xbuffer osc_en en_source vdd 0 sg13g2_buf_1
-xsensor osc_en ro_n ro_p vdd 0 inuwel_sensor
+xsensor osc_en 0 0 ro_n ro_p vdd 0 inuwel_sensor
 
 * counter clock loads
 xsync_n1 sync_n1 ro_n 0 vdd vdd 0 sg13g2_dfrbpq_1
@@ -61,4 +61,20 @@ proc inuwel::at_conditions {name temp vdd vsm script} {
     catch {uplevel 1 $script} result options
     array set ::env $saved
     return -options $options $result
+}
+
+# Put the counter's d_cosim subcircuit into the run folder as counter_cosim.spice.
+# Link the Icarus build there too, because ngspice lowers the case of sim_args paths.
+proc inuwel::cosim_counter {root folder} {
+    set build [file join $root build inuwel_counter.vvp]
+    if {![file exists $build]} {
+        error "there is no Icarus build of the counter $build; run make first"
+    }
+    file delete [file join $folder counter.vvp]
+    file link -symbolic [file join $folder counter.vvp] $build
+    set cosim [string map [list {$ROOT/build/inuwel_counter.vvp} ./counter.vvp] [read_file [file join $root spice inuwel_counter_cosim.spice]]]
+    if {![string match *./counter.vvp* $cosim]} {
+        error "spice/inuwel_counter_cosim.spice does not load \$ROOT/build/inuwel_counter.vvp"
+    }
+    write_file [file join $folder counter_cosim.spice] $cosim
 }

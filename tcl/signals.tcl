@@ -160,3 +160,60 @@ proc inuwel::lowest {samples from to} {
     }
     return $lowest
 }
+
+# Time from start until a sampled signal enters a band about its final value for good
+proc inuwel::settle_time {samples start stop final band} {
+    if {$stop <= $start} {
+        error "the window ends at $stop, before it starts at $start"
+    }
+    if {$band <= 0} {
+        error "the band must be above zero, not $band"
+    }
+    set entered {}
+    set previous {}
+    set seen 0
+    foreach sample $samples {
+        if {[llength $sample] != 2 || ![string is double -strict [lindex $sample 0]] || ![string is double -strict [lindex $sample 1]]} {
+            error "the sample '$sample' is not a time and a value"
+        }
+        lassign $sample time value
+        if {$time < $start || $time > $stop} {
+            set previous $sample
+            continue
+        }
+        incr seen
+        set outside [expr {abs($value - $final) > $band}]
+        if {$outside} {
+            set entered {}
+        } elseif {$entered eq {}} {
+            # Interpolate to the band's edge from the sample before, which lay outside it
+            set entered $time
+            if {$previous ne {}} {
+                lassign $previous last_time last_value
+                if {abs($last_value - $final) > $band && $last_time >= $start} {
+                    set edge [expr {$last_value > $final ? $final + $band : $final - $band}]
+                    set entered [expr {$last_time + ($edge - $last_value) * ($time - $last_time) / double($value - $last_value)}]
+                }
+            }
+        }
+        set previous $sample
+    }
+    if {$seen < 2} {
+        error "fewer than two samples lie between $start and $stop"
+    }
+    if {$entered eq {}} {
+        error "the signal has not settled within $band of $final by $stop"
+    }
+    return [expr {$entered - $start}]
+}
+
+# Highest value of a sampled signal inside a window
+proc inuwel::highest {samples from to} {
+    set negated [lmap sample $samples {
+        if {[llength $sample] != 2 || ![string is double -strict [lindex $sample 1]]} {
+            error "the sample '$sample' is not a time and a value"
+        }
+        list [lindex $sample 0] [expr {-[lindex $sample 1]}]
+    }]
+    return [expr {-[lowest $negated $from $to]}]
+}

@@ -117,4 +117,56 @@ test lowest-5 {an empty window fails} -body {
     inuwel::lowest {{0 0} {1e-9 0.1}} 2e-9 3e-9
 } -returnCodes error -match glob -result {*no sample*}
 
+# Sample a first-order step of 100 mV with a 1 ns time constant from 2 ns
+proc exponential {{sign 1}} {
+    set samples {}
+    for {set step 0} {$step <= 1000} {incr step} {
+        set time [expr {$step * 10e-12}]
+        set value [expr {$time < 2e-9 ? 1.0 : 1.0 + $sign * 0.1 * (1.0 - exp(-($time - 2e-9) / 1e-9))}]
+        lappend samples [list $time $value]
+    }
+    return $samples
+}
+
+test settle-1 {a first-order rise settles to 5 mV of 100 mV in three time constants} -body {
+    format %.2f [expr {[inuwel::settle_time [exponential] 2e-9 10e-9 1.1 0.005] * 1e9}]
+} -result 3.00
+
+test settle-2 {a falling step settles in the same time} -body {
+    format %.2f [expr {[inuwel::settle_time [exponential -1] 2e-9 10e-9 0.9 0.005] * 1e9}]
+} -result 3.00
+
+test settle-3 {an overshoot that leaves the band again counts from its return} -body {
+    set samples {{0 1.0} {1e-9 1.2} {2e-9 1.3} {3e-9 1.2} {4e-9 1.2}}
+    format %.2f [expr {[inuwel::settle_time $samples 0 4e-9 1.2 0.05] * 1e9}]
+} -result 2.50
+
+test settle-4 {a signal still outside the band at the end fails} -body {
+    inuwel::settle_time [exponential] 2e-9 4e-9 1.1 0.005
+} -returnCodes error -match glob -result {*not settled*}
+
+test settle-5 {a garbled sample fails} -body {
+    inuwel::settle_time {{0 1.0} {1e-9 x} {2e-9 1.1}} 0 2e-9 1.1 0.005
+} -returnCodes error -match glob -result {*not a time and a value*}
+
+test settle-6 {a window with no samples fails} -body {
+    inuwel::settle_time [exponential] 20e-9 30e-9 1.1 0.005
+} -returnCodes error -match glob -result {*fewer than two samples*}
+
+test highest-1 {the highest sample inside the window wins, not one outside it} -body {
+    inuwel::highest {{0 5.0} {1 2.0} {2 3.0} {3 1.0} {4 9.0}} 0.5 3.5
+} -result 3.0
+
+test highest-2 {a peak at the window's start is found} -body {
+    inuwel::highest {{0 1.0} {1 4.0} {2 3.0} {3 2.0}} 1 3
+} -result 4.0
+
+test highest-3 {negative values keep their sign} -body {
+    inuwel::highest {{0 -3.0} {1 -1.5} {2 -2.0}} 0 2
+} -result -1.5
+
+test highest-4 {a garbled sample fails} -body {
+    inuwel::highest {{0 1.0} {1 x}} 0 1
+} -returnCodes error -match glob -result {*not a time and a value*}
+
 cleanupTests

@@ -12,8 +12,9 @@ rising edge reaches 90 % of VDD about 0.6 ns after osc_en at tt.
 Results
 -------
 
-The table comes from ``signoff sim signoff/dev_sensor.toml startup --corner C``
-(ss 125 C adds ``--at temp=125``). The selectivity below it comes from hand
+The table comes from runs of the startup testbench at each condition, made in a
+configuration that is no longer in the repository, before the rings moved behind
+the power-down header. The selectivity below it comes from hand
 runs with one device type set to its skewed-corner parameters and the other
 left typical.
 
@@ -55,8 +56,8 @@ Operating point fails at ss -40 C
 
 Icarus rejects the kit's cell models
    Icarus stops on the ``ifnone`` specify paths of the kit's Verilog. The
-   Makefile extracts the sg13g2_lgcp_1 module alone into the build folder and
-   compiles it with the kit's UDP file.
+   Makefile extracts the sg13g2_lgcp_1 and sg13g2_buf_1 modules alone into
+   build/kit_cells.v and compiles them with the kit's UDP file.
 
 Cosimulated count 8 too high
    With rst_n released before the first clk edge, Icarus saw no falling edge
@@ -72,3 +73,20 @@ Time reversal error from the Icarus shim
    change most likely made ngspice reject a step that began before the clk input, which
    Icarus had already taken. An output delay of 30 ps keeps that step after
    the input, and the message is gone. The bridges keep their 2 ps delays.
+
+Power-down header
+-----------------
+
+Since the power-down landed, both rings run from a switched rail behind a
+60 um by 0.25 um pMOS header (doc/notes/power_down.rst). In hand runs of the
+sensor alone with a 10 fF load on each output, the header moved both rings
+by about 2.4 % at tt (361.8 MHz against 370.5 MHz without it), drew
+0.15 uA in power-down at ff, 125 C, 1.05 V, and let the switched rail reach
+1 % of VDD 3.4 to 6.6 ns after ro_off fell (ff -40 C to ss -40 C). The
+calibration was run again with the header in place.
+
+Operating point fails at ss -40 C with the header
+   A hand run of the sensor at ss, -40 C with VDD at its full value from the
+   start lost its operating point at the header's gate buffer. The
+   power-down testbench ramps every supply from zero, as the startup
+   testbench does.

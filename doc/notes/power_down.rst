@@ -1,0 +1,98 @@
+Sensor power-down
+=================
+
+The rings run only while the tester measures, so in the field the sensor can be powered down. A pMOS header cuts the rings' supply, a small nMOS holds each ring output low, and the counter runs the sequence from one new input, ``pd``.
+
+Circuit
+-------
+
+Both rings and their output buffers move onto a switched rail (``vring``). The header sits between VDD and ``vring`` with its n-well on VDD. The ring pMOS keep their n-wells on ``vring``, so the rings' subcircuits are unchanged. Each ring output gets an nMOS clamp to VSS, because the counter's synchronisers and clock gates must never see a floating clock. The header's gate is driven by a two-inverter buffer in the sensor whose last nMOS is weak, so the header turns on over several nanoseconds and the in-rush into ``vring`` stays small, while it still turns off quickly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Reason
+   * - header pMOS, VDD to ``vring``
+     - 60u/0.25u in 6 fingers
+     - about 7.5 mV average drop with both rings running at tt, so the counts move about 2%, and about 130 nA of leakage at ff 125 C. The kit's model holds to 10 um a finger, and a 0.13 um header of that drop leaks about 0.4 uA.
+   * - header gate buffer, last nMOS
+     - weak, long channel
+     - the header's gate falls in about 10 ns, so the in-rush into a discharged ``vring`` stays near 1 mA instead of about 7 mA
+   * - clamp nMOS on ``ro_n`` and ``ro_p``
+     - 0.3u/0.13u
+     - holds a node whose driver has no supply, and adds little load to the ring clock
+
+New ports
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Block
+     - Direction
+     - Function
+   * - ``pd``
+     - inuwel_top, inuwel_counter
+     - in, VDD
+     - power-down request, active high, sampled on clk through two flops
+   * - ``ro_off``
+     - counter to sensor
+     - VDD
+     - 1 turns the header off
+   * - ``ro_hold``
+     - counter to sensor
+     - VDD
+     - 1 clamps both ring outputs low
+
+Sequence
+--------
+
+The counter keeps a power state beside its measurement phase: Off (``ro_off`` and ``ro_hold`` high), Waking (``ro_off`` low, ``ro_hold`` high) and On (both low). Reset puts it in Off, and the two flops that synchronise ``pd`` reset to 1, so the header stays off through reset and after it while ``pd`` is high, and the rings are released only after the wake wait, whatever the order of the rails and of ``rst_n``.
+
+1. Entering power-down. When the synchronised ``pd`` is high and no measurement runs, the counter raises ``ro_hold`` and, one clock later, ``ro_off``. If a measurement runs, it is aborted in the order of a normal end: the gate falls at once, ``osc_en`` stays high for 2 more clocks so that each ring's synchroniser empties through its own edges, then ``osc_en`` falls, ``ro_hold`` rises one clock later and ``ro_off`` one clock after that. ``done`` stays low and the shift register keeps what it held.
+2. In power-down, ``start`` is ignored, and ``shift`` still shifts the register.
+3. Leaving power-down. When the synchronised ``pd`` is low, ``ro_off`` falls and the counter waits 4 clocks (32 ns) before it drops ``ro_hold``. A start is accepted from the next clock. With ``osc_en`` low, each ring's idle output is low, so releasing the clamp makes no clock edge.
+4. Every accepted start also clears each ring's synchroniser asynchronously, together with its ripple count, while the gate is low, so a synchroniser left high by any earlier event can never pass an edge ahead of the gate.
+
+With ``pd`` launched on a clock edge, the first start is accepted on the 8th rising clock edge after ``pd`` falls (2 of synchroniser, 1 to drop ``ro_off``, 4 of wait, 1 more), and ``done`` of that measurement rises 24 clocks later, 32 clocks (256 ns) in all. A start that comes earlier is ignored, so the tester waits 8 clocks.
+
+Budgets
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Target
+     - Where it is shown
+   * - sensor current from VDD in power-down, ff 125 C, 1.05 V
+     - at most 0.3 uA (idle without the header about 0.44 uA)
+     - power-down testbench
+   * - peak VDD current into the sensor at wake, ff -40 C, 1.05 V
+     - at most 2 mA
+     - power-down testbench
+   * - ``vring`` within 1% of VDD after ``ro_off`` falls, ss -40 C, 0.95 V
+     - at most 10 ns, against the 32 ns wait
+     - power-down testbench
+   * - counts of the first measurement after wake against the ring edges in each synchronised gate
+     - equal
+     - power-down testbench
+   * - first measurement after wake against a later one
+     - within one count
+     - power-down testbench
+   * - time from ``pd`` falling to ``done`` of the first measurement
+     - 32 clocks (256 ns)
+     - power-down testbench
+   * - count shift from the header at tt
+     - about 2%, taken up by rerunning the calibration
+     - ``make calibrate``
+
+Tests
+-----
+
+The power-down testbench runs the sensor as transistors with the counter's RTL in Icarus (as the system testbench does). It holds ``pd`` high long enough to measure the sensor's current, drops ``pd``, starts a measurement on the first clock that accepts it, shifts the counts out and compares them with the ring edges, then measures again. The SystemVerilog logic testbench checks the sequence itself: start ignored in power-down and while waking, ``pd`` during a measurement followed by a measurement after wake whose counts equal the ring edges, reset with ``pd`` held high (``ro_off`` never falls), reset while waking, and ``ro_hold`` released exactly 4 clocks after ``ro_off`` falls.
+
+The plan was reviewed before design by a reviewer who saw only the specification and this note. The findings and their fixes are rows PD1 to PD5 of doc/design_review.rst.
