@@ -23,16 +23,7 @@ xb_hold ro_hold hold_source logic 0 sg13g2_buf_1
 xb_enable osc_en enable_source logic 0 sg13g2_buf_1
 xsensor osc_en ro_off ro_hold ro_n ro_p vdd_sensor 0 inuwel_sensor
 
-* counter clock pins on each ring
-xsync_n1 sync_n1 ro_n 0 logic logic 0 sg13g2_dfrbpq_1
-xsync_n2 sync_n2 ro_n 0 logic logic 0 sg13g2_dfrbpq_1
-xgate_n gated_n ro_n 0 logic 0 sg13g2_lgcp_1
-xwire_n ro_n 0 cparasitic c=10f
-xsync_p1 sync_p1 ro_p 0 logic logic 0 sg13g2_dfrbpq_1
-xsync_p2 sync_p2 ro_p 0 logic logic 0 sg13g2_dfrbpq_1
-xgate_p gated_p ro_p 0 logic 0 sg13g2_lgcp_1
-xwire_p ro_p 0 cparasitic c=10f
-
+[inuwel::ring_loads logic]
 .tran 1n 2u
 .control
 save i(vsensor) v(xsensor.vring) v(ro_n) v(ro_p)

@@ -72,9 +72,17 @@ wrdata wake.txt v(pd) v(ro_off) v(ro_hold) v(xsensor.vring) v(ro_n) v(ro_p) v(sy
 inuwel::simulate wake $deck
 set waves [inuwel::read_waves [file join $folder wake.txt]]
 
+# Take edges only once the supplies are up, because the kit buffers' outputs bump past half VDD during the ramp
+proc edges {signal direction} {
+    lmap time [inuwel::crossings [dict get $::waves $signal] $::half $direction] {
+        if {$time < 1e-9} continue
+        set time
+    }
+}
+
 # Find the sequence's edges, each of which must come exactly once
 foreach {name signal direction} {pd_low v(pd) fall off_low v(ro_off) fall hold_low v(ro_hold) fall done_high v(done) rise} {
-    set times [inuwel::crossings [dict get $waves $signal] $half $direction]
+    set times [edges $signal $direction]
     if {[llength $times] != 1} {
         error "$signal changed [llength $times] times in the $direction direction, not once"
     }
@@ -95,7 +103,7 @@ if {[catch {inuwel::settle_time $vring $off_low $hold_low $vdd [expr {0.01 * $vd
     incr errors
 }
 set inrush [inuwel::highest [dict get $waves sensor_ma] $off_low $hold_low]
-puts [format "switched rail within 1%% in %.2f ns, peak current %.3f mA" [expr {$rail_settle * 1e9}] $inrush]
+puts [format "switched rail within 1%% in %.2f ns, peak current %.1f uA" [expr {$rail_settle * 1e9}] [expr {$inrush * 1e3}]]
 
 # Check that the ring outputs stayed low while clamped
 foreach ring {n p} {
@@ -113,16 +121,16 @@ for {set k 0} {$k < 16} {incr k} {
 }
 lassign [inuwel::decode_counts $bits] n_count p_count
 foreach ring {n p} count [list $n_count $p_count] {
-    set opens [inuwel::crossings [dict get $waves v(sync_$ring)] $half rise]
-    set closes [inuwel::crossings [dict get $waves v(sync_$ring)] $half fall]
+    set opens [edges v(sync_$ring) rise]
+    set closes [edges v(sync_$ring) fall]
     if {[llength $opens] != 1 || [llength $closes] != 1} {
         puts "sync_$ring rose [llength $opens] and fell [llength $closes] times, not once each"
         incr errors
         continue
     }
-    set edges [inuwel::count_between [inuwel::crossings [dict get $waves v(ro_$ring)] $half rise] [lindex $opens 0] [lindex $closes 0]]
-    puts "ring $ring: shifted count $count, edges in the synchronised gate $edges"
-    if {$count != $edges} {
+    set passed [inuwel::count_between [edges v(ro_$ring) rise] [lindex $opens 0] [lindex $closes 0]]
+    puts "ring $ring: shifted count $count, edges in the synchronised gate $passed"
+    if {$count != $passed} {
         incr errors
     }
 }
@@ -130,7 +138,7 @@ foreach ring {n p} count [list $n_count $p_count] {
 inuwel::report [dict create \
     errors $errors \
     rail_settle_ns [expr {$rail_settle * 1e9}] \
-    inrush_ma $inrush \
+    inrush_ua [expr {$inrush * 1e3}] \
     wake_to_done_ns [expr {($done_high - $pd_low) * 1e9}] \
     count_n $n_count \
     count_p $p_count]

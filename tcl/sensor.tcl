@@ -26,16 +26,7 @@ ven en_source 0 pwl(0 0 1.5n 0 1.6n {vdd})
 xbuffer osc_en en_source vdd 0 sg13g2_buf_1
 xsensor osc_en 0 0 ro_n ro_p vdd 0 inuwel_sensor
 
-* counter clock loads
-xsync_n1 sync_n1 ro_n 0 vdd vdd 0 sg13g2_dfrbpq_1
-xsync_n2 sync_n2 ro_n 0 vdd vdd 0 sg13g2_dfrbpq_1
-xgate_n gated_n ro_n 0 vdd 0 sg13g2_lgcp_1
-xwire_n ro_n 0 cparasitic c=10f
-xsync_p1 sync_p1 ro_p 0 vdd vdd 0 sg13g2_dfrbpq_1
-xsync_p2 sync_p2 ro_p 0 vdd vdd 0 sg13g2_dfrbpq_1
-xgate_p gated_p ro_p 0 vdd 0 sg13g2_lgcp_1
-xwire_p ro_p 0 cparasitic c=10f
-
+[ring_loads vdd]
 .tran 5p 45n
 .control
 save v(ro_n) v(ro_p)
@@ -47,6 +38,18 @@ meas tran period_p trig v(ro_p) val=\$&half rise=3 targ v(ro_p) val=\$&half rise
 "
     set log [simulate $name $deck]
     return [dict create f_n_hz [expr {6.0 / [value $log period_n]}] f_p_hz [expr {6.0 / [value $log period_p]}]]
+}
+
+# Counter clock pins and wire on each ring output, powered from a given supply node
+proc inuwel::ring_loads {supply} {
+    set text "* counter clock loads\n"
+    foreach ring {n p} {
+        append text "xsync_${ring}1 sync_${ring}1 ro_$ring 0 $supply $supply 0 sg13g2_dfrbpq_1\n"
+        append text "xsync_${ring}2 sync_${ring}2 ro_$ring 0 $supply $supply 0 sg13g2_dfrbpq_1\n"
+        append text "xgate_$ring gated_$ring ro_$ring 0 $supply 0 sg13g2_lgcp_1\n"
+        append text "xwire_$ring ro_$ring 0 cparasitic c=10f\n"
+    }
+    return $text
 }
 
 # Run a script with the header's temperature and supplies replaced, then restore them

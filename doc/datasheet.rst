@@ -1,0 +1,158 @@
+INUWEL datasheet
+================
+
+INUWEL sets the level of a selected SRAM word line between the 1.0 V logic rail (VDD) and the 1.2 V array rail (VSM) in 16 steps, on IHP SG13G2. The pull-up is a ratio of fifteen equal pMOS units, each sourced from VDD or from VSM, so the level follows process and temperature only to second order. A process sensor of two ring oscillators is counted at test, you map the two counts to a 4-bit fuse code with ``inuwel::fuse_code``, and the fuses hold that code for the life of the part.
+
+Every figure in this datasheet names its run and its view. "CI run" is the last run of ``.ci/run`` on a clean clone (``signoff run signoff/inuwel.toml`` and ``signoff run signoff/inuwel_driver.toml``). "Extracted" means the drawn driver with its Magic capacitance extraction, "schematic" the hand-written netlist with estimated wire loads, and "model" the Verilog-A model in model/inuwel.va.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDD
+     - supply
+     - 1.0 V (0.95 to 1.05 V)
+     - logic, sensor, counter, low rail of the driver
+   * - VSM
+     - supply
+     - 1.2 V (1.14 to 1.26 V)
+     - high rail of the driver and n-well of every driver pMOS
+   * - VSS
+     - ground
+     -
+     -
+   * - clk
+     - in
+     - VDD
+     - bench clock, 125 MHz (8 ns)
+   * - rst_n
+     - in
+     - VDD
+     - asynchronous reset, active low, released on clk
+   * - start
+     - in
+     - VDD
+     - starts a measurement, sampled on clk
+   * - shift
+     - in
+     - VDD
+     - shifts the count register by one bit a clock
+   * - pd
+     - in
+     - VDD
+     - sensor power-down request, active high
+   * - sdo
+     - out
+     - VDD
+     - serial counts, ring n first, MSB first
+   * - done
+     - out
+     - VDD
+     - counts held and ready to shift
+   * - sync_n, sync_p
+     - out
+     - VDD
+     - each ring's synchronised gate, for test observation
+   * - sel
+     - in
+     - VDD
+     - word-line select
+   * - wid[3:0]
+     - in
+     - VDD
+     - fuse code, wid[k] moves 2^k units from VDD to VSM
+   * - wl
+     - out
+     - 0 to VSM
+     - word line
+
+Operation
+---------
+
+**Select.** With sel low, wl is held at VSS. When sel rises, the pull-down lets go and the 15 enabled units pull wl to its level. Code 0 gives VDD, code 15 gives VSM, and the steps between are 12 to 15 mV at nominal supplies. wl settles to within 5 mV of its level in 1.4 ns into the 16-cell monitor row at ss, -40 C (system testbench, CI run, extracted driver). Longer rows take longer, as the table below gives for the far end of a row with 0.5 fF of wire a cell (``make settling``, doc/settling_record.txt, ss, -40 C, VDD 0.95 V, VSM 1.14 V, extracted driver).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells in the row
+     - Settling to 5 mV, code 8
+     - Settling to 5 mV, code 15
+   * - 64
+     - 1.91 ns
+     - 1.78 ns
+   * - 128
+     - 2.58 ns
+     - 2.36 ns
+   * - 256
+     - 3.96 ns
+     - 3.55 ns
+
+**Measurement.** Raise start for one clock. The counter raises the rings' enable, waits 4 clocks, opens a gate of exactly 16 clocks (128 ns), waits 4 more clocks, copies both counts into the shift register and raises done, 24 clocks after start. Each count is the number of ring rising edges that arrive while that ring's synchronised gate (sync_n, sync_p) is high, and a count that wrapped reads 255. Then hold shift high for 16 clocks and sample sdo before each rising clk edge. A start during a measurement is ignored, and shift before done shifts out zeros.
+
+.. image:: ring_counts.png
+
+Trim
+----
+
+Trim each part once at test, at 25 C with VDD 1.0 V and VSM 1.2 V:
+
+1. Hold rst_n low over at least one rising clk edge, then release it with pd low. The counter wakes the rings first and takes a start from the 10th rising clk edge after rst_n rises.
+2. Raise start, wait for done, and shift the 16 bits out.
+3. Call ``inuwel::fuse_code n_count p_count`` (package ``inuwel`` in tcl/), and blow its result into wid[3:0].
+
+The procedure raises an error for a missing or non-integer count, a count of 0 or 255, a count outside the calibrated range and an n/p ratio outside its calibrated range, so that a defective part is never trimmed. Its coefficients come from ``make calibrate`` (doc/calibration_record.txt). The code then holds over temperature and supply.
+
+Rail order
+----------
+
+Every driver pMOS has its n-well on VSM, so VSM must rise before VDD and fall after it, and VDD must never exceed VSM by more than 0.3 V. While VDD is below about 0.5 V, a detector on VSM deselects the row and holds wl low. With sel low, wl stays below 100 mV in either rail order and with VDD off (figure in the table below).
+
+Sensor power-down
+-----------------
+
+Raise pd to power the rings down. The counter clamps both ring outputs low and then opens the header in the rings' supply, one clock later. A measurement that runs is ended first in the order of a normal end, and its counts are dropped (done stays low). In power-down start is ignored, and shift still shifts the register.
+
+Lower pd to wake the rings. The header closes, the counter waits 4 clocks for the switched rail and then releases the clamps. With pd changed just after a clk edge, the counter takes a start on the 8th rising clk edge after pd falls, and a start before that is ignored. Reset also leaves the sensor powered down, and its synchroniser adds 2 clocks, so after reset the first start is taken on the 10th rising clk edge after rst_n rises. The counts of a measurement started at once are valid.
+
+Electrical characteristics
+--------------------------
+
+Minimum and maximum are over the five corners of the specification (tt, ss at -40 C and 0.95 V, ff at -40 C and 1.05 V, sf, fs) and each row's own temperatures and supplies. Typical is tt, 25 C, VDD 1.0 V, VSM 1.2 V.
+
+ELECTRICAL_TABLE
+
+Level before and after trim
+---------------------------
+
+The target level of a corner is the 25 C, nominal-supply level of the code that the calibration picked for it. Before trim is the level at the code that typical silicon takes, after trim the level at the corner's fused code, both against that target (system testbench and calibration, CI run, extracted driver).
+
+TRIM_TABLE
+
+.. image:: level_curves.png
+
+Cell margins
+------------
+
+The read static noise margin is Seevinck's square on the monitor cell with its bit lines held by the precharge devices, at VSM 1.14 V, and the write margin is the bit-line trip voltage. Both are judged with the code that the rings give at test, at -40 and 125 C and VDD 0.95 and 1.05 V, for every code that either ring phase can give. The curves compare the trimmed codes with the best fixed code and with the code of typical silicon (margins testbench, CI run, extracted driver, schematic cells).
+
+.. image:: margins.png
+
+Model
+-----
+
+model/inuwel.va gives the word-line level as a function of code, VDD and VSM, and each ring's count over the gate as a function of nMOS and pMOS strength, temperature and VDD. Compile it with ``make model`` and load build/model/inuwel.osdi into ngspice. Its level parameters are fitted to the driver at two codes at each corner, and its ring coefficients over the five corners, three temperatures and three supplies (doc/ring_fit_record.txt). Use ``make ring-fit`` to fit them again after a change to the rings.
+
+MODEL_TABLE
+
+Layout
+------
+
+The driver with its level shifters is drawn by layout/inuwel_driver.py from the kit's cells (60.6 um by 64.0 um, 111 devices). The 30 units sit in one n-well on VSM with a dummy at each end, and each leg's two twins share a centroid.
+
+.. image:: inuwel_driver_layout.png

@@ -8,8 +8,10 @@ INUWEL is a word-line underdrive controller for the SRAM of an automotive microc
  start ---->+-----------+  osc_en  +----------------+     |
  clk ------>|  counter  |--------->|  sensor        |     |
  rst_n ---->|  (SV RTL, |<---------|  ro_n, ro_p    |     |
- shift ---->|  kit      |  ro_n,   +----------------+     |
- sdo <------|  cells)   |  ro_p                           |
+ shift ---->|  kit      |  ro_n,   |  behind a      |     |
+ pd ------->|  cells)   |  ro_p,   |  power header  |     |
+ sdo <------|           |  ro_off, +----------------+     |
+            |           |  ro_hold                        |
  done <-----+-----------+                                 |
                                                           |
  sel ------>+--------------------------------------------+|
@@ -76,7 +78,7 @@ The trim pays for itself in the worst case. The table gives the lower of the two
 
 ## Getting started
 
-You need the tools of the IHP SG13G2 open PDK flow on the machine (ngspice 45, Yosys with read_slang, Icarus Verilog, KLayout, and Magic and netgen for signoff's extraction) with the PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges the project. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the tools of the IHP SG13G2 open PDK flow on the machine (ngspice 45, OpenVAF, Yosys with read_slang, Icarus Verilog, KLayout, the OpenROAD flow scripts under `$FLOW_HOME`, and Magic and netgen for signoff's extraction) with the PDK under `$PDK_ROOT`, gnuplot for the datasheet curves, and `signoff`, the sign-off command that judges the project. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Run the main job at the typical corner (measure both rings, shift the counts out, trim, drive the word line, then write and read the monitor row):
 
@@ -86,18 +88,31 @@ Run the tests (the Tcl unit tests, the counter's RTL testbench, the own rule che
 
     make test
 
-`make layout` draws the driver into build/layout/inuwel_driver.gds with KLayout, and `make screenshot` renders doc/inuwel_driver_layout.png from it. `make calibrate` repeats the calibration sweep at the five corners and rewrites `tcl/calibration.tcl`, which `inuwel::fuse_code` reads. `make crossings` runs each block's shortest testbench at the crossings of the ranges and rewrites doc/crossings.rst (about 40 minutes on 8 cores).
+doc/datasheet.rst is the user guide: pins, operation and timing, the trim procedure, the rail order, the sensor's power-down and the electrical table.
+
+The other targets write records that are too long for CI, and each rewrites a committed file:
+
+| Target | What it runs | What it rewrites |
+|---|---|---|
+| `make layout`, `make screenshot` | the driver's KLayout script | build/layout/inuwel_driver.gds, doc/inuwel_driver_layout.png |
+| `make model` | OpenVAF on model/inuwel.va | build/model/inuwel.osdi |
+| `make ring-fit` | the rings testbench at 5 corners, 3 temperatures and 3 supplies, then a fit | model/ring_fit.vams, doc/ring_fit_record.txt |
+| `make calibrate` | the calibration sweep at the five corners | tcl/calibration.tcl, doc/calibration_record.txt |
+| `make settling` | word-line settling into 64, 128 and 256-cell rows at ss, -40 C | doc/settling_record.txt |
+| `make plots` | gnuplot on the last `signoff run` and the ring fit record | doc/level_curves.png, doc/margins.png, doc/ring_counts.png |
+| `make crossings` | each block's shortest testbench at the crossings of the ranges (about 40 minutes on 8 cores) | doc/crossings.rst |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block (inuwel_array.spice is typed out by scripts/array_netlist.tcl) |
+| model/ | the Verilog-A model and its generated ring coefficients |
 | layout/ | the KLayout script that draws the driver, its picture script and the own rule check |
-| rtl/ | the counter in SystemVerilog and its testbench |
+| rtl/ | the counter in SystemVerilog, its testbench, the logic testbench and the reset test |
 | benches/ | ngspice decks and Tcl command testbenches |
 | tcl/ | the `inuwel` Tcl package (trim, measurements, simulation helpers) |
-| scripts/ | synthesis, netlist conversion, calibration and crossing scripts |
+| scripts/ | synthesis, netlist conversion, calibration, ring fit, settling, crossing and plot scripts |
 | signoff/ | the sign-off configurations (inuwel.toml for the whole design, inuwel_driver.toml for the drawn driver), the locked limits and the pending list |
 | tests/ | Tcl tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | design review, design notes and records |
+| doc/ | datasheet, design review, design notes and records |
