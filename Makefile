@@ -14,7 +14,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 DRIVER_GDS := $(BUILD)/layout/inuwel_driver.gds
 MODEL_OSDI := $(BUILD)/model/inuwel.osdi
 
-.PHONY: all counter counter-tb model layout rules screenshot run test calibrate crossings settling ring-fit plots clean
+.PHONY: all counter counter-tb model layout rules screenshot run test calibrate crossings settling ring-fit calibration-check model-curves plots clean
 
 all: counter spice/inuwel_array.spice layout model
 
@@ -103,6 +103,14 @@ crossings: all
 ring-fit: all
 	tclsh scripts/fit_rings.tcl
 	$(MAKE) model
+
+# model level curves over temperature and both supply ranges, rewrites doc/model_curves_record.txt
+model-curves: all
+	tclsh scripts/model_curves.tcl
+
+# fuse codes over a fine grid of process and temperature from the model, rewrites doc/calibration_check.txt
+calibration-check: all
+	tclsh scripts/calibration_check.tcl
 
 # datasheet curves from the last signoff run of signoff/inuwel.toml and the ring fit record
 plots:

@@ -7,18 +7,11 @@ set vdd [inuwel::number $env(SIGNOFF_VDD) VDD]
 set vsm [inuwel::number $env(SIGNOFF_VSM) VSM]
 set temp [inuwel::number $env(SIGNOFF_TEMP) temperature]
 lassign [inuwel::strengths $env(SIGNOFF_PROCESS)] n_strength p_strength
-set fit_codes {5 10}
 set codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
 set transistors "[inuwel::header]\n.include $env(SIGNOFF_NETLIST)\n.include $inuwel::stdcells\n"
 
 # Fit the level equation to the driver at two codes
-set log [inuwel::simulate model_fit "$transistors[inuwel::code_deck $fit_codes]"]
-lassign [inuwel::code_results $log 2] fit_levels fit_currents
-lassign $fit_codes code_a code_b
-lassign $fit_levels level_a level_b
-lassign [inuwel::fit_level $code_a [expr {$level_a / 1e3}] $code_b [expr {$level_b / 1e3}] $vdd $vsm] vt0 gamma fit_residual
-set beta [inuwel::model_beta $code_b [expr {$level_b / 1e3}] [expr {[lindex $fit_currents 1] / 1e6}] $vdd $vsm $vt0 $gamma]
-puts [format "fit at codes %s: vt0 %.1f mV, gamma %.4f, beta %.2f uA/V2, %.3f mV left" $fit_codes [expr {$vt0 * 1e3}] $gamma [expr {$beta * 1e6}] $fit_residual]
+lassign [inuwel::fit_driver $transistors $vdd $vsm] vt0 gamma beta fit_residual
 
 # Run the driver at every code
 set log [inuwel::simulate model_transistors "$transistors[inuwel::code_deck $codes]"]
@@ -26,16 +19,7 @@ lassign [inuwel::code_results $log 16] transistor_levels transistor_currents
 
 # Run the model at every code and the ring counts of the model
 set deck "[inuwel::header]
-.model driver_model inuwel_level vt0=$vt0 gamma=$gamma beta=$beta
-.model ring_model inuwel_rings n_strength=$n_strength p_strength=$p_strength
-vdd vdd 0 {vdd}
-vsm vsm 0 {vsm}
-vsel sel 0 {vdd}
-vw0 wid0 0 0
-vw1 wid1 0 0
-vw2 wid2 0 0
-vw3 wid3 0 0
-ndriver sel wid0 wid1 wid2 wid3 wl vdd vsm 0 driver_model
+[inuwel::model_driver $vt0 $gamma $beta].model ring_model inuwel_rings n_strength=$n_strength p_strength=$p_strength
 nrings count_n count_p vdd 0 ring_model
 .control
 "

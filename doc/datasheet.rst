@@ -116,23 +116,191 @@ Every driver pMOS has its n-well on VSM, so VSM must rise before VDD and fall af
 Sensor power-down
 -----------------
 
-Raise pd to power the rings down. The counter clamps both ring outputs low and then opens the header in the rings' supply, one clock later. A measurement that runs is ended first in the order of a normal end, and its counts are dropped (done stays low). In power-down start is ignored, and shift still shifts the register.
+Raise pd to power the rings down. The counter clamps both ring outputs low and, one clock later, turns off the header in the rings' supply. A measurement that runs is ended first in the order of a normal end, and its counts are dropped (done stays low). In power-down start is ignored, and shift still shifts the register.
 
-Lower pd to wake the rings. The header closes, the counter waits 4 clocks for the switched rail and then releases the clamps. With pd changed just after a clk edge, the counter takes a start on the 8th rising clk edge after pd falls, and a start before that is ignored. Reset also leaves the sensor powered down, and its synchroniser adds 2 clocks, so after reset the first start is taken on the 10th rising clk edge after rst_n rises. The counts of a measurement started at once are valid.
+Lower pd to wake the rings. The header turns on, the counter waits 4 clocks for the switched rail and then releases the clamps. With pd changed just after a clk edge, the counter takes a start on the 8th rising clk edge after pd falls, and a start before that is ignored. Reset also leaves the sensor powered down, and its synchroniser adds 2 clocks, so after reset the first start is taken on the 10th rising clk edge after rst_n rises. The counts of a measurement started at once are valid.
 
 Electrical characteristics
 --------------------------
 
 Minimum and maximum are over the five corners of the specification (tt, ss at -40 C and 0.95 V, ff at -40 C and 1.05 V, sf, fs) and each row's own temperatures and supplies. Typical is tt, 25 C, VDD 1.0 V, VSM 1.2 V.
 
-ELECTRICAL_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Minimum
+     - Typical
+     - Maximum
+     - Conditions
+     - Run and view
+   * - Word-line level span, code 15 less code 0
+     -
+     - 200.0 mV
+     -
+     - tt, nominal supplies
+     - level, CI run, extracted
+   * - Span over both supply ranges
+     - 90 mV
+     -
+     - 310 mV
+     - every corner, -40 to 125 C, VDD 0.95 to 1.05 V, VSM 1.14 to 1.26 V
+     - make model-curves, model fitted to the extracted driver
+   * - Largest step between codes
+     -
+     - 15.4 mV
+     -
+     - tt, nominal supplies
+     - level, CI run, extracted
+   * - Smallest step between codes
+     -
+     - 11.7 mV
+     -
+     - tt, nominal supplies
+     - level, CI run, extracted
+   * - Level against typical, every code
+     -
+     - 0 mV
+     - 1.08 mV
+     - nominal supplies, -40 to 125 C (worst ff, 125 C)
+     - level, CI run, extracted
+   * - Level sigma under mismatch, code 8
+     -
+     - 0.22 mV
+     -
+     - tt, 30 samples
+     - mismatch, CI run, extracted
+   * - Current from VSM into VDD, worst code
+     - 43.9 uA
+     - 44.7 uA
+     - 86.3 uA
+     - ff, -40 and 125 C, VDD 0.95 and 1.05 V, VSM 1.26 V (typical: tt, code 8)
+     - crowbar and power, CI run, extracted
+   * - wl settling to 5 mV into the 16-cell row
+     - 0.87 ns
+     - 1.15 ns
+     - 1.43 ns
+     - from sel at half VDD (worst ss)
+     - system, CI run, extracted
+   * - wl dip below ground at select
+     - 106.0 mV
+     - 120.6 mV
+     - 154.7 mV
+     - worst ff
+     - system, CI run, extracted
+   * - wl with sel low through power-up
+     - 49.0 mV
+     -
+     - 87.6 mV
+     - either rail order and VDD off, -40 and 125 C (worst sf, 125 C)
+     - powerup, CI run, extracted
+   * - Read SNM, trimmed code, VSM 1.14 V
+     - 201.7 mV
+     -
+     - 277.6 mV
+     - -40 and 125 C, VDD 0.95 and 1.05 V (worst fs, 125 C)
+     - margins, CI run, extracted driver, schematic cells
+   * - Write trip, trimmed code, VSM 1.14 V
+     - 234.3 mV
+     -
+     - 332.0 mV
+     - same (worst ff, -40 C)
+     - margins, CI run, extracted driver, schematic cells
+   * - Sensor, counter and driver current during a measurement
+     -
+     - 315.9 uA
+     -
+     - tt, wl selected at code 8 (rings 114.2, counter 112.2, driver 89.5 uA)
+     - power, CI run, extracted driver, schematic rings, counter as kit cells
+   * - Ring frequency
+     -
+     - 360.0 and 360.8 MHz
+     -
+     - tt, during a measurement (ro_n and ro_p)
+     - power, CI run, schematic
+   * - Ring count over the 128 ns gate
+     - 26.8
+     - 46.0 and 46.1
+     - 70.2
+     - every corner, -40 to 125 C, VDD 0.95 to 1.05 V
+     - make ring-fit, schematic
+   * - Ring start-up after osc_en
+     - 2.46 ns
+     - 4.06 ns
+     - 7.77 ns
+     - osc_en 1 ns after VDD, so the switched rail is still rising (worst ss)
+     - startup, CI run, schematic
+   * - Sensor current in power-down
+     -
+     -
+     - 154.4 nA
+     - ff, 125 C, VDD 1.05 V, after 1.5 us in power-down
+     - leakage, CI run, schematic
+   * - Peak sensor current at wake
+     -
+     -
+     - 40.3 uA
+     - ff, -40 C, VDD 1.05 V, switched rail discharged
+     - powerdown, CI run, schematic
+   * - Switched rail within 1% of VDD after ro_off falls
+     - 1.47 ns
+     - 2.20 ns
+     - 6.62 ns
+     - tt, ss and ff, rail discharged (worst ss)
+     - powerdown, CI run, schematic
+   * - pd falling to done of the first measurement
+     -
+     - 255.6 ns
+     -
+     - start on the 8th clock (32 clocks in all)
+     - powerdown, CI run, schematic sensor, counter RTL
+   * - Counter setup and hold slack, 5% derate
+     -
+     -
+     -
+     - 0.47 ns setup and 0.12 ns hold, worst of the slow and fast Liberty corners, 0 routing violations
+     - flow, CI run, routed counter
 
 Level before and after trim
 ---------------------------
 
 The target level of a corner is the 25 C, nominal-supply level of the code that the calibration picked for it. Before trim is the level at the code that typical silicon takes, after trim the level at the corner's fused code, both against that target (system testbench and calibration, CI run, extracted driver).
 
-TRIM_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Counts shifted out
+     - Fused code
+     - Error before trim
+     - Error after trim
+   * - tt
+     - 46 and 46
+     - 10
+     - 0 mV
+     - 0 mV
+   * - ss
+     - 33 and 33
+     - 13
+     - -24.6 mV
+     - 12.0 mV
+   * - ff
+     - 61 and 63
+     - 7
+     - 39.0 mV
+     - 0 mV
+   * - sf
+     - 43 and 50
+     - 14
+     - -60.9 mV
+     - -11.8 mV
+   * - fs
+     - 49 and 41
+     - 4
+     - 66.0 mV
+     - -14.0 mV
+
+The trim cuts the worst level error from 66.0 mV to 14.0 mV. What it buys in the cell margins is shown below: the lower of the read SNM less 120 mV and the write trip less 150 mV is at least 81.7 mV with the trimmed codes, against 72.0 mV with the best fixed code (11) and 71.8 mV with the typical code (10).
 
 .. image:: level_curves.png
 
@@ -148,7 +316,57 @@ Model
 
 model/inuwel.va gives the word-line level as a function of code, VDD and VSM, and each ring's count over the gate as a function of nMOS and pMOS strength, temperature and VDD. Compile it with ``make model`` and load build/model/inuwel.osdi into ngspice. Its level parameters are fitted to the driver at two codes at each corner, and its ring coefficients over the five corners, three temperatures and three supplies (doc/ring_fit_record.txt). Use ``make ring-fit`` to fit them again after a change to the rings.
 
-MODEL_TABLE
+The table gives the fitted parameters and the model's worst level error over the 16 codes at each corner's own temperature and supplies, and each ring's count from the transistors and from the model (model testbench, CI run, extracted driver, schematic rings). vt0 and gamma move the curve in nearly the same way, so only their pair is meaningful.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vt0
+     - gamma
+     - beta (uA/V2)
+     - Level error
+     - ro_n count, rings / model
+     - ro_p count, rings / model
+   * - tt
+     - 363.2 mV
+     - 0.050
+     - 78.1
+     - 0.02 mV
+     - 46.0 / 45.9
+     - 46.1 / 46.3
+   * - ss
+     - 419.9 mV
+     - 0.130
+     - 91.0
+     - 0.02 mV
+     - 26.8 / 27.0
+     - 26.8 / 26.9
+   * - ff
+     - 315.6 mV
+     - -0.006
+     - 95.5
+     - 0.01 mV
+     - 67.8 / 68.0
+     - 69.3 / 69.6
+   * - sf
+     - 343.9 mV
+     - 0.024
+     - 80.8
+     - 0.02 mV
+     - 42.6 / 42.5
+     - 50.3 / 50.4
+   * - fs
+     - 382.2 mV
+     - 0.076
+     - 76.2
+     - 0.01 mV
+     - 48.8 / 48.6
+     - 41.6 / 41.9
+
+``make model-curves`` fits the model at each corner and at -40, 25 and 125 C with nominal supplies and runs it over VDD 0.95 to 1.05 V and VSM 1.14 to 1.26 V (doc/model_curves_record.txt). The span follows the rail gap, from 90 mV at VDD 1.05 V and VSM 1.14 V to 310 mV at VDD 0.95 V and VSM 1.26 V. The steps scale with it, from 5.6 mV at the narrowest gap to 26.9 mV at the widest (ss, -40 C), so the 20 mV step of the specification, which is stated at nominal supplies, is exceeded at the widest gap. The model's fit left at most 0.025 mV at the two fit codes.
+
+``make calibration-check`` maps the model's counts over a grid of nMOS and pMOS strength from -1.2 to 1.2 in steps of 0.1, at -40, 25 and 125 C, through ``inuwel::fuse_code`` (doc/calibration_check.txt). No part inside the five corners is refused at any of the three temperatures. At 25 C, 121 of the 625 grid points can be fused a code more than one away from the code of their nearest counts when each ring reads one count off, because one count of ro_n moves the code by 0.81 and one of ro_p by 0.58. The margin rows judge every code that either ring phase gives at the five corners.
 
 Layout
 ------

@@ -39,7 +39,7 @@ Findings
      - A missing rail leaves the driver forward-biased or selected, and a VSM kit cell abutting a VDD cell shorts the rails.
      - high
      - The rail order is stated (VSM first up and last down). A VDD-loss detector on VSM deselects the sel shifter and turns on a second wl pull-down. VSM kit cells get an n-well island of their own in the layout.
-     - powerup bench (own row powerup_wl), layout not drawn yet
+     - powerup bench (own row powerup_wl), LVS of the drawn driver
    * - R6
      - Clamping to 0 to 15 turns a dead or saturated ring into a valid code.
      - medium
@@ -49,7 +49,7 @@ Findings
      - A synchronous 8-bit count can't meet the ring period in the slow Liberty.
      - medium
      - The ripple counter of R2, whose longest ring-rate path is one toggle stage.
-     - flow bench, not built yet (pending)
+     - flow_setup and flow_hold (benches/flow.tcl)
    * - R8
      - The driver's settling into a full macro row is not stated.
      - medium
@@ -134,34 +134,55 @@ Findings
 Run times (R1)
 --------------
 
-These are the wall times of the single-threaded ngspice runs inside ``signoff run signoff/inuwel.toml`` on 8 cores, taken from the run folders' file times in the last ``.ci/run``, with the driver extracted and the rings loaded by the counter's clock pins. Each run had a core of its own, so the wall time stands for its CPU time. Run A now takes more than one and a half times the plan's estimate. It grew when the kit cells that load each ring and buffer the counter's outputs were added and the driver was extracted, and the two causes were not timed apart. The bench keeps its ``minutes = 25``.
+These are the wall times of the single-threaded ngspice runs inside ``signoff run signoff/inuwel.toml`` on 8 cores, taken from the run folders' file times in a ``.ci/run``, with the driver extracted and the rings loaded by the counter's clock pins. Each run had a core of its own, so the wall time stands for its CPU time, except that eight runs shared the 8 cores with Icarus and the flow. Run A and the power run now take more than one and a half times the plan's estimate. Run A grew when the kit cells that load each ring and buffer the counter's outputs were added and the driver was extracted, and again when the counter began to wake the rings after reset, which added 56 ns to run A (411 ns) and 55 ns to the power run (145 ns). Those causes were not timed apart. Run A keeps its ``minutes = 25`` and the power run now has ``minutes = 30``, so the power run uses 79% of its limit.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Estimate in the plan
-     - Measured (first cut, schematic)
-     - Measured (extracted driver)
-   * - system, run A at tt (counter in Icarus, 355 ns)
+     - First cut, schematic
+     - Extracted driver
+     - With the power-down
+   * - system, run A at tt (counter in Icarus)
      - about 6 min
      - 450 s
      - 780 s
+     - 945 s
    * - system, run B at tt (write and read, 43 ns)
      - about 4 min
      - 37 s
      - 51 s
+     - 72 s
    * - system, run A at ff
      - about 6 min
      - 554 s
      - 916 s
+     - 1122 s
    * - system, run B at ff
      - about 4 min
      - 41 s
      - 62 s
-   * - power at tt (counter as 172 kit cells, 90 ns)
+     - 55 s
+   * - power at tt (counter as 172 kit cells)
      - about 13 min
      - 680 s
      - 802 s
+     - 1418 s
+   * - powerdown at tt, ss and ff (sensor, counter in Icarus, 500 ns)
+     -
+     -
+     -
+     - 381, 272 and 495 s
+   * - model at tt, 16 codes of the driver
+     - under 1 min
+     -
+     -
+     - 21 s
+   * - flow (counter through the OpenROAD flow, 2 threads)
+     -
+     -
+     -
+     - 126 s
 
-``.ci/run`` on a clean clone with an empty HOME (package install, build, layout, tests, the own rule check and ``signoff run`` on both configurations, with both planted faults, on 8 cores) took 20 min 51 s of wall time and 113 min 50 s of user CPU time.
+``.ci/run`` on a clean clone with ../shared beside it and an empty HOME (package install, build, layout, tests, the own rule check, ``signoff run`` on both configurations with all four planted faults, and ``make plots``, on 8 cores) took 30 min 48 s of wall time and 175 min 12 s of user CPU time, against the 30 minutes that CI aims at. The run before the model, the logic and the power-down landed took 20 min 51 s and 113 min 50 s.

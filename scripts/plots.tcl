@@ -111,7 +111,7 @@ inuwel::write_file [file join $data rings.dat] "[join $lines \n]\n"
 
 # Draw the curves
 set script [string map [list @DATA@ $data @DOC@ [file join $root doc] @FIXED@ $fixed_code @TYPICAL@ $typical_code] {
-set terminal pngcairo size 640,440 font "sans,10"
+set terminal pngcairo size 640,440 font "sans,10" noenhanced
 set grid
 set key outside right
 
@@ -136,6 +136,7 @@ set xtics ("tt" 0, "ss" 1, "ff" 2, "sf" 3, "fs" 4)
 set xlabel "corner"
 set key bottom right inside
 unset title
+set yrange [100:*]
 set ylabel "worst read SNM (mV)"
 plot "@DATA@/margins.dat" using 1:3 with linespoints title "trimmed", \
      "" using 1:4 with linespoints title "code @FIXED@ (fixed)", \
@@ -149,6 +150,7 @@ plot "@DATA@/margins.dat" using 1:6 with linespoints title "trimmed", \
 unset multiplot
 
 set output "@DOC@/ring_counts.png"
+set autoscale y
 set xrange [-0.5:4.5]
 set ylabel "count over 128 ns"
 set key outside right

@@ -130,8 +130,49 @@ proc inuwel::strengths {process} {
     return [dict get $strengths $process]
 }
 
+# Fit the level equation to the driver at codes 5 and 10, from a deck head that loads the kit and the cells.
+# Return vt0 (V), gamma, beta (A/V^2) and the error left at the two codes (mV).
+proc inuwel::fit_driver {head vdd vsm} {
+    set codes {5 10}
+    set log [simulate model_fit "$head[code_deck $codes]"]
+    lassign [code_results $log 2] levels currents
+    lassign $levels level_a level_b
+    lassign [fit_level 5 [expr {$level_a / 1e3}] 10 [expr {$level_b / 1e3}] $vdd $vsm] vt0 gamma residual
+    set beta [model_beta 10 [expr {$level_b / 1e3}] [expr {[lindex $currents 1] / 1e6}] $vdd $vsm $vt0 $gamma]
+    puts [format "fit at codes 5 and 10: vt0 %.1f mV, gamma %.4f, beta %.2f uA/V2, %.3f mV left" [expr {$vt0 * 1e3}] $gamma [expr {$beta * 1e6}] $residual]
+    return [list $vt0 $gamma $beta $residual]
+}
+
+# Model driver selected on supplies of its own, its fuse sources vw0 to vw3 at 0 for alter
+proc inuwel::model_driver {vt0 gamma beta} {
+    return ".model driver_model inuwel_level vt0=$vt0 gamma=$gamma beta=$beta
+vdd vdd 0 {vdd}
+vsm vsm 0 {vsm}
+vsel sel 0 {vdd}
+vw0 wid0 0 0
+vw1 wid1 0 0
+vw2 wid2 0 0
+vw3 wid3 0 0
+ndriver sel wid0 wid1 wid2 wid3 wl vdd vsm 0 driver_model
+"
+}
+
 # Ring counts of the behavioural model at a list of points {process temp vdd}, from one ngspice run
 proc inuwel::model_counts {points {folder ""}} {
+    if {![llength $points]} {
+        error "no points to evaluate"
+    }
+    set processes [lsort -unique [lmap point $points {lindex $point 0}]]
+    set strengths [lmap process $processes {strengths $process}]
+    set conditions [lmap point $points {lrange $point 1 2}]
+    set results [ring_model_counts $strengths $conditions $folder]
+    lmap point $points result $results {
+        lindex $result [lsearch -exact $processes [lindex $point 0]]
+    }
+}
+
+# Counts {n p} of the model for every pair of strengths {n p} at every condition {temp vdd}
+proc inuwel::ring_model_counts {strengths conditions {folder ""}} {
     variable here
     set osdi [file join [file dirname $here] build model inuwel.osdi]
     if {![file exists $osdi]} {
@@ -140,28 +181,33 @@ proc inuwel::model_counts {points {folder ""}} {
     if {$folder eq ""} {
         set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [pwd]}]
     }
-    if {![llength $points]} {
+    if {![llength $strengths] || ![llength $conditions]} {
         error "no points to evaluate"
     }
 
-    # One instance a process, one operating point a temperature and supply
+    # One instance a pair of strengths, one operating point a condition
     set deck "* model_counts\nvdd vdd 0 1.0\n"
-    set processes [lsort -unique [lmap point $points {lindex $point 0}]]
-    foreach process $processes {
-        lassign [strengths $process] n_strength p_strength
-        append deck ".model rings_$process inuwel_rings n_strength=$n_strength p_strength=$p_strength\n"
-        append deck "nrings_$process count_n_$process count_p_$process vdd 0 rings_$process\n"
+    set index 0
+    foreach pair $strengths {
+        lassign $pair n_strength p_strength
+        number $n_strength "nMOS strength"
+        number $p_strength "pMOS strength"
+        append deck ".model rings_$index inuwel_rings n_strength=$n_strength p_strength=$p_strength\n"
+        append deck "nrings_$index count_n_$index count_p_$index vdd 0 rings_$index\n"
+        incr index
     }
     append deck ".control\npre_osdi $osdi\n"
-    set index 0
-    foreach point $points {
-        lassign $point process temp vdd
+    set step 0
+    foreach condition $conditions {
+        lassign $condition temp vdd
         number $temp temperature
         number $vdd VDD
         append deck "option temp=$temp\nalter vdd dc=$vdd\nop\n"
-        append deck "let count_n = v(count_n_$process)\nlet count_p = v(count_p_$process)\n"
-        append deck "echo point${index}_n = \$&count_n\necho point${index}_p = \$&count_p\n"
-        incr index
+        for {set index 0} {$index < [llength $strengths]} {incr index} {
+            append deck "let count = v(count_n_$index)\necho c${step}_${index}_n = \$&count\n"
+            append deck "let count = v(count_p_$index)\necho c${step}_${index}_p = \$&count\n"
+        }
+        incr step
     }
     append deck ".endc\n.end\n"
 
@@ -175,11 +221,24 @@ proc inuwel::model_counts {points {folder ""}} {
     if {[llength $problems]} {
         error "ngspice failed on the model counts ([lindex $problems 0])"
     }
-    set counts {}
-    for {set index 0} {$index < [llength $points]} {incr index} {
-        lappend counts [list [value $log point${index}_n] [value $log point${index}_p]]
+    set found [values $log]
+    set results {}
+    for {set step 0} {$step < [llength $conditions]} {incr step} {
+        set row {}
+        for {set index 0} {$index < [llength $strengths]} {incr index} {
+            set pair {}
+            foreach ring {n p} {
+                set key c${step}_${index}_$ring
+                if {![dict exists $found $key]} {
+                    error "the model run prints no count $key"
+                }
+                lappend pair [dict get $found $key]
+            }
+            lappend row $pair
+        }
+        lappend results $row
     }
-    return $counts
+    return $results
 }
 
 # Least-squares coefficients of a linear model, from rows of terms and their values

@@ -132,4 +132,38 @@ test fit-5 {a garbled value fails} -body {
     inuwel::least_squares {{1 0} {1 1} {1 2}} {1 2x 3}
 } -returnCodes error -match glob -result {*not a number*}
 
+# Read the fitted tt frequencies from the model's include file
+proc fitted {name} {
+    set text [inuwel::read_file [file join [file dirname [file dirname [file normalize [info script]]]] model ring_fit.vams]]
+    regexp -line "^`define $name (\\S+)" $text -> value
+    return $value
+}
+
+test counts-1 {at tt, 25 C and 1.0 V each count is the fitted frequency times 128 ns} -body {
+    set folder [tcltest::makeDirectory model_counts]
+    lassign [lindex [inuwel::model_counts {{tt 25 1.0}} $folder] 0] n p
+    list [format %.3f [expr {$n / ([fitted RING_N_F0] * 128e-9)}]] [format %.3f [expr {$p / ([fitted RING_P_F0] * 128e-9)}]]
+} -result {1.000 1.000}
+
+test counts-2 {slow nMOS lowers the n count and fast pMOS raises the p count, and fs the other way} -body {
+    set folder [tcltest::makeDirectory model_counts]
+    lassign [inuwel::model_counts {{tt 25 1.0} {sf 25 1.0} {fs 25 1.0}} $folder] typical slow_fast fast_slow
+    list [expr {[lindex $slow_fast 0] < [lindex $typical 0]}] [expr {[lindex $slow_fast 1] > [lindex $typical 1]}] \
+        [expr {[lindex $fast_slow 0] > [lindex $typical 0]}] [expr {[lindex $fast_slow 1] < [lindex $typical 1]}]
+} -result {1 1 1 1}
+
+test counts-3 {a higher VDD gives more counts} -body {
+    set folder [tcltest::makeDirectory model_counts]
+    lassign [inuwel::model_counts {{tt 25 0.95} {tt 25 1.05}} $folder] low high
+    expr {[lindex $high 0] > [lindex $low 0] && [lindex $high 1] > [lindex $low 1]}
+} -result 1
+
+test counts-4 {a garbled temperature fails} -body {
+    inuwel::model_counts {{tt 2x5 1.0}} [tcltest::makeDirectory model_counts]
+} -returnCodes error -match glob -result {*not a number*}
+
+test counts-5 {an unknown process fails} -body {
+    inuwel::model_counts {{nokit 25 1.0}} [tcltest::makeDirectory model_counts]
+} -returnCodes error -match glob -result {*not one of*}
+
 cleanupTests

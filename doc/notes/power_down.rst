@@ -80,9 +80,6 @@ Budgets
    * - counts of the first measurement after wake against the ring edges in each synchronised gate
      - equal
      - power-down testbench
-   * - first measurement after wake against a later one
-     - within one count
-     - power-down testbench
    * - time from ``pd`` falling to ``done`` of the first measurement
      - 32 clocks (256 ns)
      - power-down testbench
@@ -93,6 +90,6 @@ Budgets
 Tests
 -----
 
-The power-down testbench runs the sensor as transistors with the counter's RTL in Icarus (as the system testbench does). It holds ``pd`` high long enough to measure the sensor's current, drops ``pd``, starts a measurement on the first clock that accepts it, shifts the counts out and compares them with the ring edges, then measures again. The SystemVerilog logic testbench checks the sequence itself: start ignored in power-down and while waking, ``pd`` during a measurement followed by a measurement after wake whose counts equal the ring edges, reset with ``pd`` held high (``ro_off`` never falls), reset while waking, and ``ro_hold`` released exactly 4 clocks after ``ro_off`` falls.
+Two testbenches show the sequence on transistors. The leakage testbench holds the sensor in power-down for 2 us and takes its current from VDD over the last 0.5 us. The power-down testbench runs the sensor with the counter's RTL in Icarus (as the system testbench does), with the switched rail discharged at the start. It resets the counter with ``pd`` high, drops ``pd``, starts a measurement on the 8th clock, shifts the counts out and compares them with the ring edges in each synchronised gate. It also times the switched rail to 1% of VDD, which must come before the clamps let go, takes the peak current into the sensor while the rail charges, and checks that the ring outputs stay low while clamped. A second measurement was planned to show that the first one after wake is not disturbed, but the rail settles in under 7 ns against the 32 ns wait, and the run time of a second measurement (about 4 more minutes a corner) was not spent. The SystemVerilog logic testbench checks the sequence itself: start ignored in power-down and while waking, ``pd`` during a measurement followed by a measurement after wake whose counts equal the ring edges, reset with ``pd`` held high (``ro_off`` never falls), reset while waking, and ``ro_hold`` released exactly 4 clocks after ``ro_off`` falls.
 
 The plan was reviewed before design by a reviewer who saw only the specification and this note. The findings and their fixes are rows PD1 to PD5 of doc/design_review.rst.

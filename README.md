@@ -34,22 +34,33 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this repo
 | largest step | at most 20 mV | 15.4 mV | tt | extracted driver |
 | smallest step (monotonic) | at least 0.1 mV | 11.7 mV | tt | extracted driver |
 | current from VSM into VDD, worst code | at most 150 uA | 86.3 uA | ff, -40 C, VDD 0.95 V | extracted driver |
-| read static noise margin, trimmed code, VSM 1.14 V | at least 120 mV | 202.7 mV | ff, 125 C | extracted driver, schematic cells |
-| write trip, trimmed code, VSM 1.14 V | at least 150 mV | 237.7 mV | fs, -40 C | extracted driver, schematic cells |
-| sensor, counter and driver current | at most 500 uA | 307.5 uA (rings 118.5, counter 99.5, driver 89.5) | tt | extracted driver, schematic rings, counter as kit cells |
+| read static noise margin, trimmed code, VSM 1.14 V | at least 120 mV | 201.7 mV | fs, 125 C | extracted driver, schematic cells |
+| write trip, trimmed code, VSM 1.14 V | at least 150 mV | 234.3 mV | ff, -40 C | extracted driver, schematic cells |
+| sensor, counter and driver current | at most 500 uA | 315.9 uA (rings 114.2, counter 112.2, driver 89.5) | tt | extracted driver, schematic rings, counter as kit cells |
 | whole circuit, errors (measure, trim, write and read) | 0 | 0 at every corner | tt, ss, ff, sf, fs | extracted driver, schematic rest, counter RTL |
-| ring start-up after osc_en | at most 10 ns | 3.3 ns | ss | schematic |
+| ring start-up after osc_en | at most 10 ns | 7.8 ns | ss | schematic |
+| model against transistors, word-line level, every code | at most 5 mV | 0.02 mV | tt | model, extracted driver |
+| model's ring counts against the rings (own row) | at most 3% | 0.55% | fs | model, schematic rings |
+| counter logic testbench, failures | 0 | 0 (45 ring corners from the model) | | RTL, model |
+| counter reset test, unknown outputs | 0 | 0 | | RTL |
+| counter flow, routing violations | 0 | 0 | slow and fast Liberty | routed counter |
+| counter flow, setup slack with 5% derate | at least 0 ns | 0.47 ns | slow and fast Liberty | routed counter |
+| counter flow, hold slack with 5% derate | at least 0 ns | 0.12 ns | slow and fast Liberty | routed counter |
 | word line with sel low through power-up (own row) | at most 100 mV | 87.6 mV | sf, 125 C | extracted driver |
 | word line's dip below ground at select (own row) | at most 300 mV | 154.7 mV | ff | extracted driver |
+| sensor current in power-down (own row) | at most 300 nA | 154.4 nA | ff, 125 C | schematic sensor |
+| peak sensor current at wake (own row) | at most 2000 uA | 40.3 uA | ff, -40 C | schematic sensor |
+| switched rail within 1% after the header turns on (own row) | at most 10 ns | 6.6 ns | ss | schematic sensor |
+| pd falling to done of the first measurement (own row) | at most 260 ns | 255.6 ns | tt | schematic sensor, counter RTL |
+| power-down and wake, errors (own row) | 0 | 0 | tt, ss, ff | schematic sensor, counter RTL |
 | level sigma under mismatch, code 8 (stretch) | at most 3 mV | 0.22 mV | tt, 30 samples | extracted driver |
 | span of the drawn driver alone (own row, signoff/inuwel_driver.toml) | at least 150 mV | 200.0 mV | tt | extracted driver |
 | DRC (kit deck), LVS (Magic and netgen) of the drawn driver | 0 errors, match | 0, match (111 devices) | | layout |
 | LU.b and wide-metal spacing, own check (`make rules`) | 0 violations | 0 (farthest N+ 11.9 um from a tie) | | layout |
-| Verilog-A model against transistors | at most 5 mV | not built | | |
-| counter logic bench and reset test | 0 | not built | | |
-| counter flow: routing, setup and hold slack | 0, at least 0 ns | not built | | |
 
-The read SNM is Seevinck's square with the bit lines held by the precharge devices, not clamped at VSMA, which reads 2 to 4 mV higher (doc/notes/memory.rst). The margin rows judge every code that either ring phase can give (both rounded counts of each ring) at VDD 0.95 V and 1.05 V. The planted faults are caught in the same run: a VDD twin unit sourced from VSM in schematic and layout alike fails level_monotonic, and a unit drain left off wl in the layout fails LVS. Each block's shortest testbench was also run once at the crossings of the ranges (ss cold at low supply, ff hot at low supply, and the widest and narrowest rail gap at sf and fs, both temperatures), outside CI, and every row held there except the span and step rows, which are stated at nominal supplies only (doc/crossings.rst).
+Both configurations ended in SIGNOFF PASS, and `signoff/pending` holds no row. The ring start-up row grew from 3.3 ns to 7.8 ns when the rings moved behind the power-down header. The startup testbench raises osc_en 1 ns after VDD, while the header's weak gate buffer is still turning the switched rail on. A hand run of the same deck at ss with osc_en 30 ns after VDD, when the rail stood at 0.95 V, gave 3.4 ns, which is the case in operation, because the counter raises osc_en only after the wake wait. The testbench was left as it is.
+
+The read SNM is Seevinck's square with the bit lines held by the precharge devices, not clamped at VSMA, which reads 2 to 4 mV higher (doc/notes/memory.rst). The margin rows judge every code that either ring phase can give (both rounded counts of each ring) at VDD 0.95 V and 1.05 V. The planted faults are caught in the same run: a VDD twin unit sourced from VSM in schematic and layout alike fails level_monotonic, the fuse pins of legs 1 and 2 swapped at their level shifters fail model_agreement, a count cleared on the first enabled ring edge fails logic_bench, and a unit drain left off wl in the layout fails LVS. Each block's shortest testbench was also run once at the crossings of the ranges (ss cold at low supply, ff hot at low supply, and the widest and narrowest rail gap at sf and fs, both temperatures), outside CI, and every row held there except the span and step rows, which are stated at nominal supplies only (doc/crossings.rst).
 
 ## Trim
 
@@ -57,24 +68,26 @@ At test the rings are counted at 25 C, VDD 1.0 V and VSM 1.2 V, and `inuwel::fus
 
 | Corner | n count | p count | Code | Level error before trim | Level error after trim |
 |---|---|---|---|---|---|
-| tt | 47 | 48 | 10 | 0 mV | 0 mV |
-| ss | 34 | 34 | 13 | -24.6 mV | 11.9 mV |
-| ff | 63 | 64 | 7 | 39.0 mV | 0 mV |
-| sf | 44 | 52 | 15 | -60.9 mV | 0 mV |
-| fs | 50 | 43 | 5 | 66.0 mV | 0 mV |
+| tt | 46 | 46 | 10 | 0 mV | 0 mV |
+| ss | 33 | 33 | 13 | -24.6 mV | 12.0 mV |
+| ff | 61 | 63 | 7 | 39.0 mV | 0 mV |
+| sf | 43 | 50 | 14 | -60.9 mV | -11.8 mV |
+| fs | 49 | 41 | 4 | 66.0 mV | -14.0 mV |
 
-The counts and codes are those that the system testbench shifted out and mapped at each corner in the CI run. "Before trim" is the level at the code that typical silicon takes (10), and "after trim" the level at the corner's fused code, both against the corner's target. The margins testbench also prints the level error of the worst code that either ring phase can give (level_error_after_mv), between -14.0 mV (fs) and 13.2 mV (ff) in the CI run.
+The counts and codes are those that the system testbench shifted out and mapped at each corner in the CI run. "Before trim" is the level at the code that typical silicon takes (10), and "after trim" the level at the corner's fused code, both against the corner's target. The margins testbench also prints the level error of the worst code that either ring phase can give (level_error_after_mv), between -14.0 mV (fs) and 12.5 mV (tt) in the CI run. At fs the shifted counts (49 and 41) give code 4 where the calibration's counts (48.75 and 41.64) give code 5, which is the phase effect that the margin rows judge.
 
 The trim pays for itself in the worst case. The table gives the lower of the two margins over their limits (read SNM less 120 mV, write trip less 150 mV), worst over -40 and 125 C and VDD 0.95 and 1.05 V at VSM 1.14 V, from the margins testbench in the CI run (extracted driver). "Trimmed" takes every code that either ring phase gives, "fixed" is the best single code for every corner (11), and "typical" is the code of typical silicon (10).
 
 | Corner | Trimmed | Fixed code 11 | Typical code 10 |
 |---|---|---|---|
-| tt | 99.2 mV | 97.1 mV | 99.2 mV |
+| tt | 97.1 mV | 97.1 mV | 99.2 mV |
 | ss | 113.4 mV | 113.9 mV | 106.0 mV |
-| ff | 82.7 mV | 76.8 mV | 78.7 mV |
+| ff | 84.3 mV | 76.8 mV | 78.7 mV |
 | sf | 113.9 mV | 83.2 mV | 71.8 mV |
-| fs | 83.7 mV | 72.0 mV | 73.9 mV |
-| worst | 82.7 mV | 72.0 mV | 71.8 mV |
+| fs | 81.7 mV | 72.0 mV | 73.9 mV |
+| worst | 81.7 mV | 72.0 mV | 71.8 mV |
+
+The model's own records, `make model-curves` and `make calibration-check`, are described in doc/datasheet.rst with their results.
 
 ## Getting started
 
@@ -98,6 +111,8 @@ The other targets write records that are too long for CI, and each rewrites a co
 | `make model` | OpenVAF on model/inuwel.va | build/model/inuwel.osdi |
 | `make ring-fit` | the rings testbench at 5 corners, 3 temperatures and 3 supplies, then a fit | model/ring_fit.vams, doc/ring_fit_record.txt |
 | `make calibrate` | the calibration sweep at the five corners | tcl/calibration.tcl, doc/calibration_record.txt |
+| `make model-curves` | the model, fitted to the driver at each corner and temperature, over both supply ranges | doc/model_curves_record.txt |
+| `make calibration-check` | `inuwel::fuse_code` on the model's counts over a fine grid of process and temperature | doc/calibration_check.txt |
 | `make settling` | word-line settling into 64, 128 and 256-cell rows at ss, -40 C | doc/settling_record.txt |
 | `make plots` | gnuplot on the last `signoff run` and the ring fit record | doc/level_curves.png, doc/margins.png, doc/ring_counts.png |
 | `make crossings` | each block's shortest testbench at the crossings of the ranges (about 40 minutes on 8 cores) | doc/crossings.rst |
