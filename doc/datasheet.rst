@@ -255,10 +255,10 @@ Minimum and maximum are over the five corners of the specification (tt, ss at -4
      - start on the 8th clock (32 clocks in all)
      - powerdown, CI run, schematic sensor, counter RTL
    * - Counter setup and hold slack, 5% derate
+     - 0.47 ns setup, 0.12 ns hold
      -
      -
-     -
-     - 0.47 ns setup and 0.12 ns hold, worst of the slow and fast Liberty corners, 0 routing violations
+     - worst of the slow and fast Liberty corners, clk 8 ns, ring clocks 1.65 and 1.58 ns, 0 routing violations
      - flow, CI run, routed counter
 
 Level before and after trim

@@ -93,3 +93,24 @@ Tests
 Two testbenches show the sequence on transistors. The leakage testbench holds the sensor in power-down for 2 us and takes its current from VDD over the last 0.5 us. The power-down testbench runs the sensor with the counter's RTL in Icarus (as the system testbench does), with the switched rail discharged at the start. It resets the counter with ``pd`` high, drops ``pd``, starts a measurement on the 8th clock, shifts the counts out and compares them with the ring edges in each synchronised gate. It also times the switched rail to 1% of VDD, which must come before the clamps let go, takes the peak current into the sensor while the rail charges, and checks that the ring outputs stay low while clamped. A second measurement was planned to show that the first one after wake is not disturbed, but the rail settles in under 7 ns against the 32 ns wait, and the run time of a second measurement (about 4 more minutes a corner) was not spent. The SystemVerilog logic testbench checks the sequence itself: start ignored in power-down and while waking, ``pd`` during a measurement followed by a measurement after wake whose counts equal the ring edges, reset with ``pd`` held high (``ro_off`` never falls), reset while waking, and ``ro_hold`` released exactly 4 clocks after ``ro_off`` falls.
 
 The plan was reviewed before design by a reviewer who saw only the specification and this note. The findings and their fixes are rows PD1 to PD5 of doc/design_review.rst.
+
+Failures met
+------------
+
+Operating point lost at ss, -40 C
+   With VDD at its full value from the start, the operating point of the
+   sensor failed at the header's gate buffer at ss, -40 C. Both power-down
+   testbenches ramp every supply from zero in 0.5 ns.
+
+Output edges counted during the ramp
+   At ss the kit buffers that load done and sync_n and sync_p rose past half
+   of the final VDD for about 30 ps while VDD ramped, so the testbench saw done
+   rise twice and each synchronised gate open twice. The testbench now takes
+   edges only from 1 ns on.
+
+Leakage current still settling
+   At tt the switched rail still drifted by 6.7 mV in the last 0.5 us of a
+   2 us power-down, because the leakage that charges it is below 1 nA. The
+   current is defined as the average over that window, the drift is printed
+   beside it, and the row judges it at ff, 125 C, where the rail has settled
+   (drift below 1 uV).

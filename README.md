@@ -1,6 +1,6 @@
 # INUWEL
 
-INUWEL is a word-line underdrive controller for the SRAM of an automotive microcontroller on IHP SG13G2. It sets the level of a selected word line between the 1.0 V logic rail (VDD) and the 1.2 V array rail (VSM) in 16 steps. A ratioed pull-up of fifteen equal pMOS units, each sourced from VDD or from VSM, sets the level, so the level is a ratio of matched devices and tracks process and temperature. A process sensor (an nMOS-weighted and a pMOS-weighted ring oscillator) is counted at test by a SystemVerilog counter, a Tcl procedure maps the two counts to a 4-bit fuse code, and the fuses hold that code for the life of the part.
+INUWEL is a word-line underdrive controller for the SRAM of an automotive microcontroller on IHP SG13G2. It sets the level of a selected word line between the 1.0 V logic rail (VDD) and the 1.2 V array rail (VSM) in 16 steps. A ratioed pull-up of fifteen equal pMOS units, each sourced from VDD or from VSM, sets the level, so the level is a ratio of matched devices and tracks process and temperature. A process sensor (an nMOS-weighted and a pMOS-weighted ring oscillator) is counted at test by a SystemVerilog counter, a Tcl procedure maps the two counts to a 4-bit fuse code, and the fuses hold that code for the life of the part. Outside test the rings can be powered down through pd. A Verilog-A model (model/inuwel.va) gives the word-line level against code and supplies and both ring counts against process, temperature and VDD, for simulations of a larger system.
 
 ```
           VDD 1.0 V                                   VSM 1.2 V
