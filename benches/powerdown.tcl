@@ -73,16 +73,11 @@ inuwel::simulate wake $deck
 set waves [inuwel::read_waves [file join $folder wake.txt]]
 
 # Take edges only once the supplies are up, because the kit buffers' outputs bump past half VDD during the ramp
-proc edges {signal direction} {
-    lmap time [inuwel::crossings [dict get $::waves $signal] $::half $direction] {
-        if {$time < 1e-9} continue
-        set time
-    }
-}
+set edges_from 1e-9
 
 # Find the sequence's edges, each of which must come exactly once
 foreach {name signal direction} {pd_low v(pd) fall off_low v(ro_off) fall hold_low v(ro_hold) fall done_high v(done) rise} {
-    set times [edges $signal $direction]
+    set times [inuwel::crossings_from [dict get $waves $signal] $half $direction $edges_from]
     if {[llength $times] != 1} {
         error "$signal changed [llength $times] times in the $direction direction, not once"
     }
@@ -115,20 +110,15 @@ foreach ring {n p} {
 }
 
 # Read the 16 bits, one before each shift edge, and compare with the ring edges in each synchronised gate
-set bits {}
-for {set k 0} {$k < 16} {incr k} {
-    lappend bits [inuwel::logic_level [inuwel::value_at [dict get $waves v(sdo)] [expr {$shift_from + 1e-9 + 8e-9 * $k}]] $vdd]
-}
-lassign [inuwel::decode_counts $bits] n_count p_count
+lassign [inuwel::shifted_counts [dict get $waves v(sdo)] [expr {$shift_from + 1e-9}] 8e-9 $vdd] n_count p_count
 foreach ring {n p} count [list $n_count $p_count] {
-    set opens [edges v(sync_$ring) rise]
-    set closes [edges v(sync_$ring) fall]
-    if {[llength $opens] != 1 || [llength $closes] != 1} {
-        puts "sync_$ring rose [llength $opens] and fell [llength $closes] times, not once each"
+    try {
+        set passed [inuwel::gated_edges [dict get $waves v(ro_$ring)] [dict get $waves v(sync_$ring)] $half $edges_from]
+    } trap {INUWEL GATE} message {
+        puts "sync_$ring $message"
         incr errors
         continue
     }
-    set passed [inuwel::count_between [edges v(ro_$ring) rise] [lindex $opens 0] [lindex $closes 0]]
     puts "ring $ring: shifted count $count, edges in the synchronised gate $passed"
     if {$count != $passed} {
         incr errors

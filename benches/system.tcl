@@ -84,28 +84,21 @@ set waves [inuwel::read_waves [file join $folder measure.txt]]
 set vdd 1.0
 
 # Read the 16 bits, one before each shift edge
-set bits {}
-for {set k 0} {$k < 16} {incr k} {
-    set time [expr {282e-9 + 8e-9 * $k}]
-    lappend bits [inuwel::logic_level [inuwel::value_at [dict get $waves v(sdo)] $time] $vdd]
-}
 if {![inuwel::logic_level [inuwel::value_at [dict get $waves v(done)] 281e-9] $vdd]} {
     puts "done was low when shifting began"
     incr errors
 }
-lassign [inuwel::decode_counts $bits] n_count p_count
+lassign [inuwel::shifted_counts [dict get $waves v(sdo)] 282e-9 8e-9 $vdd] n_count p_count
 
 # Count ring edges while each synchronised gate is high
 foreach ring {n p} count [list $n_count $p_count] {
-    set opens [inuwel::crossings [dict get $waves v(sync_$ring)] [expr {$vdd / 2}] rise]
-    set closes [inuwel::crossings [dict get $waves v(sync_$ring)] [expr {$vdd / 2}] fall]
-    if {[llength $opens] != 1 || [llength $closes] != 1} {
-        puts "sync_$ring rose [llength $opens] and fell [llength $closes] times, not once each"
+    try {
+        set expected [inuwel::gated_edges [dict get $waves v(xtop.ro_$ring)] [dict get $waves v(sync_$ring)] [expr {$vdd / 2}] 0]
+    } trap {INUWEL GATE} message {
+        puts "sync_$ring $message"
         incr errors
         continue
     }
-    set edges [inuwel::crossings [dict get $waves v(xtop.ro_$ring)] [expr {$vdd / 2}] rise]
-    set expected [inuwel::count_between $edges [lindex $opens 0] [lindex $closes 0]]
     puts "ring $ring: shifted count $count, edges in the synchronised gate $expected"
     if {$count != $expected} {
         incr errors

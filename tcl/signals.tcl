@@ -217,3 +217,30 @@ proc inuwel::highest {samples from to} {
     }]
     return [expr {-[lowest $negated $from $to]}]
 }
+
+# Crossings from a given time on
+proc inuwel::crossings_from {samples threshold direction from} {
+    lmap time [crossings $samples $threshold $direction] {
+        if {$time < $from} continue
+        set time
+    }
+}
+
+# Ring rising edges while a synchronised gate is high, which must open and close once, from a given time on
+proc inuwel::gated_edges {ring sync threshold from} {
+    set opens [crossings_from $sync $threshold rise $from]
+    set closes [crossings_from $sync $threshold fall $from]
+    if {[llength $opens] != 1 || [llength $closes] != 1} {
+        return -code error -errorcode {INUWEL GATE} "rose [llength $opens] and fell [llength $closes] times, not once each"
+    }
+    return [count_between [crossings_from $ring $threshold rise $from] [lindex $opens 0] [lindex $closes 0]]
+}
+
+# Both counts from sdo, sampled once a clock period from the first bit's time
+proc inuwel::shifted_counts {sdo first period supply} {
+    set bits {}
+    for {set k 0} {$k < 16} {incr k} {
+        lappend bits [logic_level [value_at $sdo [expr {$first + $period * $k}]] $supply]
+    }
+    return [decode_counts $bits]
+}

@@ -169,4 +169,57 @@ test highest-4 {a garbled sample fails} -body {
     inuwel::highest {{0 1.0} {1 x}} 0 1
 } -returnCodes error -match glob -result {*not a time and a value*}
 
+# Build a two-level waveform from a list of {time level} steps with 10 ps edges
+proc steps {changes stop} {
+    set samples {}
+    set level 0.0
+    foreach {time next} $changes {
+        lappend samples [list $time $level] [list [expr {$time + 10e-12}] $next]
+        set level $next
+    }
+    lappend samples [list $stop $level]
+    return $samples
+}
+
+# A ring with rising edges at 1, 3, 5, ... 19 ns
+proc ring {} {
+    set changes {}
+    for {set k 0} {$k < 10} {incr k} {
+        lappend changes [expr {(2 * $k + 1) * 1e-9}] 1.0 [expr {(2 * $k + 2) * 1e-9}] 0.0
+    }
+    return [steps $changes 21e-9]
+}
+
+test gated-1 {edges inside the gate are counted and those outside are not} -body {
+    inuwel::gated_edges [ring] [steps {4e-9 1.0 12e-9 0.0} 21e-9] 0.5 0
+} -result 4
+
+test gated-2 {a gate that opens twice fails with its own error code} -body {
+    catch {inuwel::gated_edges [ring] [steps {2e-9 1.0 6e-9 0.0 10e-9 1.0 14e-9 0.0} 21e-9] 0.5 0} message options
+    list [dict get $options -errorcode] $message
+} -result {{INUWEL GATE} {rose 2 and fell 2 times, not once each}}
+
+test gated-3 {edges and a gate pulse before the start time are left out} -body {
+    inuwel::gated_edges [ring] [steps {0.2e-9 1.0 0.4e-9 0.0 8e-9 1.0 16e-9 0.0} 21e-9] 0.5 1e-9
+} -result 4
+
+test gated-4 {a garbled ring sample fails with an ordinary error} -body {
+    catch {inuwel::gated_edges {{0 0} {1e-9 x}} [steps {4e-9 1.0 12e-9 0.0} 21e-9] 0.5 0} message options
+    list [dict get $options -errorcode] $message
+} -match glob -result {NONE *not a time and a value*}
+
+test shifted-1 {a known bit pattern gives both counts, MSB first} -body {
+    # n = 0x2E (46), p = 0x31 (49), bits held for 8 ns from 0 and sampled 1 ns into each
+    set bits {0 0 1 0 1 1 1 0 0 0 1 1 0 0 0 1}
+    set samples [list {0 0.0}]
+    foreach bit $bits k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+        lappend samples [list [expr {$k * 8e-9 + 10e-12}] [expr {$bit * 1.0}]] [list [expr {$k * 8e-9 + 7.9e-9}] [expr {$bit * 1.0}]]
+    }
+    inuwel::shifted_counts $samples 1e-9 8e-9 1.0
+} -result {46 49}
+
+test shifted-2 {a mid-level bit fails} -body {
+    inuwel::shifted_counts {{0 0.5} {200e-9 0.5}} 1e-9 8e-9 1.0
+} -returnCodes error -match glob -result {*no logic level*}
+
 cleanupTests
