@@ -4,11 +4,7 @@ lappend auto_path [file join [pwd] tcl]
 package require inuwel
 
 set root [pwd]
-if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
-    set folder [file normalize $::env(SIGNOFF_DIR)]
-} else {
-    set folder [file join $root build work flow]
-}
+set folder [inuwel::run_folder flow]
 set flow_home [file normalize $::env(FLOW_HOME)]
 
 # Clocks and ports

@@ -4,11 +4,7 @@ lappend auto_path [file join [pwd] tcl]
 package require inuwel
 
 set root [pwd]
-if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
-    set folder [file normalize $::env(SIGNOFF_DIR)]
-} else {
-    set folder [file join $root build work logic]
-}
+set folder [inuwel::run_folder logic]
 set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 set kit_verilog [file join $pdk_root ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
 
@@ -20,10 +16,12 @@ set gate_ns 128.0
 
 file mkdir $folder
 
-# Take the clock gate and buffer models alone, because Icarus rejects the specify blocks of other kit cells.
-set kit_cells [file join $folder kit_cells.v]
-set library [inuwel::read_file [file join $kit_verilog sg13g2_stdcell.v]]
-inuwel::write_file $kit_cells [inuwel::verilog_modules $library {sg13g2_lgcp_1 sg13g2_buf_1}]
+# Take the clock gate and buffer models that the Makefile picks out of the kit's library
+set kit_cells [file join $root build kit_cells.v]
+if {![file exists $kit_cells]} {
+    puts "there is no $kit_cells; run make first"
+    exit 1
+}
 
 # compile the benches
 foreach bench {logic reset} {

@@ -67,6 +67,14 @@ proc inuwel::number {value what} {
     return $value
 }
 
+# Folder of a command testbench's run, which signoff names, or build/work/NAME when run by hand
+proc inuwel::run_folder {name} {
+    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+        return [file normalize $::env(SIGNOFF_DIR)]
+    }
+    return [file join [pwd] build work $name]
+}
+
 # Run one deck in the run folder and return its log
 proc inuwel::simulate {name text} {
     set folder $::env(SIGNOFF_DIR)

@@ -1,4 +1,4 @@
-# Logic testbench summaries and kit cell models
+# Logic testbench summaries
 
 # Whole-number figures of a bench summary, in the order named, each printed once as "name = N"
 proc inuwel::bench_summary {text names} {
@@ -21,17 +21,4 @@ proc inuwel::bench_summary {text names} {
         lappend figures [scan $value %d]
     }
     return $figures
-}
-
-# Modules of a Verilog library, the named ones only, each present exactly once
-proc inuwel::verilog_modules {text names} {
-    set found {}
-    foreach name $names {
-        set bodies [regexp -all -inline -line -- "^module\\s+$name\\M\[^\\n\]*\\n(?:(?!endmodule)\[^\\n\]*\\n)*endmodule" $text]
-        if {[llength $bodies] != 1} {
-            error "the library holds [llength $bodies] modules $name, not one"
-        }
-        append found [lindex $bodies 0] \n
-    }
-    return $found
 }

@@ -1,4 +1,4 @@
-# Logic testbench summaries and kit cell models
+# Logic testbench summaries
 
 package require tcltest
 namespace import tcltest::*
@@ -10,19 +10,6 @@ FAIL corner run 0: n count against ring edges: got 46, expected 47
 reset_unknowns = 2
 failures = 1
 inuwel_logic_tb.sv:452: $finish called at 7200000 (1ps)
-}
-
-set library {module sg13g2_a (Y, A);
-	not (Y, A);
-endmodule
-
-module sg13g2_ab (Y, A);
-	buf (Y, A);
-endmodule
-
-module sg13g2_b (X, A);
-	buf (X, A);
-endmodule
 }
 
 test summary-1 {a known summary gives its numbers in the order asked} -body {
@@ -56,13 +43,5 @@ test summary-7 {a summary printed twice fails} -body {
 test summary-8 {a leading zero is read as decimal} -body {
     inuwel::bench_summary "failures = 09\n" {failures}
 } -result 9
-
-test modules-1 {the named modules come out whole, and a longer name does not match} -body {
-    inuwel::verilog_modules $library {sg13g2_b sg13g2_a}
-} -result "module sg13g2_b (X, A);\n\tbuf (X, A);\nendmodule\nmodule sg13g2_a (Y, A);\n\tnot (Y, A);\nendmodule\n"
-
-test modules-2 {a module that is not there fails} -body {
-    inuwel::verilog_modules $library {sg13g2_c}
-} -returnCodes error -match glob -result {*0 modules sg13g2_c*}
 
 cleanupTests
