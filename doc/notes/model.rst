@@ -32,7 +32,7 @@ Swapped-leg fault crashed the bench
    levels, and the first fit raised an error. signoff counts a crash as no
    catch. The fit now returns its best point with the error left at the two
    codes (fit_residual_mv), and the model then misses the transistors by
-   about 31 mV at tt, which model_agreement catches. The model's gamma had to
+   about 31 mV at tt (30.8 mV, ``signoff sim`` of the model testbench on a patched copy, extracted driver), which model_agreement catches. The model's gamma had to
    accept negative values for this, because the best point under the fault
    lies at gamma = -0.41.
 

@@ -79,7 +79,7 @@ Power-down header
 
 Since the power-down landed, both rings run from a switched rail behind a
 60 um by 0.25 um pMOS header (doc/notes/power_down.rst). In hand runs of the
-sensor alone with a 10 fF load on each output, the header moved both rings
+sensor schematic alone with a 10 fF load on each output, the header moved both rings
 by about 2.4 % at tt (361.8 MHz against 370.5 MHz without it), drew
 0.15 uA in power-down at ff, 125 C, 1.05 V, and let the switched rail reach
 1 % of VDD 3.4 to 6.6 ns after ro_off fell (ff -40 C to ss -40 C). The
@@ -90,3 +90,18 @@ Operating point fails at ss -40 C with the header
    start lost its operating point at the header's gate buffer. The
    power-down testbench ramps every supply from zero, as the startup
    testbench does.
+
+Counter logic and flow
+----------------------
+
+Count one off at 1 ps resolution
+   The logic testbench's ring models first ran with a 1 ps time precision.
+   Rounding the half periods moved the count at fs, 125 C, 0.95 V just outside
+   one of 128 ns / period. The testbench now resolves time to 1 fs.
+
+Unconstrained port passed the flow
+   With the new ``pd`` input not yet in the SDC, the flow still reported
+   passing slack, because an unconstrained path is not timed. The flow
+   testbench now fails when check_setup prints anything in the floorplan
+   log, such as a port without a delay or an unconstrained endpoint, and
+   tests/flow.test holds that case.
