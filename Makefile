@@ -10,7 +10,9 @@ CELLS_SP := $(STDCELL)/spice/sg13g2_stdcell.spice
 BUILD       := build
 COUNTER_RTL := rtl/inuwel_counter.sv
 
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# Give each KLayout run a temporary folder of its own, because the kit's PCell library writes
+# each preprocessed module there and deletes it after loading, so two runs at once can delete each other's file.
+KLAYOUT = mkdir -p $(abspath $(BUILD))/tmp/$(basename $(notdir $@)) && TMPDIR=$(abspath $(BUILD))/tmp/$(basename $(notdir $@)) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 DRIVER_GDS := $(BUILD)/layout/inuwel_driver.gds
 MODEL_OSDI := $(BUILD)/model/inuwel.osdi
 
@@ -124,3 +126,4 @@ clean:
 	rm -f $(BUILD)/inuwel_counter.v $(BUILD)/inuwel_counter.spice $(BUILD)/inuwel_counter.vvp
 	rm -f $(BUILD)/inuwel_counter_tb.vvp $(BUILD)/inuwel_counter_tb.log $(BUILD)/inuwel_counter.synth.log
 	rm -f $(BUILD)/kit_cells.v $(DRIVER_GDS) $(MODEL_OSDI)
+	rm -rf $(BUILD)/tmp
