@@ -3,22 +3,11 @@
 lappend auto_path [file join [pwd] tcl]
 package require inuwel
 
-# Count the rings at the test conditions
-set rings [inuwel::ring_frequencies rings]
-set n_counts [inuwel::possible_counts [dict get $rings f_n_hz] $inuwel::gate_s]
-set p_counts [inuwel::possible_counts [dict get $rings f_p_hz] $inuwel::gate_s]
-puts "counted at 25 C, VDD 1.0 V, VSM 1.2 V: n $n_counts, p $p_counts"
-
-# Map every count pair that either ring phase can give
-set codes {}
-foreach n $n_counts {
-    foreach p $p_counts {
-        set code [inuwel::fuse_code $n $p]
-        puts "counts $n and $p give code $code"
-        lappend codes $code
-    }
-}
-set codes [lsort -integer -unique $codes]
+# Count the rings at the test conditions and map every count pair that either ring phase can give
+set reachable [inuwel::reachable_codes rings]
+set n_counts [dict get $reachable n_counts]
+set p_counts [dict get $reachable p_counts]
+set codes [dict get $reachable codes]
 
 # Judge each code at both ends of the logic supply, the trimmed codes and the untrimmed ones for comparison
 set typical_code $inuwel::calibration::typical_code

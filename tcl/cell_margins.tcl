@@ -42,8 +42,8 @@ proc inuwel::interpolate {rotated u} {
     return [expr {$s0 + ($s1 - $s0) * ($u - $u0) / ($u1 - $u0)}]
 }
 
-# Read static noise margin in mV, the smaller lobe of the butterfly
-proc inuwel::snm_mv {curve_a curve_b} {
+# Both lobes of the butterfly in mV, the square above the first curve and the one below it
+proc inuwel::snm_lobes_mv {curve_a curve_b} {
     check_curve $curve_a "first transfer curve"
     check_curve $curve_b "second transfer curve"
 
@@ -76,8 +76,13 @@ proc inuwel::snm_mv {curve_a curve_b} {
         set below [expr {max($below, -$gap)}]
     }
 
-    # Take the side of the square from its diagonal
-    return [expr {1000.0 * min($above, $below) / 2.0}]
+    # Take the side of each square from its diagonal
+    return [list [expr {1000.0 * $above / 2.0}] [expr {1000.0 * $below / 2.0}]]
+}
+
+# Read static noise margin in mV, the smaller lobe of the butterfly
+proc inuwel::snm_mv {curve_a curve_b} {
+    return [tcl::mathfunc::min {*}[snm_lobes_mv $curve_a $curve_b]]
 }
 
 # Write trip in mV, the bit-line voltage where q first falls through half the supply
