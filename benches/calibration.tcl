@@ -1,9 +1,11 @@
-# Calibration sweep of one process corner
+# Calibration sweep of one process corner and temperature
 
 lappend auto_path [file join [pwd] tcl]
 package require inuwel
 
 set folder $::env(SIGNOFF_DIR)
+set temp [inuwel::number $::env(SIGNOFF_TEMP) temperature]
+set codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
 set table [open [file join $folder calibration.txt] w]
 
 # Count the rings at the test conditions
@@ -14,26 +16,40 @@ foreach ring {n p} {
     puts [format "count_%s = %.4f" $ring $count]
 }
 
-# Judge every code at one set of conditions
-proc sweep {label temp vdd vsm} {
-    global table
+# Take every code's level at the test conditions and at the margin rows' conditions
+proc levels {label temp vdd vsm} {
+    global table codes
     inuwel::at_conditions $label $temp $vdd $vsm {
-        for {set code 0} {$code < 16} {incr code} {
-            set margins [inuwel::cell_margins ${label}_code$code $code -vdd $vdd]
-            puts $table [list margins $temp $vdd $vsm $code [dict get $margins level_mv] [dict get $margins rsnm_mv] [dict get $margins write_trip_mv]]
-            flush $table
-            puts [format "%s code %2d: level %.1f mV, read SNM %.1f mV, write trip %.1f mV" $label $code \
-                [dict get $margins level_mv] [dict get $margins rsnm_mv] [dict get $margins write_trip_mv]]
-        }
+        set found [inuwel::code_levels $label $codes $vdd]
     }
+    foreach code $codes level $found {
+        puts $table [list level $temp $vdd $vsm $code [expr {1000 * $level}]]
+    }
+    puts [format "%s: %s mV" $label [join [lmap level $found {format %.1f [expr {1000 * $level}]}] " "]]
+}
+levels nominal 25 1.0 1.2
+foreach vdd {0.95 1.05} {
+    levels levels_v[string map {. p} $vdd] $temp $vdd 1.14
 }
 
-# Sweep the codes at the test conditions and at the margin rows' conditions
-sweep nominal 25 1.0 1.2
-foreach temp {-40 125} {
-    foreach vdd {0.95 1.05} {
-        sweep t[string map {- m} $temp]_v[string map {. p} $vdd] $temp $vdd 1.14
+# Draw the cell on a grid of word-line levels, with two levels between grid points that check the interpolation
+set grid {0.94 0.96 0.98 1.0 1.02 1.04 1.06 1.08 1.1 1.12 1.14 1.16}
+set checks {1.05 1.11}
+inuwel::at_conditions grid $temp 1.0 1.14 {
+    set draws [inuwel::mismatch_margins grid [concat $grid $checks]]
+}
+puts "the cell's devices drawn $inuwel::draws times with the kit's mismatch sections in place of the corner's, in one ngspice session a kind"
+set index 0
+foreach level [concat $grid $checks] {
+    set kind [expr {$level in $checks ? "check" : "grid"}]
+    set row [list $kind $temp 1.14 $level]
+    foreach side {read_a read_b write_bl write_blb} {
+        lappend row {*}[inuwel::mean_sigma [dict get $draws $index $side]]
     }
+    lappend row $inuwel::draws
+    puts $table $row
+    puts [format "%s level %.3f V: read lobes %.1f (%.2f) and %.1f (%.2f) mV, write trips %.1f (%.2f) and %.1f (%.2f) mV" $kind $level {*}[lrange $row 4 11]]
+    incr index
 }
 close $table
-puts "calibration_codes = 16"
+puts "calibration_levels = [expr {[llength $grid] + [llength $checks]}]"

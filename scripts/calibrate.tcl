@@ -5,107 +5,124 @@ lappend auto_path [file join $root tcl]
 package require inuwel
 
 set corners {tt ss ff sf fs}
-set read_limit 120.0
-set write_limit 150.0
+set temps {-40 125}
+set vdds {0.95 1.05}
+set codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
 
-# Run the calibration bench at every corner
+# Run the calibration bench at every corner and both temperatures
 if {"-reuse" ni $argv} {
-    puts "calibrate: running the calibration bench at $corners"
-    exec signoff sim signoff/inuwel.toml calibration --corner [join $corners ,] -j [llength $corners] >@ stdout 2>@ stderr
+    puts "calibrate: running the calibration bench at $corners, $temps C"
+    exec signoff sim signoff/inuwel.toml calibration --corner [join $corners ,] --at temp=[join $temps ,] -j [llength $corners] >@ stdout 2>@ stderr
 }
 
-# Read each corner's table
+# Read each corner's tables, one a temperature
 set found [dict create]
 set views [dict create]
 foreach corner $corners {
-    set paths [glob -nocomplain [file join $root build signoff inuwel.sim.calibration spec calibration $corner* calibration.txt]]
-    if {[llength $paths] != 1} {
-        error "calibrate: found [llength $paths] tables for corner $corner"
+    set paths [lsort [glob -nocomplain [file join $root build signoff inuwel.sim.calibration spec calibration ${corner}_* calibration.txt]]]
+    if {[llength $paths] != [llength $temps]} {
+        error "calibrate: found [llength $paths] tables for corner $corner, not [llength $temps]"
     }
-    set folder [file dirname [lindex $paths 0]]
+    set record [dict create levels {} grid {} check {}]
+    foreach path $paths {
+        set folder [file dirname $path]
 
-    # Note whether the run simulated the drawn driver, from the cells that signoff gave it
-    set cells [inuwel::read_file [file join $folder cells.spice]]
-    set view [expr {[regexp -line {^\* inuwel_driver, extracted} $cells] ? "extracted layout" : "schematic"}]
-    if {![regexp -line {^\* inuwel_driver} $cells]} {
-        error "calibrate: the run of corner $corner holds no inuwel_driver"
-    }
-    dict lappend views $view $corner
+        # Note whether the run simulated the drawn driver, from the cells that signoff gave it
+        set cells [inuwel::read_file [file join $folder cells.spice]]
+        if {![regexp -line {^\* inuwel_driver} $cells]} {
+            error "calibrate: the run $folder holds no inuwel_driver"
+        }
+        dict set views [expr {[regexp -line {^\* inuwel_driver, extracted} $cells] ? "extracted layout" : "schematic"}] $corner 1
 
-    set lines [split [string trim [inuwel::read_file [lindex $paths 0]]] \n]
-    set record [dict create]
-    foreach line $lines {
-        switch -- [lindex $line 0] {
-            count {dict set record count_[lindex $line 1] [lindex $line 2]}
-            margins {
-                lassign $line - temp vdd vsm code level rsnm trip
-                dict lappend record rows [list $temp $vdd $vsm $code $level $rsnm $trip]
+        foreach line [split [string trim [inuwel::read_file $path]] \n] {
+            switch -- [lindex $line 0] {
+                count {
+                    lassign $line - ring count
+                    if {[dict exists $record count_$ring] && abs([dict get $record count_$ring] - $count) > 1e-6} {
+                        error "calibrate: corner $corner counts ring $ring as [dict get $record count_$ring] and $count"
+                    }
+                    dict set record count_$ring $count
+                }
+                level {
+                    lassign $line - temp vdd vsm code level
+                    dict set record levels [list [expr {round($temp)}] [format %g $vdd]] $code $level
+                }
+                grid - check {
+                    lassign $line kind temp vsm level
+                    set temp [expr {round($temp)}]
+                    if {[llength $line] != 13} {
+                        error "calibrate: the line '$line' of corner $corner is not a grid row"
+                    }
+                    set rows [expr {[dict exists $record $kind $temp] ? [dict get $record $kind $temp] : {}}]
+                    dict set record $kind $temp [linsert $rows end [list $level {*}[lrange $line 4 11]]]
+                    dict set record draws [lindex $line 12]
+                }
+                default {error "calibrate: the line '$line' of corner $corner is not understood"}
             }
-            default {error "calibrate: the line '$line' of corner $corner is not understood"}
         }
     }
-    if {[llength [dict get $record rows]] != 80} {
-        error "calibrate: corner $corner has [llength [dict get $record rows]] rows, not 80"
+    foreach conditions [concat {{25 1}} [concat {*}[lmap temp $temps {lmap vdd $vdds {list $temp $vdd}}]]] {
+        if {![dict exists $record levels $conditions] || [dict size [dict get $record levels $conditions]] != 16} {
+            error "calibrate: corner $corner lacks the 16 levels at $conditions"
+        }
     }
     dict set found $corner $record
 }
 
-# Pick each corner's code with the largest worst margin over the row conditions.
-# Judge each code with its neighbours, because one count of ring phase moves the fused code by one.
-set fit {}
+# Take k of every code at every condition from the grid, read at each code's level
+set table "Corner | temperature (C) | VDD (V) | code | word line (mV) | read k | read k lower bound | write k | write k lower bound\n"
 set corner_worst {}
 dict for {corner record} $found {
     set worst [lrepeat 16 Inf]
-    set nominal [lrepeat 16 {}]
-    foreach row [dict get $record rows] {
-        lassign $row temp vdd vsm code level rsnm trip
-        if {$temp == 25} {
-            lset nominal $code $level
-            continue
+    set where [lrepeat 16 {}]
+    set draws [dict get $record draws]
+    foreach temp $temps {
+        set grid [dict get $record grid $temp]
+        foreach vdd $vdds {
+            foreach code $codes {
+                set level [dict get $record levels [list $temp $vdd] $code]
+                set k [inuwel::grid_k $grid [expr {$level / 1000.0}] $draws]
+                append table [format "%s | %d | %.2f | %d | %.1f | %.2f | %.2f | %.2f | %.2f\n" $corner $temp $vdd $code $level \
+                    [dict get $k read k] [dict get $k read bound] [dict get $k write k] [dict get $k write bound]]
+                foreach kind {read write} {
+                    if {[dict get $k $kind k] < [lindex $worst $code]} {
+                        lset worst $code [dict get $k $kind k]
+                        lset where $code [list $kind $temp $vdd]
+                    }
+                }
+            }
         }
-        set margin [expr {min($rsnm - $read_limit, $trip - $write_limit)}]
-        lset worst $code [expr {min([lindex $worst $code], $margin)}]
     }
-    lassign [inuwel::best_code $worst 1] best guarded
-    set window {}
-    for {set code 0} {$code < 16} {incr code} {
-        if {[lindex $worst $code] >= 0} {
-            lappend window $code
-        }
-    }
-    lappend corner_worst $worst
-    dict set found $corner best $best
-    dict set found $corner guarded $guarded
     dict set found $corner worst $worst
-    dict set found $corner window $window
-    dict set found $corner target_mv [lindex $nominal $best]
-    dict set found $corner nominal $nominal
-    lappend fit [list [dict get $record count_n] [dict get $record count_p] $best]
-    puts [format "calibrate: %s counts %.2f and %.2f, best code %d (worst margin %.1f mV, %.1f mV with its neighbours), valid codes %s" $corner \
-        [dict get $record count_n] [dict get $record count_p] $best [lindex $worst $best] $guarded [expr {[llength $window] ? $window : {none}}]]
+    dict set found $corner where $where
+    lappend corner_worst $worst
 }
+
+# Check the interpolation at levels between grid points against draws made there
+set interpolation {}
+dict for {corner record} $found {
+    foreach temp $temps {
+        foreach row [dict get $record check $temp] {
+            set level [lindex $row 0]
+            set interpolated [inuwel::grid_k [dict get $record grid $temp] $level [dict get $record draws]]
+            set direct [dict create \
+                read [inuwel::sides_k {*}[lrange $row 1 4] $inuwel::read_limit_mv [dict get $record draws]] \
+                write [inuwel::sides_k {*}[lrange $row 5 8] $inuwel::write_limit_mv [dict get $record draws]]]
+            foreach kind {read write} {
+                lappend interpolation [list $corner $temp $level $kind [dict get $direct $kind k] [dict get $interpolated $kind k] [dict get $direct $kind error]]
+            }
+        }
+    }
+}
+set largest [lindex [lsort -real -decreasing -index 0 [lmap row $interpolation {list [expr {abs([lindex $row 4] - [lindex $row 5])}] {*}$row}]] 0]
+puts [format "calibrate: interpolation in the level grid is off by at most %.3f in k (%s, %d C, %.3f V, %s), against a standard error of %.2f" \
+    [lindex $largest 0] {*}[lrange $largest 1 4] [lindex $largest 7]]
 
 # Pick the best code that every corner could share, for comparison with the trim
-lassign [inuwel::best_code [inuwel::worst_of $corner_worst]] fixed_code fixed_margin
-puts [format "calibrate: best fixed code %d, worst margin %.1f mV over the corners" $fixed_code $fixed_margin]
+lassign [inuwel::best_code [inuwel::worst_of $corner_worst]] fixed_code fixed_k
+puts [format "calibrate: best fixed code %d, worst k %.2f over the corners" $fixed_code $fixed_k]
 
 # Fit code = a + b n + c p by least squares
-proc solve3 {matrix vector} {
-    lassign $matrix r0 r1 r2
-    set determinant [determinant $matrix]
-    if {abs($determinant) < 1e-12} {
-        error "calibrate: the corners' counts do not fix three coefficients"
-    }
-    set result {}
-    for {set column 0} {$column < 3} {incr column} {
-        set replaced $matrix
-        for {set row 0} {$row < 3} {incr row} {
-            lset replaced $row $column [lindex $vector $row]
-        }
-        lappend result [expr {[determinant $replaced] / $determinant}]
-    }
-    return $result
-}
 proc determinant {m} {
     lassign $m a b c
     lassign $a a0 a1 a2
@@ -113,58 +130,157 @@ proc determinant {m} {
     lassign $c c0 c1 c2
     return [expr {$a0 * ($b1 * $c2 - $b2 * $c1) - $a1 * ($b0 * $c2 - $b2 * $c0) + $a2 * ($b0 * $c1 - $b1 * $c0)}]
 }
-set normal [lrepeat 3 [lrepeat 3 0.0]]
-set right [lrepeat 3 0.0]
-foreach point $fit {
-    lassign $point n p code
-    set basis [list 1.0 $n $p]
-    for {set i 0} {$i < 3} {incr i} {
-        for {set j 0} {$j < 3} {incr j} {
-            lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $basis $i] * [lindex $basis $j]}]
+proc fit {points} {
+    set normal [lrepeat 3 [lrepeat 3 0.0]]
+    set right [lrepeat 3 0.0]
+    foreach point $points {
+        lassign $point n p code
+        set basis [list 1.0 $n $p]
+        for {set i 0} {$i < 3} {incr i} {
+            for {set j 0} {$j < 3} {incr j} {
+                lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $basis $i] * [lindex $basis $j]}]
+            }
+            lset right $i [expr {[lindex $right $i] + [lindex $basis $i] * $code}]
         }
-        lset right $i [expr {[lindex $right $i] + [lindex $basis $i] * $code}]
     }
+    set divisor [determinant $normal]
+    if {abs($divisor) < 1e-12} {
+        error "calibrate: the corners' counts do not fix three coefficients"
+    }
+    set result {}
+    for {set column 0} {$column < 3} {incr column} {
+        set replaced $normal
+        for {set row 0} {$row < 3} {incr row} {
+            lset replaced $row $column [lindex $right $row]
+        }
+        lappend result [format %.6g [expr {[determinant $replaced] / $divisor}]]
+    }
+    return $result
 }
-set coefficients [solve3 $normal $right]
 
 # Widen the corners' ranges by 10%
-set ns [lmap point $fit {lindex $point 0}]
-set ps [lmap point $fit {lindex $point 1}]
-set ratios [lmap point $fit {expr {[lindex $point 0] / [lindex $point 1]}}]
-set n_range [list [expr {int(floor(0.9 * [tcl::mathfunc::min {*}$ns]))}] [expr {int(ceil(1.1 * [tcl::mathfunc::max {*}$ns]))}]]
-set p_range [list [expr {int(floor(0.9 * [tcl::mathfunc::min {*}$ps]))}] [expr {int(ceil(1.1 * [tcl::mathfunc::max {*}$ps]))}]]
-set ratio_range [list [format %.4f [expr {0.9 * [tcl::mathfunc::min {*}$ratios]}]] [format %.4f [expr {1.1 * [tcl::mathfunc::max {*}$ratios]}]]]
+set ns [lmap {corner record} $found {dict get $record count_n}]
+set ps [lmap {corner record} $found {dict get $record count_p}]
+set ratios [lmap n $ns p $ps {expr {$n / $p}}]
+set inuwel::calibration::n_range [list [expr {int(floor(0.9 * [tcl::mathfunc::min {*}$ns]))}] [expr {int(ceil(1.1 * [tcl::mathfunc::max {*}$ns]))}]]
+set inuwel::calibration::p_range [list [expr {int(floor(0.9 * [tcl::mathfunc::min {*}$ps]))}] [expr {int(ceil(1.1 * [tcl::mathfunc::max {*}$ps]))}]]
+set inuwel::calibration::ratio_range [list [format %.4f [expr {0.9 * [tcl::mathfunc::min {*}$ratios]}]] [format %.4f [expr {1.1 * [tcl::mathfunc::max {*}$ratios]}]]]
+
+# Codes that the fused map gives from both rounded counts of each ring
+proc reachable {record} {
+    set codes {}
+    foreach n [inuwel::possible_counts [dict get $record count_n] 1] {
+        foreach p [inuwel::possible_counts [dict get $record count_p] 1] {
+            lappend codes [inuwel::fuse_code $n $p]
+        }
+    }
+    return [lsort -integer -unique $codes]
+}
+
+# Offsets of the map's values at the rounded counts from its value at the exact counts
+proc offsets {record coefficients} {
+    lassign $coefficients offset n_weight p_weight
+    set n [dict get $record count_n]
+    set p [dict get $record count_p]
+    set centre [expr {$offset + $n_weight * $n + $p_weight * $p}]
+    set result {}
+    foreach rounded_n [inuwel::possible_counts $n 1] {
+        foreach rounded_p [inuwel::possible_counts $p 1] {
+            lappend result [expr {$offset + $n_weight * $rounded_n + $p_weight * $rounded_p - $centre}]
+        }
+    }
+    return $result
+}
+
+# Worst k over the corners, each over the codes that its rounded counts reach
+proc state_k {found sets} {
+    set worst Inf
+    dict for {corner codes} $sets {
+        foreach code $codes {
+            set worst [expr {min($worst, [lindex [dict get $found $corner worst] $code])}]
+        }
+    }
+    return $worst
+}
+
+# Start from each corner's best code alone, then pick each corner's code over the codes that its rounded
+# counts reach and fit again, until the reachable codes stop changing.
+# Where the fits cycle between states, keep the state of the cycle with the largest worst k.
+set targets [dict map {corner record} $found {lindex [inuwel::best_code [dict get $record worst]] 0}]
+set history {}
+set chosen {}
+for {set iteration 1} {$iteration <= 20} {incr iteration} {
+    set coefficients [fit [lmap {corner record} $found {list [dict get $record count_n] [dict get $record count_p] [dict get $targets $corner]}]]
+    set inuwel::calibration::coefficients $coefficients
+    set sets [dict map {corner record} $found {reachable $record}]
+    set worst [state_k $found $sets]
+    puts [format "calibrate: iteration %d, targets %s, coefficients %s, reachable codes %s, worst k %.2f" $iteration [dict values $targets] $coefficients [join [dict values $sets] {, }] $worst]
+    set seen [lsearch -exact [lmap state $history {dict get $state sets}] $sets]
+    lappend history [dict create sets $sets coefficients $coefficients targets $targets worst $worst]
+    if {$seen >= 0} {
+        set cycle [lrange $history $seen end-1]
+        set chosen [lindex [lsort -real -decreasing -command {apply {{a b} {expr {[dict get $a worst] < [dict get $b worst] ? -1 : [dict get $a worst] > [dict get $b worst]}}}} $cycle] 0]
+        puts [format "calibrate: the fits repeat after %d states; kept the one with worst k %.2f" [llength $cycle] [dict get $chosen worst]]
+        break
+    }
+    set targets [dict map {corner record} $found {lindex [inuwel::best_code [dict get $record worst] [offsets $record $coefficients]] 0}]
+}
+if {$chosen eq {}} {
+    error "calibrate: the reachable codes still changed after 20 fits"
+}
+set inuwel::calibration::coefficients [dict get $chosen coefficients]
+set targets [dict get $chosen targets]
+set sets [dict get $chosen sets]
 
 # Write the calibration that fuse_code reads
-set inuwel::calibration::coefficients [lmap value $coefficients {format %.6g $value}]
-set inuwel::calibration::n_range $n_range
-set inuwel::calibration::p_range $p_range
-set inuwel::calibration::ratio_range $ratio_range
 set typical_code [inuwel::fuse_code [expr {round([dict get $found tt count_n])}] [expr {round([dict get $found tt count_p])}]]
 set text "# Fuse-code calibration\n# Generated by scripts/calibrate.tcl (make calibrate) from the calibration bench at the five corners. Do not edit.\n\n"
 append text "namespace eval inuwel::calibration {\n"
 append text "    variable coefficients {$inuwel::calibration::coefficients}\n"
-append text "    variable n_range {$n_range}\n"
-append text "    variable p_range {$p_range}\n"
-append text "    variable ratio_range {$ratio_range}\n"
+append text "    variable n_range {$inuwel::calibration::n_range}\n"
+append text "    variable p_range {$inuwel::calibration::p_range}\n"
+append text "    variable ratio_range {$inuwel::calibration::ratio_range}\n"
 append text "    variable typical_code $typical_code\n"
 append text "    variable fixed_code $fixed_code\n"
 append text "    variable targets {\n"
-set record "Corner | n count | p count | best code | its worst margin with neighbours (mV) | valid codes | fused code | target level (mV) | level error before trim (mV) | level error after trim (mV)\n"
+
+# Record each corner's codes and their worst k
+proc worst_over {record codes} {
+    set worst {}
+    foreach code $codes {
+        set k [lindex [dict get $record worst] $code]
+        if {$worst eq {} || $k < [lindex $worst 0]} {
+            set worst [list $k $code {*}[lindex [dict get $record where] $code]]
+        }
+    }
+    return [format "%.2f (code %d, %s at %d C, VDD %.2f V)" {*}$worst]
+}
+set record "Corner | n count | p count | reachable codes | target code | fused code | worst k, trimmed | worst k, fixed code $fixed_code | worst k, typical code $typical_code | target level (mV) | level error before trim (mV) | level error after trim (mV)\n"
 dict for {corner data} $found {
     set n [dict get $data count_n]
     set p [dict get $data count_p]
+    set nominal [dict get $data levels {25 1}]
+    set target_code [dict get $targets $corner]
     set fused [inuwel::fuse_code [expr {round($n)}] [expr {round($p)}]]
-    set target [dict get $data target_mv]
-    set before [expr {[lindex [dict get $data nominal] $typical_code] - $target}]
-    set after [expr {[lindex [dict get $data nominal] $fused] - $target}]
+    set target [dict get $nominal $target_code]
     append text [format "        %s %.1f\n" $corner $target]
-    append record [format "%s | %.2f | %.2f | %d | %.1f | %s | %d | %.1f | %.1f | %.1f\n" $corner $n $p [dict get $data best] [dict get $data guarded] \
-        [expr {[llength [dict get $data window]] ? [dict get $data window] : "none"}] $fused $target $before $after]
+    append record [format "%s | %.2f | %.2f | %s | %d | %d | %s | %s | %s | %.1f | %.1f | %.1f\n" $corner $n $p [dict get $sets $corner] $target_code $fused \
+        [worst_over $data [dict get $sets $corner]] [worst_over $data $fixed_code] [worst_over $data $typical_code] \
+        $target [expr {[dict get $nominal $typical_code] - $target}] [expr {[dict get $nominal $fused] - $target}]]
 }
 append text "    }\n}\n"
 inuwel::write_file [file join $root tcl calibration.tcl] $text
-append record [format "Best fixed code %d, worst margin %.1f mV over the corners (margins are the lower of read SNM less 120 mV and write trip less 150 mV)\n" $fixed_code $fixed_margin]
-inuwel::write_file [file join $root doc calibration_record.txt] "# Generated by scripts/calibrate.tcl (make calibrate) from the calibration bench, with the driver as [join [lmap {view names} $views {format "%s at %s" $view [join $names {, }]}] {, and }]\n$record"
-puts "calibrate: wrote tcl/calibration.tcl and doc/calibration_record.txt"
+
+# Write the records
+set views_text [join [lmap {view names} $views {format "%s at %s" $view [join [dict keys $names] {, }]}] {, and }]
+set note "k is taken from $draws draws of the cell's devices a level, on a grid of word-line levels 20 mV apart read at each code's level, and assumes normal lobes. Each k adds the tails of both read lobes or both write sides. Worst k is over -40 and 125 C and VDD 0.95 and 1.05 V at VSM 1.14 V."
+append record "Best fixed code $fixed_code. $note\n"
+append record [format "Interpolation in the level grid against draws made between grid points: at most %.3f in k, against a standard error of %.2f there.\n" [lindex $largest 0] [lindex $largest 7]]
+inuwel::write_file [file join $root doc calibration_record.txt] "# Generated by scripts/calibrate.tcl (make calibrate) from the calibration bench, with the driver as $views_text\n$record"
+set check_text "Interpolation check: corner | temperature (C) | level (V) | kind | k from draws at the level | k interpolated | standard error\n"
+foreach row $interpolation {
+    append check_text [format "%s | %d | %.3f | %s | %.3f | %.3f | %.3f\n" {*}$row]
+}
+inuwel::write_file [file join $root doc sigma_table.txt] "# Generated by scripts/calibrate.tcl (make calibrate) from the calibration bench, with the driver as $views_text\n# $note\n$table\n$check_text"
+puts "calibrate: wrote tcl/calibration.tcl, doc/calibration_record.txt and doc/sigma_table.txt"
 puts $record

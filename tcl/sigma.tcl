@@ -382,3 +382,45 @@ proc inuwel::worst_sigma {margins} {
     }
     return $worst
 }
+
+# Means and sigmas of the four sides at a word-line level, interpolated in a grid of
+# {level mean_a sigma_a mean_b sigma_b mean_bl sigma_bl mean_blb sigma_blb} rows
+proc inuwel::grid_sides {grid level} {
+    number $level "word-line level"
+    if {[llength $grid] < 2} {
+        error "a grid of [llength $grid] levels can't be interpolated"
+    }
+    foreach row $grid {
+        if {[llength $row] != 9} {
+            error "the grid row '$row' does not hold a level and four means and sigmas"
+        }
+        foreach value $row {
+            number $value "the grid value"
+        }
+    }
+    set grid [lsort -real -index 0 $grid]
+    if {$level < [lindex $grid 0 0] || $level > [lindex $grid end 0]} {
+        error "the level $level lies outside the grid from [lindex $grid 0 0] to [lindex $grid end 0]"
+    }
+
+    # Interpolate each column between the two grid levels around the level
+    for {set index 1} {$index < [llength $grid] - 1} {incr index} {
+        if {[lindex $grid $index 0] >= $level} {
+            break
+        }
+    }
+    set low [lindex $grid $index-1]
+    set high [lindex $grid $index]
+    set fraction [expr {($level - [lindex $low 0]) / double([lindex $high 0] - [lindex $low 0])}]
+    return [lmap a [lrange $low 1 end] b [lrange $high 1 end] {expr {$a + ($b - $a) * $fraction}}]
+}
+
+# Read and write k at a word-line level from a grid of draws
+proc inuwel::grid_k {grid level draws} {
+    variable read_limit_mv
+    variable write_limit_mv
+    lassign [grid_sides $grid $level] mean_a sigma_a mean_b sigma_b mean_bl sigma_bl mean_blb sigma_blb
+    return [dict create \
+        read [sides_k $mean_a $sigma_a $mean_b $sigma_b $read_limit_mv $draws] \
+        write [sides_k $mean_bl $sigma_bl $mean_blb $sigma_blb $write_limit_mv $draws]]
+}

@@ -40,13 +40,17 @@ proc inuwel::possible_counts {frequency_hz gate_s} {
     return [lsort -integer -unique [list [expr {int(floor($periods))}] [expr {int(ceil($periods))}]]]
 }
 
-# Code with the largest margin, each code judged with its neighbours up to the given distance
-proc inuwel::best_code {margins {neighbours 0}} {
+# Code with the largest margin, each code judged over the codes that the given offsets from it reach.
+# The offsets are those of the map's values at a corner's rounded counts from its value at the exact counts.
+proc inuwel::best_code {margins {offsets 0}} {
     if {![llength $margins]} {
         error "there are no margins to pick a code from"
     }
-    if {![string is integer -strict $neighbours] || $neighbours < 0} {
-        error "the neighbour distance '$neighbours' is not a whole number"
+    if {![llength $offsets]} {
+        error "there are no offsets to judge a code by"
+    }
+    foreach offset $offsets {
+        number $offset "the code offset"
     }
     foreach margin $margins {
         if {![string is double -strict $margin]} {
@@ -54,18 +58,21 @@ proc inuwel::best_code {margins {neighbours 0}} {
         }
     }
 
-    # Take each code's worst over itself and the codes that a count of phase error gives
+    # Take each code's worst over the codes that it reaches
     set last [expr {[llength $margins] - 1}]
     set best {}
     for {set code 0} {$code <= $last} {incr code} {
-        set from [expr {max(0, $code - $neighbours)}]
-        set to [expr {min($last, $code + $neighbours)}]
-        set guarded [tcl::mathfunc::min {*}[lrange $margins $from $to]]
+        set guarded [tcl::mathfunc::min {*}[lmap reach [reached $code $offsets $last] {lindex $margins $reach}]]
         if {$best eq {} || $guarded > [lindex $best 1]} {
             set best [list $code $guarded]
         }
     }
     return $best
+}
+
+# Codes that the offsets reach from a code, within 0 to the last code
+proc inuwel::reached {code offsets {last 15}} {
+    return [lsort -integer -unique [lmap offset $offsets {expr {max(0, min($last, int(round($code + $offset))))}}]]
 }
 
 # Worst margin of each code over several lists of margins

@@ -252,4 +252,45 @@ test mismatch-4 {a garbled level fails before any simulation} -body {
     inuwel::mismatch_margins check {1.1 1.1V}
 } -returnCodes error -match glob -result {*not a number*}
 
+puts "grid of levels"
+
+# Grid whose means rise 1 mV and sigmas 0.1 mV for every 10 mV of level
+proc grid {levels} {
+    lmap level $levels {
+        set rise [expr {($level - 1.0) * 100}]
+        list $level [expr {250 - $rise}] [expr {12 + 0.1 * $rise}] [expr {260 - $rise}] 12 [expr {250 + $rise}] 20 [expr {255 + $rise}] 20
+    }
+}
+
+test grid-1 {a level between grid points is interpolated} -body {
+    lmap value [inuwel::grid_sides [grid {1.0 1.02 1.04}] 1.03] {format %.2f $value}
+} -result {247.00 12.30 257.00 12.00 253.00 20.00 258.00 20.00}
+
+test grid-2 {an unsorted grid gives the same result} -body {
+    lmap value [inuwel::grid_sides [grid {1.04 1.0 1.02}] 1.03] {format %.2f $value}
+} -result {247.00 12.30 257.00 12.00 253.00 20.00 258.00 20.00}
+
+test grid-3 {a level on a grid point and at both ends} -body {
+    list [lindex [inuwel::grid_sides [grid {1.0 1.02 1.04}] 1.02] 0] [lindex [inuwel::grid_sides [grid {1.0 1.02 1.04}] 1.0] 0] [lindex [inuwel::grid_sides [grid {1.0 1.02 1.04}] 1.04] 0]
+} -result {248.0 250.0 246.0}
+
+test grid-4 {a level outside the grid fails} -body {
+    inuwel::grid_sides [grid {1.0 1.02 1.04}] 1.05
+} -returnCodes error -match glob -result {*outside the grid*}
+
+test grid-5 {a garbled row fails} -body {
+    inuwel::grid_sides [list {1.0 250 12 260 12 250 20 255 20} {1.02 248 12 x 12 252 20 257 20}] 1.01
+} -returnCodes error -match glob -result {*not a number*}
+
+test grid-6 {a short row fails} -body {
+    inuwel::grid_sides [list {1.0 250 12 260 12 250 20 255 20} {1.02 248 12 12 252 20 257 20}] 1.01
+} -returnCodes error -match glob -result {*four means and sigmas*}
+
+test grid-7 {k from the grid, read falling and write rising with the level} -body {
+    set low [inuwel::grid_k [grid {1.0 1.02 1.04}] 1.0 200]
+    set high [inuwel::grid_k [grid {1.0 1.02 1.04}] 1.04 200]
+    list [near [dict get $low read k_1] [expr {130 / 12.0}] 1e-9] [near [dict get $low write k_1] 5 1e-9] \
+        [expr {[dict get $high read k] < [dict get $low read k]}] [expr {[dict get $high write k] > [dict get $low write k]}]
+} -result {ok ok 1 1}
+
 cleanupTests

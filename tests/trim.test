@@ -78,25 +78,37 @@ test best-1 {the largest margin wins when neighbours do not count} -body {
     inuwel::best_code {5 9 30 12 8}
 } -result {2 30}
 
-test best-2 {a weak neighbour moves the pick} -body {
-    inuwel::best_code {5 9 30 12 8 20 22 21 3} 1
+test best-2 {a weak neighbour one code away moves the pick} -body {
+    inuwel::best_code {5 9 30 12 8 20 22 21 3} {-1 0 1}
 } -result {6 20}
 
 test best-3 {the same margins in reverse order give the mirrored pick} -body {
-    inuwel::best_code [lreverse {5 9 30 12 8 20 22 21 3}] 1
+    inuwel::best_code [lreverse {5 9 30 12 8 20 22 21 3}] {-1 0 1}
 } -result {2 20}
 
 test best-4 {the end codes have one neighbour} -body {
-    inuwel::best_code {40 39 2 3} 1
+    inuwel::best_code {40 39 2 3} {-1 0 1}
 } -result {0 39}
 
 test best-5 {a garbled margin fails} -body {
-    inuwel::best_code {5 x 7} 1
+    inuwel::best_code {5 x 7} {-1 0 1}
 } -returnCodes error -match glob -result {*not a number*}
 
 test best-6 {no margins fail} -body {
-    inuwel::best_code {} 1
+    inuwel::best_code {} {-1 0 1}
 } -returnCodes error -match glob -result {*no margins*}
+
+test best-7 {offsets of a fraction reach the codes they round to} -body {
+    list [inuwel::reached 5 {-0.7 -0.2 0.3 0.6}] [inuwel::reached 0 {-0.7 0.6}] [inuwel::reached 15 {0.3 0.6}]
+} -result {{4 5 6} {0 1} 15}
+
+test best-8 {one-sided offsets move the pick away from the weak side} -body {
+    list [inuwel::best_code {1 2 9 8 7 3 1} {0 0.6}] [inuwel::best_code {1 2 9 8 7 3 1} {-0.6 0}]
+} -result {{2 8} {3 8}}
+
+test best-9 {a garbled offset fails} -body {
+    inuwel::best_code {1 2 3} {0 1x}
+} -returnCodes error -match glob -result {*not a number*}
 
 test worst-1 {the worst of each code over corners, in either order} -body {
     list [inuwel::worst_of {{5 9 30} {7 2 31}}] [inuwel::worst_of {{7 2 31} {5 9 30}}]
