@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who saw only the requirements and the plan. A second set of cases (S) came from a later reading of the plan and the specification, and a third (P) from a reading of the landed netlists, testbenches and waveforms. The sensor's power-down changed the architecture, so its plan (doc/notes/power_down.rst) was reviewed on its own before design by a reviewer who saw only the specification and that note (PD). That reviewer's hand runs used a ring of its own making, not the project's rings. Each finding below gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it.
+The plan was reviewed before any design work by reviewers who saw only the requirements and the plan. A second set of cases (S) came from a later reading of the plan and the specification, and a third (P) from a reading of the landed netlists, testbenches and waveforms. The sensor's power-down changed the architecture, so its plan (doc/notes/power_down.rst) was reviewed on its own before design by a reviewer who saw only the specification and that note (PD). That reviewer's hand runs used a ring of its own making, not the project's rings. The work beyond the specification was reviewed before design against a mismatch sweep of the cell (B), and the landed design was read again with a clean-clone CI run (Q). Each finding below gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it.
 
 Findings
 --------
@@ -130,6 +130,41 @@ Findings
      - low
      - The latency is stated as 8 clocks in the note and the datasheet, and the testbenches start on the 8th edge.
      - logic bench (start on the 7th edge ignored, on the 8th taken), powerdown_wake
+   * - B2
+     - The read SNM is the smaller of two lobes that move against each other, so its spread is narrower than a lobe's and its left tail heavier. k taken on the smaller lobe overstates the margin (8.4 against 6.6 with the lobes' tails added, at fs, 125 C, wl 1.07 V, in the review's sweep).
+     - high
+     - k is taken for each lobe and the two tails are added, and likewise for writing a 0 into either side.
+     - ``inuwel::sigma_margin`` in tests/sigma.test (drawn samples of known mean and sigma, unequal sides in both orders), read_sigma and write_sigma
+   * - B3
+     - 200 draws can't tell 6 sigma from 5.5. The standard error of k is 0.31 at k = 6, and the fixed seeds make it a fixed bias of every run.
+     - medium
+     - Every k is printed with its standard error, sqrt((1 + k^2 / 2) / n), and the rows hold the lower 95% bound, k less 1.645 standard errors, at 5 and (stretch) at 6.
+     - sigma bench log, read_sigma, write_sigma and their stretch rows
+   * - B4
+     - Either ring can read one count off with its phase, and when both push the same way a part is fused two codes from its corner's target. The calibration judged only the code and its two neighbours.
+     - medium
+     - The calibration judges each corner by the codes that the fitted map gives from both rounded counts of each ring, and fits again until those sets stop changing. Where the fits cycle, the state of the cycle with the largest worst k is kept (the fits of the CI calibration alternated between two states, with worst k 5.78 and 5.64).
+     - make calibrate (doc/calibration_record.txt lists each corner's reachable codes), ``inuwel::best_code`` in tests/trim.test, the margin and sigma rows
+   * - B5
+     - The power testbench ran 145 ns of the counter as transistors in 18 to 24 CPU minutes and the whole CI took 25 minutes, before the sigma draws were added.
+     - high
+     - The draws of a sigma run share one ngspice session a kind, the calibration reads k from a grid of word-line levels, CI judges only the codes that the rings reach and the fixed and typical codes, and the full table of k over code is written by ``make calibrate`` (doc/sigma_table.txt). The power testbench's time step is set for the figure that it measures (Q3).
+     - run times below
+   * - Q1
+     - CI can fail on a race in the kit's PCell library, which writes each preprocessed module to the temporary folder and deletes it after loading, so two KLayout runs at once (two fault builds) can delete each other's file. Four clones of 1bc8851 building the driver four at a time, 10 rounds, failed 1 build of 40 with FileNotFoundError on SVaricap_code_pre.py. Two clones of 1bc8851, 20 rounds, passed 40 of 40, so two at once did not show it in that run.
+     - high
+     - Every KLayout run that the Makefile starts has a TMPDIR of its own under build/tmp/.
+     - two clones of ec4b476 building the layout at the same moment (``make -B layout``), 20 rounds: 40 of 40 builds passed. Four clones of ec4b476, 10 rounds: 40 of 40 passed.
+   * - Q2
+     - The trim balanced the nominal margins in millivolts, but a read lobe has a sigma of about 13 mV and the write trip about 20 mV at every corner, temperature and level (sigma bench, 200 draws). The codes of 1bc8851 kept a worst k of 4.41 (ff, -40 C, VDD 0.95 V, write, code 6, from doc/sigma_table.txt), below the best fixed code.
+     - high
+     - ``make calibrate`` picks each corner's code for the largest worst k over its reachable codes, -40 and 125 C and both VDD ends. The sigma testbench judges the trimmed, the best fixed and the typical codes with 200 draws at each level.
+     - sigma bench (read_sigma, write_sigma), make calibrate
+   * - Q3
+     - @Q3@
+     - medium
+     - @Q3FIX@
+     - run times below
 
 Run times (R1)
 --------------

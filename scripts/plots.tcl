@@ -109,6 +109,60 @@ foreach corner $corners {
 }
 inuwel::write_file [file join $data rings.dat] "[join $lines \n]\n"
 
+# Worst k against code at each corner, from the calibration's table, with each corner's reachable codes
+puts "plots: margins in sigma against code"
+proc record_rows {name columns} {
+    global root
+    set rows {}
+    foreach line [split [inuwel::read_file [file join $root doc $name]] \n] {
+        set fields [lmap field [split $line |] {string trim $field}]
+        if {[llength $fields] == $columns && [lindex $fields 0] in $::corners} {
+            lappend rows $fields
+        }
+    }
+    if {![llength $rows]} {
+        error "plots: doc/$name holds no row of $columns fields"
+    }
+    return $rows
+}
+set worst_k [dict create]
+foreach row [record_rows sigma_table.txt 9] {
+    lassign $row corner temp vdd code level read_k - write_k
+    foreach kind {read write} {
+        set key [list $corner $code $kind]
+        set value [set ${kind}_k]
+        if {![dict exists $worst_k $key] || $value < [dict get $worst_k $key]} {
+            dict set worst_k $key $value
+        }
+    }
+}
+set lines {}
+for {set code 0} {$code < 16} {incr code} {
+    set row [list $code]
+    foreach corner $corners {
+        foreach kind {read write} {
+            if {![dict exists $worst_k [list $corner $code $kind]]} {
+                error "plots: the sigma table has no $kind k at $corner, code $code"
+            }
+            lappend row [dict get $worst_k [list $corner $code $kind]]
+        }
+    }
+    lappend lines [join $row " "]
+}
+inuwel::write_file [file join $data sigma.dat] "[join $lines \n]\n"
+set lines {}
+set index 0
+foreach row [record_rows calibration_record.txt 12] {
+    foreach code [lindex $row 3] {
+        lappend lines "$index $code [dict get $worst_k [list [lindex $row 0] $code read]] [dict get $worst_k [list [lindex $row 0] $code write]]"
+    }
+    incr index
+}
+if {$index != [llength $corners]} {
+    error "plots: the calibration record names $index corners, not [llength $corners]"
+}
+inuwel::write_file [file join $data sigma_trimmed.dat] "[join $lines \n]\n"
+
 # Draw the curves
 set script [string map [list @DATA@ $data @DOC@ [file join $root doc] @FIXED@ $fixed_code @TYPICAL@ $typical_code] {
 set terminal pngcairo size 640,440 font "sans,10" noenhanced
@@ -149,6 +203,28 @@ plot "@DATA@/margins.dat" using 1:6 with linespoints title "trimmed", \
      150 with lines dashtype 2 title "limit"
 unset multiplot
 
+set output "@DOC@/sigma_curves.png"
+set multiplot layout 2,1
+set autoscale y
+set xrange [-0.5:15.5]
+set xtics 1
+set key outside right
+unset xlabel
+set ylabel "read k"
+set title "Worst k over -40 and 125 C and both VDD ends, VSM 1.14 V, 200 draws"
+plot for [i=0:4] "@DATA@/sigma.dat" using 1:(column(2 + 2 * i)) with lines linecolor i + 1 title word("tt ss ff sf fs", i + 1), \
+     for [i=0:4] "@DATA@/sigma_trimmed.dat" using ($1 == i ? $2 : 1/0):3 with points pointtype 7 linecolor i + 1 notitle, \
+     5 with lines dashtype 2 linecolor "black" title "5", 6 with lines dashtype 3 linecolor "black" title "6"
+unset title
+set ylabel "write k"
+set xlabel "code (dots: codes that the corner's rounded counts reach)"
+plot for [i=0:4] "@DATA@/sigma.dat" using 1:(column(3 + 2 * i)) with lines linecolor i + 1 title word("tt ss ff sf fs", i + 1), \
+     for [i=0:4] "@DATA@/sigma_trimmed.dat" using ($1 == i ? $2 : 1/0):4 with points pointtype 7 linecolor i + 1 notitle, \
+     5 with lines dashtype 2 linecolor "black" title "5", 6 with lines dashtype 3 linecolor "black" title "6"
+unset multiplot
+set xtics ("tt" 0, "ss" 1, "ff" 2, "sf" 3, "fs" 4)
+set xlabel "corner"
+
 set output "@DOC@/ring_counts.png"
 set autoscale y
 set xrange [-0.5:4.5]
@@ -165,11 +241,11 @@ plot "@DATA@/rings.dat" using 1:3 with linespoints title "ro_n -40 C", \
 set path [file join $data curves.gp]
 inuwel::write_file $path $script
 puts "plots: running gnuplot"
-foreach name {level_curves margins ring_counts} {
+foreach name {level_curves margins sigma_curves ring_counts} {
     file delete [file join $root doc $name.png]
 }
 exec gnuplot $path >@ stdout 2>@ stderr
-foreach name {level_curves margins ring_counts} {
+foreach name {level_curves margins sigma_curves ring_counts} {
     if {![file exists [file join $root doc $name.png]]} {
         error "plots: gnuplot wrote no doc/$name.png"
     }

@@ -57,3 +57,57 @@ Time step too small in the write ramp
    ``inuwel::cell_margins`` lets the same deck finish, with the word line at
    1082.2 mV as before (hand runs of the bench's deck with 1 ns and 2 ns
    caps, extracted driver).
+
+Margins in sigma
+----------------
+
+A cell fails by the mismatch of its own six devices, so both margins are
+also stated in units of the cell's local sigma over the specification's
+limit, k = (mean - limit) / sigma. The read SNM has two lobes that move
+against each other, so k is taken for each lobe and the two tails are added,
+k = -Phi^-1(Phi(-k_1) + Phi(-k_2)). The write trip is taken on both sides
+(writing a 0 into q through bl, and into qb through blb), and its two tails
+are added the same way. Each k is printed with its standard error,
+sqrt((1 + k^2 / 2) / n), and the rows hold the lower 95% bound,
+k - 1.645 standard errors. k assumes normal lobes and trips.
+
+The sigma testbench (``benches/sigma.tcl``) takes the word-line level of
+every judged code from the driver (extracted) at the row's temperature, both
+VDD ends and VSM 1.14 V, then draws the cell's devices 200 times with the
+kit's mismatch sections (``mos_<corner>_mismatch``) in place of the corner's
+sections of the header. The draws run in one ngspice session a kind
+(``setseed`` and ``reset`` draw every instance anew), seeds 1 to 200, the
+same at every level, corner and temperature. signoff's own samples key would
+run one ngspice process a draw, about 2,000 runs a corner.
+
+In the draws the word line is held by a source at the driver's level,
+because the cell's gates draw no DC current, so the source carries exactly
+the driver's unloaded DC level. The read figure uses the margins
+testbench's definition (two half cells, bit lines held by the precharge
+devices, 250 points). The write trip is a DC sweep that first writes a one,
+ramps bl down in 2 mV steps below 0.6 V, restores bl, then ramps blb down the
+same way. It reads the DC trip, which lies about 3 mV above the transient
+ramp of the margins testbench. A 0.5 mV step moved single trips by at most
+1 mV against the 2 mV step (hand runs of 10 draws at tt, -40 C, 1.10 V).
+
+Across every corner, temperature and level a read lobe has a sigma of about
+13 mV and a write side about 20 mV, so a code that balances the two margins in
+millivolts leaves the write side short in sigma. The calibration therefore
+picks its codes by k (``make calibrate``).
+
+Sigma design failures
+---------------------
+
+Every draw gave the same cell
+   The first sigma deck reset the circuit 20 times with ``setseed`` and
+   read the same write trip (292.98 mV) every time. The header that signoff
+   writes sets ``.option seed=1``, and every ``reset`` reloads the netlist
+   with that seed, so ``setseed`` was overridden. The mismatch header now
+   drops the seed option, and each draw's seed comes from ``setseed`` alone.
+   The sigma testbench fails when a side has no spread.
+
+Read sweep one point short
+   A read sweep of 150 points with a step of VSMA / 149 rounded to six
+   digits stopped one point before VSMA, and the sweep reader rejected the
+   file. Both sweeps now step a source in whole numbers and a behavioural
+   source scales it to volts.
