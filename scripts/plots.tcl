@@ -211,7 +211,7 @@ set xtics 1
 set key outside right
 unset xlabel
 set ylabel "read k"
-set title "Worst k over -40 and 125 C and both VDD ends, VSM 1.14 V, 200 draws"
+set title "Worst k, -40 and 125 C, both VDD ends, VSM 1.14 V, 200 draws, normal lobes assumed"
 plot for [i=0:4] "@DATA@/sigma.dat" using 1:(column(2 + 2 * i)) with lines linecolor i + 1 title word("tt ss ff sf fs", i + 1), \
      for [i=0:4] "@DATA@/sigma_trimmed.dat" using ($1 == i ? $2 : 1/0):3 with points pointtype 7 linecolor i + 1 notitle, \
      5 with lines dashtype 2 linecolor "black" title "5", 6 with lines dashtype 3 linecolor "black" title "6"
