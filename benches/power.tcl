@@ -70,10 +70,19 @@ xl_done done_pad done logic 0 sg13g2_buf_1
 xl_sync_n sync_n_pad sync_n logic 0 sg13g2_buf_1
 xl_sync_p sync_p_pad sync_p logic 0 sg13g2_buf_1
 
-.tran 10p 145n
+* Cap the step at 15 ps in the window, which reads the supply current 0.1% below 10 ps steps in three quarters of the time.
+* End 2 ns after the window, which closes 64 ns after osc_en rises at about 77 ns.
+.tran 15p 143n
 .control
 save v(osc_en) i(vsensor) i(vcounter) i(vdriver) i(vdriver_vsm) v(ro_n) v(ro_p) v(wl)
+* Take steps of up to TSTOP/50 through the wake and of up to TSTEP from just before osc_en rises, because the wake switches little.
+* ngspice reads nostepsizelimit again when it resumes, and the stop is deleted first because its condition still holds.
+set nostepsizelimit
+stop when time > 75n
 run
+unset nostepsizelimit
+delete all
+resume
 let half = 0.5 * @vlogic\[dc\]
 meas tran osc_on when v(osc_en)=\$&half rise=1
 let window_end = osc_on + 64n

@@ -75,7 +75,20 @@ vdin din_source 0 0
 set wr_singlescale
 set wr_vecnames
 save v(xtop.ro_n) v(xtop.ro_p) v(sync_n) v(sync_p) v(sdo) v(done) v(wl)
+* Set trtol back to ngspice's default of 7, which ngspice lowers to 1 when a deck holds XSPICE devices, because at 1 the rings reject over a quarter of the steps and take 1.6 times the iterations.
+set xtrtol=7
+* Take steps of up to TSTEP while the rings run, from the clock edge at 84 ns that raises osc_en to the one at 276 ns that lowers it, and of up to TSTOP/50 outside.
+* ngspice reads nostepsizelimit again at each resume, and each stop is deleted first because its condition still holds.
+set nostepsizelimit
+stop when time > 82n
 run
+unset nostepsizelimit
+delete all
+stop when time > 278n
+resume
+set nostepsizelimit
+delete all
+resume
 wrdata measure.txt v(xtop.ro_n) v(xtop.ro_p) v(sync_n) v(sync_p) v(sdo) v(done) v(wl)
 .endc
 "
