@@ -106,7 +106,7 @@ Trim each part once at test, at 25 C with VDD 1.0 V and VSM 1.2 V:
 2. Raise start, wait for done, and shift the 16 bits out.
 3. Call ``inuwel::fuse_code n_count p_count`` (package ``inuwel`` in tcl/), and blow its result into wid[3:0].
 
-The procedure raises an error for a missing or non-integer count, a count of 0 or 255, a count outside the calibrated range and an n/p ratio outside its calibrated range, so that a defective part is never trimmed. Its coefficients come from ``make calibrate`` (doc/calibration_record.txt). The code then holds over temperature and supply.
+The procedure raises an error for a missing or non-integer count, a count of 0 or 255, a count outside the calibrated range and an n/p ratio outside its calibrated range, so that a defective part is never trimmed. Its coefficients come from ``make calibrate`` (doc/calibration_record.txt), which picks each corner's code for the largest worst margin in sigma of the cell's mismatch over the codes that the corner's rounded counts reach (see "Margins in sigma"). The code then holds over temperature and supply.
 
 Rail order
 ----------
@@ -177,16 +177,16 @@ Minimum and maximum are over the five corners of the specification (tt, ss at -4
      - ff, -40 and 125 C, VDD 0.95 and 1.05 V, VSM 1.26 V (typical: tt, code 8)
      - crowbar and power, CI run, extracted
    * - wl settling to 5 mV into the 16-cell row
-     - 0.87 ns
+     - 0.84 ns
      - 1.15 ns
-     - 1.43 ns
+     - 1.42 ns
      - from sel at half VDD (worst ss)
      - system, CI run, extracted
    * - wl dip below ground at select
-     - 106.0 mV
-     - 120.6 mV
-     - 154.7 mV
-     - worst ff
+     - 107.2 mV
+     - 121.1 mV
+     - 139.6 mV
+     - worst fs
      - system, CI run, extracted
    * - wl with sel low through power-up
      - 49.0 mV
@@ -195,26 +195,26 @@ Minimum and maximum are over the five corners of the specification (tt, ss at -4
      - either rail order and VDD off, -40 and 125 C (worst sf, 125 C)
      - powerup, CI run, extracted
    * - Read SNM, trimmed code, VSM 1.14 V
-     - 201.7 mV
+     - 197.8 mV
      -
      - 277.6 mV
      - -40 and 125 C, VDD 0.95 and 1.05 V (worst fs, 125 C)
      - margins, CI run, extracted driver, schematic cells
    * - Write trip, trimmed code, VSM 1.14 V
-     - 234.3 mV
+     - 259.4 mV
      -
-     - 332.0 mV
+     - 354.7 mV
      - same (worst ff, -40 C)
      - margins, CI run, extracted driver, schematic cells
    * - Sensor, counter and driver current during a measurement
      -
-     - 315.9 uA
+     - 315.7 uA
      -
-     - tt, wl selected at code 8 (rings 114.2, counter 112.2, driver 89.5 uA)
+     - tt, wl selected at code 8 (rings 113.9, counter 112.3, driver 89.5 uA)
      - power, CI run, extracted driver, schematic rings, counter as kit cells
    * - Ring frequency
      -
-     - 360.0 and 360.8 MHz
+     - 358.9 and 359.8 MHz
      -
      - tt, during a measurement (ro_n and ro_p)
      - power, CI run, schematic
@@ -264,7 +264,7 @@ Minimum and maximum are over the five corners of the specification (tt, ss at -4
 Level before and after trim
 ---------------------------
 
-The target level of a corner is the 25 C, nominal-supply level of the code that the calibration picked for it. Before trim is the level at the code that typical silicon takes, after trim the level at the corner's fused code, both against that target (system testbench and calibration, CI run, extracted driver).
+The target level of a corner is the 25 C, nominal-supply level of the code that the calibration picked for it. Before trim is the level at the code that typical silicon takes, after trim the level at the corner's fused code, both against that target. The counts and codes come from the system testbench in the CI run, and the levels from the calibration (``make calibrate``, extracted driver), which the margins testbench of the CI run reproduces.
 
 .. list-table::
    :header-rows: 1
@@ -276,31 +276,31 @@ The target level of a corner is the 25 C, nominal-supply level of the code that 
      - Error after trim
    * - tt
      - 46 and 46
-     - 10
-     - 0 mV
-     - 0 mV
+     - 11
+     - -12.3 mV
+     - -12.3 mV
    * - ss
      - 33 and 33
-     - 13
-     - -24.6 mV
-     - 12.0 mV
+     - 14
+     - -47.5 mV
+     - -11.6 mV
    * - ff
      - 61 and 63
-     - 7
-     - 39.0 mV
-     - 0 mV
+     - 9
+     - 12.6 mV
+     - -12.8 mV
    * - sf
      - 43 and 50
-     - 14
-     - -60.9 mV
-     - -11.8 mV
+     - 15
+     - -48.3 mV
+     - 0 mV
    * - fs
      - 49 and 41
-     - 4
-     - 66.0 mV
-     - -14.0 mV
+     - 7
+     - 64.8 mV
+     - 13.5 mV
 
-The trim cuts the worst level error from 66.0 mV to 14.0 mV. What it buys in the cell margins is shown below: the lower of the read SNM less 120 mV and the write trip less 150 mV is at least 81.7 mV with the trimmed codes, against 72.0 mV with the best fixed code (11) and 71.8 mV with the typical code (10).
+The trim cuts the worst level error from 64.8 mV to 13.5 mV at the shifted counts, and to 26.7 mV over every code that either ring phase gives (margins testbench, CI run). The calibration picks each corner's code for the cell's margin in sigma, not for the level, so the level can sit a code or two from its target. In the nominal cell margins, the lower of the read SNM less 120 mV and the write trip less 150 mV is at least 77.8 mV with the trimmed codes, against 68.2 mV with the best fixed code (13) and 72.0 mV with the typical code (11). What the trim buys in sigma is given under "Margins in sigma".
 
 .. image:: level_curves.png
 
@@ -310,6 +310,35 @@ Cell margins
 The read static noise margin is Seevinck's square on the monitor cell with its bit lines held by the precharge devices, at VSM 1.14 V, and the write margin is the bit-line trip voltage. Both are judged with the code that the rings give at test, at -40 and 125 C and VDD 0.95 and 1.05 V, for every code that either ring phase can give. The curves compare the trimmed codes with the best fixed code and with the code of typical silicon (margins testbench, CI run, extracted driver, schematic cells).
 
 .. image:: margins.png
+
+Margins in sigma
+----------------
+
+A cell fails by the local mismatch of its own six devices, so each margin is also given in units of the cell's local sigma over its limit, k = (mean - limit) / sigma. The read SNM has two lobes, and k adds the tails of both (k = -Phi^-1(Phi(-k_1) + Phi(-k_2))). The write trip adds the tails of writing a 0 into either side. Each figure below is the lower 95% bound of k, k less 1.645 standard errors (sqrt((1 + k^2 / 2) / n)), from 200 fixed-seed draws of the cell's devices under the kit's mismatch models at each word-line level, worst over -40 and 125 C and VDD 0.95 and 1.05 V at VSM 1.14 V. k assumes normal lobes and trips. The word-line level of each code comes from the extracted driver, and the cell is the schematic (sigma testbench, CI run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Codes
+     - Read k, lower bound
+     - Write k, lower bound
+     - Worst
+   * - trimmed (every code that either ring phase gives)
+     - 5.29
+     - 5.31
+     - read at fs, 125 C (k 5.78), write at ff, -40 C (k 5.80)
+   * - best fixed code 13
+     - 4.63
+     - 5.01
+     - read at fs, 125 C (k 5.06)
+   * - typical code 11
+     - 4.89
+     - 3.81
+     - write at sf, -40 C (k 4.18)
+
+The calibration picks each corner's code for the largest worst k over the codes that the corner's rounded counts reach, so the trimmed part keeps a lower bound above 5 where the best fixed code and the code of typical silicon fall below it. The curves give the worst k of every code at each corner, from the calibration's grid of word-line levels (``make calibrate``, doc/sigma_table.txt, extracted driver levels, schematic cell, 200 draws a level), with the codes that each corner's counts reach marked. The stretch figure of 6 is missed at ff and fs, because the driver's range leaves no code that serves both the cold write and the hot read there. The negative bit-line write assist is the way to it.
+
+.. image:: sigma_curves.png
 
 Model
 -----
@@ -366,7 +395,7 @@ The table gives the fitted parameters and the model's worst level error over the
 
 ``make model-curves`` fits the model at each corner and at -40, 25 and 125 C with nominal supplies and runs it over VDD 0.95 to 1.05 V and VSM 1.14 to 1.26 V (doc/model_curves_record.txt). The span follows the rail gap, from 90 mV at VDD 1.05 V and VSM 1.14 V to 310 mV at VDD 0.95 V and VSM 1.26 V. The steps scale with it, from 5.6 mV at the narrowest gap to 26.9 mV at the widest (ss, -40 C), so the 20 mV step of the specification, which is stated at nominal supplies, is exceeded at the widest gap. The model's fit left at most 0.025 mV at the two fit codes.
 
-``make calibration-check`` maps the model's counts over a grid of nMOS and pMOS strength from -1.2 to 1.2 in steps of 0.1, at -40, 25 and 125 C, through ``inuwel::fuse_code`` (doc/calibration_check.txt). No part inside the five corners is refused at any of the three temperatures. At 25 C, 121 of the 625 grid points can be fused a code more than one away from the code of their nearest counts when each ring reads one count off, because one count of ro_n moves the code by 0.81 and one of ro_p by 0.58. The margin rows judge every code that either ring phase gives at the five corners.
+``make calibration-check`` maps the model's counts over a grid of nMOS and pMOS strength from -1.2 to 1.2 in steps of 0.1, at -40, 25 and 125 C, through ``inuwel::fuse_code`` (doc/calibration_check.txt). No part inside the five corners is refused at any of the three temperatures. At 25 C, 68 of the 625 grid points can be fused a code more than one away from the code of their nearest counts when each ring reads one count off, because one count of ro_n moves the code by 0.74 and one of ro_p by 0.52. The margin rows judge every code that either ring phase gives at the five corners.
 
 Layout
 ------

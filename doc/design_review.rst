@@ -161,9 +161,9 @@ Findings
      - ``make calibrate`` picks each corner's code for the largest worst k over its reachable codes, -40 and 125 C and both VDD ends. The sigma testbench judges the trimmed, the best fixed and the typical codes with 200 draws at each level.
      - sigma bench (read_sigma, write_sigma), make calibrate
    * - Q3
-     - @Q3@
+     - The power testbench took 1,098 s on an idle machine and 1,418 s on a busy one against its ``minutes = 30``, and the whole CI 25.6 minutes on 8 cores. It simulated 145 ns with every step capped at 10 ps, because ngspice's largest step defaults to the smaller of TSTEP and TSTOP / 50, including the 75 ns of wake before osc_en where the rings stand still. Run A of the system testbench took 792 s of CPU at tt and 937 s at ff for the same reason (hand runs of ``signoff sim`` with ``/usr/bin/time``).
      - medium
-     - @Q3FIX@
+     - Both testbenches lift the step limit while the rings stand still (ngspice's ``nostepsizelimit``, switched at a stop just before osc_en rises and, in run A, again after it falls) and keep every block in the figure. The power window steps at up to 15 ps. Run A sets ``xtrtol`` back to 7, because ngspice lowers the truncation tolerance to 1 in a deck with XSPICE devices, where the rings then rejected a quarter of their steps. supply_current_ua moved from 315.91 to 315.66 uA (rings 114.18 to 113.88 uA, ring frequencies 0.3% lower), and the system figures did not change at tt, ss, ff and sf. In hand runs the power run took 732 s of CPU and run A 520 s at tt, 442 s at ss, 472 s at ff and 481 s at sf.
      - run times below
 
 Run times (R1)
@@ -221,3 +221,46 @@ These are the wall times of the single-threaded ngspice runs inside ``signoff ru
      - 126 s
 
 ``.ci/run`` on a clean clone with ../shared beside it and an empty HOME (package install, build, layout, tests, the own rule check, ``signoff run`` on both configurations with all four planted faults, and ``make plots``, on 8 cores) took 30 min 48 s of wall time and 175 min 12 s of user CPU time, against the 30 minutes that CI aims at. The run before the model, the logic and the power-down landed took 20 min 51 s and 113 min 50 s.
+
+Run times with the sigma rows (Q3, B5)
+--------------------------------------
+
+The hand runs are ``signoff sim`` of one testbench at one corner under ``/usr/bin/time`` (user CPU seconds of the whole run), made while other runs shared the machine. The CI column gives the wall time of each run inside ``signoff run signoff/inuwel.toml`` in a ``.ci/run`` of fed706e on a clean clone, with a core a run, taken from the run folders' file times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before, hand run of ec4b476
+     - After, hand run
+     - CI run of fed706e
+   * - power at tt
+     - 1161 s
+     - 732 s
+     - 697 s
+   * - system at tt (runs A and B)
+     - 792 s
+     - 520 s
+     - 458 s
+   * - system at ff
+     - 937 s
+     - 472 s
+     - 488 s
+   * - system at ss, sf and fs
+     -
+     - 442 s and 481 s (ss, sf)
+     - 445, 476 and 458 s
+   * - sigma, each corner and temperature (200 draws at 4 to 8 levels)
+     -
+     -
+     - 181 to 252 s
+   * - powerdown at tt, ss and ff
+     -
+     -
+     - 307, 232 and 414 s
+   * - the calibration bench, each corner and temperature (``make calibrate``, outside CI)
+     -
+     - 464 s at tt, -40 C
+     -
+
+That ``.ci/run`` (package install, build, layout, tests, the own rule check, ``signoff run`` on both configurations with all four planted faults, and ``make plots``, on 8 cores) took 22 min 0 s of wall time and 141 min 34 s of user CPU time, against 25.6 minutes before the power and system testbenches were changed and the sigma rows were added. The longest single run was the power run, at 697 s.

@@ -95,8 +95,35 @@ Across every corner, temperature and level a read lobe has a sigma of about
 millivolts leaves the write side short in sigma. The calibration therefore
 picks its codes by k (``make calibrate``).
 
+Trim for k
+----------
+
+``make calibrate`` runs the calibration bench at each corner and at -40 and
+125 C. Each run counts the rings at the test conditions, takes every code's
+level from the extracted driver at 25 C with nominal supplies and at VDD 0.95
+and 1.05 V with VSM 1.14 V, and draws the cell 200 times on a grid of
+word-line levels from 0.94 to 1.16 V in 20 mV steps. The mean and sigma of
+each lobe and side are interpolated at each code's level, and k follows from
+them. Two more levels between grid points are drawn directly, and the
+interpolated k lies within 0.05 of theirs against a standard error of about
+0.5 (doc/sigma_table.txt). The means move almost linearly with the level,
+by about 0.39 mV of read lobe and 1.07 mV of write trip for each mV of word
+line at tt, -40 C.
+
+Each corner's code is then picked for the largest worst k over the codes
+that the fitted map gives from both rounded counts of each ring, and the map
+is fitted again to those codes, until the reachable codes stop changing.
+
 Sigma design failures
 ---------------------
+
+Fits alternated between two maps
+   The first calibration for k never settled. Its fits alternated between
+   two maps whose fs codes were 7 and 8 or 7, 8 and 9, because moving the fs
+   target by one moved the weights of both counts, which moved the offsets
+   of the rounded counts back. ``make calibrate`` now stops when a set of
+   reachable codes comes back and keeps the state of the cycle with the
+   larger worst k (5.78 against 5.64).
 
 Every draw gave the same cell
    The first sigma deck reset the circuit 20 times with ``setseed`` and

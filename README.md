@@ -25,7 +25,7 @@ INUWEL is a word-line underdrive controller for the SRAM of an automotive microc
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this repository with an empty HOME, that is `signoff run signoff/inuwel.toml` and `signoff run signoff/inuwel_driver.toml`, over the five corners of the locked limits (tt, ss at 0.95 V and -40 C, ff at 1.05 V and -40 C, sf and fs) and each row's own temperatures and supplies. The driver and its level shifters are drawn (layout/inuwel_driver.py), and every row that uses the driver simulates its extracted layout (Magic, capacitance only). The sensor, the bit cells, the precharge, the write driver and the array stay schematics with estimated wire loads, so signoff's status for the rows of signoff/inuwel.toml reads "on the schematic" even where the driver in them is extracted. The View column says which. Rows still on `signoff/pending` show no figure. The supply current counts the driver's VSM current and its return into VDD each by magnitude.
+Every figure below comes from one run of `.ci/run` on a clean clone of this repository (commit fed706e) with an empty HOME, which took 22.0 minutes on 8 cores, that is `signoff run signoff/inuwel.toml` and `signoff run signoff/inuwel_driver.toml`, over the five corners of the locked limits (tt, ss at 0.95 V and -40 C, ff at 1.05 V and -40 C, sf and fs) and each row's own temperatures and supplies. The driver and its level shifters are drawn (layout/inuwel_driver.py), and every row that uses the driver simulates its extracted layout (Magic, capacitance only). The sensor, the bit cells, the precharge, the write driver and the array stay schematics with estimated wire loads, so signoff's status for the rows of signoff/inuwel.toml reads "on the schematic" even where the driver in them is extracted. The View column says which. The rows on `signoff/pending` are the two missed stretch rows. The supply current counts the driver's VSM current and its return into VDD each by magnitude.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
@@ -34,9 +34,12 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this repo
 | largest step | at most 20 mV | 15.4 mV | tt | extracted driver |
 | smallest step (monotonic) | at least 0.1 mV | 11.7 mV | tt | extracted driver |
 | current from VSM into VDD, worst code | at most 150 uA | 86.3 uA | ff, -40 C, VDD 0.95 V | extracted driver |
-| read static noise margin, trimmed code, VSM 1.14 V | at least 120 mV | 201.7 mV | fs, 125 C | extracted driver, schematic cells |
-| write trip, trimmed code, VSM 1.14 V | at least 150 mV | 234.3 mV | ff, -40 C | extracted driver, schematic cells |
-| sensor, counter and driver current | at most 500 uA | 315.9 uA (rings 114.2, counter 112.2, driver 89.5) | tt | extracted driver, schematic rings, counter as kit cells |
+| read static noise margin, trimmed code, VSM 1.14 V | at least 120 mV | 197.8 mV | fs, 125 C | extracted driver, schematic cells |
+| write trip, trimmed code, VSM 1.14 V | at least 150 mV | 259.4 mV | ff, -40 C | extracted driver, schematic cells |
+| read SNM in sigma of the cell's mismatch, trimmed code, lower 95% bound of k (own row) | at least 5 | 5.29 (k 5.78) | fs, 125 C | extracted driver levels, schematic cell, 200 draws |
+| write trip in sigma, trimmed code, lower 95% bound of k (own row) | at least 5 | 5.31 (k 5.80) | ff, -40 C | extracted driver levels, schematic cell, 200 draws |
+| the same two figures held at 6 (own stretch rows) | at least 6 | missed, 5.29 and 5.31 | fs, 125 C and ff, -40 C | as above |
+| sensor, counter and driver current | at most 500 uA | 315.7 uA (rings 113.9, counter 112.3, driver 89.5) | tt | extracted driver, schematic rings, counter as kit cells |
 | whole circuit, errors (measure, trim, write and read) | 0 | 0 at every corner | tt, ss, ff, sf, fs | extracted driver, schematic rest, counter RTL |
 | ring start-up after osc_en | at most 10 ns | 7.8 ns | ss | schematic |
 | model against transistors, word-line level, every code | at most 5 mV | 0.02 mV | tt | model, extracted driver |
@@ -47,7 +50,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this repo
 | counter flow, setup slack with 5% derate | at least 0 ns | 0.47 ns | slow and fast Liberty | routed counter |
 | counter flow, hold slack with 5% derate | at least 0 ns | 0.12 ns | slow and fast Liberty | routed counter |
 | word line with sel low through power-up (own row) | at most 100 mV | 87.6 mV | sf, 125 C | extracted driver |
-| word line's dip below ground at select (own row) | at most 300 mV | 154.7 mV | ff | extracted driver |
+| word line's dip below ground at select (own row) | at most 300 mV | 139.6 mV | fs | extracted driver |
 | sensor current in power-down (own row) | at most 300 nA | 154.4 nA | ff, 125 C | schematic sensor |
 | peak sensor current at wake (own row) | at most 2000 uA | 40.3 uA | ff, -40 C | schematic sensor |
 | switched rail within 1% after the header turns on (own row) | at most 10 ns | 6.6 ns | ss | schematic sensor |
@@ -56,36 +59,47 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this repo
 | level sigma under mismatch, code 8 (stretch) | at most 3 mV | 0.22 mV | tt, 30 samples | extracted driver |
 | span of the drawn driver alone (own row, signoff/inuwel_driver.toml) | at least 150 mV | 200.0 mV | tt | extracted driver |
 | DRC (kit deck), LVS (Magic and netgen) of the drawn driver | 0 errors, match | 0, match (111 devices) | | layout |
-| LU.b and wide-metal spacing, own check (`make rules`) | 0 violations | 0 (farthest N+ 11.9 um from a tie) | | layout |
+| LU.b and wide-metal spacing, own check (`make rules`) | 0 violations | 0 (farthest N+ 15.0 um from a tie) | | layout |
 
-Both configurations ended in SIGNOFF PASS, and `signoff/pending` holds no row. The ring start-up row grew from 3.3 ns to 7.8 ns when the rings moved behind the power-down header. The startup testbench raises osc_en 1 ns after VDD, while the header's weak gate buffer is still turning the switched rail on. A hand run of the same deck at ss with osc_en 30 ns after VDD, when the rail stood at 0.95 V, gave 3.4 ns, which is the case in operation, because the counter raises osc_en only after the wake wait. The testbench was left as it is.
+Both configurations ended in SIGNOFF PASS. The two stretch rows of k at 6 are missed at ff and fs, where the driver's range leaves no code that serves both the cold write and the hot read, and they stand on `signoff/pending` as 'tool:' rows, because signoff fails a plain pending row under a stretch row. The negative bit-line write assist is the way to 6. The ring start-up row grew from 3.3 ns to 7.8 ns when the rings moved behind the power-down header. The startup testbench raises osc_en 1 ns after VDD, while the header's weak gate buffer is still turning the switched rail on. A hand run of the same deck at ss with osc_en 30 ns after VDD, when the rail stood at 0.95 V, gave 3.4 ns, which is the case in operation, because the counter raises osc_en only after the wake wait. The testbench was left as it is.
 
 The read SNM is Seevinck's square with the bit lines held by the precharge devices, not clamped at VSMA, which reads 2 to 4 mV higher (doc/notes/memory.rst). The margin rows judge every code that either ring phase can give (both rounded counts of each ring) at VDD 0.95 V and 1.05 V. The planted faults are caught in the same run: a VDD twin unit sourced from VSM in schematic and layout alike fails level_monotonic, the fuse pins of legs 1 and 2 swapped at their level shifters fail model_agreement, a count cleared on the first enabled ring edge fails logic_bench, and a unit drain left off wl in the layout fails LVS. Each block's shortest testbench was also run once at the crossings of the ranges (ss cold at low supply, ff hot at low supply, and the widest and narrowest rail gap at sf and fs, both temperatures), outside CI, and every row held there except the span and step rows, which are stated at nominal supplies only (doc/crossings.rst).
 
 ## Trim
 
-At test the rings are counted at 25 C, VDD 1.0 V and VSM 1.2 V, and `inuwel::fuse_code` maps the two counts to the fuse code. `make calibrate` picks each corner's code for the largest worst margin over that code and its two neighbours, because one count of ring phase moves the fused code by one, and fits the map to those codes (record in doc/calibration_record.txt, extracted driver). The target level of a corner is the 25 C, nominal-supply level of its picked code.
+At test the rings are counted at 25 C, VDD 1.0 V and VSM 1.2 V, and `inuwel::fuse_code` maps the two counts to the fuse code. A cell fails by the mismatch of its own six devices, so `make calibrate` picks each corner's code for the largest worst margin in sigma of that mismatch (k, below) over the codes that the fitted map gives from both rounded counts of each ring, because either ring can read one count off with its phase. It then fits the map to those codes again until the reachable codes stop changing (record in doc/calibration_record.txt, the table of k over every code in doc/sigma_table.txt, extracted driver levels, schematic cell). The target level of a corner is the 25 C, nominal-supply level of its picked code.
 
-| Corner | n count | p count | Code | Level error before trim | Level error after trim |
-|---|---|---|---|---|---|
-| tt | 46 | 46 | 10 | 0 mV | 0 mV |
-| ss | 33 | 33 | 13 | -24.6 mV | 12.0 mV |
-| ff | 61 | 63 | 7 | 39.0 mV | 0 mV |
-| sf | 43 | 50 | 14 | -60.9 mV | -11.8 mV |
-| fs | 49 | 41 | 4 | 66.0 mV | -14.0 mV |
+| Corner | n count | p count | Reachable codes | Fused code | Level error before trim | Level error after trim |
+|---|---|---|---|---|---|---|
+| tt | 46 | 46 | 11 12 13 | 11 | -12.3 mV | -12.3 mV |
+| ss | 33 | 33 | 13 14 | 14 | -47.5 mV | -11.6 mV |
+| ff | 61 | 63 | 8 9 | 9 | 12.6 mV | -12.8 mV |
+| sf | 43 | 50 | 15 | 15 | -48.3 mV | 0 mV |
+| fs | 49 | 41 | 7 8 | 7 | 64.8 mV | 13.5 mV |
 
-The counts and codes are those that the system testbench shifted out and mapped at each corner in the CI run. "Before trim" is the level at the code that typical silicon takes (10), and "after trim" the level at the corner's fused code, both against the corner's target. The margins testbench also prints the level error of the worst code that either ring phase can give (level_error_after_mv), between -14.0 mV (fs) and 12.5 mV (tt) in the CI run. At fs the shifted counts (49 and 41) give code 4 where the calibration's counts (48.75 and 41.64) give code 5, which is the phase effect that the margin rows judge.
+The counts and fused codes are those that the system testbench shifted out and mapped at each corner in the CI run, and the reachable codes those of the calibration. "Before trim" is the level at the code that typical silicon takes (11), and "after trim" the level at the corner's fused code, both against the corner's target. The margins testbench also prints the level error of the worst code that either ring phase can give (level_error_after_mv), between -25.8 mV (ff) and 26.7 mV (fs) in the CI run. The trim is chosen for k, not for the level, so the level can sit a code or two from the target.
 
-The trim pays for itself in the worst case. The table gives the lower of the two margins over their limits (read SNM less 120 mV, write trip less 150 mV), worst over -40 and 125 C and VDD 0.95 and 1.05 V at VSM 1.14 V, from the margins testbench in the CI run (extracted driver). "Trimmed" takes every code that either ring phase gives, "fixed" is the best single code for every corner (11), and "typical" is the code of typical silicon (10).
+k is (mean - limit) / sigma of a margin under the kit's mismatch models, from 200 fixed-seed draws of the cell's devices at each word-line level. The read SNM adds the tails of both lobes and the write trip those of both sides, and k assumes normal lobes. The rows hold the lower 95% bound of k, k less 1.645 standard errors. The table gives the lower bounds of read and write k, worst over -40 and 125 C and VDD 0.95 and 1.05 V at VSM 1.14 V, from the sigma testbench in the CI run (extracted driver levels, schematic cell, 200 draws). "Trimmed" takes every code that either ring phase gives, "fixed" is the best single code for every corner (13), and "typical" is the code of typical silicon (11).
 
-| Corner | Trimmed | Fixed code 11 | Typical code 10 |
+| Corner | Trimmed, read and write | Fixed code 13 | Typical code 11 |
 |---|---|---|---|
-| tt | 97.1 mV | 97.1 mV | 99.2 mV |
-| ss | 113.4 mV | 113.9 mV | 106.0 mV |
-| ff | 84.3 mV | 76.8 mV | 78.7 mV |
-| sf | 113.9 mV | 83.2 mV | 71.8 mV |
-| fs | 81.7 mV | 72.0 mV | 73.9 mV |
-| worst | 81.7 mV | 72.0 mV | 71.8 mV |
+| tt | 6.29 and 5.82 | 6.29 and 6.94 | 6.56 and 5.82 |
+| ss | 7.53 and 6.46 | 7.67 and 6.46 | 7.95 and 5.34 |
+| ff | 5.47 and 5.31 | 4.91 and 8.28 | 5.19 and 7.11 |
+| sf | 7.68 and 6.13 | 7.97 and 5.01 | 8.26 and 3.81 |
+| fs | 5.29 and 6.09 | 4.63 and 9.55 | 4.89 and 8.46 |
+| worst | 5.29 (k 5.78) | 4.63 (k 5.06) | 3.81 (k 4.18) |
+
+The trim also pays in millivolts. This table gives the lower of the two nominal margins over their limits (read SNM less 120 mV, write trip less 150 mV), worst over the same conditions, from the margins testbench in the CI run (extracted driver, schematic cells).
+
+| Corner | Trimmed | Fixed code 13 | Typical code 11 |
+|---|---|---|---|
+| tt | 93.1 mV | 93.1 mV | 97.1 mV |
+| ss | 111.4 mV | 113.4 mV | 113.9 mV |
+| ff | 80.7 mV | 72.9 mV | 76.8 mV |
+| sf | 113.9 mV | 109.8 mV | 83.2 mV |
+| fs | 77.8 mV | 68.2 mV | 72.0 mV |
+| worst | 77.8 mV | 68.2 mV | 72.0 mV |
 
 The model's own records, `make model-curves` and `make calibration-check`, are described in doc/datasheet.rst with their results.
 
@@ -110,11 +124,11 @@ The other targets write records that are too long for CI, and each rewrites a co
 | `make layout`, `make screenshot` | the driver's KLayout script | build/layout/inuwel_driver.gds, doc/inuwel_driver_layout.png |
 | `make model` | OpenVAF on model/inuwel.va | build/model/inuwel.osdi |
 | `make ring-fit` | the rings testbench at 5 corners, 3 temperatures and 3 supplies, then a fit | model/ring_fit.vams, doc/ring_fit_record.txt |
-| `make calibrate` | the calibration sweep at the five corners | tcl/calibration.tcl, doc/calibration_record.txt |
+| `make calibrate` | the calibration bench at the five corners, -40 and 125 C (about 21 minutes on 5 cores) | tcl/calibration.tcl, doc/calibration_record.txt, doc/sigma_table.txt |
 | `make model-curves` | the model, fitted to the driver at each corner and temperature, over both supply ranges | doc/model_curves_record.txt |
 | `make calibration-check` | `inuwel::fuse_code` on the model's counts over a fine grid of process and temperature | doc/calibration_check.txt |
 | `make settling` | word-line settling into 64, 128 and 256-cell rows at ss, -40 C | doc/settling_record.txt |
-| `make plots` | gnuplot on the last `signoff run` and the ring fit record | doc/level_curves.png, doc/margins.png, doc/ring_counts.png |
+| `make plots` | gnuplot on the last `signoff run`, the ring fit record and the calibration's records | doc/level_curves.png, doc/margins.png, doc/sigma_curves.png, doc/ring_counts.png |
 | `make crossings` | each block's shortest testbench at the crossings of the ranges (about 40 minutes on 8 cores) | doc/crossings.rst |
 
 ## Layout of the repository
