@@ -168,13 +168,7 @@ set inuwel::calibration::ratio_range [list [format %.4f [expr {0.9 * [tcl::mathf
 
 # Codes that the fused map gives from both rounded counts of each ring
 proc reachable {record} {
-    set codes {}
-    foreach n [inuwel::possible_counts [dict get $record count_n] 1] {
-        foreach p [inuwel::possible_counts [dict get $record count_p] 1] {
-            lappend codes [inuwel::fuse_code $n $p]
-        }
-    }
-    return [lsort -integer -unique $codes]
+    return [inuwel::count_codes [inuwel::possible_counts [dict get $record count_n] 1] [inuwel::possible_counts [dict get $record count_p] 1]]
 }
 
 # Offsets of the map's values at the rounded counts from its value at the exact counts

@@ -88,14 +88,7 @@ proc inuwel::reachable_codes {name} {
     set rings [ring_frequencies $name]
     set n_counts [possible_counts [dict get $rings f_n_hz] $gate_s]
     set p_counts [possible_counts [dict get $rings f_p_hz] $gate_s]
-    puts "counted at 25 C, VDD 1.0 V, VSM 1.2 V: n $n_counts, p $p_counts"
-    set codes {}
-    foreach n $n_counts {
-        foreach p $p_counts {
-            set code [fuse_code $n $p]
-            puts "counts $n and $p give code $code"
-            lappend codes $code
-        }
-    }
-    return [dict create n_counts $n_counts p_counts $p_counts codes [lsort -integer -unique $codes]]
+    set codes [count_codes $n_counts $p_counts]
+    puts "counted at 25 C, VDD 1.0 V, VSM 1.2 V: n $n_counts, p $p_counts, giving codes $codes"
+    return [dict create n_counts $n_counts p_counts $p_counts codes $codes]
 }

@@ -249,9 +249,9 @@ proc inuwel::write_trips {block path vsm} {
             lappend sweep [list $x $y]
         }
         set trip [trip_mv $sweep -supply $vsm]
-        set floor_mv [expr {1000.0 * [lindex $path $fine [expr {$line eq "bl" ? 1 : 3}]]}]
-        if {$trip > $floor_mv} {
-            error [format "the %s side trips at %.1f mV, above the fine ramp from %.0f mV" $line $trip $floor_mv]
+        set fine_top_mv [expr {1000.0 * [lindex $path $fine [expr {$line eq "bl" ? 1 : 3}]]}]
+        if {$trip > $fine_top_mv} {
+            error [format "the %s side trips at %.1f mV, above the fine ramp from %.0f mV" $line $trip $fine_top_mv]
         }
         lappend trips $trip
     }

@@ -31,6 +31,17 @@ proc inuwel::fuse_code {args} {
     return [expr {max(0, min(15, $code))}]
 }
 
+# Codes of every pair of the given n and p counts
+proc inuwel::count_codes {n_counts p_counts} {
+    set codes {}
+    foreach n $n_counts {
+        foreach p $p_counts {
+            lappend codes [fuse_code $n $p]
+        }
+    }
+    return [lsort -integer -unique $codes]
+}
+
 # Counts that a ring of the given frequency can give in the gate, for either phase
 proc inuwel::possible_counts {frequency_hz gate_s} {
     set periods [expr {$frequency_hz * $gate_s}]

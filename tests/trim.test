@@ -110,6 +110,14 @@ test best-9 {a garbled offset fails} -body {
     inuwel::best_code {1 2 3} {0 1x}
 } -returnCodes error -match glob -result {*not a number*}
 
+test codes-1 {every pair of counts is mapped, each code once} -body {
+    list [inuwel::count_codes {45 46} {46 47}] [inuwel::count_codes {46} {46}] [inuwel::count_codes {46 45} {47 46}]
+} -result [list [lsort -integer -unique [list [inuwel::fuse_code 45 46] [inuwel::fuse_code 45 47] [inuwel::fuse_code 46 46] [inuwel::fuse_code 46 47]]] [inuwel::fuse_code 46 46] [lsort -integer -unique [list [inuwel::fuse_code 45 46] [inuwel::fuse_code 45 47] [inuwel::fuse_code 46 46] [inuwel::fuse_code 46 47]]]]
+
+test codes-2 {a bad count fails} -body {
+    inuwel::count_codes {46 0} {46}
+} -returnCodes error -match glob -result {*dead or saturated*}
+
 test worst-1 {the worst of each code over corners, in either order} -body {
     list [inuwel::worst_of {{5 9 30} {7 2 31}}] [inuwel::worst_of {{7 2 31} {5 9 30}}]
 } -result {{5 2 30} {5 2 30}}
