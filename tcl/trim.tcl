@@ -26,9 +26,13 @@ proc inuwel::fuse_code {args} {
     if {$ratio < $low || $ratio > $high} {
         error [format "the n/p count ratio %.3f lies outside the calibrated range %.3f to %.3f" $ratio $low $high]
     }
-    lassign $inuwel::calibration::coefficients offset n_weight p_weight
-    set code [expr {round($offset + $n_weight * $n + $p_weight * $p)}]
-    return [expr {max(0, min(15, $code))}]
+    return [map_code $n $p $inuwel::calibration::coefficients]
+}
+
+# Code of the linear map at a count pair, clamped to the fuse range
+proc inuwel::map_code {n p coefficients} {
+    lassign $coefficients offset n_weight p_weight
+    return [expr {max(0, min(15, int(round($offset + $n_weight * $n + $p_weight * $p))))}]
 }
 
 # Codes of every pair of the given n and p counts
@@ -104,4 +108,184 @@ proc inuwel::worst_of {lists} {
         lappend worst [tcl::mathfunc::min {*}$values]
     }
     return $worst
+}
+
+# Count pairs that one sensor gives at a corner, as {n p weight} rows that add up to one.
+# A fixed-seed Monte Carlo draws each ring's count error from a normal of the given sigma and its phase
+# at the gate from a uniform, so a ring of x periods in the gate counts floor(x + error + phase).
+proc inuwel::count_pairs {n_periods p_periods sigma_n sigma_p {samples 100000} {seed 1}} {
+    foreach name {n_periods p_periods sigma_n sigma_p} {
+        number [set $name] [string map {_ " "} $name]
+    }
+    if {$n_periods <= 0 || $p_periods <= 0} {
+        error "the rings give $n_periods and $p_periods periods in the gate"
+    }
+    if {$sigma_n < 0 || $sigma_p < 0} {
+        error "a count sigma of $sigma_n or $sigma_p is negative"
+    }
+    if {![string is integer -strict $samples] || $samples < 1000} {
+        error "'$samples' samples are too few to place the window"
+    }
+    expr {srand($seed)}
+    set found [dict create]
+    for {set i 0} {$i < $samples} {incr i} {
+        set pair {}
+        foreach periods [list $n_periods $p_periods] sigma [list $sigma_n $sigma_p] {
+            set error 0.0
+            if {$sigma > 0} {
+                set error [expr {$sigma * sqrt(-2.0 * log(1.0 - rand())) * cos(6.283185307179586 * rand())}]
+            }
+            lappend pair [expr {int(floor($periods + $error + rand()))}]
+        }
+        dict incr found $pair
+    }
+    return [lmap {pair count} $found {list {*}$pair [expr {double($count) / $samples}]}]
+}
+
+# Lowest and highest code between the 0.135% and 99.865% points of the codes that count pairs give
+proc inuwel::code_window {pairs coefficients {tail 0.00135}} {
+    if {![llength $pairs]} {
+        error "there are no count pairs to place a window on"
+    }
+    set weights [dict create]
+    foreach row $pairs {
+        if {[llength $row] != 3} {
+            error "the count pair '$row' is not n, p and a weight"
+        }
+        lassign $row n p weight
+        set code [map_code $n $p $coefficients]
+        dict set weights $code [expr {[dict exists $weights $code] ? [dict get $weights $code] + $weight : $weight}]
+    }
+    set total 0.0
+    set low {}
+    set high {}
+    foreach code [lsort -integer [dict keys $weights]] {
+        set total [expr {$total + [dict get $weights $code]}]
+        if {$low eq {} && $total >= $tail} {
+            set low $code
+        }
+        if {$high eq {} && $total >= 1.0 - $tail} {
+            set high $code
+        }
+    }
+    if {$high eq {}} {
+        error "the count pairs' weights add up to $total, not one"
+    }
+    return [list $low $high]
+}
+
+# Codes of a window, every code from its lowest to its highest
+proc inuwel::window_codes {window} {
+    lassign $window low high
+    set codes {}
+    for {set code $low} {$code <= $high} {incr code} {
+        lappend codes $code
+    }
+    return $codes
+}
+
+# Map coefficients with the largest worst margin over every corner's window.
+# Each corner is a dict with pairs (from count_pairs) and margins (one a code, 0 to 15).
+# The weights are searched on a grid, and for each the offset at the middle of the widest best stretch,
+# so that ties go to the map whose windows sit furthest from a code boundary.
+# Returns {coefficients worst stretch}, the stretch being the width of offsets that give the same worst.
+proc inuwel::search_map {corners n_weights p_weights} {
+    if {![dict size $corners]} {
+        error "there are no corners to search a map for"
+    }
+    dict for {name corner} $corners {
+        foreach key {pairs margins} {
+            if {![dict exists $corner $key]} {
+                error "corner $name holds no $key"
+            }
+        }
+        if {[llength [dict get $corner margins]] != 16} {
+            error "corner $name holds [llength [dict get $corner margins]] margins, not 16"
+        }
+        # Take an infinite margin as it is, because k reads -Inf where both tails together reach one
+        foreach margin [dict get $corner margins] {
+            if {![string is double -strict $margin] || [string match -nocase *nan* $margin]} {
+                error "the margin of corner $name '$margin' is not a number"
+            }
+        }
+    }
+    set best {}
+    foreach n_weight $n_weights {
+        foreach p_weight $p_weights {
+            set found [best_offset $corners $n_weight $p_weight]
+            if {$found eq {}} {
+                continue
+            }
+            lassign $found offset worst stretch
+            if {$best eq {} || $worst > [lindex $best 1] || ($worst == [lindex $best 1] && $stretch > [lindex $best 2])} {
+                set best [list [list [format %.6g $offset] $n_weight $p_weight] $worst $stretch]
+            }
+        }
+    }
+    return $best
+}
+
+# Offset with the largest worst margin for given weights, as {offset worst stretch}
+proc inuwel::best_offset {corners n_weight p_weight {tail 0.00135}} {
+    # Place each corner's window at a zero offset, as the map's values at its quantiles
+    set quantiles [dict create]
+    set breaks {}
+    dict for {name corner} $corners {
+        set values {}
+        foreach row [dict get $corner pairs] {
+            lassign $row n p weight
+            lappend values [list [expr {$n_weight * $n + $p_weight * $p}] $weight]
+        }
+        set total 0.0
+        set low {}
+        set high {}
+        foreach row [lsort -real -index 0 $values] {
+            set total [expr {$total + [lindex $row 1]}]
+            if {$low eq {} && $total >= $tail} {
+                set low [lindex $row 0]
+            }
+            if {$high eq {} && $total >= 1.0 - $tail} {
+                set high [lindex $row 0]
+            }
+        }
+        dict set quantiles $name [list $low $high]
+
+        # Note the offsets where either end of the window moves to the next code
+        foreach value [list $low $high] {
+            for {set code 0} {$code <= 15} {incr code} {
+                lappend breaks [expr {$code - 0.5 - $value}]
+            }
+        }
+    }
+
+    # Judge every stretch between two breaks, join neighbours of equal worst, and keep the middle of the widest best
+    set breaks [lsort -real -unique $breaks]
+    set runs {}
+    foreach from [lrange $breaks 0 end-1] to [lrange $breaks 1 end] {
+        set offset [expr {0.5 * ($from + $to)}]
+        set worst Inf
+        dict for {name corner} $corners {
+            lassign [dict get $quantiles $name] low high
+            set margins [dict get $corner margins]
+            set first [expr {max(0, min(15, int(round($offset + $low))))}]
+            set last [expr {max(0, min(15, int(round($offset + $high))))}]
+            for {set code $first} {$code <= $last} {incr code} {
+                set worst [expr {min($worst, [lindex $margins $code])}]
+            }
+        }
+        if {[llength $runs] && [lindex $runs end 2] == $worst} {
+            lset runs end 1 $to
+        } else {
+            lappend runs [list $from $to $worst]
+        }
+    }
+    set best {}
+    foreach run $runs {
+        lassign $run from to worst
+        set stretch [expr {$to - $from}]
+        if {$best eq {} || $worst > [lindex $best 1] || ($worst == [lindex $best 1] && $stretch > [lindex $best 2])} {
+            set best [list [expr {0.5 * ($from + $to)}] $worst $stretch]
+        }
+    }
+    return $best
 }

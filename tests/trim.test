@@ -126,4 +126,165 @@ test worst-2 {lists of unequal length fail} -body {
     inuwel::worst_of {{5 9 30} {7 2}}
 } -returnCodes error -match glob -result {*differ in length*}
 
+puts "count pairs under mismatch and phase"
+
+proc near {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance} {
+        return ok
+    }
+    return "$value, not $expected"
+}
+
+# Weight of each pair in a list of count pairs, zero where it is missing
+proc pair_weight {pairs n p} {
+    foreach row $pairs {
+        if {[lindex $row 0] == $n && [lindex $row 1] == $p} {
+            return [lindex $row 2]
+        }
+    }
+    return 0
+}
+
+# Mean and sigma of one ring's count over weighted pairs
+proc ring_spread {pairs column} {
+    set mean 0.0
+    foreach row $pairs {
+        set mean [expr {$mean + [lindex $row $column] * [lindex $row 2]}]
+    }
+    set square 0.0
+    foreach row $pairs {
+        set square [expr {$square + ([lindex $row $column] - $mean) ** 2 * [lindex $row 2]}]
+    }
+    return [list $mean [expr {sqrt($square)}]]
+}
+
+test pairs-1 {with no mismatch each ring counts either rounding, as often as its fraction says} -body {
+    set pairs [inuwel::count_pairs 46.3 40.6 0 0 20000]
+    list [llength $pairs] [near [pair_weight $pairs 46 40] 0.28 0.01] [near [pair_weight $pairs 46 41] 0.42 0.01] \
+        [near [pair_weight $pairs 47 40] 0.12 0.01] [near [pair_weight $pairs 47 41] 0.18 0.01]
+} -result {4 ok ok ok ok}
+
+test pairs-2 {a count sigma of one spreads the count by one and the phase's sixth} -body {
+    set pairs [inuwel::count_pairs 46.3 40.6 1.0 0.5 40000]
+    lassign [ring_spread $pairs 0] n_mean n_sigma
+    lassign [ring_spread $pairs 1] p_mean p_sigma
+    list [near $n_mean 46.3 0.02] [near $n_sigma [expr {sqrt(1 + 1 / 6.0)}] 0.02] [near $p_mean 40.6 0.02] [near $p_sigma [expr {sqrt(0.25 + 1 / 6.0)}] 0.02]
+} -result {ok ok ok ok}
+
+test pairs-3 {the same seed gives the same pairs} -body {
+    expr {[inuwel::count_pairs 46.3 40.6 0.3 0.2 5000 7] eq [inuwel::count_pairs 46.3 40.6 0.3 0.2 5000 7]}
+} -result 1
+
+test pairs-4 {a garbled sigma fails} -body {
+    inuwel::count_pairs 46.3 40.6 0.3x 0.2
+} -returnCodes error -match glob -result {*not a number*}
+
+test pairs-5 {a negative sigma fails} -body {
+    inuwel::count_pairs 46.3 40.6 0.3 -0.2
+} -returnCodes error -match glob -result {*negative*}
+
+test pairs-6 {a missing sigma fails} -body {
+    inuwel::count_pairs 46.3 40.6 0.3
+} -returnCodes error -match glob -result {wrong # args*}
+
+puts "code windows"
+
+test window-1 {a tail below the 0.135% point is left out} -body {
+    inuwel::code_window {{40 40 0.001} {41 40 0.998} {42 40 0.001}} {-35 1 0}
+} -result {6 6}
+
+test window-2 {a tail above the 0.135% point is kept, on both sides} -body {
+    inuwel::code_window {{40 40 0.002} {41 40 0.996} {42 40 0.002}} {-35 1 0}
+} -result {5 7}
+
+test window-3 {a lopsided tail moves only its own end, in either direction} -body {
+    list [inuwel::code_window {{40 40 0.002} {41 40 0.997} {42 40 0.001}} {-35 1 0}] \
+        [inuwel::code_window {{40 40 0.001} {41 40 0.997} {42 40 0.002}} {-35 1 0}]
+} -result {{5 6} {6 7}}
+
+test window-4 {with no mismatch the window holds the codes of both roundings} -setup {
+    set saved $inuwel::calibration::coefficients
+    set inuwel::calibration::coefficients {21.5 -0.74 0.52}
+} -body {
+    set window [inuwel::code_window [inuwel::count_pairs 46.3 46.6 0 0 20000] $inuwel::calibration::coefficients]
+    expr {[inuwel::window_codes $window] eq [lsort -integer -unique [concat {*}[lmap n {46 47} {lmap p {46 47} {inuwel::map_code $n $p $inuwel::calibration::coefficients}}]]]}
+} -cleanup {
+    set inuwel::calibration::coefficients $saved
+} -result 1
+
+test window-5 {a mismatch of one count widens the window on both sides} -body {
+    set narrow [inuwel::code_window [inuwel::count_pairs 46.3 46.6 0 0 20000] {21.5 -0.74 0.52}]
+    set wide [inuwel::code_window [inuwel::count_pairs 46.3 46.6 1.0 1.0 100000] {21.5 -0.74 0.52}]
+    list [expr {[lindex $wide 0] < [lindex $narrow 0]}] [expr {[lindex $wide 1] > [lindex $narrow 1]}]
+} -result {1 1}
+
+test window-6 {weights that do not add up to one fail} -body {
+    inuwel::code_window {{40 40 0.3} {41 40 0.3}} {-35 1 0}
+} -returnCodes error -match glob -result {*add up to*}
+
+test window-7 {a garbled pair fails} -body {
+    inuwel::code_window {{40 40}} {-35 1 0}
+} -returnCodes error -match glob -result {*not n, p and a weight*}
+
+puts "map search"
+
+# Two corners whose best codes lie 5 codes apart for counts 10 apart
+proc two_corners {} {
+    set low [lrepeat 16 1.0]
+    lset low 3 5.0
+    lset low 2 4.0
+    set high [lrepeat 16 1.0]
+    lset high 8 6.0
+    lset high 9 4.5
+    return [dict create \
+        slow [dict create pairs {{40 40 1.0}} margins $low] \
+        fast [dict create pairs {{50 40 1.0}} margins $high]]
+}
+
+test search-1 {the weight and offset that put each corner on its best code} -body {
+    inuwel::search_map [two_corners] {0.3 0.5 0.7} {0}
+} -result {{-17 0.5 0} 5.0 1.0}
+
+test search-2 {the corners swapped give the mirrored weight} -body {
+    set corners [two_corners]
+    dict set corners slow pairs {{50 40 1.0}}
+    dict set corners fast pairs {{40 40 1.0}}
+    inuwel::search_map $corners {-0.7 -0.5 -0.3} {0}
+} -result {{28 -0.5 0} 5.0 1.0}
+
+test search-3 {a corner whose window spans two codes is judged by the worse} -body {
+    set corners [two_corners]
+    dict set corners fast pairs {{49 40 0.5} {51 40 0.5}}
+    lindex [inuwel::search_map $corners {0.5} {0}] 1
+} -result 4.5
+
+test search-3b {of two weights with the same worst, the one with the wider stretch of offsets wins, in either order} -body {
+    set low [lrepeat 16 1.0]
+    lset low 3 5.0
+    lset low 4 5.0
+    set high [lrepeat 16 1.0]
+    lset high 8 6.0
+    lset high 9 6.0
+    set corners [dict create slow [dict create pairs {{40 40 1.0}} margins $low] fast [dict create pairs {{50 40 1.0}} margins $high]]
+    list [inuwel::search_map $corners {0.5 0.6} {0}] [inuwel::search_map $corners {0.6 0.5} {0}]
+} -result {{{-16.5 0.5 0} 5.0 2.0} {{-16.5 0.5 0} 5.0 2.0}}
+
+test search-3c {a code whose k is minus infinity is never chosen} -body {
+    set corners [two_corners]
+    dict set corners slow margins [lreplace [dict get $corners slow margins] 2 2 -Inf]
+    inuwel::search_map $corners {0.3 0.5 0.7} {0}
+} -result {{-17 0.5 0} 5.0 1.0}
+
+test search-4 {a corner with a garbled margin fails} -body {
+    set corners [two_corners]
+    dict set corners fast margins [lreplace [dict get $corners fast margins] 4 4 x]
+    inuwel::search_map $corners {0.5} {0}
+} -returnCodes error -match glob -result {*not a number*}
+
+test search-5 {a corner without pairs fails} -body {
+    set corners [two_corners]
+    dict unset corners fast pairs
+    inuwel::search_map $corners {0.5} {0}
+} -returnCodes error -match glob -result {*holds no pairs*}
+
 cleanupTests
