@@ -10,7 +10,8 @@ proc inuwel::test_header {} {
     return [header -temp 25 -vdd 1.0 -vsm 1.2]
 }
 
-# Run both rings and measure their frequencies, at the test conditions unless a header is given
+# Run both rings and measure their frequencies over six periods, at the test conditions unless a header is given.
+# The run lasts 60 ns, so that the p ring at ss and 0.95 V still makes nine rising edges.
 proc inuwel::ring_frequencies {name {header ""}} {
     variable stdcells
     set deck [expr {$header eq "" ? [test_header] : $header}]
@@ -27,7 +28,7 @@ xbuffer osc_en en_source vdd 0 sg13g2_buf_1
 xsensor osc_en 0 0 ro_n ro_p vdd 0 inuwel_sensor
 
 [ring_loads vdd]
-.tran 5p 45n
+.tran 5p 60n
 .control
 save v(ro_n) v(ro_p)
 run
@@ -82,13 +83,179 @@ proc inuwel::cosim_counter {root folder} {
     write_file [file join $folder counter_cosim.spice] $cosim
 }
 
-# Codes that the fitted map gives from both rounded counts of each ring, counted at the test conditions
+# Codes that a part of this corner can be fused at, counted at the test conditions: those of both rounded counts
+# of each ring (its phase), and those between the 0.135% and 99.865% points of the code over the phase and the
+# rings' own mismatch, at the count sigmas that the calibration took for the corner
 proc inuwel::reachable_codes {name} {
     variable gate_s
     set rings [ring_frequencies $name]
+    set n_periods [expr {[dict get $rings f_n_hz] * $gate_s}]
+    set p_periods [expr {[dict get $rings f_p_hz] * $gate_s}]
     set n_counts [possible_counts [dict get $rings f_n_hz] $gate_s]
     set p_counts [possible_counts [dict get $rings f_p_hz] $gate_s]
-    set codes [count_codes $n_counts $p_counts]
-    puts "counted at 25 C, VDD 1.0 V, VSM 1.2 V: n $n_counts, p $p_counts, giving codes $codes"
-    return [dict create n_counts $n_counts p_counts $p_counts codes $codes]
+    set phase_codes [count_codes $n_counts $p_counts]
+    lassign [count_sigma $::env(SIGNOFF_PROCESS)] sigma_n sigma_p
+    set codes [window_codes [code_window [count_pairs $n_periods $p_periods $sigma_n $sigma_p] $inuwel::calibration::coefficients]]
+    puts [format "counted at 25 C, VDD 1.0 V, VSM 1.2 V: n %.3f and p %.3f periods in the gate, counts n %s, p %s, giving codes %s by phase and %s by phase and mismatch (count sigmas %.3f and %.3f)" \
+        $n_periods $p_periods $n_counts $p_counts $phase_codes $codes $sigma_n $sigma_p]
+    return [dict create n_counts $n_counts p_counts $p_counts phase_codes $phase_codes codes $codes]
+}
+
+# Count sigmas of both rings under mismatch at a corner, from the calibration
+proc inuwel::count_sigma {process} {
+    if {![dict exists $inuwel::calibration::count_sigma $process]} {
+        error "the calibration holds no count sigmas for corner '$process'"
+    }
+    set sigmas [dict get $inuwel::calibration::count_sigma $process]
+    if {[llength $sigmas] != 2} {
+        error "the calibration's count sigmas for corner $process are '$sigmas', not two"
+    }
+    foreach sigma $sigmas {
+        if {[number $sigma "the count sigma of corner $process"] < 0} {
+            error "the count sigma $sigma of corner $process is negative"
+        }
+    }
+    return $sigmas
+}
+
+# Both rings' counts in the gate under the kit's mismatch sections, one draw a seed, at the test conditions.
+# Returns a dict with the lists count_n and count_p, one count a draw.
+proc inuwel::ring_mismatch {name draws {first 1}} {
+    variable stdcells
+    foreach value [list $draws $first] {
+        if {![string is integer -strict $value] || $value < 1} {
+            error "'$value' is not a whole number of draws or a seed"
+        }
+    }
+    set folder $::env(SIGNOFF_DIR)
+    set table ${name}_periods.txt
+    file delete [file join $folder $table]
+    at_conditions ${name}_test 25 1.0 1.2 {
+        set deck [mismatch_header]
+    }
+    append deck "
+.include $::env(SIGNOFF_NETLIST)
+.include $stdcells
+
+* supplies, ramped from zero because the rings' operating point fails when cold
+vdd vdd 0 dc 1.0 pwl(0 0 0.5n 1.0)
+
+* enable through a kit buffer once the header has charged the ring rail
+ven en_source 0 pwl(0 0 15n 0 15.1n 1.0)
+xbuffer osc_en en_source vdd 0 sg13g2_buf_1
+xsensor osc_en 0 0 ro_n ro_p vdd 0 inuwel_sensor
+
+[ring_loads vdd]
+.control
+save v(ro_n) v(ro_p)
+let seed = $first
+while seed < [expr {$first + $draws}]
+  setseed \$&seed
+  reset
+
+  * Take long steps until osc_en, then 10 ps steps, which read the period 0.2% long against 5 ps in 60% of the time.
+  * The second period after the enable is within 0.05% of the fourth.
+  set nostepsizelimit
+  stop when time > 14.8n
+  tran 10p 26n
+  unset nostepsizelimit
+  delete all
+  resume
+  meas tran period_n trig v(ro_n) val=0.5 rise=2 targ v(ro_n) val=0.5 rise=3
+  meas tran period_p trig v(ro_p) val=0.5 rise=2 targ v(ro_p) val=0.5 rise=3
+  echo \"\$&seed \$&period_n \$&period_p\" >> $table
+  destroy all
+  let seed = seed + 1
+end
+echo ring_draws = $draws
+.endc
+"
+    simulate $name $deck
+    return [ring_counts [file join $folder $table] $draws $first]
+}
+
+# Counts in the gate from a table of seed, n period and p period, one draw a line
+proc inuwel::ring_counts {path draws first} {
+    variable gate_s
+    if {![file readable $path]} {
+        error "there is no period table $path"
+    }
+    set result [dict create count_n {} count_p {}]
+    set expected $first
+    foreach line [split [string trim [read_file $path]] \n] {
+        if {[llength $line] != 3} {
+            error "$path: the line '$line' does not hold a seed and two periods"
+        }
+        lassign $line seed period_n period_p
+        if {$seed != $expected} {
+            error "$path: the line '$line' is not the draw of seed $expected"
+        }
+        foreach ring {n p} {
+            set period [number [set period_$ring] "the $ring period"]
+            if {$period <= 0} {
+                error "$path: seed $seed gives the $ring ring a period of $period"
+            }
+            dict lappend result count_$ring [expr {$gate_s / $period}]
+        }
+        incr expected
+    }
+    if {$expected - $first != $draws} {
+        error "$path holds [expr {$expected - $first}] draws, not $draws"
+    }
+    return $result
+}
+
+# Upper 95% bound of a sample sigma from n draws, through the Wilson-Hilferty form of the chi-square quantile
+proc inuwel::sigma_bound {sigma count} {
+    number $sigma "the sample sigma"
+    if {![string is integer -strict $count] || $count < 2} {
+        error "'$count' draws give no bound on a sigma"
+    }
+    if {$sigma < 0} {
+        error "the sample sigma $sigma is negative"
+    }
+    set freedom [expr {$count - 1.0}]
+    set spread [expr {2.0 / (9.0 * $freedom)}]
+    set quantile [expr {$freedom * (1.0 - $spread - 1.6449 * sqrt($spread)) ** 3}]
+    return [expr {$sigma * sqrt($freedom / $quantile)}]
+}
+
+# Code sigma of the map under both rings' count sigmas
+proc inuwel::code_sigma {sigma_n sigma_p {coefficients ""}} {
+    if {$coefficients eq ""} {
+        set coefficients $inuwel::calibration::coefficients
+    }
+    lassign $coefficients - n_weight p_weight
+    foreach value [list $sigma_n $sigma_p] {
+        if {[number $value "the count sigma"] < 0} {
+            error "the count sigma $value is negative"
+        }
+    }
+    return [expr {hypot($n_weight * $sigma_n, $p_weight * $sigma_p)}]
+}
+
+# Model header with the nMOS parameters of one corner section and the pMOS parameters of another
+proc inuwel::skewed_header {n_section p_section} {
+    set text [header -temp 25 -vdd 1.0 -vsm 1.2]
+    set pattern {(?n)^\.lib\s+(\S*cornerMOSlv\.lib)\s+mos_(tt|ss|ff|sf|fs)\s*$}
+    if {![regexp -- $pattern $text -> library]} {
+        error "the model header names no low-voltage MOS corner section"
+    }
+    set sections [read_file $library]
+    set cards {}
+    foreach {device section} [list nmos $n_section pmos $p_section] {
+        if {![regexp -- "(?s)\\.LIB mos_$section\\n(.*?)\\.ENDL mos_$section" $sections -> body]} {
+            error "$library holds no section mos_$section"
+        }
+        set found [regexp -all -inline -line -- "^\\s*\\.param\\s+sg13g2_lv_${device}_\\S+\\s*=.*$" $body]
+        if {[llength $found] < 10} {
+            error "the section mos_$section holds [llength $found] $device parameters"
+        }
+        lappend cards {*}[lmap card $found {string trim $card}]
+    }
+    regexp -- {(?s)\.LIB mos_tt\n(.*?)\.ENDL mos_tt} $sections -> typical
+    lappend cards {*}[lmap card [regexp -all -inline -line -- {^\s*\.param\s+sg13g2_lv_svaricap\S*\s*=.*$} $typical] {string trim $card}]
+    lappend cards ".include [file join [file dirname $library] sg13g2_moslv_mod.lib]"
+    regsub -- $pattern $text [string map {\\ \\\\ & \\&} [join $cards \n]] text
+    return $text
 }
