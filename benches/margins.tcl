@@ -3,7 +3,7 @@
 lappend auto_path [file join [pwd] tcl]
 package require inuwel
 
-# Count the rings at the test conditions and map every count pair that either ring phase can give
+# Count the rings at the test conditions and take every code that the sensor's phase and mismatch can give
 set reachable [inuwel::reachable_codes rings]
 set n_counts [dict get $reachable n_counts]
 set p_counts [dict get $reachable p_counts]

@@ -3,7 +3,7 @@
 lappend auto_path [file join [pwd] tcl]
 package require inuwel
 
-# Count the rings at the test conditions and map both rounded counts of each ring
+# Count the rings at the test conditions and take every code that the sensor's phase and mismatch can give
 set reachable [inuwel::reachable_codes rings]
 set sets [dict create \
     trimmed [dict get $reachable codes] \

@@ -9,10 +9,47 @@ set temps {-40 125}
 set vdds {0.95 1.05}
 set codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
 
-# Run the calibration bench at every corner and both temperatures
+set firsts {1 26 51 76}
+set chunk 25
+
+# Run the calibration bench at every corner and both temperatures, and the ring mismatch bench at every corner
+# in chunks of draws, both at once
 if {"-reuse" ni $argv} {
-    puts "calibrate: running the calibration bench at $corners, $temps C"
-    exec signoff sim signoff/inuwel.toml calibration --corner [join $corners ,] --at temp=[join $temps ,] -j [llength $corners] >@ stdout 2>@ stderr
+    puts "calibrate: running the calibration bench at $corners, $temps C, and the ring mismatch bench at $corners, seeds from $firsts"
+    set runs [list \
+        [open "|signoff sim signoff/inuwel.toml calibration --corner [join $corners ,] --at temp=[join $temps ,] -j 2 2>@1" r] \
+        [open "|signoff sim signoff/inuwel.toml ring_mismatch_calibration --corner [join $corners ,] --at first=[join $firsts ,] -j 6 2>@1" r]]
+    foreach run $runs {
+        while {[gets $run line] >= 0} {
+            puts $line
+        }
+    }
+    foreach run $runs {
+        close $run
+    }
+}
+
+# Read each corner's ring draws and take each count's sigma with its upper 95% bound
+set sensor [dict create]
+set sensor_views [dict create]
+foreach corner $corners {
+    set counts [dict create count_n {} count_p {}]
+    foreach first $firsts {
+        set folder [file join $root build signoff inuwel.sim.ring_mismatch_calibration spec ring_mismatch_calibration ${corner}_first_$first.0]
+        set cells [inuwel::read_file [file join $folder cells.spice]]
+        dict set sensor_views [expr {[regexp -line {^\* inuwel_sensor, extracted} $cells] ? "extracted layout" : "schematic"}] $corner 1
+        set drawn [inuwel::ring_counts [file join $folder rings_periods.txt] $chunk $first]
+        foreach ring {n p} {
+            dict lappend counts count_$ring {*}[dict get $drawn count_$ring]
+        }
+    }
+    set draws_rings [llength [dict get $counts count_n]]
+    foreach ring {n p} {
+        lassign [inuwel::mean_sigma [dict get $counts count_$ring]] mean sigma
+        dict set sensor $corner $ring [list $mean $sigma [inuwel::sigma_bound $sigma $draws_rings]]
+    }
+    puts [format "calibrate: corner %s rings under mismatch, %d draws: n count %.2f sigma %.3f bound %.3f, p count %.2f sigma %.3f bound %.3f" \
+        $corner $draws_rings {*}[dict get $sensor $corner n] {*}[dict get $sensor $corner p]]
 }
 
 # Read each corner's tables, one a temperature
@@ -122,42 +159,6 @@ puts [format "calibrate: interpolation in the level grid is off by at most %.3f 
 lassign [inuwel::best_code [inuwel::worst_of $corner_worst]] fixed_code fixed_k
 puts [format "calibrate: best fixed code %d, worst k %.2f over the corners" $fixed_code $fixed_k]
 
-# Fit code = a + b n + c p by least squares
-proc determinant {m} {
-    lassign $m a b c
-    lassign $a a0 a1 a2
-    lassign $b b0 b1 b2
-    lassign $c c0 c1 c2
-    return [expr {$a0 * ($b1 * $c2 - $b2 * $c1) - $a1 * ($b0 * $c2 - $b2 * $c0) + $a2 * ($b0 * $c1 - $b1 * $c0)}]
-}
-proc fit {points} {
-    set normal [lrepeat 3 [lrepeat 3 0.0]]
-    set right [lrepeat 3 0.0]
-    foreach point $points {
-        lassign $point n p code
-        set basis [list 1.0 $n $p]
-        for {set i 0} {$i < 3} {incr i} {
-            for {set j 0} {$j < 3} {incr j} {
-                lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $basis $i] * [lindex $basis $j]}]
-            }
-            lset right $i [expr {[lindex $right $i] + [lindex $basis $i] * $code}]
-        }
-    }
-    set divisor [determinant $normal]
-    if {abs($divisor) < 1e-12} {
-        error "calibrate: the corners' counts do not fix three coefficients"
-    }
-    set result {}
-    for {set column 0} {$column < 3} {incr column} {
-        set replaced $normal
-        for {set row 0} {$row < 3} {incr row} {
-            lset replaced $row $column [lindex $right $row]
-        }
-        lappend result [format %.6g [expr {[determinant $replaced] / $divisor}]]
-    }
-    return $result
-}
-
 # Widen the corners' ranges by 10%
 set ns [lmap {corner record} $found {dict get $record count_n}]
 set ps [lmap {corner record} $found {dict get $record count_p}]
@@ -166,65 +167,43 @@ set inuwel::calibration::n_range [list [expr {int(floor(0.9 * [tcl::mathfunc::mi
 set inuwel::calibration::p_range [list [expr {int(floor(0.9 * [tcl::mathfunc::min {*}$ps]))}] [expr {int(ceil(1.1 * [tcl::mathfunc::max {*}$ps]))}]]
 set inuwel::calibration::ratio_range [list [format %.4f [expr {0.9 * [tcl::mathfunc::min {*}$ratios]}]] [format %.4f [expr {1.1 * [tcl::mathfunc::max {*}$ratios]}]]]
 
-# Codes that the fused map gives from both rounded counts of each ring
-proc reachable {record} {
-    return [inuwel::count_codes [inuwel::possible_counts [dict get $record count_n] 1] [inuwel::possible_counts [dict get $record count_p] 1]]
+# Place each corner's count pairs over the rings' mismatch, at the bounds of the count sigmas, and their phase
+set index 0
+set search [dict create]
+dict for {corner record} $found {
+    incr index
+    set pairs [inuwel::count_pairs [dict get $record count_n] [dict get $record count_p] \
+        [lindex [dict get $sensor $corner n] 2] [lindex [dict get $sensor $corner p] 2] 100000 $index]
+    dict set found $corner pairs $pairs
+    dict set search $corner [dict create pairs $pairs margins [dict get $record worst]]
 }
 
-# Offsets of the map's values at the rounded counts from its value at the exact counts
-proc offsets {record coefficients} {
-    lassign $coefficients offset n_weight p_weight
-    set n [dict get $record count_n]
-    set p [dict get $record count_p]
-    set centre [expr {$offset + $n_weight * $n + $p_weight * $p}]
-    set result {}
-    foreach rounded_n [inuwel::possible_counts $n 1] {
-        foreach rounded_p [inuwel::possible_counts $p 1] {
-            lappend result [expr {$offset + $n_weight * $rounded_n + $p_weight * $rounded_p - $centre}]
-        }
+# Search the map's weights on a coarse grid, then on a fine one around the best, each with its best offset
+proc steps {from to step} {
+    set values {}
+    for {set i 0} {$from + $i * $step <= $to + 1e-9} {incr i} {
+        lappend values [format %.4g [expr {$from + $i * $step}]]
     }
-    return $result
+    return $values
 }
+puts "calibrate: searching the map's weights, n -1.5 to -0.2 and p 0.1 to 1.4 in steps of 0.02"
+lassign [inuwel::search_map $search [steps -1.5 -0.2 0.02] [steps 0.1 1.4 0.02]] coefficients worst stretch
+puts [format "calibrate: coarse search gives %s, worst k %.2f over offsets %.2f wide" $coefficients $worst $stretch]
+lassign $coefficients - n_weight p_weight
+lassign [inuwel::search_map $search [steps [expr {$n_weight - 0.03}] [expr {$n_weight + 0.03}] 0.0025] [steps [expr {$p_weight - 0.03}] [expr {$p_weight + 0.03}] 0.0025]] coefficients worst stretch
+puts [format "calibrate: fine search gives %s, worst k %.2f over offsets %.2f wide" $coefficients $worst $stretch]
+set inuwel::calibration::coefficients $coefficients
 
-# Worst k over the corners, each over the codes that its rounded counts reach
-proc state_k {found sets} {
-    set worst Inf
-    dict for {corner codes} $sets {
-        foreach code $codes {
-            set worst [expr {min($worst, [lindex [dict get $found $corner worst] $code])}]
-        }
-    }
-    return $worst
-}
-
-# Start from each corner's best code alone, then pick each corner's code over the codes that its rounded
-# counts reach and fit again, until the reachable codes stop changing.
-# Where the fits cycle between states, keep the state of the cycle with the largest worst k.
-set targets [dict map {corner record} $found {lindex [inuwel::best_code [dict get $record worst]] 0}]
-set history {}
-set chosen {}
-for {set iteration 1} {$iteration <= 20} {incr iteration} {
-    set coefficients [fit [lmap {corner record} $found {list [dict get $record count_n] [dict get $record count_p] [dict get $targets $corner]}]]
-    set inuwel::calibration::coefficients $coefficients
-    set sets [dict map {corner record} $found {reachable $record}]
-    set worst [state_k $found $sets]
-    puts [format "calibrate: iteration %d, targets %s, coefficients %s, reachable codes %s, worst k %.2f" $iteration [dict values $targets] $coefficients [join [dict values $sets] {, }] $worst]
-    set seen [lsearch -exact [lmap state $history {dict get $state sets}] $sets]
-    lappend history [dict create sets $sets coefficients $coefficients targets $targets worst $worst]
-    if {$seen >= 0} {
-        set cycle [lrange $history $seen end-1]
-        set chosen [lindex [lsort -real -decreasing -command {apply {{a b} {expr {[dict get $a worst] < [dict get $b worst] ? -1 : [dict get $a worst] > [dict get $b worst]}}}} $cycle] 0]
-        puts [format "calibrate: the fits repeat after %d states; kept the one with worst k %.2f" [llength $cycle] [dict get $chosen worst]]
-        break
-    }
-    set targets [dict map {corner record} $found {lindex [inuwel::best_code [dict get $record worst] [offsets $record $coefficients]] 0}]
-}
-if {$chosen eq {}} {
-    error "calibrate: the reachable codes still changed after 20 fits"
-}
-set inuwel::calibration::coefficients [dict get $chosen coefficients]
-set targets [dict get $chosen targets]
-set sets [dict get $chosen sets]
+# Codes of each corner by phase alone and by phase with the rings' mismatch
+set phase_sets [dict map {corner record} $found {
+    inuwel::count_codes [inuwel::possible_counts [dict get $record count_n] 1] [inuwel::possible_counts [dict get $record count_p] 1]
+}]
+set sets [dict map {corner record} $found {
+    inuwel::window_codes [inuwel::code_window [dict get $record pairs] $coefficients]
+}]
+set targets [dict map {corner record} $found {
+    inuwel::map_code [dict get $record count_n] [dict get $record count_p] $coefficients
+}]
 
 # Write the calibration that fuse_code reads
 set typical_code [inuwel::fuse_code [expr {round([dict get $found tt count_n])}] [expr {round([dict get $found tt count_p])}]]
@@ -235,6 +214,12 @@ append text "    variable n_range {$inuwel::calibration::n_range}\n"
 append text "    variable p_range {$inuwel::calibration::p_range}\n"
 append text "    variable ratio_range {$inuwel::calibration::ratio_range}\n"
 append text "    variable typical_code $typical_code\n"
+append text "    variable count_draws $draws_rings\n"
+append text "    variable count_sigma {\n"
+dict for {corner rings} $sensor {
+    append text [format "        %s {%.4f %.4f}\n" $corner [lindex [dict get $rings n] 2] [lindex [dict get $rings p] 2]]
+}
+append text "    }\n"
 append text "    variable fixed_code $fixed_code\n"
 append text "    variable targets {\n"
 
@@ -249,7 +234,7 @@ proc worst_over {record codes} {
     }
     return [format "%.2f (code %d, %s at %d C, VDD %.2f V)" {*}$worst]
 }
-set record "Corner | n count | p count | reachable codes | target code | fused code | worst k, trimmed | worst k, fixed code $fixed_code | worst k, typical code $typical_code | target level (mV) | level error before trim (mV) | level error after trim (mV)\n"
+set record "Corner | n count | p count | n count sigma (mean, sigma, bound) | p count sigma (mean, sigma, bound) | code sigma | codes by phase | codes by phase and mismatch | target code | fused code | worst k, trimmed | worst k, fixed code $fixed_code | worst k, typical code $typical_code | target level (mV) | level error before trim (mV) | level error after trim (mV)\n"
 dict for {corner data} $found {
     set n [dict get $data count_n]
     set p [dict get $data count_p]
@@ -257,8 +242,11 @@ dict for {corner data} $found {
     set target_code [dict get $targets $corner]
     set fused [inuwel::fuse_code [expr {round($n)}] [expr {round($p)}]]
     set target [dict get $nominal $target_code]
+    set rings [dict get $sensor $corner]
     append text [format "        %s %.1f\n" $corner $target]
-    append record [format "%s | %.2f | %.2f | %s | %d | %d | %s | %s | %s | %.1f | %.1f | %.1f\n" $corner $n $p [dict get $sets $corner] $target_code $fused \
+    append record [format "%s | %.2f | %.2f | %.2f, %.3f, %.3f | %.2f, %.3f, %.3f | %.3f | %s | %s | %d | %d | %s | %s | %s | %.1f | %.1f | %.1f\n" $corner $n $p \
+        {*}[dict get $rings n] {*}[dict get $rings p] [inuwel::code_sigma [lindex [dict get $rings n] 2] [lindex [dict get $rings p] 2]] \
+        [dict get $phase_sets $corner] [dict get $sets $corner] $target_code $fused \
         [worst_over $data [dict get $sets $corner]] [worst_over $data $fixed_code] [worst_over $data $typical_code] \
         $target [expr {[dict get $nominal $typical_code] - $target}] [expr {[dict get $nominal $fused] - $target}]]
 }
@@ -269,6 +257,8 @@ inuwel::write_file [file join $root tcl calibration.tcl] $text
 set views_text [join [lmap {view names} $views {format "%s at %s" $view [join [dict keys $names] {, }]}] {, and }]
 set note "k is taken from $draws draws of the cell's devices a level, on a grid of word-line levels 20 mV apart read at each code's level, and assumes normal lobes. Each k adds the tails of both read lobes or both write sides, and reads -inf where both tails together reach one. Worst k is over -40 and 125 C and VDD 0.95 and 1.05 V at VSM 1.14 V."
 append record "Best fixed code $fixed_code. $note\n"
+set sensor_text [join [lmap {view names} $sensor_views {format "%s at %s" $view [join [dict keys $names] {, }]}] {, and }]
+append record "Count sigmas from $draws_rings fixed-seed draws of both rings a corner under the kit's mismatch sections at 25 C and VDD 1.0 V, with the sensor as $sensor_text. The bound is the upper 95% bound of the sigma, and the code sigma carries both bounds through the map's weights. The codes by phase and mismatch lie between the 0.135% and 99.865% points of 100000 fixed-seed draws of both counts, each with a normal error of the bound sigma and a uniform phase.\n"
 append record [format "Interpolation in the level grid against draws made between grid points: at most %.3f in k, against a standard error of %.2f there.\n" [lindex $largest 0] [lindex $largest 7]]
 inuwel::write_file [file join $root doc calibration_record.txt] "# Generated by scripts/calibrate.tcl (make calibrate) from the calibration bench, with the driver as $views_text\n$record"
 set check_text "Interpolation check: corner | temperature (C) | level (V) | kind | k from draws at the level | k interpolated | standard error\n"

@@ -109,7 +109,7 @@ foreach corner $corners {
 }
 inuwel::write_file [file join $data rings.dat] "[join $lines \n]\n"
 
-# Worst k against code at each corner, from the calibration's table, with each corner's reachable codes
+# Worst k against code at each corner, from the calibration's table, with the codes that each corner's sensor can give
 puts "plots: margins in sigma against code"
 proc record_rows {name columns} {
     global root
@@ -152,8 +152,8 @@ for {set code 0} {$code < 16} {incr code} {
 inuwel::write_file [file join $data sigma.dat] "[join $lines \n]\n"
 set lines {}
 set index 0
-foreach row [record_rows calibration_record.txt 12] {
-    foreach code [lindex $row 3] {
+foreach row [record_rows calibration_record.txt 16] {
+    foreach code [lindex $row 7] {
         lappend lines "$index $code [dict get $worst_k [list [lindex $row 0] $code read]] [dict get $worst_k [list [lindex $row 0] $code write]]"
     }
     incr index
@@ -217,7 +217,7 @@ plot for [i=0:4] "@DATA@/sigma.dat" using 1:(column(2 + 2 * i)) with lines linec
      5 with lines dashtype 2 linecolor "black" title "5", 6 with lines dashtype 3 linecolor "black" title "6"
 unset title
 set ylabel "write k"
-set xlabel "code (dots: codes that the corner's rounded counts reach)"
+set xlabel "code (dots: codes that the corner's sensor gives, phase and 3 sigma of ring mismatch)"
 plot for [i=0:4] "@DATA@/sigma.dat" using 1:(column(3 + 2 * i)) with lines linecolor i + 1 title word("tt ss ff sf fs", i + 1), \
      for [i=0:4] "@DATA@/sigma_trimmed.dat" using ($1 == i ? $2 : 1/0):4 with points pointtype 7 linecolor i + 1 notitle, \
      5 with lines dashtype 2 linecolor "black" title "5", 6 with lines dashtype 3 linecolor "black" title "6"
