@@ -12,11 +12,10 @@ set clock_period 8.0
 set input_fraction 0.25
 set input_hold_fraction 0.05
 set output_fraction 0.25
-# Fastest ring periods less 10%, from the startup testbench at ff and 1.05 V on the schematic rings (544.7 and
-# 569.6 MHz). They were taken before the rings moved behind the power-down header, which slowed them, so they
-# are kept as the tighter constraint (doc/ring_fit_record.txt reaches 530 and 549 MHz at most).
-set ring_n_period 1.65
-set ring_p_period 1.58
+# Fastest ring periods less 10%, from make ring-fit at ff over -40 to 125 C and VDD 0.95 to 1.05 V on the
+# schematic rings behind the header (608.0 and 549.4 MHz, both at 1.05 V, doc/ring_fit_record.txt)
+set ring_n_period 1.48
+set ring_p_period 1.64
 
 # Flow settings
 set cores 2
