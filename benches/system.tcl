@@ -152,7 +152,10 @@ dict for {cell value} $stored {
     append deck ".ic v(xarray.$cell.q)=[expr {$value ? $::env(SIGNOFF_VSM) : 0}] v(xarray.$cell.qb)=[expr {$value ? 0 : $::env(SIGNOFF_VSM)}]\n"
     lappend nodes v(xarray.$cell.q)
 }
+# Hold every node to ground through 10 GOhm, because the counter is in reset, so the header is off and the
+# rings' rail floats, and the operating point of the limited rings then fails at ss, -40 C.
 append deck "
+.option rshunt=1e10
 .tran 10p 43n
 .control
 set wr_singlescale
