@@ -106,7 +106,9 @@ Trim each part once at test, at 25 C with VDD 1.0 V and VSM 1.2 V:
 2. Raise start, wait for done, and shift the 16 bits out.
 3. Call ``inuwel::fuse_code n_count p_count`` (package ``inuwel`` in tcl/), and blow its result into wid[3:0].
 
-The procedure raises an error for a missing or non-integer count, a count of 0 or 255, a count outside the calibrated range and an n/p ratio outside its calibrated range, so that a defective part is never trimmed. Its coefficients come from ``make calibrate`` (doc/calibration_record.txt), which picks each corner's code for the largest worst margin in sigma of the cell's mismatch over the codes that the corner's rounded counts reach (see "Margins in sigma"). The code then holds over temperature and supply.
+The procedure raises an error for a missing or non-integer count, a count of 0 or 255, a count outside the calibrated range and an n/p ratio outside its calibrated range, so that a defective part is never trimmed. Its coefficients come from ``make calibrate`` (doc/calibration_record.txt), which searches the map for the largest worst margin in sigma of the cell's mismatch over the codes that a part of each corner can be fused at, with the rings' phase at the gate and their own local mismatch counted (see "Margins in sigma"). The code then holds over temperature and supply.
+
+Hold VDD at the sensor within 5 mV of 1.0 V during the count. The counts move by about 1.6 (ro_n) and 1.3 (ro_p) per 10 mV of VDD at tt (hand runs of the schematic rings, review finding M2 in doc/design_review.rst), which moves the code by about 0.43, and the calibration does not allow for a supply error.
 
 Rail order
 ----------
@@ -208,26 +210,26 @@ Minimum and maximum are over the five corners of the specification (tt, ss at -4
      - margins, CI run, extracted driver, schematic cells
    * - Sensor, counter and driver current during a measurement
      -
-     - 315.7 uA
+     - 317.4 uA
      -
-     - tt, wl selected at code 8 (rings 113.9, counter 112.3, driver 89.5 uA)
+     - tt, wl selected at code 8 (rings 111.6, counter 116.4, driver 89.5 uA)
      - power, CI run, extracted driver, schematic rings, counter as kit cells
    * - Ring frequency
      -
-     - 358.9 and 359.8 MHz
+     - 418.3 and 349.3 MHz
      -
      - tt, during a measurement (ro_n and ro_p)
      - power, CI run, schematic
    * - Ring count over the 128 ns gate
-     - 26.8
-     - 46.0 and 46.1
-     - 70.2
+     - 25.6
+     - 53.4 and 44.7
+     - 77.8
      - every corner, -40 to 125 C, VDD 0.95 to 1.05 V
      - make ring-fit, schematic
    * - Ring start-up after osc_en
-     - 2.46 ns
-     - 4.06 ns
-     - 7.77 ns
+     - 2.67 ns
+     - 4.74 ns
+     - 8.80 ns
      - osc_en 1 ns after VDD, so the switched rail is still rising (worst ss)
      - startup, CI run, schematic
    * - Sensor current in power-down
@@ -255,16 +257,16 @@ Minimum and maximum are over the five corners of the specification (tt, ss at -4
      - start on the 8th clock (32 clocks in all)
      - powerdown, CI run, schematic sensor, counter RTL
    * - Counter setup and hold slack, 5% derate
-     - 0.47 ns setup, 0.12 ns hold
+     - 0.38 ns setup, 0.12 ns hold
      -
      -
-     - worst of the slow and fast Liberty corners, clk 8 ns, ring clocks 1.65 and 1.58 ns, 0 routing violations
+     - worst of the slow and fast Liberty corners, clk 8 ns, ring clocks 1.48 and 1.64 ns, 0 routing violations
      - flow, CI run, routed counter
 
 Level before and after trim
 ---------------------------
 
-The target level of a corner is the 25 C, nominal-supply level of the code that the calibration picked for it. Before trim is the level at the code that typical silicon takes, after trim the level at the corner's fused code, both against that target. The counts and codes come from the system testbench in the CI run, and the levels from the calibration (``make calibrate``, extracted driver), which the margins testbench of the CI run reproduces.
+The target level of a corner is the 25 C, nominal-supply level of the code at the corner's exact counts under the calibrated map. Before trim is the level at the code that typical silicon takes (12), after trim the level at the worst code that a part of the corner can be fused at, with the rings' phase and 3 sigma of their own mismatch counted, both against that target (margins testbench, CI run, extracted driver). The counts and codes come from the system testbench in the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -273,41 +275,41 @@ The target level of a corner is the 25 C, nominal-supply level of the code that 
      - Counts shifted out
      - Fused code
      - Error before trim
-     - Error after trim
+     - Error after trim, worst code
    * - tt
-     - 46 and 46
+     - 53 and 44
      - 11
-     - -12.3 mV
-     - -12.3 mV
+     - 12.3 mV
+     - -12.5 mV
    * - ss
-     - 33 and 33
-     - 14
-     - -47.5 mV
-     - -11.6 mV
+     - @SSDSCOUNT@
+     - @SSDSCODE@
+     - -23.7 mV
+     - -23.7 mV
    * - ff
-     - 61 and 63
+     - 69 and 61
      - 9
-     - 12.6 mV
-     - -12.8 mV
+     - 25.0 mV
+     - -25.8 mV
    * - sf
-     - 43 and 50
+     - 50 and 49
      - 15
-     - -48.3 mV
+     - -36.0 mV
      - 0 mV
    * - fs
-     - 49 and 41
-     - 7
-     - 64.8 mV
-     - 13.5 mV
+     - 56 and 40
+     - 6
+     - 63.5 mV
+     - -13.5 mV
 
-The trim cuts the worst level error from 64.8 mV to 13.5 mV at the shifted counts, and to 26.7 mV over every code that either ring phase gives (margins testbench, CI run). The calibration picks each corner's code for the cell's margin in sigma, not for the level, so the level can sit a code or two from its target. In the nominal cell margins, the lower of the read SNM less 120 mV and the write trip less 150 mV is at least 77.8 mV with the trimmed codes, against 68.2 mV with the best fixed code (13) and 72.0 mV with the typical code (11). What the trim buys in sigma is given under "Margins in sigma".
+The trim cuts the worst level error from 63.5 mV to 25.8 mV over every code that a part can be fused at. The calibration picks the map for the cell's margin in sigma, not for the level, so the level can sit a code or two from its target. In the nominal cell margins, the lower of the read SNM less 120 mV and the write trip less 150 mV is at least 76.8 mV with the trimmed codes, against 68.2 mV with the best fixed code (13) and 70.1 mV with the typical code (12). What the trim buys in sigma is given under "Margins in sigma".
 
 .. image:: level_curves.png
 
 Cell margins
 ------------
 
-The read static noise margin is Seevinck's square on the monitor cell with its bit lines held by the precharge devices, at VSM 1.14 V, and the write margin is the bit-line trip voltage. Both are judged with the code that the rings give at test, at -40 and 125 C and VDD 0.95 and 1.05 V, for every code that either ring phase can give. The curves compare the trimmed codes with the best fixed code and with the code of typical silicon (margins testbench, CI run, extracted driver, schematic cells).
+The read static noise margin is Seevinck's square on the monitor cell with its bit lines held by the precharge devices, at VSM 1.14 V, and the write margin is the bit-line trip voltage. Both are judged with the code that the rings give at test, at -40 and 125 C and VDD 0.95 and 1.05 V, for every code that a part of the corner can be fused at. The curves compare the trimmed codes with the best fixed code and with the code of typical silicon (margins testbench, CI run, extracted driver, schematic cells).
 
 .. image:: margins.png
 
@@ -323,20 +325,20 @@ A cell fails by the local mismatch of its own six devices, so each margin is als
      - Read k, lower bound
      - Write k, lower bound
      - Worst
-   * - trimmed (every code that either ring phase gives)
-     - 5.29
-     - 5.31
-     - read at fs, 125 C (k 5.78), write at ff, -40 C (k 5.80)
+   * - trimmed (every code that the rings' phase and 3 sigma of their mismatch give)
+     - 5.19
+     - 5.24
+     - read at ff, 125 C (k 5.67), write at tt, -40 C (k 5.73)
    * - best fixed code 13
      - 4.63
      - 5.01
      - read at fs, 125 C (k 5.06)
-   * - typical code 11
-     - 4.89
-     - 3.81
-     - write at sf, -40 C (k 4.18)
+   * - typical code 12
+     - 4.76
+     - 4.41
+     - write at sf, -40 C (k 4.82)
 
-The calibration picks each corner's code for the largest worst k over the codes that the corner's rounded counts reach, so the trimmed part keeps a lower bound above 5 where the best fixed code and the code of typical silicon fall below it. The curves give the worst k of every code at each corner, from the calibration's grid of word-line levels (``make calibrate``, doc/sigma_table.txt, extracted driver levels, schematic cell, 200 draws a level), with the codes that each corner's counts reach marked. The stretch figure of 6 is missed at ff and fs, because the driver's range leaves no code that serves both the cold write and the hot read there. The negative bit-line write assist is the way to it.
+The calibration searches the map for the largest worst k over the codes that a part of each corner can be fused at, so the trimmed part keeps a lower bound above 5 where the best fixed code and the code of typical silicon fall below it. The curves give the worst k of every code at each corner, from the calibration's grid of word-line levels (``make calibrate``, doc/sigma_table.txt, extracted driver levels, schematic cell, 200 draws a level), with those codes marked. The stretch figure of 6 is missed at ff and tt, because the driver's range leaves no code that serves both the cold write and the hot read there. The negative bit-line write assist is the way to it.
 
 .. image:: sigma_curves.png
 
@@ -362,40 +364,40 @@ The table gives the fitted parameters and the model's worst level error over the
      - 0.050
      - 78.1
      - 0.02 mV
-     - 46.0 / 45.9
-     - 46.1 / 46.3
+     - 53.4 / 52.9
+     - 44.7 / 45.1
    * - ss
      - 419.9 mV
      - 0.130
      - 91.0
      - 0.02 mV
-     - 26.8 / 27.0
-     - 26.8 / 26.9
+     - 30.0 / 30.3
+     - 25.6 / 25.6
    * - ff
      - 315.6 mV
      - -0.006
      - 95.5
      - 0.01 mV
-     - 67.8 / 68.0
-     - 69.3 / 69.6
+     - 76.5 / 77.0
+     - 68.8 / 68.7
    * - sf
      - 343.9 mV
      - 0.024
      - 80.8
      - 0.02 mV
-     - 42.6 / 42.5
-     - 50.3 / 50.4
+     - 50.0 / 49.5
+     - 48.9 / 49.3
    * - fs
      - 382.2 mV
      - 0.076
      - 76.2
      - 0.01 mV
-     - 48.8 / 48.6
-     - 41.6 / 41.9
+     - 56.0 / 55.6
+     - 40.6 / 41.1
 
 ``make model-curves`` fits the model at each corner and at -40, 25 and 125 C with nominal supplies and runs it over VDD 0.95 to 1.05 V and VSM 1.14 to 1.26 V (doc/model_curves_record.txt). The span follows the rail gap, from 90 mV at VDD 1.05 V and VSM 1.14 V to 310 mV at VDD 0.95 V and VSM 1.26 V. The steps scale with it, from 5.6 mV at the narrowest gap to 26.9 mV at the widest (ss, -40 C), so the 20 mV step of the specification, which is stated at nominal supplies, is exceeded at the widest gap. The model's fit left at most 0.025 mV at the two fit codes.
 
-``make calibration-check`` maps the model's counts over a grid of nMOS and pMOS strength from -1.2 to 1.2 in steps of 0.1, at -40, 25 and 125 C, through ``inuwel::fuse_code`` (doc/calibration_check.txt). No part inside the five corners is refused at any of the three temperatures. At 25 C, 68 of the 625 grid points can be fused a code more than one away from the code of their nearest counts when each ring reads one count off, because one count of ro_n moves the code by 0.74 and one of ro_p by 0.52. The margin rows judge every code that either ring phase gives at the five corners.
+``make calibration-check`` maps the model's counts over a grid of nMOS and pMOS strength from -1.2 to 1.2 in steps of 0.1, at -40, 25 and 125 C, through ``inuwel::fuse_code`` (doc/calibration_check.txt). No part inside the five corners is refused at any of the three temperatures. At 25 C, 81 of the 625 grid points can be fused a code more than one away from the code of their nearest counts when each ring reads one count off, because one count of ro_n moves the code by 0.735 and one of ro_p by 0.598. The margin rows judge every code that the rings' phase and 3 sigma of their own mismatch give at the five corners.
 
 Layout
 ------

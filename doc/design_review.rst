@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who saw only the requirements and the plan. A second set of cases (S) came from a later reading of the plan and the specification, and a third (P) from a reading of the landed netlists, testbenches and waveforms. The sensor's power-down changed the architecture, so its plan (doc/notes/power_down.rst) was reviewed on its own before design by a reviewer who saw only the specification and that note (PD). That reviewer's hand runs used a ring of its own making, not the project's rings. The work beyond the specification was reviewed before design against a mismatch sweep of the cell (B), and the landed design was read again with a clean-clone CI run (Q). Each finding below gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it.
+The plan was reviewed before any design work by reviewers who saw only the requirements and the plan. A second set of cases (S) came from a later reading of the plan and the specification, and a third (P) from a reading of the landed netlists, testbenches and waveforms. The sensor's power-down changed the architecture, so its plan (doc/notes/power_down.rst) was reviewed on its own before design by a reviewer who saw only the specification and that note (PD). That reviewer's hand runs used a ring of its own making, not the project's rings. The work beyond the specification was reviewed before design against a mismatch sweep of the cell (B), and the landed design was read again with a clean-clone CI run (Q). The sensor's matching was reviewed before design against draws of the first rings under the kit's mismatch models (C), and the limited rings that came of it were reviewed by a reviewer who saw only the specification and doc/notes/ring_matching.rst, with hand runs of its own in a folder of its own (M). Each finding below gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it.
 
 Findings
 --------
@@ -165,6 +165,56 @@ Findings
      - medium
      - Both testbenches lift the step limit while the rings stand still (ngspice's ``nostepsizelimit``, switched at a stop just before osc_en rises and, in run A, again after it falls) and keep every block in the figure. The power window steps at up to 15 ps. Run A sets ``xtrtol`` back to 7, because ngspice lowers the truncation tolerance to 1 in a deck with XSPICE devices, where the rings then rejected a quarter of their steps. supply_current_ua moved from 315.91 to 315.66 uA (rings 114.18 to 113.88 uA, ring frequencies 0.3% lower), and the system figures did not change at tt, ss, ff and sf. In hand runs the power run took 732 s of CPU and run A 520 s at tt, 442 s at ss, 472 s at ff and 481 s at sf.
      - run times below
+   * - C1
+     - The trim ignored the sensor's own mismatch. The first rings' count sigmas (100 draws a corner, behind the header and loaded by the counter) were 0.65 to 0.84 (n) and 0.43 to 0.65 (p), a code sigma of 0.60 to 0.81 at the upper bounds through the map then committed, and at the part that 0.135% of ring draws reach the worst k fell from the stated 5.78 to about 5.1, level with the best fixed code.
+     - high
+     - The calibration and the margin and sigma testbenches judge the codes of the combined distribution of mismatch and phase, the map is searched for that part, and the rings are resized for matching (C2 to C5, M1).
+     - ring mismatch testbench in ``make calibrate`` at every corner, own row ring_code_sigma at tt in CI, read_sigma and write_sigma on the widened code sets
+   * - C2
+     - The full adverse phase of both rings on top of 3 sigma of mismatch judges a part far rarer than 3 sigma (at ff, code 7, a 3.8-sigma part).
+     - high
+     - The codes between the 0.135% and 99.865% points of a fixed-seed Monte Carlo of both counts (normal errors at the bound sigmas, uniform phase, 100,000 draws) are judged (``inuwel::count_pairs``, ``inuwel::code_window``). The map's three coefficients are searched directly for the largest worst k of those codes (``inuwel::search_map``), in place of the fit to integer targets.
+     - tests/trim.test (known windows, a zero sigma giving the phase-only codes, lopsided tails in both orders, a garbled or missing sigma, a search with a known answer and its mirror), doc/calibration_record.txt lists both code sets at every corner
+   * - C3
+     - Longer devices at the same W/L lose the process move that the rings measure.
+     - high
+     - Every weak-edge device stays at minimum length. The limiters are series-parallel groups of 0.13 um units.
+     - own row ring_selectivity at tt (2.31 and 3.66 against 2.55 and 3.95 before), the corner run in doc/notes/sensor.rst
+   * - C4
+     - Resizing the slow stages alone falls short, because the fast stages' weak devices and the enable gate hold part of the variance. Resizing every weak-edge device as a group of units in place (attempts 1 and 2 in doc/notes/sensor.rst) loads the stage before it with the group's gate, so the rings slow down and the stages that are left average fewer draws.
+     - medium
+     - Every weak edge (slow stages, fast stages and the enable gate) passes through a switch into a limiter whose gate sits at the rail, so the limiter's area no longer loads the ring. The switches and pull-ups are budgeted against the counts and the selectivity.
+     - ring mismatch testbench at every corner (make calibrate), startup, power and selectivity rows
+   * - C5
+     - 40 to 60 draws leave each count sigma uncertain by 9 to 11%, and fixed seeds keep that bias.
+     - medium
+     - Every count sigma is taken at the upper 95% bound of its estimate (Wilson and Hilferty's chi-square quantile, 1.134 times the estimate at 100 draws and 1.32 at 25), from 100 draws a corner in ``make calibrate`` and 25 in CI.
+     - ``inuwel::sigma_bound`` in tests/sensor.test, the calibration record and the ring mismatch testbench's log print each sigma with its bound and draw count
+   * - M1
+     - The limiters are not the only mismatch term. Perturbing the threshold of one group of devices at a time (the reviewer's hand runs) put 44% of inuwel_ro_n's count variance in the limiters and 51% in the switches, and 7%, 38% and 54% of inuwel_ro_p's in the limiters, the switches and the strong nMOS pull-downs. The 16 times area therefore bought 3.1 and 2.0 times in sigma, not 4.
+     - medium
+     - Not changed in these rings. The code sigma at the bounds is 0.30 to 0.45 over the corners (make calibrate, 100 draws), so the 0.33 target is missed at tt, ff, sf and fs and stands on signoff/pending. Wider switches (about 4 um nMOS and 2.4 um pMOS) and more area in inuwel_ro_p's pull-downs are the next step, to be taken with the drawn sensor, whose calibration is redone anyway.
+     - the reviewer's perturbation runs, ring mismatch testbench at every corner
+   * - M2
+     - The supply at which the rings are counted is not in the trim window. The counts move by 1.63 (n) and 1.28 (p) per 10 mV of VDD, so about 2 mV of tester error is worth one sigma of the rings' mismatch.
+     - high
+     - The counts are taken at VDD 1.0 V as the specification states, and the window does not widen for a supply error. The datasheet now states how far the count supply may stray: through the map's weights the code moves by about 0.43 code per 10 mV (the reviewer's count slopes), so VDD at the sensor must be held within 5 mV of 1.0 V, which is worth about a fifth of a code.
+     - datasheet (trim procedure)
+   * - M3
+     - 500 draws of both rings at 30 s a draw take over 4 CPU hours, far past a CI run.
+     - medium
+     - The 100 draws a corner run in ``make calibrate`` as 20 runs of 25 draws, and CI runs 25 draws at tt only (own row ring_code_sigma).
+     - run times of the ring mismatch testbench in the CI run
+   * - M4
+     - Many weight pairs tie on the worst k, and a tie-break inside one pair alone would let the grid's order pick the map.
+     - low
+     - ``inuwel::search_map`` already ranks every pair by its worst k and then by the width of the offsets that give it, across pairs, so a narrow stretch never wins over a wide one.
+     - tests/trim.test (search-3b, two tied pairs fed in both orders)
+   * - M5
+     - The plan note claimed that the phase reaches no more codes than before. A reconstructed single-device ring suggested that ro_p's weight rises about 6%.
+     - low
+     - Corrected with the calibration's own figures. The ring counts' spread from ss to ff is 29.7 for both rings, against 27.7 and 30.1 before, and the codes that the phase alone reaches are as many at every corner as before (3, 2, 2, 1 and 2 from tt to fs).
+     - doc/calibration_record.txt (codes by phase at every corner)
 
 Run times (R1)
 --------------
@@ -264,3 +314,32 @@ The hand runs are ``signoff sim`` of one testbench at one corner under ``/usr/bi
      -
 
 That ``.ci/run`` (package install, build, layout, tests, the own rule check, ``signoff run`` on both configurations with all four planted faults, and ``make plots``, on 8 cores) took 22 min 0 s of wall time and 141 min 34 s of user CPU time, against 25.6 minutes before the power and system testbenches were changed and the sigma rows were added. The longest single run was the power run, at 697 s.
+
+Run times with the resized rings
+--------------------------------
+
+The limited rings have 136 devices against 80, and inuwel_ro_n runs about 16% faster, so every testbench that runs them grew. The table gives the wall times of single-threaded runs inside ``signoff run signoff/inuwel.toml`` in the ``.ci/run`` of @CIRUN@ on a clean clone, a core a run, from the run folders' file times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before (fed706e)
+     - Now
+   * - power, tt
+     - 697 s
+     - @T_POWER@
+   * - system, slowest corner
+     - 488 s
+     - @T_SYSTEM@
+   * - sigma, slowest run
+     - 252 s
+     - @T_SIGMA@
+   * - ring_mismatch, tt, 25 draws
+     -
+     - @T_RING@
+   * - selectivity, tt
+     -
+     - @T_SEL@
+
+The power run is past the 15 CPU minutes that one run may take. Its 64 ns window holds the counter as kit-cell transistors clocked by the rings, and the faster inuwel_ro_n adds edges to every ripple stage. A hand run with the step limit lifted through the whole run (ngspice's ``nostepsizelimit``) was no faster over its first 13 minutes and was stopped. The power run keeps its ``minutes = 30`` and stands over the budget until the rings are redrawn (finding M1 moves the switches and pull-downs, which also sets the ring's speed).

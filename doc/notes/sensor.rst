@@ -4,15 +4,26 @@ Sensor and counter notes
 Every figure in these notes comes from a run of the named testbench (``signoff sim`` or a hand run of the same deck) made while the block was designed, on the schematic unless the entry names the extracted driver.
 
 The rings alternate slow and fast inverting stages behind an enable NAND. In
-inuwel_ro_n the slow stages pull down through a 0.15 um nMOS against a 3 um
-pMOS, and in inuwel_ro_p the roles are swapped. The output is taken at the NAND
-through three inverters, so the ring rests with its output low and the first
-rising edge reaches 90 % of VDD about 0.6 ns after osc_en at tt.
+inuwel_ro_n every stage pulls down through a 1 um nMOS switch into a limiter,
+an nMOS whose gate sits at the ring's supply, against a strong pMOS pull-up.
+The limiter of a slow stage has the W/L of one 0.15/0.13 um device, built as
+4 in series of 4 fingers of 0.15 um (16 times the area), and that of a fast
+stage the W/L of one 0.3/0.13 um device, built the same way. inuwel_ro_p is
+the mirror image with pMOS switches and limiters. inuwel_ro_n has 8 stages and
+inuwel_ro_p 10, so that both count about 45 to 55 at tt. The output is taken at
+the NAND through three inverters, so the ring rests with its output low.
+
+Because the limiter's gate is held at the rail, its area can grow for matching
+without loading the stage before it, which only sees the switch and the
+pull-up. A limiter in series with a switch keeps its process move, so the
+period still follows the nMOS (or pMOS) corner.
 
 Results
 -------
 
-The table comes from runs of the startup testbench at each condition, made in a
+The rings before the matching resize had a single 0.15 um (slow stage) or
+0.3 um (fast stage) device on each weak edge and 16 stages each. The table
+below comes from runs of the startup testbench at each condition, made in a
 configuration that is no longer in the repository, before the rings moved behind
 the power-down header. The selectivity below it comes from hand
 runs with one device type set to its skewed-corner parameters and the other
@@ -36,6 +47,51 @@ from its sf to its fs values moves inuwel_ro_n by 21.7 % and inuwel_ro_p by
 
 With the counter in Icarus through d_cosim at tt, both shifted counts are 48,
 equal to the ring edges that arrive while sync_n and sync_p are high.
+
+
+Matching
+--------
+
+A part carries one sensor, so the rings' local mismatch moves the code of every cell on that part by the same amount. The ring mismatch testbench (benches/ring_mismatch.tcl) draws both rings under the kit's mismatch sections at the test conditions (25 C, VDD 1.0 V), behind the header and loaded by the counter's clock pins, one draw a seed in one ngspice session, and takes each ring's count from its second period after osc_en. The code sigma carries both count sigmas, each at the upper 95% bound of its estimate, through the map's weights.
+
+The rings before the resize gave these figures (``signoff sim`` of the testbench at each corner, 100 draws, seeds 1 to 100, schematic). The code sigma uses the map that was then committed (-0.739 and 0.522 code a count).
+
+====== ============= ========================= ============= ========================= ====================
+Corner n count mean   n sigma (upper bound)     p count mean   p sigma (upper bound)     code sigma (bounds)
+====== ============= ========================= ============= ========================= ====================
+tt     45.90         0.726 (0.823)             46.15         0.539 (0.611)             0.687
+ss     33.28         0.650 (0.737)             32.85         0.432 (0.489)             0.602
+ff     61.06         0.843 (0.956)             62.93         0.653 (0.740)             0.805
+sf     42.53         0.773 (0.877)             50.30         0.532 (0.603)             0.721
+fs     48.58         0.742 (0.842)             41.66         0.509 (0.577)             0.691
+====== ============= ========================= ============= ========================= ====================
+
+These agree with the earlier draws of the rings on the rail alone (0.65 to 0.83 and 0.41 to 0.63) to within their spread.
+
+The resized rings (the design above) gave these figures in ``make calibrate`` (the same testbench, 100 draws a corner as four runs of 25, seeds 1 to 100, schematic). The code sigma uses the map that this calibration searched (-0.735 and 0.598 code a count).
+
+====== ============= ========================= ============= ========================= ====================
+Corner n count mean   n sigma (upper bound)     p count mean   p sigma (upper bound)     code sigma (bounds)
+====== ============= ========================= ============= ========================= ====================
+tt     53.49         0.378 (0.429)             44.69         0.314 (0.356)             0.380
+ss     39.44         0.305 (0.346)             31.80         0.221 (0.251)             0.295
+ff     69.61         0.430 (0.487)             61.57         0.400 (0.453)             0.449
+sf     50.10         0.369 (0.418)             48.85         0.350 (0.397)             0.388
+fs     56.16         0.353 (0.400)             40.64         0.286 (0.324)             0.352
+====== ============= ========================= ============= ========================= ====================
+
+The resize cut the count sigmas as a fraction of the count by about 2.4 times for ro_n (from 1.4 to 2.0% down to 0.62 to 0.77%) and 1.7 times for ro_p (from 1.0 to 1.3% down to 0.65 to 0.72%), and the code sigma fell from 0.60 to 0.81 to 0.30 to 0.45. The target of 0.33 is met at ss only, and the row stands on signoff/pending with the attempts below. The remaining sigma sits in the switches and in inuwel_ro_p's strong pull-downs as much as in the limiters (review finding M1 in doc/design_review.rst).
+
+The resized rings keep the counts and the corner moves that the trim rests on. In the calibration bench at 25 C and 1.0 V the counts are 53.4 and 44.7 (tt), 39.5 and 31.8 (ss), 69.2 and 61.5 (ff), 50.1 and 48.9 (sf) and 56.0 and 40.6 (fs), so the spread from ss to ff is 29.7 counts for both rings, against 27.7 and 30.1 before. The codes that the phase alone reaches are as many at each corner as before (3, 2, 2, 1 and 2 from tt to fs, doc/calibration_record.txt). The selectivity testbench gives 2.31 for inuwel_ro_n and 3.66 for inuwel_ro_p (2.55 and 3.95 before, ``signoff sim`` at tt). The startup testbench gives 8.80 ns at ss against the 10 ns limit (7.8 ns before), and a hand run of the power testbench at tt gave 317.4 uA in all (rings 111.6 uA), against 315.7 uA before.
+
+Attempts
+^^^^^^^^
+
+Each attempt below was a hand run of the rings at tt (and at the skewed corners for the counts and the selectivity), with the kit's models, the header and the counter's loads, outside signoff. The mismatch figures are count sigmas from fixed-seed draws (seeds from 1), 10 ps steps, schematic.
+
+1. Series-parallel groups in the weak edges, same W/L. Every weak device became 3 in series of 3 fingers of its own width (9 times the area). With 16 stages the counts fell to 33 and 28 at tt, because each group's gate loads the stage before it 9 times as much. With 12 stages the counts were 42.2 and 36.5, the selectivity 2.14 and 3.95, and 40 draws gave sigmas of 0.254 (0.60%) and 0.213 (0.58%). The counts' spread from ss to ff fell from 27.8 and 30.0 to 22.4 and 22.6, so the phase would reach more codes than before. Groups of 2 by 2 in the fast stages and the enable gate kept the counts at 48.5 and 43.8 but gave 0.92% and 0.72% (20 draws).
+2. Larger groups on fewer stages. 4 by 4 groups in the slow stages and 3 by 3 elsewhere, 10 stages, gave counts of 46.1 and 39.8, a selectivity of 2.08, and sigmas of 0.68% and 0.61% (40 draws). Fewer stages average fewer draws, so the larger area did not pay.
+3. Limited stages (the design above). The weak edge passes through a switch into a limiter whose gate sits at the rail, so the limiter's area no longer loads the stage before. With 4 by 4 limiters, a 1 um nMOS switch and 10 stages in both rings, the counts were 51.7 and 44.8 but the selectivity of inuwel_ro_n only 2.03. Smaller switches (0.6 um) raised it to 2.42 but the n sigma to 0.78% at tt and 0.90% at ff, because the switch's own mismatch then counts. 6 by 6 limiters did not lower the sigma measurably in 20 draws, so the limiter is no longer the main term. The chosen rings keep the 1 um switch and restore the selectivity with stronger pull-ups (4 and 3 um) and 8 stages in inuwel_ro_n: counts 53.5 and 44.7, selectivity 2.30 and 3.59, and 40 draws gave 0.361 and 0.257 (0.68% and 0.58%) at tt and 0.417 and 0.337 at ff.
 
 Failures met
 ------------
@@ -105,3 +161,18 @@ Unconstrained port passed the flow
    testbench now fails when check_setup prints anything in the floorplan
    log, such as a port without a delay or an unconstrained endpoint, and
    tests/flow.test holds that case.
+
+Ring draws while the rail settled
+   The first ring mismatch deck raised osc_en 1.5 ns after VDD, while the
+   header's weak gate buffer was still charging the switched rail, so the
+   period grew over the first cycles (2.4% between the periods from the
+   second rising edge to the fourth and to the fifth at tt). The testbench
+   now raises osc_en at 15 ns, when the rail stands within 0.02% of VDD,
+   and takes the second period, which is within 0.05% of the fourth.
+
+Mismatch switched off per device crashes ngspice
+   Setting the kit's instance parameter mm_ok=0, to find which devices
+   carry the rings' mismatch, made ngspice stop after reading the circuit,
+   with no result and no error line. The kit's model then passes a sigma of
+   zero to agauss, which is the likely cause. The contributions were found
+   by resizing one group of devices at a time instead.
