@@ -282,8 +282,8 @@ The target level of a corner is the 25 C, nominal-supply level of the code at th
      - 12.3 mV
      - -12.5 mV
    * - ss
-     - @SSDSCOUNT@
-     - @SSDSCODE@
+     - 40 and 32
+     - 13
      - -23.7 mV
      - -23.7 mV
    * - ff

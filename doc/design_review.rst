@@ -318,7 +318,7 @@ That ``.ci/run`` (package install, build, layout, tests, the own rule check, ``s
 Run times with the resized rings
 --------------------------------
 
-The limited rings have 136 devices against 80, and inuwel_ro_n runs about 16% faster, so every testbench that runs them grew. The table gives the wall times of single-threaded runs inside ``signoff run signoff/inuwel.toml`` in the ``.ci/run`` of @CIRUN@ on a clean clone, a core a run, from the run folders' file times.
+The limited rings have 136 devices against 80, and inuwel_ro_n runs about 16% faster, so every testbench that runs them grew. The table gives the wall times of single-threaded runs inside ``signoff run signoff/inuwel.toml`` in the ``.ci/run`` of 400c7d3 on a clean clone, a core a run, from the run folders' file times.
 
 .. list-table::
    :header-rows: 1
@@ -328,18 +328,20 @@ The limited rings have 136 devices against 80, and inuwel_ro_n runs about 16% fa
      - Now
    * - power, tt
      - 697 s
-     - @T_POWER@
+     - 1090 s
    * - system, slowest corner
      - 488 s
-     - @T_SYSTEM@
+     - 762 s (ff)
    * - sigma, slowest run
      - 252 s
-     - @T_SIGMA@
+     - 707 s (ff, -40 C)
    * - ring_mismatch, tt, 25 draws
      -
-     - @T_RING@
+     - 274 s
    * - selectivity, tt
      -
-     - @T_SEL@
+     - 420 s
 
 The power run is past the 15 CPU minutes that one run may take. Its 64 ns window holds the counter as kit-cell transistors clocked by the rings, and the faster inuwel_ro_n adds edges to every ripple stage. A hand run with the step limit lifted through the whole run (ngspice's ``nostepsizelimit``) was no faster over its first 13 minutes and was stopped. The power run keeps its ``minutes = 30`` and stands over the budget until the rings are redrawn (finding M1 moves the switches and pull-downs, which also sets the ring's speed).
+
+That ``.ci/run`` (package install, build, layout, tests, the own rule check, ``signoff run`` on both configurations with all four planted faults, and ``make plots``) took 2877 s of wall time on 8 cores, against 22.0 minutes on fed706e, so the whole of CI is past its 25-minute budget as well. The power, system and sigma runs set the length, and they stand over the budget with the power run.
