@@ -156,16 +156,23 @@ proc inuwel::code_window {pairs coefficients {tail 0.00135}} {
         set code [map_code $n $p $coefficients]
         dict set weights $code [expr {[dict exists $weights $code] ? [dict get $weights $code] + $weight : $weight}]
     }
+    return [tail_points [lmap code [lsort -integer [dict keys $weights]] {list $code [dict get $weights $code]}] $tail]
+}
+
+# First values at which the running weight of {value weight} rows, taken in the order given, reaches the tail
+# and one less the tail
+proc inuwel::tail_points {rows tail} {
     set total 0.0
     set low {}
     set high {}
-    foreach code [lsort -integer [dict keys $weights]] {
-        set total [expr {$total + [dict get $weights $code]}]
+    foreach row $rows {
+        lassign $row value weight
+        set total [expr {$total + $weight}]
         if {$low eq {} && $total >= $tail} {
-            set low $code
+            set low $value
         }
         if {$high eq {} && $total >= 1.0 - $tail} {
-            set high $code
+            set high $value
         }
     }
     if {$high eq {}} {
@@ -236,18 +243,7 @@ proc inuwel::best_offset {corners n_weight p_weight {tail 0.00135}} {
             lassign $row n p weight
             lappend values [list [expr {$n_weight * $n + $p_weight * $p}] $weight]
         }
-        set total 0.0
-        set low {}
-        set high {}
-        foreach row [lsort -real -index 0 $values] {
-            set total [expr {$total + [lindex $row 1]}]
-            if {$low eq {} && $total >= $tail} {
-                set low [lindex $row 0]
-            }
-            if {$high eq {} && $total >= 1.0 - $tail} {
-                set high [lindex $row 0]
-            }
-        }
+        lassign [tail_points [lsort -real -index 0 $values] $tail] low high
         dict set quantiles $name [list $low $high]
 
         # Note the offsets where either end of the window moves to the next code
