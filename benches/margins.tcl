@@ -1,4 +1,4 @@
-# Cell margins with the trimmed code
+# Cell margins with the trimmed code, nominal and in sigma of mismatch
 
 lappend auto_path [file join [pwd] tcl]
 package require inuwel
@@ -13,12 +13,14 @@ set codes [dict get $reachable codes]
 set typical_code $inuwel::calibration::typical_code
 set fixed_code $inuwel::calibration::fixed_code
 set judged [dict create]
+set points [dict create]
 foreach code [lsort -integer -unique [list {*}$codes $typical_code $fixed_code]] {
     set lowest [dict create rsnm_mv Inf write_trip_mv Inf]
     foreach vdd {0.95 1.05} {
         set margins [inuwel::cell_margins margins_code${code}_vdd[string map {. p} $vdd] $code -vdd $vdd]
         puts [format "code %d at VDD %.2f V: level %.1f mV, read SNM %.1f mV, write trip %.1f mV" \
             $code $vdd [dict get $margins level_mv] [dict get $margins rsnm_mv] [dict get $margins write_trip_mv]]
+        dict set points [list $code $vdd] $margins
         foreach figure {rsnm_mv write_trip_mv} {
             dict set lowest $figure [expr {min([dict get $lowest $figure], [dict get $margins $figure])}]
         }
@@ -51,8 +53,63 @@ foreach code $codes {
     }
 }
 
+# Pick the points that set each k: the lowest nominal read SNM and write trip of each set of codes
+set sets [dict create trimmed $codes fixed [list $fixed_code] typical [list $typical_code]]
+set chosen [dict create]
+set levels [dict create read {} write {}]
+dict for {name members} $sets {
+    dict set chosen $name [inuwel::setting_points $points $members]
+    foreach kind {read write} {
+        set point [dict get $chosen $name $kind]
+        if {$point ni [dict get $levels $kind]} {
+            dict lappend levels $kind $point
+        }
+    }
+}
+
+# Draw the cell's devices under the corner's mismatch sections at those points, one ngspice session a kind
+set draws [dict create]
+foreach kind {read write} {
+    set kind_points [dict get $levels $kind]
+    set kind_levels [lmap point $kind_points {expr {[dict get $points $point level_mv] / 1000.0}}]
+    set found [inuwel::mismatch_margins mismatch $kind_levels -kind $kind]
+    for {set index 0} {$index < [llength $kind_points]} {incr index} {
+        dict set draws $kind [lindex $kind_points $index] [dict get $found $index]
+    }
+}
+puts "the cell's devices drawn $inuwel::draws times with the kit's mismatch sections in place of the corner's, seeds 1 to $inuwel::draws, in one ngspice session a kind; k assumes normal lobes"
+
+# Turn each set's draws into k, read lobes and write sides each with their tails added
+set figures [dict create draws $inuwel::draws]
+set sides {read {lobe a} write {bl side}}
+set other_sides {read {lobe b} write {blb side}}
+dict for {name members} $sets {
+    set suffix [expr {$name eq "trimmed" ? "" : "_$name"}]
+    foreach kind {read write} limit [list $inuwel::read_limit_mv $inuwel::write_limit_mv] keys {{read_a read_b} {write_bl write_blb}} {
+        set point [dict get $chosen $name $kind]
+        set found [dict get $draws $kind $point]
+        set margin [inuwel::sigma_margin [dict get $found [lindex $keys 0]] [dict get $found [lindex $keys 1]] $limit]
+        puts [format "%s %s k set by code %d at VDD %.2f V (level %.1f mV): %s mean %.1f mV sigma %.2f mV k %.2f, %s mean %.1f mV sigma %.2f mV k %.2f, k %.2f +- %.2f, lower bound %.2f" \
+            $name $kind {*}$point [dict get $points $point level_mv] \
+            [dict get $sides $kind] [dict get $margin mean_1] [dict get $margin sigma_1] [dict get $margin k_1] \
+            [dict get $other_sides $kind] [dict get $margin mean_2] [dict get $margin sigma_2] [dict get $margin k_2] \
+            [dict get $margin k] [dict get $margin error] [dict get $margin bound]]
+        dict set figures ${kind}_k$suffix [dict get $margin k]
+        dict set figures ${kind}_k_error$suffix [dict get $margin error]
+        dict set figures ${kind}_k_bound$suffix [dict get $margin bound]
+        if {$name eq "trimmed"} {
+            dict set figures ${kind}_code [lindex $point 0]
+            dict set figures ${kind}_vdd [lindex $point 1]
+            foreach side {1 2} {
+                dict set figures ${kind}_mean${side}_mv [dict get $margin mean_$side]
+                dict set figures ${kind}_sigma${side}_mv [dict get $margin sigma_$side]
+            }
+        }
+    }
+}
+
 # Print the figures
-inuwel::report [dict create \
+inuwel::report [dict merge $figures [dict create \
     level_error_before_mv [dict get $errors $typical_code] \
     level_error_after_mv $after \
     rsnm_mv [dict get $worst rsnm_mv] \
@@ -68,4 +125,4 @@ inuwel::report [dict create \
     count_n [lindex $n_counts 0] \
     count_p [lindex $p_counts 0] \
     count_vdd 1.0 \
-    count_temp 25]
+    count_temp 25]]

@@ -70,6 +70,10 @@ xl_done done_pad done logic 0 sg13g2_buf_1
 xl_sync_n sync_n_pad sync_n logic 0 sg13g2_buf_1
 xl_sync_p sync_p_pad sync_p logic 0 sg13g2_buf_1
 
+* Solve with KLU at reltol 1e-3, because the counter's kit cells make this the largest deck. Each change alone read
+* every current within 0.02% of ngspice's own solver at 1e-4 at tt, KLU in 82% and reltol 1e-3 in 84% of the time.
+.option klu reltol=1e-3
+
 * Cap the step at 15 ps in the window, which reads the supply current 0.1% below 10 ps steps in three quarters of the time.
 * End 2 ns after the window, which closes 64 ns after osc_en rises at about 77 ns.
 .tran 15p 143n

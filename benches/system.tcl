@@ -10,8 +10,8 @@ set mid_code 8
 
 inuwel::cosim_counter $root $folder
 
-# Circuit shared by both runs
-proc circuit {code} {
+# Circuit shared by both runs, with or without the monitor array
+proc circuit {code {array 1}} {
     global root folder
     set bits [lmap k {0 1 2 3} {expr {($code >> $k) & 1}}]
     set text "
@@ -43,9 +43,9 @@ xb_pre pre_n pre_source logic 0 sg13g2_buf_1
 xb_we we we_source logic 0 sg13g2_buf_1
 xb_din din din_source logic 0 sg13g2_buf_1
 
-* controller and monitor row
+* controller and monitor array
 xtop clk rst_n start shift pd sdo done sel wid0 wid1 wid2 wid3 wl sync_n sync_p vdd vsm 0 inuwel_top
-xarray wl pre_n we din bl blb vsma logic 0 inuwel_array
+[expr {$array ? "xarray wl pre_n we din bl blb vsma logic 0 inuwel_array" : "* monitor array left out"}]
 
 * tester loads on the outputs
 xl_sdo sdo_pad sdo logic 0 sg13g2_buf_1
@@ -56,9 +56,11 @@ xl_sync_p sync_p_pad sync_p logic 0 sg13g2_buf_1
     return $text
 }
 
-# Run A: measure at the test conditions with the row selected at mid-code
+# Run A: measure at the test conditions with the row selected at mid-code.
+# Leave the monitor array out, because none of its nodes moves while the rings count, and at tt it took a third
+# of the run's time. Run B holds it.
 set deck [inuwel::test_header]
-append deck [circuit $mid_code] "
+append deck [circuit $mid_code 0] "
 vclock clock_source 0 pulse(0 {vdd} 4n 100p 100p 3.9n 8n)
 vreset reset_source 0 pwl(0 0 10n 0 10.1n {vdd})
 vpd pd_source 0 0
@@ -161,6 +163,7 @@ append deck "
 set wr_singlescale
 set wr_vecnames
 save v(bl) v(blb) v(wl) v(sel) [join $nodes]
+set xtrtol=7
 run
 wrdata pattern.txt v(bl) v(blb) v(wl) v(sel) [join $nodes]
 .endc

@@ -316,7 +316,7 @@ The read static noise margin is Seevinck's square on the monitor cell with its b
 Margins in sigma
 ----------------
 
-A cell fails by the local mismatch of its own six devices, so each margin is also given in units of the cell's local sigma over its limit, k = (mean - limit) / sigma. The read SNM has two lobes, and k adds the tails of both (k = -Phi^-1(Phi(-k_1) + Phi(-k_2))). The write trip adds the tails of writing a 0 into either side. Each figure below is the lower 95% bound of k, k less 1.645 standard errors (sqrt((1 + k^2 / 2) / n)), from 200 fixed-seed draws of the cell's devices under the kit's mismatch models at each word-line level, worst over -40 and 125 C and VDD 0.95 and 1.05 V at VSM 1.14 V. k assumes normal lobes and trips. The word-line level of each code comes from the extracted driver, and the cell is the schematic (sigma testbench, CI run).
+A cell fails by the local mismatch of its own six devices, so each margin is also given in units of the cell's local sigma over its limit, k = (mean - limit) / sigma. The read SNM has two lobes, and k adds the tails of both (k = -Phi^-1(Phi(-k_1) + Phi(-k_2))). The write trip adds the tails of writing a 0 into either side. Each figure below is the lower 95% bound of k, k less 1.645 standard errors (sqrt((1 + k^2 / 2) / n)), from 200 fixed-seed draws of the cell's devices under the kit's mismatch models, worst over -40 and 125 C and VDD 0.95 and 1.05 V at VSM 1.14 V. Each set of codes is drawn at the word-line level of its lowest nominal read SNM for the read k and of its lowest nominal write trip for the write k. k assumes normal lobes and trips. The word-line level of each code comes from the extracted driver, and the cell is the schematic (margins testbench, CI run).
 
 .. list-table::
    :header-rows: 1

@@ -139,7 +139,7 @@ Findings
      - 200 draws can't tell 6 sigma from 5.5. The standard error of k is 0.31 at k = 6, and the fixed seeds make it a fixed bias of every run.
      - medium
      - Every k is printed with its standard error, sqrt((1 + k^2 / 2) / n), and the rows hold the lower 95% bound, k less 1.645 standard errors, at 5 and (stretch) at 6.
-     - sigma bench log, read_sigma, write_sigma and their stretch rows
+     - margins bench log, read_sigma, write_sigma and their stretch rows
    * - B4
      - Either ring can read one count off with its phase, and when both push the same way a part is fused two codes from its corner's target. The calibration judged only the code and its two neighbours.
      - medium
@@ -158,17 +158,22 @@ Findings
    * - Q2
      - The trim balanced the nominal margins in millivolts, but a read lobe has a sigma of about 13 mV and the write trip about 20 mV at every corner, temperature and level (sigma bench, 200 draws). The codes of 1bc8851 kept a worst k of 4.41 (ff, -40 C, VDD 0.95 V, write, code 6, from doc/sigma_table.txt), below the best fixed code.
      - high
-     - ``make calibrate`` picks each corner's code for the largest worst k over its reachable codes, -40 and 125 C and both VDD ends. The sigma testbench judges the trimmed, the best fixed and the typical codes with 200 draws at each level.
-     - sigma bench (read_sigma, write_sigma), make calibrate
+     - ``make calibrate`` picks each corner's code for the largest worst k over its reachable codes, -40 and 125 C and both VDD ends. The margins testbench judges the trimmed, the best fixed and the typical codes with 200 draws at the point of each set that sets each k.
+     - margins bench (read_sigma, write_sigma), make calibrate
    * - Q3
      - The power testbench took 1,098 s on an idle machine and 1,418 s on a busy one against its ``minutes = 30``, and the whole CI 25.6 minutes on 8 cores. It simulated 145 ns with every step capped at 10 ps, because ngspice's largest step defaults to the smaller of TSTEP and TSTOP / 50, including the 75 ns of wake before osc_en where the rings stand still. Run A of the system testbench took 792 s of CPU at tt and 937 s at ff for the same reason (hand runs of ``signoff sim`` with ``/usr/bin/time``).
      - medium
      - Both testbenches lift the step limit while the rings stand still (ngspice's ``nostepsizelimit``, switched at a stop just before osc_en rises and, in run A, again after it falls) and keep every block in the figure. The power window steps at up to 15 ps. Run A sets ``xtrtol`` back to 7, because ngspice lowers the truncation tolerance to 1 in a deck with XSPICE devices, where the rings then rejected a quarter of their steps. supply_current_ua moved from 315.91 to 315.66 uA (rings 114.18 to 113.88 uA, ring frequencies 0.3% lower), and the system figures did not change at tt, ss, ff and sf. In hand runs the power run took 732 s of CPU and run A 520 s at tt, 442 s at ss, 472 s at ff and 481 s at sf.
      - run times below
+   * - Q4
+     - The ``.ci/run`` of 400c7d3 took 2877 s on 8 cores against the 25-minute budget, and its power run 1090 s against the 15 CPU minutes that one run may take. The ten sigma runs (5057 s in all) and the ten margins runs (1602 s) each simulated the rings at the test conditions again, about 95 s a run, and drew the cell at 8 to 12 word-line levels of which only the lowest margins set a k.
+     - high
+     - The sigma part moved into the margins testbench, which counts the rings once, takes every judged code's level and nominal margins from its own runs, and draws the cell only at the point of each set with the lowest nominal read SNM and write trip (doc/notes/memory.rst). The rings' runs end at 42 ns at the test conditions (52 ns in the model testbench), just past the ninth rising edge that they measure. The power deck solves with KLU at reltol 1e-3, run A of the system testbench leaves out the monitor array, whose nodes stand still while the rings count, the powerdown testbench lifts the step limit outside the wake and the count, and the driver's level deck lifts it throughout. The swapped-leg fault is caught by level_step, a single run at tt, in place of model_agreement at five corners. power, system and powerdown have ``minutes = 15``.
+     - run times below (hand runs at tt and ss), the CI run
    * - C1
      - The trim ignored the sensor's own mismatch. The first rings' count sigmas (100 draws a corner, behind the header and loaded by the counter) were 0.65 to 0.84 (n) and 0.43 to 0.65 (p), a code sigma of 0.60 to 0.81 at the upper bounds through the map then committed, and at the part that 0.135% of ring draws reach the worst k fell from the stated 5.78 to about 5.1, level with the best fixed code.
      - high
-     - The calibration and the margin and sigma testbenches judge the codes of the combined distribution of mismatch and phase, the map is searched for that part, and the rings are resized for matching (C2 to C5, M1).
+     - The calibration and the margins testbench judge the codes of the combined distribution of mismatch and phase, the map is searched for that part, and the rings are resized for matching (C2 to C5, M1).
      - ring mismatch testbench in ``make calibrate`` at every corner, own row ring_code_sigma at tt in CI, read_sigma and write_sigma on the widened code sets
    * - C2
      - The full adverse phase of both rings on top of 3 sigma of mismatch judges a part far rarer than 3 sigma (at ff, code 7, a 3.8-sigma part).

@@ -73,6 +73,9 @@ xrow wl pre_n we 0 bl blb vsm logic 0 inuwel_array
 .save wl i(vsm)
 .tran 20p [format %.1fn $stop]
 .control
+* Lift the 20 ps step limit, because the level sits flat for most of each window. At tt this read every
+* level within 0.01 mV of the limited run in half the time.
+set nostepsizelimit
 run
 
 * Print each code's level at the end of its window, and how far it moved in the last 0.4 ns

@@ -11,9 +11,11 @@ proc inuwel::test_header {} {
 }
 
 # Run both rings and measure their frequencies over six periods, at the test conditions unless a header is given.
-# The run lasts 60 ns, so that the p ring at ss and 0.95 V still makes nine rising edges.
-proc inuwel::ring_frequencies {name {header ""}} {
+# The run ends at stop_ns, which must leave both rings their ninth rising edge. At the test conditions the p ring
+# at ss makes it at 38.3 ns, and at ss, -40 C and 0.95 V at 47.3 ns.
+proc inuwel::ring_frequencies {name {header ""} {stop_ns 42}} {
     variable stdcells
+    number $stop_ns "the run's end"
     set deck [expr {$header eq "" ? [test_header] : $header}]
     append deck "
 .include $::env(SIGNOFF_NETLIST)
@@ -28,7 +30,7 @@ xbuffer osc_en en_source vdd 0 sg13g2_buf_1
 xsensor osc_en 0 0 ro_n ro_p vdd 0 inuwel_sensor
 
 [ring_loads vdd]
-.tran 5p 60n
+.tran 5p ${stop_ns}n
 .control
 save v(ro_n) v(ro_p)
 run

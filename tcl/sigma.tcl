@@ -272,16 +272,24 @@ proc inuwel::mismatch_header {} {
 
 # Read lobes and write trips of the cell's devices under mismatch, many draws in one ngspice session a kind.
 # Each word-line level is held by a source, at the driver's level for a code, because the cell's gates draw
-# no DC current. Returns a dict with one entry a level: read lobes a and b, write trips of bl and blb.
+# no DC current. Returns a dict with one entry a level: read lobes a and b, write trips of bl and blb,
+# or only those of one kind with -kind read or -kind write.
 proc inuwel::mismatch_margins {name levels args} {
     variable draws
     variable read_points
     set count $draws
     set first 1
+    set kinds {read write}
     foreach {option value} $args {
         switch -- $option {
             -draws {set count $value}
             -first {set first $value}
+            -kind {
+                if {$value ni {read write}} {
+                    error "inuwel::mismatch_margins: the kind '$value' is neither read nor write"
+                }
+                set kinds [list $value]
+            }
             default {error "inuwel::mismatch_margins: unknown option $option"}
         }
     }
@@ -315,7 +323,9 @@ proc inuwel::mismatch_margins {name levels args} {
     set write_sweep "dc vpath 0 [expr {$write_points - 1}] 1"
 
     # Run the two kinds apart, because every sweep point solves every device in the deck
-    foreach kind {read write} vectors {{v(in) v(out0) v(out1)} {v(blw) v(blbw) v(xwrite.q) v(xwrite.qb)}} {
+    set saved [dict create read {v(in) v(out0) v(out1)} write {v(blw) v(blbw) v(xwrite.q) v(xwrite.qb)}]
+    foreach kind $kinds {
+        set vectors [dict get $saved $kind]
         set deck [mismatch_header]
         append deck ".include $::env(SIGNOFF_NETLIST)\n"
         append deck "vsm vsm 0 {vsm}\nvwl wl 0 [lindex $levels 0]\n"
@@ -340,19 +350,32 @@ proc inuwel::mismatch_margins {name levels args} {
     set result [dict create]
     for {set index 0} {$index < [llength $levels]} {incr index} {
         set level [lindex $levels $index]
-        set reads [read_sweeps [file join $folder ${name}_read$index.txt] $read_points]
-        set writes [read_sweeps [file join $folder ${name}_write$index.txt] $write_points]
-        if {[llength $reads] != $count || [llength $writes] != $count} {
-            error "level $level holds [llength $reads] read and [llength $writes] write draws, not $count"
+        set figures [dict create]
+        if {"read" in $kinds} {
+            set reads [read_sweeps [file join $folder ${name}_read$index.txt] $read_points]
+            if {[llength $reads] != $count} {
+                error "level $level holds [llength $reads] read draws, not $count"
+            }
+            dict set figures read_a {}
+            dict set figures read_b {}
+            foreach read $reads {
+                lassign [read_lobes $read] a b
+                dict lappend figures read_a $a
+                dict lappend figures read_b $b
+            }
         }
-        set figures [dict create read_a {} read_b {} write_bl {} write_blb {}]
-        foreach read $reads write $writes {
-            lassign [read_lobes $read] a b
-            lassign [write_trips $write $path $vsm] bl blb
-            dict lappend figures read_a $a
-            dict lappend figures read_b $b
-            dict lappend figures write_bl $bl
-            dict lappend figures write_blb $blb
+        if {"write" in $kinds} {
+            set writes [read_sweeps [file join $folder ${name}_write$index.txt] $write_points]
+            if {[llength $writes] != $count} {
+                error "level $level holds [llength $writes] write draws, not $count"
+            }
+            dict set figures write_bl {}
+            dict set figures write_blb {}
+            foreach write $writes {
+                lassign [write_trips $write $path $vsm] bl blb
+                dict lappend figures write_bl $bl
+                dict lappend figures write_blb $blb
+            }
         }
         dict set result $index $figures
     }
@@ -423,4 +446,39 @@ proc inuwel::grid_k {grid level draws} {
     return [dict create \
         read [sides_k $mean_a $sigma_a $mean_b $sigma_b $read_limit_mv $draws] \
         write [sides_k $mean_bl $sigma_bl $mean_blb $sigma_blb $write_limit_mv $draws]]
+}
+
+# Points of a set of codes whose nominal margins are lowest, where the draws run.
+# The cell sees only the word-line level, whose sigma moves far less between the codes of a set than the mean,
+# so the lowest mean sets k. Points are {code vdd} keys of a dict of margins holding rsnm_mv and write_trip_mv.
+# Returns a dict with the read point and the write point.
+proc inuwel::setting_points {margins codes} {
+    if {![llength $codes]} {
+        error "there is no code to pick points from"
+    }
+    set chosen [dict create]
+    foreach kind {read write} figure {rsnm_mv write_trip_mv} {
+        set lowest {}
+        foreach code $codes {
+            set found 0
+            dict for {point margin} $margins {
+                if {[lindex $point 0] != $code} {
+                    continue
+                }
+                set found 1
+                if {![dict exists $margin $figure]} {
+                    error "the margins of code $code at VDD [lindex $point 1] V hold no $figure"
+                }
+                set value [number [dict get $margin $figure] "the $figure of code $code"]
+                if {$lowest eq {} || $value < [dict get $margins $lowest $figure]} {
+                    set lowest $point
+                }
+            }
+            if {!$found} {
+                error "there are no margins of code $code"
+            }
+        }
+        dict set chosen $kind $lowest
+    }
+    return $chosen
 }

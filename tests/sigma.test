@@ -252,6 +252,57 @@ test mismatch-4 {a garbled level fails before any simulation} -body {
     inuwel::mismatch_margins check {1.1 1.1V}
 } -returnCodes error -match glob -result {*not a number*}
 
+test mismatch-5 {a kind other than read or write fails before any simulation} -body {
+    inuwel::mismatch_margins check {1.1} -kind snm
+} -returnCodes error -match glob -result {*neither read nor write*}
+
+puts "points that set k"
+
+# Margins of codes 8 and 9 at both supplies, read falling and write rising with the level
+proc point_margins {} {
+    return [dict create \
+        {8 0.95} {level_mv 1057.8 rsnm_mv 275.2 write_trip_mv 259.4} \
+        {8 1.05} {level_mv 1099.3 rsnm_mv 259.6 write_trip_mv 303.3} \
+        {9 0.95} {level_mv 1070.1 rsnm_mv 270.5 write_trip_mv 275.1} \
+        {9 1.05} {level_mv 1105.3 rsnm_mv 257.4 write_trip_mv 313.0}]
+}
+
+test points-1 {the read point is the highest level and the write point the lowest} -body {
+    inuwel::setting_points [point_margins] {8 9}
+} -result {read {9 1.05} write {8 0.95}}
+
+test points-2 {a set of one code picks between its two supplies} -body {
+    inuwel::setting_points [point_margins] {9}
+} -result {read {9 1.05} write {9 0.95}}
+
+test points-3 {the lowest margin wins in either order of the codes and of the dict} -body {
+    set reversed [dict create]
+    foreach key [lreverse [dict keys [point_margins]]] {
+        dict set reversed $key [dict get [point_margins] $key]
+    }
+    list [inuwel::setting_points $reversed {9 8}] [inuwel::setting_points [point_margins] {9 8}]
+} -result {{read {9 1.05} write {8 0.95}} {read {9 1.05} write {8 0.95}}}
+
+test points-4 {a code without margins fails} -body {
+    inuwel::setting_points [point_margins] {8 10}
+} -returnCodes error -match glob -result {*no margins of code 10*}
+
+test points-5 {a garbled margin fails} -body {
+    set margins [point_margins]
+    dict set margins {9 1.05} rsnm_mv 25x
+    inuwel::setting_points $margins {8 9}
+} -returnCodes error -match glob -result {*not a number*}
+
+test points-6 {a margin without a write trip fails} -body {
+    set margins [point_margins]
+    dict unset margins {8 0.95} write_trip_mv
+    inuwel::setting_points $margins {8 9}
+} -returnCodes error -match glob -result {*no write_trip_mv*}
+
+test points-7 {no codes fails} -body {
+    inuwel::setting_points [point_margins] {}
+} -returnCodes error -match glob -result {*no code*}
+
 puts "grid of levels"
 
 # Grid whose means rise 1 mV and sigmas 0.1 mV for every 10 mV of level

@@ -71,14 +71,23 @@ are added the same way. Each k is printed with its standard error,
 sqrt((1 + k^2 / 2) / n), and the rows hold the lower 95% bound,
 k - 1.645 standard errors. k assumes normal lobes and trips.
 
-The sigma testbench (``benches/sigma.tcl``) takes the word-line level of
+The margins testbench (``benches/margins.tcl``) takes the word-line level of
 every judged code from the driver (extracted) at the row's temperature, both
-VDD ends and VSM 1.14 V, then draws the cell's devices 200 times with the
-kit's mismatch sections (``mos_<corner>_mismatch``) in place of the corner's
-sections of the header. The draws run in one ngspice session a kind
-(``setseed`` and ``reset`` draw every instance anew), seeds 1 to 200, the
-same at every level, corner and temperature. signoff's own samples key would
-run one ngspice process a draw, about 2,000 runs a corner.
+VDD ends and VSM 1.14 V, with the nominal read SNM and write trip there. For
+each set of codes (the trimmed codes, the best fixed code and the typical
+code) it then draws the cell's devices 200 times with the kit's mismatch
+sections (``mos_<corner>_mismatch``) in place of the corner's sections of the
+header, at the two points that set k: the point of the set with the lowest
+nominal read SNM for the read k, and the one with the lowest nominal write
+trip for the write k. The cell sees only the word-line level, and in the
+CI run on 400c7d3 at ff, -40 C (codes 8 to 13 at both VDD ends) a lobe's
+sigma moved by 0.03 mV and a write side's by 0.2 mV across the codes, against
+means that moved 4.5 mV (read) and 12.7 mV (write) a code, so the lowest mean
+sets the lowest k. The full table of k over every code and level is
+``make calibrate``'s (doc/sigma_table.txt). The draws run in one ngspice
+session a kind (``setseed`` and ``reset`` draw every instance anew), seeds 1
+to 200, the same at every level, corner and temperature. signoff's own
+samples key would run one ngspice process a draw, about 2,000 runs a corner.
 
 In the draws the word line is held by a source at the driver's level,
 because the cell's gates draw no DC current, so the source carries exactly
@@ -131,7 +140,7 @@ Every draw gave the same cell
    writes sets ``.option seed=1``, and every ``reset`` reloads the netlist
    with that seed, so ``setseed`` was overridden. The mismatch header now
    drops the seed option, and each draw's seed comes from ``setseed`` alone.
-   The sigma testbench fails when a side has no spread.
+   The margins testbench fails when a side has no spread.
 
 Read sweep one point short
    A read sweep of 150 points with a step of VSMA / 149 rounded to six

@@ -93,6 +93,8 @@ Each attempt below was a hand run of the rings at tt (and at the skewed corners 
 2. Larger groups on fewer stages. 4 by 4 groups in the slow stages and 3 by 3 elsewhere, 10 stages, gave counts of 46.1 and 39.8, a selectivity of 2.08, and sigmas of 0.68% and 0.61% (40 draws). Fewer stages average fewer draws, so the larger area did not pay.
 3. Limited stages (the design above). The weak edge passes through a switch into a limiter whose gate sits at the rail, so the limiter's area no longer loads the stage before. With 4 by 4 limiters, a 1 um nMOS switch and 10 stages in both rings, the counts were 51.7 and 44.8 but the selectivity of inuwel_ro_n only 2.03. Smaller switches (0.6 um) raised it to 2.42 but the n sigma to 0.78% at tt and 0.90% at ff, because the switch's own mismatch then counts. 6 by 6 limiters did not lower the sigma measurably in 20 draws, so the limiter is no longer the main term. The chosen rings keep the 1 um switch and restore the selectivity with stronger pull-ups (4 and 3 um) and 8 stages in inuwel_ro_n: counts 53.5 and 44.7, selectivity 2.30 and 3.59, and 40 draws gave 0.361 and 0.257 (0.68% and 0.58%) at tt and 0.417 and 0.337 at ff.
 
+4. Wider switches and pull-downs (review finding M1), not adopted. The switches grew to 3 um (ro_n, 3 fingers) and 5.4 um (ro_p, 9 fingers), ro_n's pull-ups to 8 and 6.5 um, ro_p's pull-downs to 6 and 4.5 um, and the limiters to 6 in series of 12 fingers (ro_n) and 5 in series of 21 (ro_p), with the group W/L raised to hold the counts (165 devices against 136). With 25 draws (seeds 1 to 25, ``signoff sim`` of the ring mismatch testbench in a development configuration) the code sigma at the bounds was 0.292 at tt (0.446 for today's rings in the same run) but 0.383 at ff. The counts stayed within 1.1% of today's at the five corners, the selectivity was 2.22 and 3.73 and the start-up 9.18 ns at ss, but the sensor's current in the startup testbench at tt doubled, from 142 to 287 uA, and each ring run took 21% longer. Between intermediate sizes the n sigma stopped falling at about 0.26 although the limiters' area grew by 60%, and two instances in place of one switch or pull-down changed nothing measurable. The kit's mismatch sections draw a width and a length offset for each instance with a fixed sigma (4 nm and 2 nm), which fingers do not average, so the next resize counts instances rather than area.
+
 Failures met
 ------------
 

@@ -65,11 +65,11 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this repo
 
 signoff/inuwel_driver.toml ended in SIGNOFF PASS, and signoff/inuwel.toml in SIGNOFF OPEN, with every failure on signoff/pending (the missed code sigma under the rings' mismatch). The two stretch rows of k at 6 are missed at ff and tt, where the driver's range leaves no code that serves both the cold write and the hot read, and they stand on `signoff/pending` as 'tool:' rows, because signoff fails a plain pending row under a stretch row. The negative bit-line write assist is the way to 6. The ring start-up row grew from 3.3 ns to 7.8 ns when the rings moved behind the power-down header, and to 8.8 ns with the rings resized for matching. The startup testbench raises osc_en 1 ns after VDD, while the header's weak gate buffer is still turning the switched rail on. A hand run of the same deck at ss with osc_en 30 ns after VDD, when the rail stood at 0.95 V, gave 3.4 ns, which is the case in operation, because the counter raises osc_en only after the wake wait. The testbench was left as it is.
 
-The read SNM is Seevinck's square with the bit lines held by the precharge devices, not clamped at VSMA, which reads 2 to 4 mV higher (doc/notes/memory.rst). The margin rows judge every code that a part of the corner can be fused at, with the rings' phase and their own mismatch counted (see Trim), at VDD 0.95 V and 1.05 V. The code sigma under the rings' mismatch is 0.30 to 0.45 over the corners in `make calibrate` (0.60 to 0.81 before the rings were resized), so the row at 0.33 stays open (doc/notes/sensor.rst). The power testbench ran 1090 s, past the 15-minute budget of one run (doc/design_review.rst). The planted faults are caught in the same run: a VDD twin unit sourced from VSM in schematic and layout alike fails level_monotonic, the fuse pins of legs 1 and 2 swapped at their level shifters fail model_agreement, a count cleared on the first enabled ring edge fails logic_bench, and a unit drain left off wl in the layout fails LVS. Each block's shortest testbench was also run once at the crossings of the ranges (ss cold at low supply, ff hot at low supply, and the widest and narrowest rail gap at sf and fs, both temperatures), outside CI, and every row held there except the span and step rows, which are stated at nominal supplies only (doc/crossings.rst).
+The read SNM is Seevinck's square with the bit lines held by the precharge devices, not clamped at VSMA, which reads 2 to 4 mV higher (doc/notes/memory.rst). The margin rows judge every code that a part of the corner can be fused at, with the rings' phase and their own mismatch counted (see Trim), at VDD 0.95 V and 1.05 V. The code sigma under the rings' mismatch is 0.30 to 0.45 over the corners in `make calibrate` (0.60 to 0.81 before the rings were resized), so the row at 0.33 stays open (doc/notes/sensor.rst). The power testbench ran 1090 s, past the 15-minute budget of one run (doc/design_review.rst). The planted faults are caught in the same run: a VDD twin unit sourced from VSM in schematic and layout alike fails level_monotonic, the fuse pins of legs 1 and 2 swapped at their level shifters fail level_step, a count cleared on the first enabled ring edge fails logic_bench, and a unit drain left off wl in the layout fails LVS. Each block's shortest testbench was also run once at the crossings of the ranges (ss cold at low supply, ff hot at low supply, and the widest and narrowest rail gap at sf and fs, both temperatures), outside CI, and every row held there except the span and step rows, which are stated at nominal supplies only (doc/crossings.rst).
 
 ## Trim
 
-At test the rings are counted at 25 C, VDD 1.0 V and VSM 1.2 V, and `inuwel::fuse_code` maps the two counts to the fuse code. A cell fails by the mismatch of its own six devices, so the map is chosen for the largest worst margin in sigma of that mismatch (k, below). A part's code can differ from its corner's code for two reasons: either ring can read one count off with its phase at the gate, and the part carries one sensor, whose own local mismatch moves every cell of the part by the same code error. `make calibrate` therefore draws both rings 100 times at every corner under the kit's mismatch models, takes each count sigma at the upper 95% bound of its estimate, and judges each corner by the codes between the 0.135% and 99.865% points of a fixed-seed Monte Carlo of both counts (normal count errors at the bound sigmas and a uniform phase). It searches the map's three coefficients directly for the largest worst k of those codes over the five corners (record in doc/calibration_record.txt, the table of k over every code in doc/sigma_table.txt, extracted driver levels, schematic cell and rings). The margins and sigma testbenches judge the same codes, so every k below is what a part at 3 sigma of its sensor gets. The target level of a corner is the 25 C, nominal-supply level of the code at its exact counts.
+At test the rings are counted at 25 C, VDD 1.0 V and VSM 1.2 V, and `inuwel::fuse_code` maps the two counts to the fuse code. A cell fails by the mismatch of its own six devices, so the map is chosen for the largest worst margin in sigma of that mismatch (k, below). A part's code can differ from its corner's code for two reasons: either ring can read one count off with its phase at the gate, and the part carries one sensor, whose own local mismatch moves every cell of the part by the same code error. `make calibrate` therefore draws both rings 100 times at every corner under the kit's mismatch models, takes each count sigma at the upper 95% bound of its estimate, and judges each corner by the codes between the 0.135% and 99.865% points of a fixed-seed Monte Carlo of both counts (normal count errors at the bound sigmas and a uniform phase). It searches the map's three coefficients directly for the largest worst k of those codes over the five corners (record in doc/calibration_record.txt, the table of k over every code in doc/sigma_table.txt, extracted driver levels, schematic cell and rings). The margins testbench judges the same codes, so every k below is what a part at 3 sigma of its sensor gets. The target level of a corner is the 25 C, nominal-supply level of the code at its exact counts.
 
 | Corner | n and p count (exact) | Codes by phase | Codes by phase and mismatch | Shifted counts and fused code | Level error before trim | Level error after trim, worst code |
 |---|---|---|---|---|---|---|
@@ -81,7 +81,7 @@ At test the rings are counted at 25 C, VDD 1.0 V and VSM 1.2 V, and `inuwel::fus
 
 The exact counts, the code sets and the levels come from `make calibrate` (calibration bench, schematic rings, extracted driver; 100 draws of the rings a corner, count sigmas in doc/calibration_record.txt), and the shifted counts and fused codes from the system testbench in the CI run. "Before trim" is the level at the code that typical silicon takes (12), and "after trim" the level of the worst code that the part's sensor can give, both against the corner's target (margins testbench, CI run). The trim is chosen for k, not for the level, so the level can sit a code or two from the target.
 
-k is (mean - limit) / sigma of a margin under the kit's mismatch models, from 200 fixed-seed draws of the cell's devices at each word-line level. The read SNM adds the tails of both lobes and the write trip those of both sides, and k assumes normal lobes. The rows hold the lower 95% bound of k, k less 1.645 standard errors. The table gives the lower bounds of read and write k, worst over -40 and 125 C and VDD 0.95 and 1.05 V at VSM 1.14 V, from the sigma testbench in the CI run (extracted driver levels, schematic cell, 200 draws). "Trimmed" takes every code that a part of the corner can be fused at, with the rings' phase and 3 sigma of their own mismatch counted, "fixed" is the best single code for every corner (13), and "typical" is the code of typical silicon (12).
+k is (mean - limit) / sigma of a margin under the kit's mismatch models, from 200 fixed-seed draws of the cell's devices at a word-line level. The read SNM adds the tails of both lobes and the write trip those of both sides, and k assumes normal lobes. The rows hold the lower 95% bound of k, k less 1.645 standard errors. The table gives the lower bounds of read and write k, worst over -40 and 125 C and VDD 0.95 and 1.05 V at VSM 1.14 V, from the margins testbench in the CI run (extracted driver levels, schematic cell, 200 draws), which draws each set of codes at its point of lowest nominal read SNM and of lowest nominal write trip (doc/notes/memory.rst). "Trimmed" takes every code that a part of the corner can be fused at, with the rings' phase and 3 sigma of their own mismatch counted, "fixed" is the best single code for every corner (13), and "typical" is the code of typical silicon (12).
 
 | Corner | Trimmed, read and write | Fixed code 13 | Typical code 12 |
 |---|---|---|---|
