@@ -39,12 +39,14 @@ foreach code $codes {
 # State the level error against the corner's target, at the typical code and at the trimmed codes
 set target [dict get $inuwel::calibration::targets $::env(SIGNOFF_PROCESS)]
 set errors [dict create]
+set nominal_codes [lsort -integer -unique [list $typical_code {*}$codes]]
 inuwel::at_conditions nominal 25 1.0 1.2 {
-    foreach code [lsort -integer -unique [list $typical_code {*}$codes]] {
-        set level [dict get [inuwel::cell_margins nominal_code$code $code] level_mv]
-        dict set errors $code [expr {$level - $target}]
-        puts [format "code %d at 25 C, VDD 1.0 V, VSM 1.2 V: level %.1f mV, %.1f mV from the target %.1f mV" $code $level [dict get $errors $code] $target]
-    }
+    set nominal_levels [inuwel::code_levels nominal_levels $nominal_codes 1.0]
+}
+foreach code $nominal_codes volts $nominal_levels {
+    set level [expr {1000.0 * $volts}]
+    dict set errors $code [expr {$level - $target}]
+    puts [format "code %d at 25 C, VDD 1.0 V, VSM 1.2 V: level %.1f mV, %.1f mV from the target %.1f mV" $code $level [dict get $errors $code] $target]
 }
 set after 0.0
 foreach code $codes {

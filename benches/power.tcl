@@ -74,9 +74,9 @@ xl_sync_p sync_p_pad sync_p logic 0 sg13g2_buf_1
 * every current within 0.02% of ngspice's own solver at 1e-4 at tt, KLU in 82% and reltol 1e-3 in 84% of the time.
 .option klu reltol=1e-3
 
-* Cap the step at 15 ps in the window, which reads the supply current 0.1% below 10 ps steps in three quarters of the time.
+* Cap the step at 25 ps in the window, which read the supply current 0.2% below 15 ps steps in 71% of the time (hand runs at tt, KLU, reltol 1e-3).
 * End 2 ns after the window, which closes 64 ns after osc_en rises at about 77 ns.
-.tran 15p 143n
+.tran 25p 143n
 .control
 save v(osc_en) i(vsensor) i(vcounter) i(vdriver) i(vdriver_vsm) v(ro_n) v(ro_p) v(wl)
 * Take steps of up to TSTOP/50 through the wake and of up to TSTEP from just before osc_en rises, because the wake switches little.

@@ -6,14 +6,12 @@ package require inuwel
 set root [pwd]
 set folder $::env(SIGNOFF_DIR)
 set errors 0
-set mid_code 8
 
 inuwel::cosim_counter $root $folder
 
-# Circuit shared by both runs, with or without the monitor array
-proc circuit {code {array 1}} {
+# Circuit of one run: the sensor and counter of the top level alone, or the whole top level with the monitor array
+proc circuit {code part} {
     global root folder
-    set bits [lmap k {0 1 2 3} {expr {($code >> $k) & 1}}]
     set text "
 .include $::env(SIGNOFF_NETLIST)
 .include $inuwel::stdcells
@@ -26,26 +24,12 @@ vsm vsm 0 {vsm}
 vsma vsma 0 {vsm}
 vlogic logic 0 {vdd}
 
-* fuse code
-"
-    foreach k {0 1 2 3} bit $bits {
-        append text "vwid$k wid${k}_source 0 [expr {$bit ? {{vdd}} : 0}]\nxb_wid$k wid$k wid${k}_source logic 0 sg13g2_buf_1\n"
-    }
-    append text "
 * inputs through kit buffers
 xb_clock clk clock_source logic 0 sg13g2_buf_1
 xb_reset rst_n reset_source logic 0 sg13g2_buf_1
 xb_start start start_source logic 0 sg13g2_buf_1
 xb_shift shift shift_source logic 0 sg13g2_buf_1
 xb_pd pd pd_source logic 0 sg13g2_buf_1
-xb_select sel select_source logic 0 sg13g2_buf_1
-xb_pre pre_n pre_source logic 0 sg13g2_buf_1
-xb_we we we_source logic 0 sg13g2_buf_1
-xb_din din din_source logic 0 sg13g2_buf_1
-
-* controller and monitor array
-xtop clk rst_n start shift pd sdo done sel wid0 wid1 wid2 wid3 wl sync_n sync_p vdd vsm 0 inuwel_top
-[expr {$array ? "xarray wl pre_n we din bl blb vsma logic 0 inuwel_array" : "* monitor array left out"}]
 
 * tester loads on the outputs
 xl_sdo sdo_pad sdo logic 0 sg13g2_buf_1
@@ -53,30 +37,58 @@ xl_done done_pad done logic 0 sg13g2_buf_1
 xl_sync_n sync_n_pad sync_n logic 0 sg13g2_buf_1
 xl_sync_p sync_p_pad sync_p logic 0 sg13g2_buf_1
 "
+    if {$part eq "measure"} {
+        append text "
+* sensor and counter as in inuwel_top, with its estimated wire loads
+xsensor osc_en ro_off ro_hold ro_n ro_p vdd 0 inuwel_sensor
+xcounter clk rst_n start shift ro_n ro_p pd osc_en sdo done sync_n sync_p ro_off ro_hold vdd 0 inuwel_counter
+xcwire_osc_en osc_en 0 cparasitic c=5f
+xcwire_ro_n ro_n 0 cparasitic c=10f
+xcwire_ro_p ro_p 0 cparasitic c=10f
+xcwire_ro_off ro_off 0 cparasitic c=3f
+xcwire_ro_hold ro_hold 0 cparasitic c=3f
+"
+        return $text
+    }
+
+    append text "
+* fuse code
+"
+    foreach k {0 1 2 3} {
+        set bit [expr {($code >> $k) & 1}]
+        append text "vwid$k wid${k}_source 0 [expr {$bit ? {{vdd}} : 0}]\nxb_wid$k wid$k wid${k}_source logic 0 sg13g2_buf_1\n"
+    }
+    append text "
+* row and column inputs through kit buffers
+xb_select sel select_source logic 0 sg13g2_buf_1
+xb_pre pre_n pre_source logic 0 sg13g2_buf_1
+xb_we we we_source logic 0 sg13g2_buf_1
+xb_din din din_source logic 0 sg13g2_buf_1
+
+* top level and monitor array
+xtop clk rst_n start shift pd sdo done sel wid0 wid1 wid2 wid3 wl sync_n sync_p vdd vsm 0 inuwel_top
+xarray wl pre_n we din bl blb vsma logic 0 inuwel_array
+"
     return $text
 }
 
-# Run A: measure at the test conditions with the row selected at mid-code.
-# Leave the monitor array out, because none of its nodes moves while the rings count, and at tt it took a third
-# of the run's time. Run B holds it.
+# Run A: measure at the test conditions with the sensor and counter of the top level.
+# Leave the driver and the monitor array to run B, because none of their nodes moves while the rings count
+# and at tt they took over a third of the run's time.
 set deck [inuwel::test_header]
-append deck [circuit $mid_code 0] "
+append deck [circuit {} measure] "
 vclock clock_source 0 pulse(0 {vdd} 4n 100p 100p 3.9n 8n)
 vreset reset_source 0 pwl(0 0 10n 0 10.1n {vdd})
 vpd pd_source 0 0
 * Start on the 8th clock after reset, because the counter first wakes the rings.
 vstart start_source 0 pwl(0 0 81n 0 81.1n {vdd} 89n {vdd} 89.1n 0)
 vshift shift_source 0 pwl(0 0 281n 0 281.1n {vdd})
-vselect select_source 0 pwl(0 0 12n 0 12.1n {vdd})
-vpre pre_source 0 {vdd}
-vwe we_source 0 0
-vdin din_source 0 0
 
 .tran 10p 411n
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xtop.ro_n) v(xtop.ro_p) v(sync_n) v(sync_p) v(sdo) v(done) v(wl)
+save v(ro_n) v(ro_p) v(sync_n) v(sync_p) v(sdo) v(done)
 * Set trtol back to ngspice's default of 7, which ngspice lowers to 1 when a deck holds XSPICE devices, because at 1 the rings reject over a quarter of the steps and take 1.6 times the iterations.
 set xtrtol=7
 * Take steps of up to TSTEP while the rings run, from the clock edge at 84 ns that raises osc_en to the one at 276 ns that lowers it, and of up to TSTOP/50 outside.
@@ -91,7 +103,7 @@ resume
 set nostepsizelimit
 delete all
 resume
-wrdata measure.txt v(xtop.ro_n) v(xtop.ro_p) v(sync_n) v(sync_p) v(sdo) v(done) v(wl)
+wrdata measure.txt v(ro_n) v(ro_p) v(sync_n) v(sync_p) v(sdo) v(done)
 .endc
 "
 inuwel::simulate measure $deck
@@ -108,7 +120,7 @@ lassign [inuwel::shifted_counts [dict get $waves v(sdo)] 282e-9 8e-9 $vdd] n_cou
 # Count ring edges while each synchronised gate is high
 foreach ring {n p} count [list $n_count $p_count] {
     try {
-        set expected [inuwel::gated_edges [dict get $waves v(xtop.ro_$ring)] [dict get $waves v(sync_$ring)] [expr {$vdd / 2}] 0]
+        set expected [inuwel::gated_edges [dict get $waves v(ro_$ring)] [dict get $waves v(sync_$ring)] [expr {$vdd / 2}] 0]
     } trap {INUWEL GATE} message {
         puts "sync_$ring $message"
         incr errors
@@ -131,7 +143,7 @@ set read_one {15n 19n}
 set write_zero {25n 30n}
 set read_zero {36n 40n}
 set deck [inuwel::header]
-append deck [circuit $code] "
+append deck [circuit $code whole] "
 vclock clock_source 0 0
 vreset reset_source 0 0
 vpd pd_source 0 0

@@ -168,7 +168,7 @@ Findings
    * - Q4
      - The ``.ci/run`` of 400c7d3 took 2877 s on 8 cores against the 25-minute budget, and its power run 1090 s against the 15 CPU minutes that one run may take. The ten sigma runs (5057 s in all) and the ten margins runs (1602 s) each simulated the rings at the test conditions again, about 95 s a run, and drew the cell at 8 to 12 word-line levels of which only the lowest margins set a k.
      - high
-     - The sigma part moved into the margins testbench, which counts the rings once, takes every judged code's level and nominal margins from its own runs, and draws the cell only at the point of each set with the lowest nominal read SNM and write trip (doc/notes/memory.rst). The rings' runs end at 42 ns at the test conditions (52 ns in the model testbench), just past the ninth rising edge that they measure. The power deck solves with KLU at reltol 1e-3, run A of the system testbench leaves out the monitor array, whose nodes stand still while the rings count, the powerdown testbench lifts the step limit outside the wake and the count, and the driver's level deck lifts it throughout. The swapped-leg fault is caught by level_step, a single run at tt, in place of model_agreement at five corners. power, system and powerdown have ``minutes = 15``.
+     - The sigma part moved into the margins testbench, which counts the rings once, takes every judged code's level and nominal margins from its own runs, and draws the cell only at the point of each set with the lowest nominal read SNM and write trip (doc/notes/memory.rst). The rings' runs end at 42 ns at the test conditions (52 ns in the model testbench), just past the ninth rising edge that they measure. The power deck solves with KLU at reltol 1e-3 and caps its step at 25 ps in the window (the supply current 0.2% below the 15 ps cap at tt). Run A of the system testbench holds the sensor and the counter of the top level with its wire loads, and leaves the driver and the monitor array, whose nodes stand still while the rings count, to run B, which holds the whole top level. The powerdown testbench lifts the step limit outside the wake and the count, and the driver's level deck lifts it throughout. The margins testbench takes the level errors at 25 C from one level deck of the driver. The rows of the project's own are ordered with the longest runs first, because signoff started the runs in row order. The swapped-leg fault is caught by level_step, a single run at tt, in place of model_agreement at five corners. power, system and powerdown have ``minutes = 15``.
      - run times below (hand runs at tt and ss), the CI run
    * - C1
      - The trim ignored the sensor's own mismatch. The first rings' count sigmas (100 draws a corner, behind the header and loaded by the counter) were 0.65 to 0.84 (n) and 0.43 to 0.65 (p), a code sigma of 0.60 to 0.81 at the upper bounds through the map then committed, and at the part that 0.135% of ring draws reach the worst k fell from the stated 5.78 to about 5.1, level with the best fixed code.
