@@ -64,8 +64,8 @@ xl_sync_p sync_p_pad sync_p logic 0 sg13g2_buf_1
 set wr_singlescale
 set wr_vecnames
 save v(pd) v(ro_off) v(ro_hold) v(xsensor.vring) v(ro_n) v(ro_p) v(sync_n) v(sync_p) v(sdo) v(done) i(vsensor)
-* Set trtol back to ngspice's default of 7, which ngspice lowers to 1 when a deck holds XSPICE devices.
-set xtrtol=7
+* Keep the trtol of 1 that ngspice sets for a deck with XSPICE devices. Its default of 7 read the switched rail
+* settled 1.3 ns early and the peak current 23% low at ss.
 * Take steps of up to TSTEP from just before pd falls, through the wake and while the rings run, to the clock
 * edge at 356 ns that lowers osc_en, and of up to TSTOP/50 outside, where only the counter's clock moves.
 * ngspice reads nostepsizelimit again at each resume, and each stop is deleted first because its condition still holds.

@@ -175,7 +175,6 @@ append deck "
 set wr_singlescale
 set wr_vecnames
 save v(bl) v(blb) v(wl) v(sel) [join $nodes]
-set xtrtol=7
 run
 wrdata pattern.txt v(bl) v(blb) v(wl) v(sel) [join $nodes]
 .endc

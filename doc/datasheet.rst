@@ -179,15 +179,15 @@ Minimum and maximum are over the five corners of the specification (tt, ss at -4
      - ff, -40 and 125 C, VDD 0.95 and 1.05 V, VSM 1.26 V (typical: tt, code 8)
      - crowbar and power, CI run, extracted
    * - wl settling to 5 mV into the 16-cell row
-     - 0.84 ns
+     - 0.85 ns
      - 1.15 ns
-     - 1.42 ns
+     - 1.43 ns
      - from sel at half VDD (worst ss)
      - system, CI run, extracted
    * - wl dip below ground at select
-     - 107.2 mV
+     - 105.7 mV
      - 121.1 mV
-     - 139.6 mV
+     - 140.9 mV
      - worst fs
      - system, CI run, extracted
    * - wl with sel low through power-up
@@ -197,26 +197,26 @@ Minimum and maximum are over the five corners of the specification (tt, ss at -4
      - either rail order and VDD off, -40 and 125 C (worst sf, 125 C)
      - powerup, CI run, extracted
    * - Read SNM, trimmed code, VSM 1.14 V
-     - 197.8 mV
+     - 196.8 mV
      -
      - 277.6 mV
-     - -40 and 125 C, VDD 0.95 and 1.05 V (worst fs, 125 C)
+     - -40 and 125 C, VDD 0.95 and 1.05 V (worst ff, 125 C)
      - margins, CI run, extracted driver, schematic cells
    * - Write trip, trimmed code, VSM 1.14 V
      - 259.4 mV
      -
-     - 354.7 mV
+     - 339.6 mV
      - same (worst ff, -40 C)
      - margins, CI run, extracted driver, schematic cells
    * - Sensor, counter and driver current during a measurement
      -
-     - 317.4 uA
+     - 316.8 uA
      -
-     - tt, wl selected at code 8 (rings 111.6, counter 116.4, driver 89.5 uA)
+     - tt, wl selected at code 8 (rings 111.5, counter 115.8, driver 89.5 uA)
      - power, CI run, extracted driver, schematic rings, counter as kit cells
    * - Ring frequency
      -
-     - 418.3 and 349.3 MHz
+     - 417.0 and 348.4 MHz
      -
      - tt, during a measurement (ro_n and ro_p)
      - power, CI run, schematic
@@ -235,13 +235,13 @@ Minimum and maximum are over the five corners of the specification (tt, ss at -4
    * - Sensor current in power-down
      -
      -
-     - 154.4 nA
+     - 153.6 nA
      - ff, 125 C, VDD 1.05 V, after 1.5 us in power-down
      - leakage, CI run, schematic
    * - Peak sensor current at wake
      -
      -
-     - 40.3 uA
+     - 39.8 uA
      - ff, -40 C, VDD 1.05 V, switched rail discharged
      - powerdown, CI run, schematic
    * - Switched rail within 1% of VDD after ro_off falls

@@ -350,3 +350,47 @@ The limited rings have 136 devices against 80, and inuwel_ro_n runs about 16% fa
 The power run is past the 15 CPU minutes that one run may take. Its 64 ns window holds the counter as kit-cell transistors clocked by the rings, and the faster inuwel_ro_n adds edges to every ripple stage. A hand run with the step limit lifted through the whole run (ngspice's ``nostepsizelimit``) was no faster over its first 13 minutes and was stopped. The power run keeps its ``minutes = 30`` and stands over the budget until the rings are redrawn (finding M1 moves the switches and pull-downs, which also sets the ring's speed).
 
 That ``.ci/run`` (package install, build, layout, tests, the own rule check, ``signoff run`` on both configurations with all four planted faults, and ``make plots``) took 2877 s of wall time on 8 cores, against 22.0 minutes on fed706e, so the whole of CI is past its 25-minute budget as well. The power, system and sigma runs set the length, and they stand over the budget with the power run.
+
+Run times within the budget (Q4)
+--------------------------------
+
+The table gives the wall times of the single-threaded runs inside ``signoff run signoff/inuwel.toml`` in two ``.ci/run`` on clean clones, a core a run, from the run folders' file times. The sigma runs of 400c7d3 are in the margins runs of 48fec90.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - 400c7d3
+     - 48fec90
+   * - power, tt
+     - 1090 s
+     - 502 s
+   * - system, slowest corner
+     - 762 s (ff)
+     - 384 s (ff)
+   * - margins and sigma, slowest run
+     - 190 s and 707 s (ff)
+     - 282 s (ff, 125 C)
+   * - margins and sigma, all 20 (now 10) runs
+     - 6659 s
+     - 2547 s
+   * - powerdown, slowest corner
+     - 643 s (ff)
+     - 406 s (ss)
+   * - level, all 16 runs
+     - 951 s
+     - 547 s
+   * - model, all 5 runs
+     - 761 s
+     - 590 s
+   * - every run of the spec group
+     - 16333 s
+     - 8824 s
+   * - spec group, wall
+     - 2316 s
+     - 1228 s
+   * - planted faults, wall
+     - 491 s
+     - 41 s
+
+The ``.ci/run`` of 48fec90 (package install, build, layout, tests, the own rule check, ``signoff run`` on both configurations with all four planted faults, and ``make plots``) took 1345 s of wall time on 8 cores, inside the 25-minute budget, and its longest run was the power run at 502 s. The runs of the own rows' benches start after every run of the locked rows, so the ring selectivity, ring mismatch and powerdown runs (392, 368 and 406 s) close the spec group. A change that grows any of them by a minute or so takes CI past its budget again, which the extracted rings of a drawn sensor will do, because Magic gives every finger a device of its own (452 devices against the schematic's 143 in a first drawing).
