@@ -42,13 +42,7 @@ xb_start start start_source logic 0 sg13g2_buf_1
 xb_shift shift shift_source logic 0 sg13g2_buf_1
 
 * sensor and counter
-xsensor osc_en ro_off ro_hold ro_n ro_p vdd_sensor 0 inuwel_sensor
-xcounter clk rst_n start shift ro_n ro_p pd osc_en sdo done sync_n sync_p ro_off ro_hold vdd_counter 0 inuwel_counter
-xcwire_osc_en osc_en 0 cparasitic c=5f
-xcwire_ro_n ro_n 0 cparasitic c=10f
-xcwire_ro_p ro_p 0 cparasitic c=10f
-xcwire_ro_off ro_off 0 cparasitic c=3f
-xcwire_ro_hold ro_hold 0 cparasitic c=3f
+[inuwel::sensor_counter vdd_sensor vdd_counter]
 
 * tester loads on the outputs
 xl_sdo sdo_pad sdo logic 0 sg13g2_buf_1
@@ -64,15 +58,20 @@ xl_sync_p sync_p_pad sync_p logic 0 sg13g2_buf_1
 set wr_singlescale
 set wr_vecnames
 save v(pd) v(ro_off) v(ro_hold) v(xsensor.vring) v(ro_n) v(ro_p) v(sync_n) v(sync_p) v(sdo) v(done) i(vsensor)
-* Keep the trtol of 1 that ngspice sets for a deck with XSPICE devices. Its default of 7 read the switched rail
-* settled 1.3 ns early and the peak current 23% low at ss.
+* Keep the trtol of 1 that ngspice sets for a deck with XSPICE devices through the wake, because its default of 7
+* read the switched rail settled 1.3 ns early and the peak current 23% low at ss. Set 7 once the clamps let go
+* at 156 ns, where only the count runs, whose edges the run compares with its own waveform.
 * Take steps of up to TSTEP from just before pd falls, through the wake and while the rings run, to the clock
 * edge at 356 ns that lowers osc_en, and of up to TSTOP/50 outside, where only the counter's clock moves.
-* ngspice reads nostepsizelimit again at each resume, and each stop is deleted first because its condition still holds.
+* ngspice reads nostepsizelimit and xtrtol again at each resume, and each stop is deleted first because its condition still holds.
 set nostepsizelimit
 stop when time > 99n
 run
 unset nostepsizelimit
+delete all
+stop when time > 160n
+resume
+set xtrtol=7
 delete all
 stop when time > 358n
 resume

@@ -40,13 +40,7 @@ xl_sync_p sync_p_pad sync_p logic 0 sg13g2_buf_1
     if {$part eq "measure"} {
         append text "
 * sensor and counter as in inuwel_top, with its estimated wire loads
-xsensor osc_en ro_off ro_hold ro_n ro_p vdd 0 inuwel_sensor
-xcounter clk rst_n start shift ro_n ro_p pd osc_en sdo done sync_n sync_p ro_off ro_hold vdd 0 inuwel_counter
-xcwire_osc_en osc_en 0 cparasitic c=5f
-xcwire_ro_n ro_n 0 cparasitic c=10f
-xcwire_ro_p ro_p 0 cparasitic c=10f
-xcwire_ro_off ro_off 0 cparasitic c=3f
-xcwire_ro_hold ro_hold 0 cparasitic c=3f
+[inuwel::sensor_counter vdd vdd]
 "
         return $text
     }

@@ -55,6 +55,17 @@ proc inuwel::ring_loads {supply} {
     return $text
 }
 
+# Sensor and counter as inuwel_top connects them, with its estimated wire loads, each on a supply node of its own
+proc inuwel::sensor_counter {sensor_supply counter_supply} {
+    return "xsensor osc_en ro_off ro_hold ro_n ro_p $sensor_supply 0 inuwel_sensor
+xcounter clk rst_n start shift ro_n ro_p pd osc_en sdo done sync_n sync_p ro_off ro_hold $counter_supply 0 inuwel_counter
+xcwire_osc_en osc_en 0 cparasitic c=5f
+xcwire_ro_n ro_n 0 cparasitic c=10f
+xcwire_ro_p ro_p 0 cparasitic c=10f
+xcwire_ro_off ro_off 0 cparasitic c=3f
+xcwire_ro_hold ro_hold 0 cparasitic c=3f"
+}
+
 # Run a script with the header's temperature and supplies replaced, then restore them
 proc inuwel::at_conditions {name temp vdd vsm script} {
     set saved [dict create]

@@ -347,34 +347,29 @@ proc inuwel::mismatch_margins {name levels args} {
     }
 
     # Take each level's lobes and trips from its sweeps
+    set sides [dict create read {read_a read_b} write {write_bl write_blb}]
+    set points [dict create read $read_points write $write_points]
     set result [dict create]
     for {set index 0} {$index < [llength $levels]} {incr index} {
         set level [lindex $levels $index]
         set figures [dict create]
-        if {"read" in $kinds} {
-            set reads [read_sweeps [file join $folder ${name}_read$index.txt] $read_points]
-            if {[llength $reads] != $count} {
-                error "level $level holds [llength $reads] read draws, not $count"
+        foreach kind $kinds {
+            set sweeps [read_sweeps [file join $folder ${name}_$kind$index.txt] [dict get $points $kind]]
+            if {[llength $sweeps] != $count} {
+                error "level $level holds [llength $sweeps] $kind draws, not $count"
             }
-            dict set figures read_a {}
-            dict set figures read_b {}
-            foreach read $reads {
-                lassign [read_lobes $read] a b
-                dict lappend figures read_a $a
-                dict lappend figures read_b $b
+            foreach side [dict get $sides $kind] {
+                dict set figures $side {}
             }
-        }
-        if {"write" in $kinds} {
-            set writes [read_sweeps [file join $folder ${name}_write$index.txt] $write_points]
-            if {[llength $writes] != $count} {
-                error "level $level holds [llength $writes] write draws, not $count"
-            }
-            dict set figures write_bl {}
-            dict set figures write_blb {}
-            foreach write $writes {
-                lassign [write_trips $write $path $vsm] bl blb
-                dict lappend figures write_bl $bl
-                dict lappend figures write_blb $blb
+            foreach sweep $sweeps {
+                if {$kind eq "read"} {
+                    set pair [read_lobes $sweep]
+                } else {
+                    set pair [write_trips $sweep $path $vsm]
+                }
+                foreach side [dict get $sides $kind] value $pair {
+                    dict lappend figures $side $value
+                }
             }
         }
         dict set result $index $figures
