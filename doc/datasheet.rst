@@ -179,15 +179,15 @@ Minimum and maximum are over the five corners of the specification (tt, ss at -4
      - ff, -40 and 125 C, VDD 0.95 and 1.05 V, VSM 1.26 V (typical: tt, code 8)
      - crowbar and power, CI run, extracted
    * - wl settling to 5 mV into the 16-cell row
-     - 0.85 ns
+     - 0.84 ns
      - 1.15 ns
      - 1.43 ns
      - from sel at half VDD (worst ss)
      - system, CI run, extracted
    * - wl dip below ground at select
-     - 105.7 mV
+     - 106.0 mV
      - 121.1 mV
-     - 140.9 mV
+     - 140.7 mV
      - worst fs
      - system, CI run, extracted
    * - wl with sel low through power-up
@@ -241,13 +241,13 @@ Minimum and maximum are over the five corners of the specification (tt, ss at -4
    * - Peak sensor current at wake
      -
      -
-     - 39.8 uA
+     - 40.4 uA
      - ff, -40 C, VDD 1.05 V, switched rail discharged
      - powerdown, CI run, schematic
    * - Switched rail within 1% of VDD after ro_off falls
-     - 1.47 ns
-     - 2.20 ns
-     - 6.62 ns
+     - 1.62 ns
+     - 2.27 ns
+     - 7.19 ns
      - tt, ss and ff, rail discharged (worst ss)
      - powerdown, CI run, schematic
    * - pd falling to done of the first measurement

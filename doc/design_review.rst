@@ -168,7 +168,7 @@ Findings
    * - Q4
      - The ``.ci/run`` of 400c7d3 took 2877 s on 8 cores against the 25-minute budget, and its power run 1090 s against the 15 CPU minutes that one run may take. The ten sigma runs (5057 s in all) and the ten margins runs (1602 s) each simulated the rings at the test conditions again, about 95 s a run, and drew the cell at 8 to 12 word-line levels of which only the lowest margins set a k.
      - high
-     - The sigma part moved into the margins testbench, which counts the rings once, takes every judged code's level and nominal margins from its own runs, and draws the cell only at the point of each set with the lowest nominal read SNM and write trip (doc/notes/memory.rst). The rings' runs end at 42 ns at the test conditions (52 ns in the model testbench), just past the ninth rising edge that they measure. The power deck solves with KLU at reltol 1e-3 and caps its step at 25 ps in the window (the supply current 0.2% below the 15 ps cap at tt). Run A of the system testbench holds the sensor and the counter of the top level with its wire loads, and leaves the driver and the monitor array, whose nodes stand still while the rings count, to run B, which holds the whole top level. The powerdown testbench lifts the step limit outside the wake and the count, and the driver's level deck lifts it throughout. The margins testbench takes the level errors at 25 C from one level deck of the driver. The rows of the project's own are ordered with the longest runs first, because signoff started the runs in row order. The swapped-leg fault is caught by level_step, a single run at tt, in place of model_agreement at five corners. power, system and powerdown have ``minutes = 15``.
+     - The sigma part moved into the margins testbench, which counts the rings once, takes every judged code's level and nominal margins from its own runs, and draws the cell only at the point of each set with the lowest nominal read SNM and write trip (doc/notes/memory.rst). The rings' runs end at 42 ns at the test conditions (52 ns in the model testbench), just past the ninth rising edge that they measure. The power deck solves with KLU at reltol 1e-3 and caps its step at 25 ps in the window (the supply current 0.2% below the 15 ps cap at tt). Run A of the system testbench holds the sensor and the counter of the top level with its wire loads, and leaves the driver and the monitor array, whose nodes stand still while the rings count, to run B, which holds the whole top level. The powerdown testbench lifts the step limit outside the wake and the count, and runs the count at ngspice's default trtol of 7 once the clamps let go. The wake keeps the trtol of 1 that ngspice sets for a deck with XSPICE devices, because 7 read the switched rail settled 1.3 ns early (5.9 against 7.2 ns) and the peak current 23% low at ss. The driver's level deck lifts the step limit throughout. The margins testbench takes the level errors at 25 C from one level deck of the driver. The rows of the project's own are ordered with the longest runs first, because signoff started the runs in row order. The swapped-leg fault is caught by level_step, a single run at tt, in place of model_agreement at five corners. power, system and powerdown have ``minutes = 15``.
      - run times below (hand runs at tt and ss), the CI run
    * - C1
      - The trim ignored the sensor's own mismatch. The first rings' count sigmas (100 draws a corner, behind the header and loaded by the counter) were 0.65 to 0.84 (n) and 0.43 to 0.65 (p), a code sigma of 0.60 to 0.81 at the upper bounds through the map then committed, and at the part that 0.135% of ring draws reach the worst k fell from the stated 5.78 to about 5.1, level with the best fixed code.
@@ -354,43 +354,43 @@ That ``.ci/run`` (package install, build, layout, tests, the own rule check, ``s
 Run times within the budget (Q4)
 --------------------------------
 
-The table gives the wall times of the single-threaded runs inside ``signoff run signoff/inuwel.toml`` in two ``.ci/run`` on clean clones, a core a run, from the run folders' file times. The sigma runs of 400c7d3 are in the margins runs of 48fec90.
+The table gives the wall times of the single-threaded runs inside ``signoff run signoff/inuwel.toml`` in two ``.ci/run`` on clean clones, a core a run, from the run folders' file times. The sigma runs of 400c7d3 are in the margins runs of 559fec7.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - 400c7d3
-     - 48fec90
+     - 559fec7
    * - power, tt
      - 1090 s
-     - 502 s
+     - 573 s
    * - system, slowest corner
      - 762 s (ff)
-     - 384 s (ff)
+     - 418 s (ff)
    * - margins and sigma, slowest run
      - 190 s and 707 s (ff)
-     - 282 s (ff, 125 C)
+     - 296 s (ff, -40 C)
    * - margins and sigma, all 20 (now 10) runs
      - 6659 s
-     - 2547 s
+     - 2640 s
    * - powerdown, slowest corner
      - 643 s (ff)
-     - 406 s (ss)
+     - 468 s (ss)
    * - level, all 16 runs
      - 951 s
-     - 547 s
+     - 488 s
    * - model, all 5 runs
      - 761 s
-     - 590 s
+     - 724 s
    * - every run of the spec group
      - 16333 s
-     - 8824 s
+     - 9794 s
    * - spec group, wall
      - 2316 s
-     - 1228 s
+     - 1365 s
    * - planted faults, wall
      - 491 s
-     - 41 s
+     - 39 s
 
-The ``.ci/run`` of 48fec90 (package install, build, layout, tests, the own rule check, ``signoff run`` on both configurations with all four planted faults, and ``make plots``) took 1345 s of wall time on 8 cores, inside the 25-minute budget, and its longest run was the power run at 502 s. The runs of the own rows' benches start after every run of the locked rows, so the ring selectivity, ring mismatch and powerdown runs (392, 368 and 406 s) close the spec group. A change that grows any of them by a minute or so takes CI past its budget again, which the extracted rings of a drawn sensor will do, because Magic gives every finger a device of its own (452 devices against the schematic's 143 in a first drawing).
+The ``.ci/run`` of 559fec7 (package install, build, layout, tests, the own rule check, ``signoff run`` on both configurations with all four planted faults, and ``make plots``) took 1476 s of wall time on 8 cores, 24 s inside the 25-minute budget, and its longest run was the power run at 573 s. Two earlier runs of the same work were over the budget or wrong. 48fec90 took 1345 s, but its powerdown runs used trtol 7 through the wake and read the switched rail at ss 1.3 ns early. 2fb42ff kept trtol 1 through the whole powerdown run and took 1626 s, with a 630 s powerdown run at ff. The runs of the own rows' benches start after every run of the locked rows, about 15 minutes into the spec group, so the ring selectivity, ring mismatch and powerdown runs (440, 414 and 468 s) close it. A change that grows any of them by half a minute takes CI past its budget again. The extracted rings of a drawn sensor will do so, because Magic gives every finger a device of its own (452 devices against the schematic's 143 in a first drawing).

@@ -25,7 +25,7 @@ INUWEL is a word-line underdrive controller for the SRAM of an automotive microc
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this repository (commit 48fec90) with an empty HOME, which took 22.4 minutes on 8 cores, that is `signoff run signoff/inuwel.toml` and `signoff run signoff/inuwel_driver.toml`, over the five corners of the locked limits (tt, ss at 0.95 V and -40 C, ff at 1.05 V and -40 C, sf and fs) and each row's own temperatures and supplies. The driver and its level shifters are drawn (layout/inuwel_driver.py), and every row that uses the driver simulates its extracted layout (Magic, capacitance only). The sensor, the bit cells, the precharge, the write driver and the array stay schematics with estimated wire loads, so signoff's status for the rows of signoff/inuwel.toml reads "on the schematic" even where the driver in them is extracted. The View column says which. The rows on `signoff/pending` are the two missed stretch rows and the missed code sigma under the rings' own mismatch. The supply current counts the driver's VSM current and its return into VDD each by magnitude.
+Every figure below comes from one run of `.ci/run` on a clean clone of this repository (commit 559fec7) with an empty HOME, which took 24.6 minutes on 8 cores, that is `signoff run signoff/inuwel.toml` and `signoff run signoff/inuwel_driver.toml`, over the five corners of the locked limits (tt, ss at 0.95 V and -40 C, ff at 1.05 V and -40 C, sf and fs) and each row's own temperatures and supplies. The driver and its level shifters are drawn (layout/inuwel_driver.py), and every row that uses the driver simulates its extracted layout (Magic, capacitance only). The sensor, the bit cells, the precharge, the write driver and the array stay schematics with estimated wire loads, so signoff's status for the rows of signoff/inuwel.toml reads "on the schematic" even where the driver in them is extracted. The View column says which. The rows on `signoff/pending` are the two missed stretch rows and the missed code sigma under the rings' own mismatch. The supply current counts the driver's VSM current and its return into VDD each by magnitude.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
@@ -52,9 +52,9 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this repo
 | counter flow, setup slack with 5% derate | at least 0 ns | 0.38 ns | slow and fast Liberty | routed counter |
 | counter flow, hold slack with 5% derate | at least 0 ns | 0.12 ns | slow and fast Liberty | routed counter |
 | word line with sel low through power-up (own row) | at most 100 mV | 87.6 mV | sf, 125 C | extracted driver |
-| word line's dip below ground at select (own row) | at most 300 mV | 140.9 mV | fs | extracted driver |
+| word line's dip below ground at select (own row) | at most 300 mV | 140.7 mV | fs | extracted driver |
 | sensor current in power-down (own row) | at most 300 nA | 153.6 nA | ff, 125 C | schematic sensor |
-| peak sensor current at wake (own row) | at most 2000 uA | 39.8 uA | ff, -40 C | schematic sensor |
+| peak sensor current at wake (own row) | at most 2000 uA | 40.4 uA | ff, -40 C | schematic sensor |
 | switched rail within 1% after the header turns on (own row) | at most 10 ns | 7.2 ns | ss | schematic sensor |
 | pd falling to done of the first measurement (own row) | at most 260 ns | 255.6 ns | tt | schematic sensor, counter RTL |
 | power-down and wake, errors (own row) | 0 | 0 | tt, ss, ff | schematic sensor, counter RTL |
@@ -65,7 +65,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this repo
 
 signoff/inuwel_driver.toml ended in SIGNOFF PASS, and signoff/inuwel.toml in SIGNOFF OPEN, with every failure on signoff/pending (the missed code sigma under the rings' mismatch). The two stretch rows of k at 6 are missed at ff and tt, where the driver's range leaves no code that serves both the cold write and the hot read, and they stand on `signoff/pending` as 'tool:' rows, because signoff fails a plain pending row under a stretch row. The negative bit-line write assist is the way to 6. The ring start-up row grew from 3.3 ns to 7.8 ns when the rings moved behind the power-down header, and to 8.8 ns with the rings resized for matching. The startup testbench raises osc_en 1 ns after VDD, while the header's weak gate buffer is still turning the switched rail on. A hand run of the same deck at ss with osc_en 30 ns after VDD, when the rail stood at 0.95 V, gave 3.4 ns, which is the case in operation, because the counter raises osc_en only after the wake wait. The testbench was left as it is.
 
-The read SNM is Seevinck's square with the bit lines held by the precharge devices, not clamped at VSMA, which reads 2 to 4 mV higher (doc/notes/memory.rst). The margin rows judge every code that a part of the corner can be fused at, with the rings' phase and their own mismatch counted (see Trim), at VDD 0.95 V and 1.05 V. The code sigma under the rings' mismatch is 0.30 to 0.45 over the corners in `make calibrate` (0.60 to 0.81 before the rings were resized), so the row at 0.33 stays open (doc/notes/sensor.rst). The longest single run was the power testbench's, at 502 s, and every run stayed under its 15-minute limit (run times in doc/design_review.rst). The planted faults are caught in the same run: a VDD twin unit sourced from VSM in schematic and layout alike fails level_monotonic, the fuse pins of legs 1 and 2 swapped at their level shifters fail level_step, a count cleared on the first enabled ring edge fails logic_bench, and a unit drain left off wl in the layout fails LVS. Each block's shortest testbench was also run once at the crossings of the ranges (ss cold at low supply, ff hot at low supply, and the widest and narrowest rail gap at sf and fs, both temperatures), outside CI, and every row held there except the span and step rows, which are stated at nominal supplies only (doc/crossings.rst).
+The read SNM is Seevinck's square with the bit lines held by the precharge devices, not clamped at VSMA, which reads 2 to 4 mV higher (doc/notes/memory.rst). The margin rows judge every code that a part of the corner can be fused at, with the rings' phase and their own mismatch counted (see Trim), at VDD 0.95 V and 1.05 V. The code sigma under the rings' mismatch is 0.30 to 0.45 over the corners in `make calibrate` (0.60 to 0.81 before the rings were resized), so the row at 0.33 stays open (doc/notes/sensor.rst). The longest single run was the power testbench's, at 573 s, and every run stayed under its 15-minute limit (run times in doc/design_review.rst). The planted faults are caught in the same run: a VDD twin unit sourced from VSM in schematic and layout alike fails level_monotonic, the fuse pins of legs 1 and 2 swapped at their level shifters fail level_step, a count cleared on the first enabled ring edge fails logic_bench, and a unit drain left off wl in the layout fails LVS. Each block's shortest testbench was also run once at the crossings of the ranges (ss cold at low supply, ff hot at low supply, and the widest and narrowest rail gap at sf and fs, both temperatures), outside CI, and every row held there except the span and step rows, which are stated at nominal supplies only (doc/crossings.rst).
 
 ## Trim
 
