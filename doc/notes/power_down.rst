@@ -114,3 +114,12 @@ Leakage current still settling
    current is defined as the average over that window, the drift is printed
    beside it, and the row judges it at ff, 125 C, where the rail has settled
    (drift below 1 uV).
+
+Wake read at the wrong time-step tolerance
+   With ngspice's trtol set back to its default of 7 for the whole run, to
+   save time, the switched rail at ss read settled in 5.9 ns against 7.2 ns,
+   and the peak current 58.6 uA against 76.1 uA, at the trtol of 1 that
+   ngspice sets for a deck with XSPICE devices (CI run of 48fec90 against a
+   hand run of its deck at ss). The testbench now keeps trtol at 1 through
+   the wake and sets 7 only once the clamps have let go, for the count,
+   whose edges the run compares with its own waveform.

@@ -172,6 +172,15 @@ Ring draws while the rail settled
    now raises osc_en at 15 ns, when the rail stands within 0.02% of VDD,
    and takes the second period, which is within 0.05% of the fourth.
 
+Shorter ring window moved the counts
+   Measuring the rings from their third to their sixth rising edge, in place
+   of the third to the ninth, read the tt counts 0.44% low (53.17 against
+   53.40), because the switched rail is still settling in the first periods,
+   and that moved the codes that the margins testbench judges
+   (``signoff sim`` of the margins testbench at tt). The window stays at the
+   third to the ninth edge, which the calibration used, and only the run's
+   end moved up to just past the ninth edge.
+
 Mismatch switched off per device crashes ngspice
    Setting the kit's instance parameter mm_ok=0, to find which devices
    carry the rings' mismatch, made ngspice stop after reading the circuit,
