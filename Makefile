@@ -14,6 +14,7 @@ COUNTER_RTL := rtl/inuwel_counter.sv
 # each preprocessed module there and deletes it after loading, so two runs at once can delete each other's file.
 KLAYOUT = mkdir -p $(abspath $(BUILD))/tmp/$(basename $(notdir $@)) && TMPDIR=$(abspath $(BUILD))/tmp/$(basename $(notdir $@)) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 DRIVER_GDS := $(BUILD)/layout/inuwel_driver.gds
+SENSOR_GDS := $(BUILD)/layout/inuwel_sensor.gds
 MODEL_OSDI := $(BUILD)/model/inuwel.osdi
 
 .PHONY: all counter counter-tb model layout rules screenshot run test calibrate crossings settling ring-fit calibration-check model-curves plots clean
@@ -62,34 +63,55 @@ $(MODEL_OSDI): model/inuwel.va model/ring_fit.vams
 	openvaf $< -o $@
 	test -s $@
 
-# driver layout from the kit's PCells
-layout: $(DRIVER_GDS)
+# driver and sensor layouts from the kit's PCells
+layout: $(DRIVER_GDS) $(SENSOR_GDS)
 
 $(DRIVER_GDS): layout/inuwel_driver.py
 	mkdir -p $(dir $@)
 	$(KLAYOUT) -r layout/inuwel_driver.py -rd output=$@
 	test -s $@
 
-# own measure of LU.b and the wide-metal spacing on the drawn driver
-rules: $(DRIVER_GDS)
-	$(KLAYOUT) -r layout/rule_check.py -rd gds=$(DRIVER_GDS) -rd top=inuwel_driver
+$(SENSOR_GDS): layout/inuwel_sensor.py
+	mkdir -p $(dir $@)
+	$(KLAYOUT) -r layout/inuwel_sensor.py -rd output=$@
+	test -s $@
 
-# picture of the drawn driver for the datasheet
-screenshot: $(DRIVER_GDS)
+# own measure of LU.b and the wide-metal spacing on the drawn driver and sensor
+rules: $(DRIVER_GDS) $(SENSOR_GDS)
+	$(KLAYOUT) -r layout/rule_check.py -rd gds=$(DRIVER_GDS) -rd top=inuwel_driver
+	$(KLAYOUT) -r layout/rule_check.py -rd gds=$(SENSOR_GDS) -rd top=inuwel_sensor
+
+# pictures of the drawn driver and sensor for the datasheet
+screenshot: $(DRIVER_GDS) $(SENSOR_GDS)
 	$(KLAYOUT) -r layout/screenshot.py -rd gds=$(DRIVER_GDS) -rd output=doc/inuwel_driver_layout.png
+	$(KLAYOUT) -r layout/screenshot.py -rd gds=$(SENSOR_GDS) -rd output=doc/inuwel_sensor_layout.png
 
 # main job at the typical corner
 run: all
 	signoff sim signoff/inuwel.toml system --corner tt
 
 # unit tests, then sign-off of every configuration
+# The drawn blocks' configurations are short, so they run beside the whole circuit's, whose last runs leave cores
+# idle, and their output follows its own. Any failure fails the target.
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
+MAIN_CONFIG := signoff/inuwel.toml
+BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 
 test: all
 	tclsh tests/run.tcl
 	$(MAKE) counter-tb
 	$(MAKE) rules
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p $(BUILD)/test
+	@for config in $(BLOCK_CONFIGS); do \
+	    name=$$(basename $$config .toml); rm -f $(BUILD)/test/$$name.status; \
+	    (signoff run $$config > $(BUILD)/test/$$name.log 2>&1; echo $$? > $(BUILD)/test/$$name.status) & \
+	done; \
+	status=0; echo "signoff run $(MAIN_CONFIG)"; signoff run $(MAIN_CONFIG) || status=1; wait; \
+	for config in $(BLOCK_CONFIGS); do \
+	    name=$$(basename $$config .toml); echo "signoff run $$config"; cat $(BUILD)/test/$$name.log; \
+	    [ "$$(cat $(BUILD)/test/$$name.status 2>/dev/null)" = 0 ] || { echo "signoff run $$config failed"; status=1; }; \
+	done; \
+	exit $$status
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
@@ -125,5 +147,5 @@ settling: all
 clean:
 	rm -f $(BUILD)/inuwel_counter.v $(BUILD)/inuwel_counter.spice $(BUILD)/inuwel_counter.vvp
 	rm -f $(BUILD)/inuwel_counter_tb.vvp $(BUILD)/inuwel_counter_tb.log $(BUILD)/inuwel_counter.synth.log
-	rm -f $(BUILD)/kit_cells.v $(DRIVER_GDS) $(MODEL_OSDI)
+	rm -f $(BUILD)/kit_cells.v $(DRIVER_GDS) $(SENSOR_GDS) $(MODEL_OSDI)
 	rm -rf $(BUILD)/tmp

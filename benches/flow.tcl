@@ -13,9 +13,9 @@ set input_fraction 0.25
 set input_hold_fraction 0.05
 set output_fraction 0.25
 # Fastest ring periods less 10%, from make ring-fit at ff over -40 to 125 C and VDD 0.95 to 1.05 V on the
-# schematic rings behind the header (608.0 and 549.4 MHz, both at 1.05 V, doc/ring_fit_record.txt)
-set ring_n_period 1.48
-set ring_p_period 1.64
+# extracted rings behind the header (584.2 MHz at 25 C and 435.0 MHz at 125 C, both at 1.05 V, doc/ring_fit_record.txt)
+set ring_n_period 1.54
+set ring_p_period 2.07
 
 # Flow settings
 set cores 2

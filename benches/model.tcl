@@ -42,7 +42,7 @@ foreach code $codes transistor $transistor_levels model $model_levels {
 }
 
 # Run the rings at the corner and compare their counts with the model's
-set frequencies [inuwel::ring_frequencies model_rings [inuwel::header] 52]
+set frequencies [inuwel::ring_frequencies model_rings [inuwel::header] 40]
 set ring_counts [list [expr {[dict get $frequencies f_n_hz] * $inuwel::gate_s}] [expr {[dict get $frequencies f_p_hz] * $inuwel::gate_s}]]
 set count_error 0.0
 foreach ring {n p} simulated $ring_counts model $model_counts {

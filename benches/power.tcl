@@ -73,6 +73,9 @@ xl_sync_p sync_p_pad sync_p logic 0 sg13g2_buf_1
 * Solve with KLU at reltol 1e-3, because the counter's kit cells make this the largest deck. Each change alone read
 * every current within 0.02% of ngspice's own solver at 1e-4 at tt, KLU in 82% and reltol 1e-3 in 84% of the time.
 .option klu reltol=1e-3
+* Hold every node to ground through 1 TOhm, at most 1.2 pA a node, because with the extracted sensor the long steps
+* before the window cut the step to nothing at the clock input at 41 ns (hand runs at tt, with and without KLU).
+.option rshunt=1e12
 
 * Cap the step at 25 ps in the window, which read the supply current 0.2% below 15 ps steps in 71% of the time (hand runs at tt, KLU, reltol 1e-3).
 * End 2 ns after the window, which closes 64 ns after osc_en rises at about 77 ns.

@@ -3,7 +3,7 @@
 lappend auto_path [file join [pwd] tcl]
 package require inuwel
 
-set rings [inuwel::ring_frequencies rings [inuwel::header] 60]
+set rings [inuwel::ring_frequencies rings [inuwel::header] 46]
 inuwel::report [dict create \
     f_n_mhz [expr {[dict get $rings f_n_hz] / 1e6}] \
     f_p_mhz [expr {[dict get $rings f_p_hz] / 1e6}] \

@@ -27,7 +27,9 @@ xwire_p ro_p vss cparasitic c=10f   $ estimated wire load
 
 .option method=gear reltol=1e-4
 .save v(osc_en) v(ro_n) v(ro_p) i(vdd)
-.tran 5p 24n
+* Steps of up to 10 ps, a thousandth of the start-up time that the row holds. The run ends after the extracted
+* p ring's fourth rising edge at ss, which came after 24 ns.
+.tran 10p 32n
 
 .control
 run

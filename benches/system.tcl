@@ -66,55 +66,74 @@ xarray wl pre_n we din bl blb vsma logic 0 inuwel_array
     return $text
 }
 
-# Run A: measure at the test conditions with the sensor and counter of the top level.
+# Run A: wake the sensor from power-down and measure at the test conditions with the sensor and counter of the top
+# level, as the powerdown testbench wakes it, then shift the counts out.
 # Leave the driver and the monitor array to run B, because none of their nodes moves while the rings count
 # and at tt they took over a third of the run's time.
+# Clock edges at 4 ns + 8 ns k. pd falls just after the edge at 100 ns, the counter lets the clamps go on the edge
+# at 156 ns and takes its first start on the 8th edge after pd (164 ns), and shifting begins at 361 ns.
+set pd_fall 100.5e-9
+set start_edge 164e-9
+set shift_from 361e-9
 set deck [inuwel::test_header]
 append deck [circuit {} measure] "
 vclock clock_source 0 pulse(0 {vdd} 4n 100p 100p 3.9n 8n)
 vreset reset_source 0 pwl(0 0 10n 0 10.1n {vdd})
-vpd pd_source 0 0
-* Start on the 8th clock after reset, because the counter first wakes the rings.
-vstart start_source 0 pwl(0 0 81n 0 81.1n {vdd} 89n {vdd} 89.1n 0)
-vshift shift_source 0 pwl(0 0 281n 0 281.1n {vdd})
+vpd pd_source 0 pwl(0 {vdd} [format %.1fn [expr {$pd_fall * 1e9}]] {vdd} [format %.1fn [expr {$pd_fall * 1e9 + 0.1}]] 0)
+vstart start_source 0 pwl(0 0 159n 0 159.1n {vdd} 167n {vdd} 167.1n 0)
+vshift shift_source 0 pwl(0 0 [format %.1fn [expr {$shift_from * 1e9}]] 0 [format %.1fn [expr {$shift_from * 1e9 + 0.1}]] {vdd})
 
-.tran 10p 411n
+* Start the switched rail discharged, as after a long power-down.
+.ic v(xsensor.vring)=0
+
+.tran 20p 491n
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ro_n) v(ro_p) v(sync_n) v(sync_p) v(sdo) v(done)
+save v(pd) v(ro_off) v(ro_hold) v(ro_n) v(ro_p) v(sync_n) v(sync_p) v(sdo) v(done)
 * Set trtol back to ngspice's default of 7, which ngspice lowers to 1 when a deck holds XSPICE devices, because at 1 the rings reject over a quarter of the steps and take 1.6 times the iterations.
+* The powerdown testbench times the wake's rail and current at trtol 1; this run checks only its order.
 set xtrtol=7
-* Take steps of up to TSTEP while the rings run, from the clock edge at 84 ns that raises osc_en to the one at 276 ns that lowers it, and of up to TSTOP/50 outside.
+* Take steps of up to TSTEP while the rings run, whose edges the run compares with its own waveform, so 20 ps serve, from just before the clock edge at 164 ns that raises osc_en to the one at 356 ns that lowers it, and of up to TSTOP/50 outside.
 * ngspice reads nostepsizelimit again at each resume, and each stop is deleted first because its condition still holds.
 set nostepsizelimit
-stop when time > 82n
+stop when time > 162n
 run
 unset nostepsizelimit
 delete all
-stop when time > 278n
+stop when time > 358n
 resume
 set nostepsizelimit
 delete all
 resume
-wrdata measure.txt v(ro_n) v(ro_p) v(sync_n) v(sync_p) v(sdo) v(done)
+wrdata measure.txt v(pd) v(ro_off) v(ro_hold) v(ro_n) v(ro_p) v(sync_n) v(sync_p) v(sdo) v(done)
 .endc
 "
 inuwel::simulate measure $deck
 set waves [inuwel::read_waves [file join $folder measure.txt]]
 set vdd 1.0
+set half [expr {$vdd / 2}]
 
-# Read the 16 bits, one before each shift edge
-if {![inuwel::logic_level [inuwel::value_at [dict get $waves v(done)] 281e-9] $vdd]} {
-    puts "done was low when shifting began"
+# Find the edges of the wake and of the measurement, each of which must come exactly once after the supplies are up, in order
+set edges [inuwel::single_edges $waves $half 1e-9 {pd_low v(pd) fall off_low v(ro_off) fall hold_low v(ro_hold) fall done_high v(done) rise}]
+dict with edges {}
+puts [format "pd low at %.2f ns, ro_off low at %.2f ns, ro_hold low at %.2f ns, done at %.2f ns" \
+    [expr {$pd_low * 1e9}] [expr {$off_low * 1e9}] [expr {$hold_low * 1e9}] [expr {$done_high * 1e9}]]
+if {!($pd_low < $off_low && $off_low < $hold_low && $hold_low < $start_edge && $start_edge < $done_high && $done_high < $shift_from)} {
+    puts "the wake and measurement ran out of order"
     incr errors
 }
-lassign [inuwel::shifted_counts [dict get $waves v(sdo)] 282e-9 8e-9 $vdd] n_count p_count
+
+# Check that the ring outputs stayed low while clamped
+incr errors [llength [inuwel::clamped_rings $waves $vdd 20e-9 $hold_low]]
+
+# Read the 16 bits, one before each shift edge
+lassign [inuwel::shifted_counts [dict get $waves v(sdo)] [expr {$shift_from + 1e-9}] 8e-9 $vdd] n_count p_count
 
 # Count ring edges while each synchronised gate is high
 foreach ring {n p} count [list $n_count $p_count] {
     try {
-        set expected [inuwel::gated_edges [dict get $waves v(ro_$ring)] [dict get $waves v(sync_$ring)] [expr {$vdd / 2}] 0]
+        set expected [inuwel::gated_edges [dict get $waves v(ro_$ring)] [dict get $waves v(sync_$ring)] $half 1e-9]
     } trap {INUWEL GATE} message {
         puts "sync_$ring $message"
         incr errors
@@ -235,6 +254,7 @@ inuwel::report [dict create \
     count_n $n_count \
     count_p $p_count \
     code $code \
+    wake_to_done_ns [expr {($done_high - $pd_low) * 1e9}] \
     read_dv_mv [expr {1e3 * $read_dv}] \
     wl_level_mv [expr {1e3 * $level}] \
     wl_settle_ns [expr {1e9 * ($settled - $select_rise)}] \

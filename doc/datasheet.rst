@@ -3,7 +3,7 @@ INUWEL datasheet
 
 INUWEL sets the level of a selected SRAM word line between the 1.0 V logic rail (VDD) and the 1.2 V array rail (VSM) in 16 steps, on IHP SG13G2. The pull-up is a ratio of fifteen equal pMOS units, each sourced from VDD or from VSM, so the level follows process and temperature only to second order. A process sensor of two ring oscillators is counted at test, you map the two counts to a 4-bit fuse code with ``inuwel::fuse_code``, and the fuses hold that code for the life of the part.
 
-Every figure in this datasheet names its run and its view. "CI run" is the last run of ``.ci/run`` on a clean clone (``signoff run signoff/inuwel.toml`` and ``signoff run signoff/inuwel_driver.toml``). "Extracted" means the drawn driver with its Magic capacitance extraction, "schematic" the hand-written netlist with estimated wire loads, and "model" the Verilog-A model in model/inuwel.va.
+Every figure in this datasheet names its run and its view. "CI run" is the last run of ``.ci/run`` on a clean clone (``signoff run`` of signoff/inuwel.toml, signoff/inuwel_driver.toml and signoff/inuwel_sensor.toml). "Extracted" means a drawn block (the driver, the sensor) with its Magic capacitance extraction, "schematic" the hand-written netlist with estimated wire loads, and "model" the Verilog-A model in model/inuwel.va.
 
 Pins
 ----
@@ -405,3 +405,7 @@ Layout
 The driver with its level shifters is drawn by layout/inuwel_driver.py from the kit's cells (60.6 um by 64.0 um, 111 devices). The 30 units sit in one n-well on VSM with a dummy at each end, and each leg's two twins share a centroid.
 
 .. image:: inuwel_driver_layout.png
+
+The process sensor is drawn by layout/inuwel_sensor.py from the kit's PCells (50.7 um by 53.9 um, 452 devices as Magic extracts them, one a finger, 64 of them dummies). Both rings lie in parallel bands, stage after stage in the same order, so that each stage's wiring is the same in both. Each limiter is four stacked actives whose fingers share one poly bar, all in one orientation, with a dummy stack at each end of its row. Both ring outputs leave the block at its left edge on Metal2. The wiring slows the rings: at tt, 25 C and 1.0 V the drawn ro_n runs at 391.9 MHz and ro_p at 266.9 MHz, against 418.5 and 349.3 MHz on the schematic (``signoff run signoff/inuwel_sensor.toml``, extracted, and ``signoff sim`` of its testbench on the schematic). The counts, the map, the model's ring fit and the counter's clock constraints all come from the drawn rings.
+
+.. image:: inuwel_sensor_layout.png

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who saw only the requirements and the plan. A second set of cases (S) came from a later reading of the plan and the specification, and a third (P) from a reading of the landed netlists, testbenches and waveforms. The sensor's power-down changed the architecture, so its plan (doc/notes/power_down.rst) was reviewed on its own before design by a reviewer who saw only the specification and that note (PD). That reviewer's hand runs used a ring of its own making, not the project's rings. The work beyond the specification was reviewed before design against a mismatch sweep of the cell (B), and the landed design was read again with a clean-clone CI run (Q). The sensor's matching was reviewed before design against draws of the first rings under the kit's mismatch models (C), and the limited rings that came of it were reviewed by a reviewer who saw only the specification and doc/notes/ring_matching.rst, with hand runs of its own in a folder of its own (M). Each finding below gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it.
+The plan was reviewed before any design work by reviewers who saw only the requirements and the plan. A second set of cases (S) came from a later reading of the plan and the specification, and a third (P) from a reading of the landed netlists, testbenches and waveforms. The sensor's power-down changed the architecture, so its plan (doc/notes/power_down.rst) was reviewed on its own before design by a reviewer who saw only the specification and that note (PD). That reviewer's hand runs used a ring of its own making, not the project's rings. The work beyond the specification was reviewed before design against a mismatch sweep of the cell (B), and the landed design was read again with a clean-clone CI run (Q). The sensor's matching was reviewed before design against draws of the first rings under the kit's mismatch models (C), and the limited rings that came of it were reviewed by a reviewer who saw only the specification and doc/notes/ring_matching.rst, with hand runs of its own in a folder of its own (M). The drawn sensor's findings (D) come from the runs that put it into signoff, read against the schematic's. Each finding below gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it.
 
 Findings
 --------
@@ -220,6 +220,31 @@ Findings
      - low
      - Corrected with the calibration's own figures. The ring counts' spread from ss to ff is 29.7 for both rings, against 27.7 and 30.1 before, and the codes that the phase alone reaches are as many at every corner as before (3, 2, 2, 1 and 2 from tt to fs).
      - doc/calibration_record.txt (codes by phase at every corner)
+   * - D1
+     - The drawn inuwel_ro_p runs at 76% of its schematic frequency (266.9 against 349.3 MHz at tt), because 2 fF of wire on each node and 9.5 fF on the closing node weigh about as much as the light gates it drives, so its count falls from 44.7 to 34.2 and its spread from ss to ff from 29.7 to 24.0 counts.
+     - medium
+     - None in this drawing: the calibration, the ring fit and the flow's ring clocks were redone on the drawn rings, which is what the trim rests on. The cost is a heavier weight of a p count in the map (@D1WEIGHTS@) and the codes that the phase reaches (@D1CODES@). A drawing with a shorter closing wire, or stronger p-ring stages sized for the wire, is the next step.
+     - signoff/inuwel_sensor.toml (sensor_ring_frequency), doc/calibration_record.txt, doc/notes/sensor.rst
+   * - D2
+     - The drawn inuwel_ro_n's selectivity falls from 2.31 to 2.03, against the row at 2, because the wire slows the rising edges that its pMOS pull-ups drive.
+     - medium
+     - None: the row holds. Stronger pull-ups would raise it at the cost of the node load of the stage before.
+     - ring_selectivity (CI run)
+   * - D3
+     - Magic gives each finger of the sensor a device of its own (452 against 143), so every ring run costs 2.7 times more, and the CI run would have gone about 8 minutes past its 25-minute budget. The own rows' runs start after every run of the locked rows, so the 25 ring mismatch draws (about 600 s) would have closed the run alone.
+     - high
+     - Ring frequencies from two periods after an enable on a settled rail at 10 ps steps (0.02% from a 2.5 ps reference, a quarter of the time); ring draws, run A's count and the old powerdown count at 20 ps steps, as they compare counts with their own waveforms or take a spread; the powerdown testbench ends after the wake, and run A of the system testbench wakes the sensor from power-down at every corner and takes the measurement after it; the ring rows come first through an included file; the drawn blocks' configurations run beside the whole circuit's.
+     - run times below, CI run
+   * - D4
+     - With the extracted sensor the power run lost its step at 41 ns, in the long steps before its window.
+     - high
+     - Every node of the power deck is held to ground through 1 TOhm, at most 1.2 pA a node against a 306 uA figure.
+     - supply_current (CI run), doc/notes/sensor.rst
+   * - D5
+     - The ring mismatch draws ended at 26 ns, before the drawn inuwel_ro_p's third rising edge at ss, so the ss draws lost their p periods.
+     - medium
+     - The draws end at 32 ns, and the calibration reran ss, sf and fs. A missing period already fails the reader of the period table.
+     - make calibrate, tests/sensor.test (counts-5)
 
 Run times (R1)
 --------------

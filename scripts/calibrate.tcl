@@ -17,8 +17,8 @@ set chunk 25
 if {"-reuse" ni $argv} {
     puts "calibrate: running the calibration bench at $corners, $temps C, and the ring mismatch bench at $corners, seeds from $firsts"
     set runs [list \
-        [open "|signoff sim signoff/inuwel.toml calibration --corner [join $corners ,] --at temp=[join $temps ,] -j 2 2>@1" r] \
-        [open "|signoff sim signoff/inuwel.toml ring_mismatch_calibration --corner [join $corners ,] --at first=[join $firsts ,] -j 6 2>@1" r]]
+        [open "|signoff sim signoff/inuwel.toml calibration --corner [join $corners ,] --at temp=[join $temps ,] -j 4 2>@1" r] \
+        [open "|signoff sim signoff/inuwel.toml ring_mismatch_calibration --corner [join $corners ,] --at first=[join $firsts ,] -j 4 2>@1" r]]
     foreach run $runs {
         while {[gets $run line] >= 0} {
             puts $line

@@ -10,10 +10,14 @@ proc inuwel::test_header {} {
     return [header -temp 25 -vdd 1.0 -vsm 1.2]
 }
 
-# Run both rings and measure their frequencies over six periods, at the test conditions unless a header is given.
-# The run ends at stop_ns, which must leave both rings their ninth rising edge. At the test conditions the p ring
-# at ss makes it at 38.3 ns, and at ss, -40 C and 0.95 V at 47.3 ns.
-proc inuwel::ring_frequencies {name {header ""} {stop_ns 42}} {
+# Run both rings and measure their frequencies over their second and third periods after the enable, at the test
+# conditions unless a header is given. The header's weak gate turns it on over about 10 ns, so the rings are enabled
+# at 15 ns, once the switched rail has settled, and the run takes long steps until then. The run ends at stop_ns,
+# which must leave both rings their fourth rising edge after the enable: the p ring of the extracted sensor makes it
+# at 26.8 ns at tt and the test conditions, and at 30.4 ns with the slow pMOS section of the selectivity run. Two periods from the settled rail at 10 ps steps read both frequencies
+# within 0.02% of six periods from an enable at 1.5 ns at 2.5 ps steps, in a fifth of the time of those at 5 ps
+# (hand runs on the extracted sensor at tt, doc/notes/sensor.rst).
+proc inuwel::ring_frequencies {name {header ""} {stop_ns 34}} {
     variable stdcells
     number $stop_ns "the run's end"
     set deck [expr {$header eq "" ? [test_header] : $header}]
@@ -24,23 +28,30 @@ proc inuwel::ring_frequencies {name {header ""} {stop_ns 42}} {
 * supplies, ramped from zero because the rings' operating point fails when cold
 vdd vdd 0 dc {vdd} pwl(0 0 0.5n {vdd})
 
-* enable through a kit buffer
-ven en_source 0 pwl(0 0 1.5n 0 1.6n {vdd})
+* enable through a kit buffer once the header has charged the ring rail
+ven en_source 0 pwl(0 0 15n 0 15.1n {vdd})
 xbuffer osc_en en_source vdd 0 sg13g2_buf_1
 xsensor osc_en 0 0 ro_n ro_p vdd 0 inuwel_sensor
 
 [ring_loads vdd]
-.tran 5p ${stop_ns}n
+.tran 10p ${stop_ns}n
 .control
 save v(ro_n) v(ro_p)
+* Take long steps until the enable and steps of up to 10 ps from then on.
+* ngspice reads nostepsizelimit again when it resumes, and the stop is deleted first because its condition still holds.
+set nostepsizelimit
+stop when time > 14.8n
 run
+unset nostepsizelimit
+delete all
+resume
 let half = 0.5 * @vdd\[dc\]
-meas tran period_n trig v(ro_n) val=\$&half rise=3 targ v(ro_n) val=\$&half rise=9
-meas tran period_p trig v(ro_p) val=\$&half rise=3 targ v(ro_p) val=\$&half rise=9
+meas tran period_n trig v(ro_n) val=\$&half td=15n rise=2 targ v(ro_n) val=\$&half td=15n rise=4
+meas tran period_p trig v(ro_p) val=\$&half td=15n rise=2 targ v(ro_p) val=\$&half td=15n rise=4
 .endc
 "
     set log [simulate $name $deck]
-    return [dict create f_n_hz [expr {6.0 / [value $log period_n]}] f_p_hz [expr {6.0 / [value $log period_p]}]]
+    return [dict create f_n_hz [expr {2.0 / [value $log period_n]}] f_p_hz [expr {2.0 / [value $log period_p]}]]
 }
 
 # Counter clock pins and wire on each ring output, powered from a given supply node
@@ -64,6 +75,22 @@ xcwire_ro_n ro_n 0 cparasitic c=10f
 xcwire_ro_p ro_p 0 cparasitic c=10f
 xcwire_ro_off ro_off 0 cparasitic c=3f
 xcwire_ro_hold ro_hold 0 cparasitic c=3f"
+}
+
+# Rings whose outputs rose above a tenth of VDD between a time and the clamps' release, each named with its peak
+proc inuwel::clamped_rings {waves vdd from release} {
+    set high {}
+    foreach ring {n p} {
+        if {![dict exists $waves v(ro_$ring)]} {
+            error "the waves hold no v(ro_$ring)"
+        }
+        set highest [highest [dict get $waves v(ro_$ring)] $from $release]
+        if {$highest > 0.1 * $vdd} {
+            puts [format "ro_%s reached %.3f V while clamped" $ring $highest]
+            lappend high $ring
+        }
+    }
+    return $high
 }
 
 # Run a script with the header's temperature and supplies replaced, then restore them
@@ -155,6 +182,10 @@ vdd vdd 0 dc 1.0 pwl(0 0 0.5n 1.0)
 
 * enable through a kit buffer once the header has charged the ring rail
 ven en_source 0 pwl(0 0 15n 0 15.1n 1.0)
+
+* Hold every node to ground through 1 TOhm, as a guard on the steps before the enable (below); a draw that passed
+* with and without it read the same periods to six digits.
+.option rshunt=1e12
 xbuffer osc_en en_source vdd 0 sg13g2_buf_1
 xsensor osc_en 0 0 ro_n ro_p vdd 0 inuwel_sensor
 
@@ -166,11 +197,18 @@ while seed < [expr {$first + $draws}]
   setseed \$&seed
   reset
 
-  * Take long steps until osc_en, then 10 ps steps, which read the period 0.2% long against 5 ps in 60% of the time.
-  * The second period after the enable is within 0.05% of the fourth.
+  * Take steps of up to 20 ps while the header turns on, because long steps there lost their step at the enable
+  * buffer between 3 and 4 ns in 3 to 4 of 100 draws at ss and sf, then long steps until osc_en, then steps of up
+  * to 20 ps. On the extracted sensor at tt these read four draws'
+  * periods 0.1 to 0.3% longer than 10 ps steps did, with each draw's departure from the first within 2 ps of
+  * theirs, in 86% of the time. The second period after the enable is within 0.05% of the fourth.
+  * The run ends at 32 ns, after the p ring's third rising edge at ss, which came after 26 ns on the extracted sensor.
+  stop when time > 5n
+  tran 20p 32n
   set nostepsizelimit
+  delete all
   stop when time > 14.8n
-  tran 10p 26n
+  resume
   unset nostepsizelimit
   delete all
   resume

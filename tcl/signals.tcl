@@ -244,3 +244,20 @@ proc inuwel::shifted_counts {sdo first period supply} {
     }
     return [decode_counts $bits]
 }
+
+# Time of each named edge, which must cross the threshold exactly once from a given time on. edges holds name,
+# signal and direction triples, each signal a key of waves. Returns a dict of name and time.
+proc inuwel::single_edges {waves threshold from edges} {
+    set found [dict create]
+    foreach {name signal direction} $edges {
+        if {![dict exists $waves $signal]} {
+            error "the waves hold no $signal"
+        }
+        set times [crossings_from [dict get $waves $signal] $threshold $direction $from]
+        if {[llength $times] != 1} {
+            error "$signal changed [llength $times] times in the $direction direction, not once"
+        }
+        dict set found $name [lindex $times 0]
+    }
+    return $found
+}

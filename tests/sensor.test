@@ -164,4 +164,30 @@ test skew-3 {a section that the kit lacks fails} -setup {
     set env(SIGNOFF_HEADER) $saved
 } -returnCodes error -match glob -result {*holds no section mos_nokit}
 
+puts "ring outputs held by the clamps"
+
+test clamped-1 {a ring output above a tenth of VDD before the release is named, the other not} -body {
+    inuwel::clamped_rings [dict create v(ro_n) {{0 0} {1e-9 0.02} {2e-9 0.9}} v(ro_p) {{0 0} {1e-9 0.15} {2e-9 0.0}}] 1.0 0 1.5e-9
+} -result p
+
+test clamped-2 {both the other way round} -body {
+    inuwel::clamped_rings [dict create v(ro_n) {{0 0} {1e-9 0.15} {2e-9 0.0}} v(ro_p) {{0 0} {1e-9 0.02} {2e-9 0.9}}] 1.0 0 1.5e-9
+} -result n
+
+test clamped-3 {a rise after the release is no fault} -body {
+    inuwel::clamped_rings [dict create v(ro_n) {{0 0} {1e-9 0.05} {2e-9 1.0}} v(ro_p) {{0 0} {1e-9 0.05} {2e-9 1.0}}] 1.0 0 1.5e-9
+} -result {}
+
+test clamped-4 {the limit scales with VDD} -body {
+    inuwel::clamped_rings [dict create v(ro_n) {{0 0} {1e-9 0.15} {2e-9 0.0}} v(ro_p) {{0 0} {1e-9 0.15} {2e-9 0.0}}] 2.0 0 1.5e-9
+} -result {}
+
+test clamped-5 {a missing ring fails} -body {
+    inuwel::clamped_rings [dict create v(ro_n) {{0 0} {1e-9 0.0}}] 1.0 0 1.5e-9
+} -returnCodes error -match glob -result {*hold no v(ro_p)*}
+
+test clamped-6 {a garbled sample fails} -body {
+    inuwel::clamped_rings [dict create v(ro_n) {{0 0} {1e-9 high}} v(ro_p) {{0 0} {1e-9 0.0}}] 1.0 0 1.5e-9
+} -returnCodes error -match glob -result {*not a time and a value*}
+
 cleanupTests

@@ -222,4 +222,34 @@ test shifted-2 {a mid-level bit fails} -body {
     inuwel::shifted_counts {{0 0.5} {200e-9 0.5}} 1e-9 8e-9 1.0
 } -returnCodes error -match glob -result {*no logic level*}
 
+# One edge each: a falls at 2 ns, b rises at 5 ns, sampled every nanosecond
+set steps [dict create \
+    a {{0 1.0} {1e-9 1.0} {2e-9 0.5} {3e-9 0.0} {4e-9 0.0} {5e-9 0.0} {6e-9 0.0}} \
+    b {{0 0.0} {1e-9 0.0} {2e-9 0.0} {3e-9 0.0} {4e-9 0.25} {5e-9 0.5} {6e-9 1.0}}]
+
+test single-1 {each named edge at its time, in the order asked} -body {
+    set found [inuwel::single_edges $steps 0.5 0 {late b rise early a fall}]
+    list [dict keys $found] [format %.3g [dict get $found early]] [format %.3g [dict get $found late]]
+} -result {{late early} 2e-09 5e-09}
+
+test single-2 {an edge in the other direction is not taken} -body {
+    inuwel::single_edges $steps 0.5 0 {a a rise}
+} -returnCodes error -match glob -result {*changed 0 times in the rise direction*}
+
+test single-3 {an edge before the start time is left out} -body {
+    inuwel::single_edges $steps 0.5 3e-9 {a a fall}
+} -returnCodes error -match glob -result {*changed 0 times*}
+
+test single-4 {two edges fail} -body {
+    inuwel::single_edges [dict create c {{0 0} {1e-9 1} {2e-9 0} {3e-9 1}}] 0.5 0 {c c rise}
+} -returnCodes error -match glob -result {*changed 2 times in the rise direction, not once*}
+
+test single-5 {a missing signal fails} -body {
+    inuwel::single_edges $steps 0.5 0 {d d rise}
+} -returnCodes error -match glob -result {*hold no d*}
+
+test single-6 {a garbled sample fails} -body {
+    inuwel::single_edges [dict create e {{0 0} {1e-9 high}}] 0.5 0 {e e rise}
+} -returnCodes error -match glob -result {*not a time and a value*}
+
 cleanupTests

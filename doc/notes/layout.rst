@@ -196,3 +196,23 @@ Span row reached the level shifter
    driven through an inuwel_ls, so signoff judged the row on a cell with no
    layout. driver_level now loads wl with the sixteen cells of the critical
    row, their bit lines held at VSM as after precharge.
+
+Process sensor layout
+---------------------
+
+layout/inuwel_sensor.py draws the sensor in the same way as the driver: bands of PCell columns over a routing
+channel, Metal2 tracks in the channel and Metal3 risers that join one net's tracks in different bands. Its
+geometry, its frequencies against the schematic's and the cause of the shift are in doc/notes/sensor.rst
+("Drawn sensor"). What it added to the driver's lessons:
+
+- Magic extracts every finger as a device of its own, and shorted dummies stay in the netlist that the other
+  checks simulate, so a block of many small fingers costs several times its schematic's CPU time in every
+  transient (452 devices against 143 instances here).
+- The wire of a ring node weighs against the gates that it drives, not against the whole ring: the ring with
+  the lighter stages lost 24% of its frequency to 2 fF a node, the other 6% to 3 fF a node.
+- The long closing wire of each ring (8.9 and 9.5 fF) is the largest single load of a ring drawn in a line.
+  Folding the line in two would shorten it, and the two rings would still match stage by stage.
+
+Own rule check on the sensor (``make rules``): LU.b has no violation, with the farthest N+ 5.2 um from a
+substrate tie, and the wide-metal rules M1 to M3 (e and f) have none either; the closest wide Metal2 run has
+0.40 um beside it against 0.24 um.

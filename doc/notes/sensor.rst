@@ -95,6 +95,38 @@ Each attempt below was a hand run of the rings at tt (and at the skewed corners 
 
 4. Wider switches and pull-downs (review finding M1), not adopted. The switches grew to 3 um (ro_n, 3 fingers) and 5.4 um (ro_p, 9 fingers), ro_n's pull-ups to 8 and 6.5 um, ro_p's pull-downs to 6 and 4.5 um, and the limiters to 6 in series of 12 fingers (ro_n) and 5 in series of 21 (ro_p), with the group W/L raised to hold the counts (165 devices against 136). With 25 draws (seeds 1 to 25, ``signoff sim`` of the ring mismatch testbench in a development configuration) the code sigma at the bounds was 0.292 at tt (0.446 for today's rings in the same run) but 0.383 at ff. The counts stayed within 1.1% of today's at the five corners, the selectivity was 2.22 and 3.73 and the start-up 9.18 ns at ss, but the sensor's current in the startup testbench at tt doubled, from 142 to 287 uA, and each ring run took 21% longer. Between intermediate sizes the n sigma stopped falling at about 0.26 although the limiters' area grew by 60%, and two instances in place of one switch or pull-down changed nothing measurable. The kit's mismatch sections draw a width and a length offset for each instance with a fixed sigma (4 nm and 2 nm), which fingers do not average, so the next resize counts instances rather than area.
 
+Drawn sensor
+------------
+
+layout/inuwel_sensor.py draws inuwel_sensor from the kit's PCells in 50.7 by 53.9 um (2731 um2). The two rings lie in parallel bands, stage after stage in ring order from the output buffer at the left edge, inuwel_ro_p above and inuwel_ro_n below, so that the wiring of one stage is the wiring of the same stage in the other ring. Each stage's strong device sits over or under its switch in one column, and its limiter, four in series of four fingers, is a stack of four actives whose fingers share one poly bar on the gate rail, every stack in the same orientation, with a dummy stack at each end of the row. The header, its gate buffer and the output clamps lie in a third band. Both ring outputs leave the block at its left edge on Metal2, where the counter's clock pins will sit, and every port is labelled on metal in the top cell. ``signoff run signoff/inuwel_sensor.toml`` checks DRC, LVS and the frequencies of the extracted sensor alone, and ``make rules`` runs the own LU.b and wide-metal check on it.
+
+Magic extracts each finger as a device of its own: 452 devices, 64 of them dummies with all terminals on one net, against 143 instances in the schematic. The extracted rings cost 2.7 times the schematic's CPU time in the old ring deck (194 s against 72 s for six periods at 5 ps steps, hand runs at tt), so the ring measurements were made cheaper before the sensor went into signoff/inuwel.toml (below).
+
+Frequencies at tt, 25 C, 1.0 V, with the counter's clock loads, from the second and third periods after an enable at 15 ns (``signoff sim signoff/inuwel_sensor.toml sensor_rings --corner tt``, with and without ``--schematic``):
+
+=========== ================ ================ ========
+Ring        schematic (MHz)  extracted (MHz)  fraction
+=========== ================ ================ ========
+inuwel_ro_n 418.5            391.9            0.936
+inuwel_ro_p 349.3            266.9            0.764
+=========== ================ ================ ========
+
+The shift is the wiring of the ring nodes. In the extracted netlist each inner node of inuwel_ro_n carries 2.9 to 3.1 fF of wire and each of inuwel_ro_p 2.0 to 2.1 fF, counting coupling to every neighbour, and the closing nodes, which run back along the band to the enable gate, 8.9 fF (node8 of inuwel_ro_n) and 9.5 fF (node10 of inuwel_ro_p). A node of inuwel_ro_n drives a 4 or 3 um pMOS pull-up and a 1 um switch, so its wire adds a small part to its load. A node of inuwel_ro_p drives a 0.6 um pMOS switch and a 1.5 or 1 um nMOS pull-down, about half that gate area, so the same wire adds about as much as the gates, and inuwel_ro_p has two more stages and a longer closing wire.
+
+Selectivity on the drawn rings (``signoff sim`` of the selectivity testbench at tt, extracted sensor): inuwel_ro_n moves 39.7% with the nMOS and 19.6% with the pMOS (2.03), inuwel_ro_p 53.1% with the pMOS and 16.5% with the nMOS (3.23), against 38.8%, 16.8% (2.31) and 51.8%, 14.2% (3.66) on the schematic. The row at 2 still holds, with little to spare. The wire slows the rising edges of inuwel_ro_n, which its pMOS pull-ups drive, so the pMOS share of its period grows.
+
+Counts in the calibration bench at 25 C and 1.0 V, extracted (schematic in brackets): tt 50.15 and 34.16 (53.40 and 44.65), ss 36.42 and 23.97 (39.45 and 31.83), ff 66.23 and 47.99 (69.17 and 61.50), sf 47.31 and 37.38 (50.05 and 48.88), fs 52.45 and 31.19 (56.02 and 40.58). The spread from ss to ff is 29.8 counts for inuwel_ro_n, as before, but 24.0 for inuwel_ro_p against 29.7, so a count of inuwel_ro_p weighs more in the map.
+
+Measurement changes for the drawn rings
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Each change below was checked in hand runs of the extracted sensor at tt before it went into the testbenches.
+
+- ``inuwel::ring_frequencies`` enables the rings at 15 ns, once the header's weak gate buffer has charged the switched rail, takes long steps until then and steps of up to 10 ps after, and measures the second and third periods after the enable. It read 391.89 and 266.93 MHz, against 391.81 and 266.88 MHz from six periods after an enable at 1.5 ns at 2.5 ps steps, in 58 s for a 40 ns run against 194 s for six periods at 5 ps steps. Two periods after an enable at 5 ns, before the rail had settled, read 0.7% and 0.4% low. Steps of up to 20 ps in the old window read 0.3% and 0.14% low, and the trapezoidal rule at 20 ps read within 0.09% but lost its step in two of four ring mismatch draws, so the gear rule stays.
+- The ring mismatch draws take steps of up to 20 ps after the enable, in place of 10 ps. Four draws read each period 0.1 to 0.3% longer, with each draw's departure from the first within 2 ps of the 10 ps figure, in 86% of the time.
+- The system testbench's run A and the count of the powerdown testbench's old run take steps of up to 20 ps while the rings run, because both compare the shifted counts with the ring edges of their own waveform. Steps of 30 and 40 ps took longer than 20 ps in the ring deck, from rejected steps.
+- The startup testbench takes steps of up to 10 ps, a five-hundredth of the start-up time that its row holds.
+
 Failures met
 ------------
 
@@ -187,3 +219,29 @@ Mismatch switched off per device crashes ngspice
    with no result and no error line. The kit's model then passes a sigma of
    zero to agauss, which is the likely cause. The contributions were found
    by resizing one group of devices at a time instead.
+
+Runs on the drawn sensor
+------------------------
+
+Ring draws ended before the p ring's third edge
+   The first ``make calibrate`` on the extracted sensor ended each ring
+   mismatch draw at 26 ns, as on the schematic. At ss the extracted
+   inuwel_ro_p made its third rising edge after that, so every ss draw wrote
+   a period table line without its p period, and the calibration stopped on
+   the garbled table. The draws now end at 32 ns. The tt and ff draws of
+   that run, whose third edges came before 26 ns, were kept, and ss, sf and
+   fs were run again with the new end.
+
+Selectivity's slow-pMOS run ended before the fourth edge
+   With the new ring measurement ending at 30 ns, the selectivity run with
+   the ss pMOS section made its fourth rising edge after the enable at
+   30.4 ns, and the measure failed. The measurement ends at 34 ns.
+
+Power run lost its step at 41 ns with the extracted sensor
+   The power testbench, which takes steps of up to TSTOP/50 (2.9 ns) before
+   its window, stopped with "timestep too small" at the clock input at
+   41.15 ns once the sensor was extracted, with and without KLU, at
+   reltol 1e-3, and with 30 in place of 10 iterations a step. A run with
+   steps of up to 1 ns passed the same point. Every node is now held to
+   ground through 1 TOhm (rshunt), which passed and moves the supply
+   current by at most a few nA.

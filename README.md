@@ -115,7 +115,7 @@ Run the main job at the typical corner (measure both rings, shift the counts out
 
     make run
 
-Run the tests (the Tcl unit tests, the counter's RTL testbench, the own rule check on the drawn driver, then `signoff run` on every configuration in `signoff/`):
+Run the tests (the Tcl unit tests, the counter's RTL testbench, the own rule check on the drawn driver and sensor, then `signoff run` on every configuration in `signoff/`, the drawn blocks' beside the whole design's):
 
     make test
 
@@ -125,7 +125,7 @@ The other targets write records that are too long for CI, and each rewrites a co
 
 | Target | What it runs | What it rewrites |
 |---|---|---|
-| `make layout`, `make screenshot` | the driver's KLayout script | build/layout/inuwel_driver.gds, doc/inuwel_driver_layout.png |
+| `make layout`, `make screenshot` | the driver's and the sensor's KLayout scripts | build/layout/inuwel_driver.gds, build/layout/inuwel_sensor.gds, doc/inuwel_driver_layout.png, doc/inuwel_sensor_layout.png |
 | `make model` | OpenVAF on model/inuwel.va | build/model/inuwel.osdi |
 | `make ring-fit` | the rings testbench at 5 corners, 3 temperatures and 3 supplies, then a fit | model/ring_fit.vams, doc/ring_fit_record.txt |
 | `make calibrate` | the calibration bench at the five corners, -40 and 125 C, and the ring mismatch bench at the five corners, 100 draws each (about an hour on 8 cores) | tcl/calibration.tcl, doc/calibration_record.txt, doc/sigma_table.txt |
@@ -141,11 +141,11 @@ The other targets write records that are too long for CI, and each rewrites a co
 |---|---|
 | spice/ | one subcircuit a block (inuwel_array.spice is typed out by scripts/array_netlist.tcl) |
 | model/ | the Verilog-A model and its generated ring coefficients |
-| layout/ | the KLayout script that draws the driver, its picture script and the own rule check |
+| layout/ | the KLayout scripts that draw the driver and the sensor, the picture script and the own rule check |
 | rtl/ | the counter in SystemVerilog, its testbench, the logic testbench and the reset test |
 | benches/ | ngspice decks and Tcl command testbenches |
 | tcl/ | the `inuwel` Tcl package (trim, measurements, simulation helpers) |
 | scripts/ | synthesis, netlist conversion, calibration, ring fit, settling, crossing and plot scripts |
-| signoff/ | the sign-off configurations (inuwel.toml for the whole design, inuwel_driver.toml for the drawn driver), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (inuwel.toml for the whole design, with the ring rows that start first in first/inuwel.toml, inuwel_driver.toml for the drawn driver and inuwel_sensor.toml for the drawn sensor), the locked limits and the pending list |
 | tests/ | Tcl tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review, design notes and records |
