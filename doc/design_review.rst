@@ -231,9 +231,9 @@ Findings
      - None: the row holds. Stronger pull-ups would raise it at the cost of the node load of the stage before.
      - ring_selectivity (CI run)
    * - D3
-     - Magic gives each finger of the sensor a device of its own (452 against 143), so every ring run costs 2.7 times more, and the CI run would have gone about 8 minutes past its 25-minute budget. The own rows' runs start after every run of the locked rows, so the 25 ring mismatch draws (about 600 s) would have closed the run alone.
+     - Magic gives each finger of the sensor a device of its own (452 against 143), so every ring run costs 2.7 times more, and the CI run would have gone about 8 minutes past its 25-minute budget. The own rows' runs start after every run of the locked rows (signoff merges the specification's rows first, whatever the order of the includes), so the 25 ring mismatch draws (about 650 s) would have closed the run alone.
      - high
-     - Ring frequencies from two periods after an enable on a settled rail at 10 ps steps (0.02% from a 2.5 ps reference, a quarter of the time); ring draws, run A's count and the old powerdown count at 20 ps steps, as they compare counts with their own waveforms or take a spread; the powerdown testbench ends after the wake, and run A of the system testbench wakes the sensor from power-down at every corner and takes the measurement after it; the ring rows come first through an included file; the drawn blocks' configurations run beside the whole circuit's.
+     - Ring frequencies from two periods after an enable on a settled rail at 10 ps steps (0.02% from a 2.5 ps reference, a quarter of the time); ring draws, run A's count and the old powerdown count at 20 ps steps, as they compare counts with their own waveforms or take a spread; the powerdown testbench ends after the wake, and run A of the system testbench wakes the sensor from power-down at every corner and takes the measurement after it; the ring mismatch and selectivity rows, which are about the rings alone, move to signoff/inuwel_sensor.toml, and the drawn blocks' configurations run beside the whole circuit's, so those runs start at once and no longer close the run.
      - run times below, CI run
    * - D4
      - With the extracted sensor the power run lost its step at 41 ns, in the long steps before its window.

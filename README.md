@@ -146,6 +146,6 @@ The other targets write records that are too long for CI, and each rewrites a co
 | benches/ | ngspice decks and Tcl command testbenches |
 | tcl/ | the `inuwel` Tcl package (trim, measurements, simulation helpers) |
 | scripts/ | synthesis, netlist conversion, calibration, ring fit, settling, crossing and plot scripts |
-| signoff/ | the sign-off configurations (inuwel.toml for the whole design, with the ring rows that start first in first/inuwel.toml, inuwel_driver.toml for the drawn driver and inuwel_sensor.toml for the drawn sensor), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (inuwel.toml for the whole design, with inuwel_driver.toml for the drawn driver and inuwel_sensor.toml for the drawn sensor), the locked limits and the pending list |
 | tests/ | Tcl tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review, design notes and records |
