@@ -15,8 +15,13 @@ if {[info exists ::env(SIGNOFF_FIRST)]} {
     set first [expr {int(round($first))}]
 }
 
+# End each draw after the p ring's third rising edge after the enable at 15 ns: on the extracted sensor it came at
+# about 23.1 ns at tt, before 26 ns in every draw at ff and sf, and after 26 ns at ss, where fs's slow pMOS is taken
+# alike. The CI row's run at tt is the longest of the project's own, so it ends soonest.
+set stop_ns [dict get {tt 24 ff 26 sf 26 ss 32 fs 32} $::env(SIGNOFF_PROCESS)]
+
 # Draw both rings at the test conditions, behind the header and loaded by the counter
-set counts [inuwel::ring_mismatch rings $draws $first]
+set counts [inuwel::ring_mismatch rings $draws $first $stop_ns]
 puts "both rings drawn $draws times with the kit's mismatch sections in place of the corner's, seeds $first to [expr {$first + $draws - 1}], at 25 C, VDD 1.0 V"
 
 # Take each ring's mean, sigma and the upper 95% bound of the sigma

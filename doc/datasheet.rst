@@ -108,7 +108,7 @@ Trim each part once at test, at 25 C with VDD 1.0 V and VSM 1.2 V:
 
 The procedure raises an error for a missing or non-integer count, a count of 0 or 255, a count outside the calibrated range and an n/p ratio outside its calibrated range, so that a defective part is never trimmed. Its coefficients come from ``make calibrate`` (doc/calibration_record.txt), which searches the map for the largest worst margin in sigma of the cell's mismatch over the codes that a part of each corner can be fused at, with the rings' phase at the gate and their own local mismatch counted (see "Margins in sigma"). The code then holds over temperature and supply.
 
-Hold VDD at the sensor within 5 mV of 1.0 V during the count. The counts move by about 1.6 (ro_n) and 1.3 (ro_p) per 10 mV of VDD at tt (hand runs of the schematic rings, review finding M2 in doc/design_review.rst), which moves the code by about 0.43, and the calibration does not allow for a supply error.
+Hold VDD at the sensor within 5 mV of 1.0 V during the count. On the drawn rings the counts move by about 1.5 (ro_n) and 1.0 (ro_p) per 10 mV of VDD at tt (rings testbench of ``make ring-fit`` at 0.95 and 1.05 V, doc/ring_fit_record.txt), which moves the code by about 0.36, and the calibration does not allow for a supply error.
 
 Rail order
 ----------
@@ -187,7 +187,7 @@ Minimum and maximum are over the five corners of the specification (tt, ss at -4
    * - wl dip below ground at select
      - 106.0 mV
      - 121.1 mV
-     - 140.7 mV
+     - 139.7 mV
      - worst fs
      - system, CI run, extracted
    * - wl with sel low through power-up
@@ -197,76 +197,76 @@ Minimum and maximum are over the five corners of the specification (tt, ss at -4
      - either rail order and VDD off, -40 and 125 C (worst sf, 125 C)
      - powerup, CI run, extracted
    * - Read SNM, trimmed code, VSM 1.14 V
-     - 196.8 mV
+     - 195.8 mV
      -
      - 277.6 mV
-     - -40 and 125 C, VDD 0.95 and 1.05 V (worst ff, 125 C)
-     - margins, CI run, extracted driver, schematic cells
+     - -40 and 125 C, VDD 0.95 and 1.05 V (worst fs, 125 C)
+     - margins, CI run, extracted driver and sensor, schematic cells
    * - Write trip, trimmed code, VSM 1.14 V
      - 259.4 mV
      -
-     - 339.6 mV
+     - 354.7 mV
      - same (worst ff, -40 C)
-     - margins, CI run, extracted driver, schematic cells
+     - margins, CI run, extracted driver and sensor, schematic cells
    * - Sensor, counter and driver current during a measurement
      -
-     - 316.8 uA
+     - 305.8 uA
      -
-     - tt, wl selected at code 8 (rings 111.5, counter 115.8, driver 89.5 uA)
-     - power, CI run, extracted driver, schematic rings, counter as kit cells
+     - tt, wl selected at code 8 (rings 109.5, counter 106.8, driver 89.5 uA)
+     - power, CI run, extracted driver and sensor, counter as kit cells
    * - Ring frequency
      -
-     - 417.0 and 348.4 MHz
+     - 391.2 and 266.5 MHz
      -
      - tt, during a measurement (ro_n and ro_p)
-     - power, CI run, schematic
+     - power, CI run, extracted sensor
    * - Ring count over the 128 ns gate
-     - 25.6
-     - 53.4 and 44.7
-     - 77.8
+     - 19.2
+     - 50.2 and 34.2
+     - 74.8
      - every corner, -40 to 125 C, VDD 0.95 to 1.05 V
-     - make ring-fit, schematic
+     - make ring-fit, extracted sensor
    * - Ring start-up after osc_en
-     - 2.67 ns
-     - 4.74 ns
-     - 8.80 ns
+     - 2.10 ns
+     - 4.91 ns
+     - 9.24 ns
      - osc_en 1 ns after VDD, so the switched rail is still rising (worst ss)
-     - startup, CI run, schematic
+     - startup, CI run, extracted sensor
    * - Sensor current in power-down
      -
      -
      - 153.6 nA
      - ff, 125 C, VDD 1.05 V, after 1.5 us in power-down
-     - leakage, CI run, schematic
+     - leakage, CI run, extracted sensor
    * - Peak sensor current at wake
      -
      -
-     - 40.4 uA
+     - 50.1 uA
      - ff, -40 C, VDD 1.05 V, switched rail discharged
-     - powerdown, CI run, schematic
+     - powerdown, CI run, extracted sensor
    * - Switched rail within 1% of VDD after ro_off falls
      - 1.62 ns
      - 2.27 ns
      - 7.19 ns
      - tt, ss and ff, rail discharged (worst ss)
-     - powerdown, CI run, schematic
+     - powerdown, CI run, extracted sensor
    * - pd falling to done of the first measurement
      -
      - 255.6 ns
      -
      - start on the 8th clock (32 clocks in all)
-     - powerdown, CI run, schematic sensor, counter RTL
+     - system (run A), CI run, extracted sensor, counter RTL
    * - Counter setup and hold slack, 5% derate
-     - 0.38 ns setup, 0.12 ns hold
+     - 0.41 ns setup, 0.12 ns hold
      -
      -
-     - worst of the slow and fast Liberty corners, clk 8 ns, ring clocks 1.48 and 1.64 ns, 0 routing violations
+     - worst of the slow and fast Liberty corners, clk 8 ns, ring clocks 1.54 and 2.07 ns (the drawn rings' fastest less 10%), 0 routing violations
      - flow, CI run, routed counter
 
 Level before and after trim
 ---------------------------
 
-The target level of a corner is the 25 C, nominal-supply level of the code at the corner's exact counts under the calibrated map. Before trim is the level at the code that typical silicon takes (12), after trim the level at the worst code that a part of the corner can be fused at, with the rings' phase and 3 sigma of their own mismatch counted, both against that target (margins testbench, CI run, extracted driver). The counts and codes come from the system testbench in the CI run.
+The target level of a corner is the 25 C, nominal-supply level of the code at the corner's exact counts under the calibrated map. Before trim is the level at the code that typical silicon takes (11), after trim the level at the worst code that a part of the corner can be fused at, with the rings' phase and 3 sigma of their own mismatch counted, both against that target (margins testbench, CI run, extracted driver and sensor). The counts and codes come from the system testbench in the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -277,46 +277,46 @@ The target level of a corner is the 25 C, nominal-supply level of the code at th
      - Error before trim
      - Error after trim, worst code
    * - tt
-     - 53 and 44
+     - 50 and 34
      - 11
-     - 12.3 mV
-     - -12.5 mV
+     - 0.0 mV
+     - 24.4 mV
    * - ss
-     - 40 and 32
+     - 37 and 24
      - 13
-     - -23.7 mV
-     - -23.7 mV
+     - -35.9 mV
+     - -11.8 mV
    * - ff
-     - 69 and 61
-     - 9
-     - 25.0 mV
+     - 66 and 48
+     - 10
+     - 12.6 mV
      - -25.8 mV
    * - sf
-     - 50 and 49
+     - 47 and 37
      - 15
-     - -36.0 mV
-     - 0 mV
+     - -48.3 mV
+     - -11.8 mV
    * - fs
-     - 56 and 40
-     - 6
-     - 63.5 mV
-     - -13.5 mV
+     - 53 and 31
+     - 7
+     - 38.1 mV
+     - -26.6 mV
 
-The trim cuts the worst level error from 63.5 mV to 25.8 mV over every code that a part can be fused at. The calibration picks the map for the cell's margin in sigma, not for the level, so the level can sit a code or two from its target. In the nominal cell margins, the lower of the read SNM less 120 mV and the write trip less 150 mV is at least 76.8 mV with the trimmed codes, against 68.2 mV with the best fixed code (13) and 70.1 mV with the typical code (12). What the trim buys in sigma is given under "Margins in sigma".
+The trim cuts the worst level error from 48.3 mV to 26.6 mV over every code that a part can be fused at. The calibration picks the map for the cell's margin in sigma, not for the level, so the level can sit a code or two from its target. In the nominal cell margins, the lower of the read SNM less 120 mV and the write trip less 150 mV is at least 75.8 mV with the trimmed codes, against 68.2 mV with the best fixed code (13) and 72.0 mV with the typical code (11). What the trim buys in sigma is given under "Margins in sigma".
 
 .. image:: level_curves.png
 
 Cell margins
 ------------
 
-The read static noise margin is Seevinck's square on the monitor cell with its bit lines held by the precharge devices, at VSM 1.14 V, and the write margin is the bit-line trip voltage. Both are judged with the code that the rings give at test, at -40 and 125 C and VDD 0.95 and 1.05 V, for every code that a part of the corner can be fused at. The curves compare the trimmed codes with the best fixed code and with the code of typical silicon (margins testbench, CI run, extracted driver, schematic cells).
+The read static noise margin is Seevinck's square on the monitor cell with its bit lines held by the precharge devices, at VSM 1.14 V, and the write margin is the bit-line trip voltage. Both are judged with the code that the rings give at test, at -40 and 125 C and VDD 0.95 and 1.05 V, for every code that a part of the corner can be fused at. The curves compare the trimmed codes with the best fixed code and with the code of typical silicon (margins testbench, CI run, extracted driver and sensor, schematic cells).
 
 .. image:: margins.png
 
 Margins in sigma
 ----------------
 
-A cell fails by the local mismatch of its own six devices, so each margin is also given in units of the cell's local sigma over its limit, k = (mean - limit) / sigma. The read SNM has two lobes, and k adds the tails of both (k = -Phi^-1(Phi(-k_1) + Phi(-k_2))). The write trip adds the tails of writing a 0 into either side. Each figure below is the lower 95% bound of k, k less 1.645 standard errors (sqrt((1 + k^2 / 2) / n)), from 200 fixed-seed draws of the cell's devices under the kit's mismatch models, worst over -40 and 125 C and VDD 0.95 and 1.05 V at VSM 1.14 V. Each set of codes is drawn at the word-line level of its lowest nominal read SNM for the read k and of its lowest nominal write trip for the write k. k assumes normal lobes and trips. The word-line level of each code comes from the extracted driver, and the cell is the schematic (margins testbench, CI run).
+A cell fails by the local mismatch of its own six devices, so each margin is also given in units of the cell's local sigma over its limit, k = (mean - limit) / sigma. The read SNM has two lobes, and k adds the tails of both (k = -Phi^-1(Phi(-k_1) + Phi(-k_2))). The write trip adds the tails of writing a 0 into either side. Each figure below is the lower 95% bound of k, k less 1.645 standard errors (sqrt((1 + k^2 / 2) / n)), from 200 fixed-seed draws of the cell's devices under the kit's mismatch models, worst over -40 and 125 C and VDD 0.95 and 1.05 V at VSM 1.14 V. Each set of codes is drawn at the word-line level of its lowest nominal read SNM for the read k and of its lowest nominal write trip for the write k. k assumes normal lobes and trips. The word-line level of each code comes from the extracted driver, the codes from the extracted sensor's counts, and the cell is the schematic (margins testbench, CI run).
 
 .. list-table::
    :header-rows: 1
@@ -326,19 +326,19 @@ A cell fails by the local mismatch of its own six devices, so each margin is als
      - Write k, lower bound
      - Worst
    * - trimmed (every code that the rings' phase and 3 sigma of their mismatch give)
-     - 5.19
+     - 5.16
      - 5.24
-     - read at ff, 125 C (k 5.67), write at tt, -40 C (k 5.73)
+     - read at fs, 125 C (k 5.64), write at tt, -40 C (k 5.73)
    * - best fixed code 13
      - 4.63
      - 5.01
      - read at fs, 125 C (k 5.06)
-   * - typical code 12
-     - 4.76
-     - 4.41
-     - write at sf, -40 C (k 4.82)
+   * - typical code 11
+     - 4.89
+     - 3.81
+     - write at sf, -40 C (k 4.18)
 
-The calibration searches the map for the largest worst k over the codes that a part of each corner can be fused at, so the trimmed part keeps a lower bound above 5 where the best fixed code and the code of typical silicon fall below it. The curves give the worst k of every code at each corner, from the calibration's grid of word-line levels (``make calibrate``, doc/sigma_table.txt, extracted driver levels, schematic cell, 200 draws a level), with those codes marked. The stretch figure of 6 is missed at ff and tt, because the driver's range leaves no code that serves both the cold write and the hot read there. The negative bit-line write assist is the way to it.
+The calibration searches the map for the largest worst k over the codes that a part of each corner can be fused at, so the trimmed part keeps a lower bound above 5 where the best fixed code and the code of typical silicon fall below it. The curves give the worst k of every code at each corner, from the calibration's grid of word-line levels (``make calibrate``, doc/sigma_table.txt, extracted driver levels and rings, schematic cell, 200 draws a level), with those codes marked. The stretch figure of 6 is missed at fs and tt, because the driver's range leaves no code that serves both the cold write and the hot read there. The negative bit-line write assist is the way to it.
 
 .. image:: sigma_curves.png
 
@@ -347,7 +347,7 @@ Model
 
 model/inuwel.va gives the word-line level as a function of code, VDD and VSM, and each ring's count over the gate as a function of nMOS and pMOS strength, temperature and VDD. Compile it with ``make model`` and load build/model/inuwel.osdi into ngspice. Its level parameters are fitted to the driver at two codes at each corner, and its ring coefficients over the five corners, three temperatures and three supplies (doc/ring_fit_record.txt). Use ``make ring-fit`` to fit them again after a change to the rings.
 
-The table gives the fitted parameters and the model's worst level error over the 16 codes at each corner's own temperature and supplies, and each ring's count from the transistors and from the model (model testbench, CI run, extracted driver, schematic rings). vt0 and gamma move the curve in nearly the same way, so only their pair is meaningful.
+The table gives the fitted parameters and the model's worst level error over the 16 codes at each corner's own temperature and supplies, and each ring's count from the transistors and from the model (model testbench, CI run, extracted driver and sensor). vt0 and gamma move the curve in nearly the same way, so only their pair is meaningful.
 
 .. list-table::
    :header-rows: 1
@@ -364,40 +364,40 @@ The table gives the fitted parameters and the model's worst level error over the
      - 0.050
      - 78.1
      - 0.02 mV
-     - 53.4 / 52.9
-     - 44.7 / 45.1
+     - 50.1 / 49.7
+     - 34.2 / 34.5
    * - ss
      - 419.9 mV
      - 0.130
      - 91.0
      - 0.02 mV
-     - 30.0 / 30.3
-     - 25.6 / 25.6
+     - 27.6 / 27.8
+     - 19.2 / 19.1
    * - ff
      - 315.6 mV
      - -0.006
      - 95.5
      - 0.01 mV
-     - 76.5 / 77.0
-     - 68.8 / 68.7
+     - 73.3 / 73.7
+     - 53.7 / 53.5
    * - sf
      - 343.9 mV
      - 0.024
      - 80.8
      - 0.02 mV
-     - 50.0 / 49.5
-     - 48.9 / 49.3
+     - 47.3 / 46.9
+     - 37.4 / 37.7
    * - fs
      - 382.2 mV
      - 0.076
      - 76.2
-     - 0.01 mV
-     - 56.0 / 55.6
-     - 40.6 / 41.1
+     - 0.02 mV
+     - 52.4 / 52.1
+     - 31.2 / 31.6
 
 ``make model-curves`` fits the model at each corner and at -40, 25 and 125 C with nominal supplies and runs it over VDD 0.95 to 1.05 V and VSM 1.14 to 1.26 V (doc/model_curves_record.txt). The span follows the rail gap, from 90 mV at VDD 1.05 V and VSM 1.14 V to 310 mV at VDD 0.95 V and VSM 1.26 V. The steps scale with it, from 5.6 mV at the narrowest gap to 26.9 mV at the widest (ss, -40 C), so the 20 mV step of the specification, which is stated at nominal supplies, is exceeded at the widest gap. The model's fit left at most 0.025 mV at the two fit codes.
 
-``make calibration-check`` maps the model's counts over a grid of nMOS and pMOS strength from -1.2 to 1.2 in steps of 0.1, at -40, 25 and 125 C, through ``inuwel::fuse_code`` (doc/calibration_check.txt). No part inside the five corners is refused at any of the three temperatures. At 25 C, 81 of the 625 grid points can be fused a code more than one away from the code of their nearest counts when each ring reads one count off, because one count of ro_n moves the code by 0.735 and one of ro_p by 0.598. The margin rows judge every code that the rings' phase and 3 sigma of their own mismatch give at the five corners.
+``make calibration-check`` maps the model's counts over a grid of nMOS and pMOS strength from -1.2 to 1.2 in steps of 0.1, at -40, 25 and 125 C, through ``inuwel::fuse_code`` (doc/calibration_check.txt). No part inside the five corners is refused at any of the three temperatures. At 25 C, 114 of the 625 grid points can be fused a code more than one away from the code of their nearest counts when each ring reads one count off, because one count of either ring moves the code by 0.668 (the drawn rings' map). The margin rows judge every code that the rings' phase and 3 sigma of their own mismatch give at the five corners.
 
 Layout
 ------

@@ -223,7 +223,7 @@ Findings
    * - D1
      - The drawn inuwel_ro_p runs at 76% of its schematic frequency (266.9 against 349.3 MHz at tt), because 2 fF of wire on each node and 9.5 fF on the closing node weigh about as much as the light gates it drives, so its count falls from 44.7 to 34.2 and its spread from ss to ff from 29.7 to 24.0 counts.
      - medium
-     - None in this drawing: the calibration, the ring fit and the flow's ring clocks were redone on the drawn rings, which is what the trim rests on. The cost is a heavier weight of a p count in the map (@D1WEIGHTS@) and the codes that the phase reaches (@D1CODES@). A drawing with a shorter closing wire, or stronger p-ring stages sized for the wire, is the next step.
+     - None in this drawing: the calibration, the ring fit and the flow's ring clocks were redone on the drawn rings, which is what the trim rests on. The cost is a heavier weight of a p count in the map (the calibrated map now gives both rings 0.668 code a count, against 0.735 for ro_n and 0.598 for ro_p on the schematic rings) and the codes that the phase reaches (by phase 2, 2, 3, 1 and 2 from tt to fs, against 3, 2, 2, 1 and 2; by phase and mismatch 4, 3, 4, 2 and 4, against 3, 4, 4, 1 and 3). The calibration's worst k fell from 5.67 to 5.64, and the rows held in the CI run. A drawing with a shorter closing wire, or stronger p-ring stages sized for the wire, is the next step.
      - signoff/inuwel_sensor.toml (sensor_ring_frequency), doc/calibration_record.txt, doc/notes/sensor.rst
    * - D2
      - The drawn inuwel_ro_n's selectivity falls from 2.31 to 2.03, against the row at 2, because the wire slows the rising edges that its pMOS pull-ups drive.

@@ -158,10 +158,12 @@ proc inuwel::count_sigma {process} {
     return $sigmas
 }
 
-# Both rings' counts in the gate under the kit's mismatch sections, one draw a seed, at the test conditions.
+# Both rings' counts in the gate under the kit's mismatch sections, one draw a seed, at the test conditions, each
+# draw ending at stop_ns.
 # Returns a dict with the lists count_n and count_p, one count a draw.
-proc inuwel::ring_mismatch {name draws {first 1}} {
+proc inuwel::ring_mismatch {name draws {first 1} {stop_ns 32}} {
     variable stdcells
+    number $stop_ns "the draws' end"
     foreach value [list $draws $first] {
         if {![string is integer -strict $value] || $value < 1} {
             error "'$value' is not a whole number of draws or a seed"
@@ -202,9 +204,10 @@ while seed < [expr {$first + $draws}]
   * to 20 ps. On the extracted sensor at tt these read four draws'
   * periods 0.1 to 0.3% longer than 10 ps steps did, with each draw's departure from the first within 2 ps of
   * theirs, in 86% of the time. The second period after the enable is within 0.05% of the fourth.
-  * The run ends at 32 ns, after the p ring's third rising edge at ss, which came after 26 ns on the extracted sensor.
+  * The run ends at stop_ns, which must leave the p ring its third rising edge: on the extracted sensor that came
+  * at 23.1 ns at tt and after 26 ns at ss.
   stop when time > 5n
-  tran 20p 32n
+  tran 20p ${stop_ns}n
   set nostepsizelimit
   delete all
   stop when time > 14.8n

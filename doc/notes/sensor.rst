@@ -117,6 +117,20 @@ Selectivity on the drawn rings (``signoff sim`` of the selectivity testbench at 
 
 Counts in the calibration bench at 25 C and 1.0 V, extracted (schematic in brackets): tt 50.15 and 34.16 (53.40 and 44.65), ss 36.42 and 23.97 (39.45 and 31.83), ff 66.23 and 47.99 (69.17 and 61.50), sf 47.31 and 37.38 (50.05 and 48.88), fs 52.45 and 31.19 (56.02 and 40.58). The spread from ss to ff is 29.8 counts for inuwel_ro_n, as before, but 24.0 for inuwel_ro_p against 29.7, so a count of inuwel_ro_p weighs more in the map.
 
+The drawn rings' own mismatch in ``make calibrate`` (100 draws a corner, seeds 1 to 100, extracted sensor), with the code sigma through the map that this calibration searched (-0.668 and 0.668 code a count):
+
+====== ============= ========================= ============= ========================= ==========
+Corner n count mean  n sigma (upper bound)     p count mean  p sigma (upper bound)     code sigma
+====== ============= ========================= ============= ========================= ==========
+tt     50.06         0.385 (0.436)             34.22         0.259 (0.293)             0.351
+ss     36.40         0.305 (0.346)             24.04         0.179 (0.203)             0.268
+ff     66.08         0.501 (0.568)             47.88         0.345 (0.392)             0.461
+sf     47.18         0.408 (0.463)             37.35         0.294 (0.333)             0.381
+fs     52.25         0.368 (0.417)             31.17         0.244 (0.276)             0.334
+====== ============= ========================= ============= ========================= ==========
+
+As a fraction of the count the sigmas are about what the schematic gave (0.77% against 0.71% for ro_n and 0.76% against 0.70% for ro_p at tt), although Magic makes every finger an instance with its own width and length offset. The map's search on the drawn rings gave a worst k of 5.64 over the five corners, against 5.67 on the schematic rings (doc/calibration_record.txt).
+
 Measurement changes for the drawn rings
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 

@@ -25,7 +25,7 @@ INUWEL is a word-line underdrive controller for the SRAM of an automotive microc
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this repository (commit 559fec7) with an empty HOME, which took 24.6 minutes on 8 cores, that is `signoff run signoff/inuwel.toml` and `signoff run signoff/inuwel_driver.toml`, over the five corners of the locked limits (tt, ss at 0.95 V and -40 C, ff at 1.05 V and -40 C, sf and fs) and each row's own temperatures and supplies. The driver and its level shifters are drawn (layout/inuwel_driver.py), and every row that uses the driver simulates its extracted layout (Magic, capacitance only). The sensor, the bit cells, the precharge, the write driver and the array stay schematics with estimated wire loads, so signoff's status for the rows of signoff/inuwel.toml reads "on the schematic" even where the driver in them is extracted. The View column says which. The rows on `signoff/pending` are the two missed stretch rows and the missed code sigma under the rings' own mismatch. The supply current counts the driver's VSM current and its return into VDD each by magnitude.
+Every figure below comes from one run of `.ci/run` on a clean clone of this repository (commit @COMMIT@) with an empty HOME, which took @CIMIN@ minutes on 8 cores: `signoff run` of signoff/inuwel.toml, signoff/inuwel_driver.toml and signoff/inuwel_sensor.toml, over the five corners of the locked limits (tt, ss at 0.95 V and -40 C, ff at 1.05 V and -40 C, sf and fs) and each row's own temperatures and supplies. The driver with its level shifters and the process sensor with both rings are drawn (layout/inuwel_driver.py, layout/inuwel_sensor.py), and every row that uses either simulates its extracted layout (Magic, capacitance only). The bit cells, the precharge, the write driver and the array stay schematics with estimated wire loads, as do the wires between the blocks, so signoff's status for the rows of signoff/inuwel.toml reads "on the schematic" even where the driver and the sensor in them are extracted. The View column says which. The rows on `signoff/pending` are the two missed stretch rows and the missed code sigma under the rings' own mismatch. The supply current counts the driver's VSM current and its return into VDD each by magnitude.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
@@ -34,76 +34,77 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this repo
 | largest step | at most 20 mV | 15.4 mV | tt | extracted driver |
 | smallest step (monotonic) | at least 0.1 mV | 11.7 mV | tt | extracted driver |
 | current from VSM into VDD, worst code | at most 150 uA | 86.3 uA | ff, -40 C, VDD 0.95 V | extracted driver |
-| read static noise margin, trimmed code, VSM 1.14 V | at least 120 mV | 196.8 mV | ff, 125 C | extracted driver, schematic cells |
-| write trip, trimmed code, VSM 1.14 V | at least 150 mV | 259.4 mV | ff, -40 C | extracted driver, schematic cells |
-| read SNM in sigma of the cell's mismatch, trimmed code, lower 95% bound of k (own row) | at least 5 | 5.19 (k 5.67) | ff, 125 C | extracted driver levels, schematic cell, 200 draws |
-| write trip in sigma, trimmed code, lower 95% bound of k (own row) | at least 5 | 5.24 (k 5.73) | tt, -40 C | extracted driver levels, schematic cell, 200 draws |
-| the same two figures held at 6 (own stretch rows) | at least 6 | missed, 5.19 and 5.24 | ff, 125 C and tt, -40 C | as above |
-| fuse-code sigma under the rings' own mismatch, both count sigmas at their upper 95% bound (own row) | at most 0.33 | missed, 0.446 | tt, 25 draws | schematic rings |
-| ring selectivity, own move over the other type's move (own row) | at least 2 | 2.31 (ro_n; ro_p 3.66) | tt | schematic rings |
-| sensor, counter and driver current | at most 500 uA | 316.8 uA (rings 111.5, counter 115.8, driver 89.5) | tt | extracted driver, schematic rings, counter as kit cells |
-| whole circuit, errors (measure, trim, write and read) | 0 | 0 at every corner | tt, ss, ff, sf, fs | extracted driver, schematic rest, counter RTL |
-| ring start-up after osc_en | at most 10 ns | 8.8 ns | ss | schematic |
+| read static noise margin, trimmed code, VSM 1.14 V | at least 120 mV | 195.8 mV | fs, 125 C | extracted driver and sensor, schematic cells |
+| write trip, trimmed code, VSM 1.14 V | at least 150 mV | 259.4 mV | ff, -40 C | extracted driver and sensor, schematic cells |
+| read SNM in sigma of the cell's mismatch, trimmed code, lower 95% bound of k (own row) | at least 5 | 5.16 (k 5.64) | fs, 125 C | extracted driver levels and sensor, schematic cell, 200 draws |
+| write trip in sigma, trimmed code, lower 95% bound of k (own row) | at least 5 | 5.24 (k 5.73) | tt, -40 C | extracted driver levels and sensor, schematic cell, 200 draws |
+| the same two figures held at 6 (own stretch rows) | at least 6 | missed, 5.16 and 5.24 | fs, 125 C and tt, -40 C | as above |
+| sensor, counter and driver current | at most 500 uA | 305.8 uA (rings 109.5, counter 106.8, driver 89.5) | tt | extracted driver and sensor, counter as kit cells |
+| whole circuit, errors (wake from power-down, measure, trim, write and read) | 0 | 0 at every corner | tt, ss, ff, sf, fs | extracted driver and sensor, schematic rest, counter RTL |
+| ring start-up after osc_en | at most 10 ns | 9.24 ns | ss | extracted sensor |
 | model against transistors, word-line level, every code | at most 5 mV | 0.02 mV | tt | model, extracted driver |
-| model's ring counts against the rings (own row) | at most 3% | 1.16% | fs | model, schematic rings |
+| model's ring counts against the rings (own row) | at most 3% | 1.24% | fs | model, extracted sensor |
 | counter logic testbench, failures | 0 | 0 (45 ring corners from the model) | | RTL, model |
 | counter reset test, unknown outputs | 0 | 0 | | RTL |
 | counter flow, routing violations | 0 | 0 | slow and fast Liberty | routed counter |
-| counter flow, setup slack with 5% derate | at least 0 ns | 0.38 ns | slow and fast Liberty | routed counter |
+| counter flow, setup slack with 5% derate | at least 0 ns | 0.41 ns | slow and fast Liberty | routed counter |
 | counter flow, hold slack with 5% derate | at least 0 ns | 0.12 ns | slow and fast Liberty | routed counter |
 | word line with sel low through power-up (own row) | at most 100 mV | 87.6 mV | sf, 125 C | extracted driver |
-| word line's dip below ground at select (own row) | at most 300 mV | 140.7 mV | fs | extracted driver |
-| sensor current in power-down (own row) | at most 300 nA | 153.6 nA | ff, 125 C | schematic sensor |
-| peak sensor current at wake (own row) | at most 2000 uA | 40.4 uA | ff, -40 C | schematic sensor |
-| switched rail within 1% after the header turns on (own row) | at most 10 ns | 7.2 ns | ss | schematic sensor |
-| pd falling to done of the first measurement (own row) | at most 260 ns | 255.6 ns | tt | schematic sensor, counter RTL |
-| power-down and wake, errors (own row) | 0 | 0 | tt, ss, ff | schematic sensor, counter RTL |
+| word line's dip below ground at select (own row) | at most 300 mV | 139.7 mV | fs | extracted driver |
+| sensor current in power-down (own row) | at most 300 nA | @LEAK@ | ff, 125 C | extracted sensor |
+| peak sensor current at wake (own row) | at most 2000 uA | 50.1 uA | ff, -40 C | extracted sensor |
+| switched rail within 1% after the header turns on (own row) | at most 10 ns | @RAIL@ | ss | extracted sensor |
+| pd falling to done of the first measurement (own row, whole-circuit run) | at most 260 ns | 255.6 ns | tt | extracted sensor, counter RTL |
+| power-down and wake, errors (own row) | 0 | 0 | tt, ss, ff | extracted sensor, counter RTL |
 | level sigma under mismatch, code 8 (stretch) | at most 3 mV | 0.22 mV | tt, 30 samples | extracted driver |
 | span of the drawn driver alone (own row, signoff/inuwel_driver.toml) | at least 150 mV | 200.0 mV | tt | extracted driver |
-| DRC (kit deck), LVS (Magic and netgen) of the drawn driver | 0 errors, match | 0, match (111 devices) | | layout |
-| LU.b and wide-metal spacing, own check (`make rules`) | 0 violations | 0 (farthest N+ 15.0 um from a tie) | | layout |
+| lower ring frequency of the drawn sensor as a fraction of the schematic's (own row, signoff/inuwel_sensor.toml) | at least 0.7 | 0.764 (ro_p 266.9 MHz against 349.3; ro_n 0.936) | tt | extracted sensor |
+| fuse-code sigma under the rings' own mismatch, both count sigmas at their upper 95% bound (own row, signoff/inuwel_sensor.toml) | at most 0.33 | missed, @RCS@ | tt, 25 draws | extracted sensor |
+| ring selectivity, own move over the other type's move (own row, signoff/inuwel_sensor.toml) | at least 2 | 2.03 (ro_n; ro_p 3.23) | tt | extracted sensor |
+| DRC (kit deck), LVS (Magic and netgen) of the drawn driver and sensor | 0 errors, match | 0, match (111 and 452 devices) | | layout |
+| LU.b and wide-metal spacing, own check (`make rules`) | 0 violations | 0 (farthest N+ 15.0 um from a tie in the driver, 5.2 um in the sensor) | | layout |
 
-signoff/inuwel_driver.toml ended in SIGNOFF PASS, and signoff/inuwel.toml in SIGNOFF OPEN, with every failure on signoff/pending (the missed code sigma under the rings' mismatch). The two stretch rows of k at 6 are missed at ff and tt, where the driver's range leaves no code that serves both the cold write and the hot read, and they stand on `signoff/pending` as 'tool:' rows, because signoff fails a plain pending row under a stretch row. The negative bit-line write assist is the way to 6. The ring start-up row grew from 3.3 ns to 7.8 ns when the rings moved behind the power-down header, and to 8.8 ns with the rings resized for matching. The startup testbench raises osc_en 1 ns after VDD, while the header's weak gate buffer is still turning the switched rail on. A hand run of the same deck at ss with osc_en 30 ns after VDD, when the rail stood at 0.95 V, gave 3.4 ns, which is the case in operation, because the counter raises osc_en only after the wake wait. The testbench was left as it is.
+@VERDICTS@ The two stretch rows of k at 6 are missed at fs and tt, where the driver's range leaves no code that serves both the cold write and the hot read, and they stand on `signoff/pending` as 'tool:' rows, because signoff fails a plain pending row under a stretch row. The negative bit-line write assist is the way to 6. The ring start-up row grew from 3.3 ns to 7.8 ns when the rings moved behind the power-down header, to 8.8 ns with the rings resized for matching, and to 9.24 ns with the drawn sensor, whose wiring slows the rings. The startup testbench raises osc_en 1 ns after VDD, while the header's weak gate buffer is still turning the switched rail on. A hand run of the same deck at ss with osc_en 30 ns after VDD on the schematic sensor, when the rail stood at 0.95 V, gave 3.4 ns, which is the case in operation, because the counter raises osc_en only after the wake wait. The testbench was left as it is.
 
-The read SNM is Seevinck's square with the bit lines held by the precharge devices, not clamped at VSMA, which reads 2 to 4 mV higher (doc/notes/memory.rst). The margin rows judge every code that a part of the corner can be fused at, with the rings' phase and their own mismatch counted (see Trim), at VDD 0.95 V and 1.05 V. The code sigma under the rings' mismatch is 0.30 to 0.45 over the corners in `make calibrate` (0.60 to 0.81 before the rings were resized), so the row at 0.33 stays open (doc/notes/sensor.rst). The longest single run was the power testbench's, at 573 s, and every run stayed under its 15-minute limit (run times in doc/design_review.rst). The planted faults are caught in the same run: a VDD twin unit sourced from VSM in schematic and layout alike fails level_monotonic, the fuse pins of legs 1 and 2 swapped at their level shifters fail level_step, a count cleared on the first enabled ring edge fails logic_bench, and a unit drain left off wl in the layout fails LVS. Each block's shortest testbench was also run once at the crossings of the ranges (ss cold at low supply, ff hot at low supply, and the widest and narrowest rail gap at sf and fs, both temperatures), outside CI, and every row held there except the span and step rows, which are stated at nominal supplies only (doc/crossings.rst).
+The drawn sensor is slower than its schematic: ro_n by 6% and ro_p by 24% at tt, from the wire on each ring node (doc/notes/sensor.rst, review finding D1 in doc/design_review.rst). The calibration, the model's ring fit and the counter's ring clock constraints were all redone on the drawn rings. The read SNM is Seevinck's square with the bit lines held by the precharge devices, not clamped at VSMA, which reads 2 to 4 mV higher (doc/notes/memory.rst). The margin rows judge every code that a part of the corner can be fused at, with the rings' phase and their own mismatch counted (see Trim), at VDD 0.95 V and 1.05 V. The code sigma under the rings' mismatch is 0.27 to 0.46 over the corners in `make calibrate` on the drawn rings (0.30 to 0.45 on the schematic rings, 0.60 to 0.81 before the rings were resized), so the row at 0.33 stays open (doc/notes/sensor.rst). @RUNTIMES@ The planted faults are caught in the same run: a VDD twin unit sourced from VSM in schematic and layout alike fails level_monotonic, the fuse pins of legs 1 and 2 swapped at their level shifters fail level_step, a count cleared on the first enabled ring edge fails logic_bench, a unit drain left off wl in the driver's layout fails LVS, and a ring stage whose gates are cut off the stage before in the sensor's layout fails LVS. Each block's shortest testbench was also run once at the crossings of the ranges (ss cold at low supply, ff hot at low supply, and the widest and narrowest rail gap at sf and fs, both temperatures), outside CI, before the sensor was drawn, and every row held there except the span and step rows, which are stated at nominal supplies only (doc/crossings.rst).
 
 ## Trim
 
-At test the rings are counted at 25 C, VDD 1.0 V and VSM 1.2 V, and `inuwel::fuse_code` maps the two counts to the fuse code. A cell fails by the mismatch of its own six devices, so the map is chosen for the largest worst margin in sigma of that mismatch (k, below). A part's code can differ from its corner's code for two reasons: either ring can read one count off with its phase at the gate, and the part carries one sensor, whose own local mismatch moves every cell of the part by the same code error. `make calibrate` therefore draws both rings 100 times at every corner under the kit's mismatch models, takes each count sigma at the upper 95% bound of its estimate, and judges each corner by the codes between the 0.135% and 99.865% points of a fixed-seed Monte Carlo of both counts (normal count errors at the bound sigmas and a uniform phase). It searches the map's three coefficients directly for the largest worst k of those codes over the five corners (record in doc/calibration_record.txt, the table of k over every code in doc/sigma_table.txt, extracted driver levels, schematic cell and rings). The margins testbench judges the same codes, so every k below is what a part at 3 sigma of its sensor gets. The target level of a corner is the 25 C, nominal-supply level of the code at its exact counts.
+At test the rings are counted at 25 C, VDD 1.0 V and VSM 1.2 V, and `inuwel::fuse_code` maps the two counts to the fuse code. A cell fails by the mismatch of its own six devices, so the map is chosen for the largest worst margin in sigma of that mismatch (k, below). A part's code can differ from its corner's code for two reasons: either ring can read one count off with its phase at the gate, and the part carries one sensor, whose own local mismatch moves every cell of the part by the same code error. `make calibrate` therefore draws both rings of the extracted sensor 100 times at every corner under the kit's mismatch models, takes each count sigma at the upper 95% bound of its estimate, and judges each corner by the codes between the 0.135% and 99.865% points of a fixed-seed Monte Carlo of both counts (normal count errors at the bound sigmas and a uniform phase). It searches the map's three coefficients directly for the largest worst k of those codes over the five corners (record in doc/calibration_record.txt, the table of k over every code in doc/sigma_table.txt, extracted driver levels and rings, schematic cell). The margins testbench judges the same codes, so every k below is what a part at 3 sigma of its sensor gets. The target level of a corner is the 25 C, nominal-supply level of the code at its exact counts.
 
 | Corner | n and p count (exact) | Codes by phase | Codes by phase and mismatch | Shifted counts and fused code | Level error before trim | Level error after trim, worst code |
 |---|---|---|---|---|---|---|
-| tt | 53.40 and 44.65 | 10 11 12 | 10 11 12 | 53, 44, code 11 | 12.3 mV | -12.5 mV |
-| ss | 39.45 and 31.83 | 13 14 | 12 13 14 15 | 40, 32, code 13 | -23.7 mV | -23.7 mV |
-| ff | 69.17 and 61.50 | 9 10 | 8 9 10 11 | 69, 61, code 9 | 25.0 mV | -25.8 mV |
-| sf | 50.05 and 48.88 | 15 | 15 | 50, 49, code 15 | -36.0 mV | 0 mV |
-| fs | 56.02 and 40.58 | 6 7 | 6 7 8 | 56, 40, code 6 | 63.5 mV | -13.5 mV |
+| tt | 50.15 and 34.16 | 11 12 | 10 11 12 13 | 50, 34, code 11 | 0.0 mV | 24.4 mV |
+| ss | 36.42 and 23.97 | 13 14 | 13 14 15 | 37, 24, code 13 | -35.9 mV | -11.8 mV |
+| ff | 66.23 and 47.99 | 8 9 10 | 8 9 10 11 | 66, 48, code 10 | 12.6 mV | -25.8 mV |
+| sf | 47.31 and 37.38 | 15 | 14 15 | 47, 37, code 15 | -48.3 mV | -11.8 mV |
+| fs | 52.45 and 31.19 | 7 8 | 6 7 8 9 | 53, 31, code 7 | 38.1 mV | -26.6 mV |
 
-The exact counts, the code sets and the levels come from `make calibrate` (calibration bench, schematic rings, extracted driver; 100 draws of the rings a corner, count sigmas in doc/calibration_record.txt), and the shifted counts and fused codes from the system testbench in the CI run. "Before trim" is the level at the code that typical silicon takes (12), and "after trim" the level of the worst code that the part's sensor can give, both against the corner's target (margins testbench, CI run). The trim is chosen for k, not for the level, so the level can sit a code or two from the target.
+The exact counts, the code sets and the levels come from `make calibrate` (calibration bench, extracted rings and driver; 100 draws of the rings a corner, count sigmas in doc/calibration_record.txt), and the shifted counts and fused codes from the system testbench in the CI run. "Before trim" is the level at the code that typical silicon takes (11), and "after trim" the level of the worst code that the part's sensor can give, both against the corner's target (margins testbench, CI run). The trim is chosen for k, not for the level, so the level can sit a code or two from the target.
 
-k is (mean - limit) / sigma of a margin under the kit's mismatch models, from 200 fixed-seed draws of the cell's devices at a word-line level. The read SNM adds the tails of both lobes and the write trip those of both sides, and k assumes normal lobes. The rows hold the lower 95% bound of k, k less 1.645 standard errors. The table gives the lower bounds of read and write k, worst over -40 and 125 C and VDD 0.95 and 1.05 V at VSM 1.14 V, from the margins testbench in the CI run (extracted driver levels, schematic cell, 200 draws), which draws each set of codes at its point of lowest nominal read SNM and of lowest nominal write trip (doc/notes/memory.rst). "Trimmed" takes every code that a part of the corner can be fused at, with the rings' phase and 3 sigma of their own mismatch counted, "fixed" is the best single code for every corner (13), and "typical" is the code of typical silicon (12).
+k is (mean - limit) / sigma of a margin under the kit's mismatch models, from 200 fixed-seed draws of the cell's devices at a word-line level. The read SNM adds the tails of both lobes and the write trip those of both sides, and k assumes normal lobes. The rows hold the lower 95% bound of k, k less 1.645 standard errors. The table gives the lower bounds of read and write k, worst over -40 and 125 C and VDD 0.95 and 1.05 V at VSM 1.14 V, from the margins testbench in the CI run (extracted driver levels, schematic cell, 200 draws), which draws each set of codes at its point of lowest nominal read SNM and of lowest nominal write trip (doc/notes/memory.rst). "Trimmed" takes every code that a part of the corner can be fused at, with the rings' phase and 3 sigma of their own mismatch counted, "fixed" is the best single code for every corner (13), and "typical" is the code of typical silicon (11).
 
-| Corner | Trimmed, read and write | Fixed code 13 | Typical code 12 |
+| Corner | Trimmed, read and write | Fixed code 13 | Typical code 11 |
 |---|---|---|---|
-| tt | 6.42 and 5.24 | 6.29 and 6.94 | 6.42 and 6.38 |
-| ss | 7.39 and 5.90 | 7.67 and 6.46 | 7.81 and 5.90 |
-| ff | 5.19 and 5.31 | 4.91 and 8.28 | 5.05 and 7.70 |
-| sf | 7.68 and 6.13 | 7.97 and 5.01 | 8.11 and 4.41 |
-| fs | 5.29 and 5.46 | 4.63 and 9.55 | 4.76 and 9.00 |
-| worst | 5.19 (k 5.67) | 4.63 (k 5.06) | 4.41 (k 4.82) |
+| tt | 6.29 and 5.24 | 6.29 and 6.94 | 6.56 and 5.82 |
+| ss | 7.39 and 6.46 | 7.67 and 6.46 | 7.95 and 5.34 |
+| ff | 5.19 and 5.31 | 4.91 and 8.28 | 5.19 and 7.11 |
+| sf | 7.68 and 5.57 | 7.97 and 5.01 | 8.26 and 3.81 |
+| fs | 5.16 and 5.46 | 4.63 and 9.55 | 4.89 and 8.46 |
+| worst | 5.16 (k 5.64) | 4.63 (k 5.06) | 3.81 (k 4.18) |
 
-With the rings' mismatch counted, the trim keeps a worst k of 5.67 (calibration grid, make calibrate). The earlier map, judged at the same 3-sigma part of the first rings, fell to about 5.1 (review finding C1, arithmetic on the earlier table of k). A hand run of the map search on that table with the first rings' count sigmas gave 5.49, so the resized rings add about 0.2.
+With the rings' mismatch counted, the trim keeps a worst k of 5.64 on the drawn rings (calibration grid, make calibrate), against 5.67 on the schematic rings. The earlier map, judged at the same 3-sigma part of the first rings, fell to about 5.1 (review finding C1, arithmetic on the earlier table of k).
 
 The trim also pays in millivolts. This table gives the lower of the two nominal margins over their limits (read SNM less 120 mV, write trip less 150 mV), worst over the same conditions, from the margins testbench in the CI run (extracted driver, schematic cells).
 
-| Corner | Trimmed | Fixed code 13 | Typical code 12 |
+| Corner | Trimmed | Fixed code 13 | Typical code 11 |
 |---|---|---|---|
-| tt | 95.1 mV | 93.1 mV | 95.1 mV |
-| ss | 109.4 mV | 113.4 mV | 115.5 mV |
-| ff | 76.8 mV | 72.9 mV | 74.8 mV |
-| sf | 113.9 mV | 109.8 mV | 94.6 mV |
-| fs | 77.8 mV | 68.2 mV | 70.1 mV |
-| worst | 76.8 mV | 68.2 mV | 70.1 mV |
+| tt | 93.1 mV | 93.1 mV | 97.1 mV |
+| ss | 109.4 mV | 113.4 mV | 113.9 mV |
+| ff | 76.8 mV | 72.9 mV | 76.8 mV |
+| sf | 113.9 mV | 109.8 mV | 83.2 mV |
+| fs | 75.8 mV | 68.2 mV | 72.0 mV |
+| worst | 75.8 mV | 68.2 mV | 72.0 mV |
 
 The model's own records, `make model-curves` and `make calibration-check`, are described in doc/datasheet.rst with their results.
 
@@ -111,9 +112,11 @@ The model's own records, `make model-curves` and `make calibration-check`, are d
 
 You need the tools of the IHP SG13G2 open PDK flow on the machine (ngspice 45, OpenVAF, Yosys with read_slang, Icarus Verilog, KLayout, the OpenROAD flow scripts under `$FLOW_HOME`, and Magic and netgen for signoff's extraction) with the PDK under `$PDK_ROOT`, gnuplot for the datasheet curves, and `signoff`, the sign-off command that judges the project. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-Run the main job at the typical corner (measure both rings, shift the counts out, trim, drive the word line, then write and read the monitor row):
+Run the main job at the typical corner (wake the sensor from power-down, measure both rings, shift the counts out, trim, drive the word line, then write and read the monitor row):
 
     make run
+
+It builds what it needs and runs the system testbench at tt on one core, with the drawn driver and sensor extracted, which took @MAKERUN@ in the CI run. It prints the run's figures and its rows (errors, shifted counts, fused code, word-line level and settling, read signal) at the end.
 
 Run the tests (the Tcl unit tests, the counter's RTL testbench, the own rule check on the drawn driver and sensor, then `signoff run` on every configuration in `signoff/`, the drawn blocks' beside the whole design's):
 
