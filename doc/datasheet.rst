@@ -235,7 +235,7 @@ Minimum and maximum are over the five corners of the specification (tt, ss at -4
    * - Sensor current in power-down
      -
      -
-     - 153.6 nA
+     - 153.5 nA
      - ff, 125 C, VDD 1.05 V, after 1.5 us in power-down
      - leakage, CI run, extracted sensor
    * - Peak sensor current at wake
@@ -245,9 +245,9 @@ Minimum and maximum are over the five corners of the specification (tt, ss at -4
      - ff, -40 C, VDD 1.05 V, switched rail discharged
      - powerdown, CI run, extracted sensor
    * - Switched rail within 1% of VDD after ro_off falls
-     - 1.62 ns
-     - 2.27 ns
-     - 7.19 ns
+     - 0.87 ns
+     - 0.87 ns
+     - 7.97 ns
      - tt, ss and ff, rail discharged (worst ss)
      - powerdown, CI run, extracted sensor
    * - pd falling to done of the first measurement

@@ -231,7 +231,7 @@ Findings
      - None: the row holds. Stronger pull-ups would raise it at the cost of the node load of the stage before.
      - ring_selectivity (CI run)
    * - D3
-     - Magic gives each finger of the sensor a device of its own (452 against 143), so every ring run costs 2.7 times more, and the CI run would have gone about 8 minutes past its 25-minute budget. The own rows' runs start after every run of the locked rows (signoff merges the specification's rows first, whatever the order of the includes), so the 25 ring mismatch draws (about 650 s) would have closed the run alone.
+     - Magic gives each finger of the sensor a device of its own (452 against 143), so every ring run costs 2.7 times more (194 s against 72 s for the old ring deck at tt), and an estimate from hand runs at tt put the CI run several minutes past its 25-minute budget. The own rows' runs start after every run of the locked rows (signoff merges the specification's rows first, whatever the order of the includes), so the 25 ring mismatch draws (about 650 s) would have closed the run alone.
      - high
      - Ring frequencies from two periods after an enable on a settled rail at 10 ps steps (0.02% from a 2.5 ps reference, a quarter of the time); ring draws, run A's count and the old powerdown count at 20 ps steps, as they compare counts with their own waveforms or take a spread; the powerdown testbench ends after the wake, and run A of the system testbench wakes the sensor from power-down at every corner and takes the measurement after it; the ring mismatch and selectivity rows, which are about the rings alone, move to signoff/inuwel_sensor.toml, and the drawn blocks' configurations run beside the whole circuit's, so those runs start at once and no longer close the run.
      - run times below, CI run
@@ -419,3 +419,50 @@ The table gives the wall times of the single-threaded runs inside ``signoff run 
      - 39 s
 
 The ``.ci/run`` of 559fec7 (package install, build, layout, tests, the own rule check, ``signoff run`` on both configurations with all four planted faults, and ``make plots``) took 1476 s of wall time on 8 cores, 24 s inside the 25-minute budget, and its longest run was the power run at 573 s. Two earlier runs of the same work were over the budget or wrong. 48fec90 took 1345 s, but its powerdown runs used trtol 7 through the wake and read the switched rail at ss 1.3 ns early. 2fb42ff kept trtol 1 through the whole powerdown run and took 1626 s, with a 630 s powerdown run at ff. The runs of the own rows' benches start after every run of the locked rows, about 15 minutes into the spec group, so the ring selectivity, ring mismatch and powerdown runs (440, 414 and 468 s) close it. A change that grows any of them by half a minute takes CI past its budget again. The extracted rings of a drawn sensor will do so, because Magic gives every finger a device of its own (452 devices against the schematic's 143 in a first drawing).
+
+Run times with the drawn sensor (D3)
+------------------------------------
+
+The table gives the wall times of the single-threaded runs inside the ``signoff run`` of every configuration in two ``.ci/run`` on clean clones, from the run folders' file times: 559fec7 with the schematic sensor, and 8cafdbb with the sensor extracted in every ring run. In 8cafdbb the ring mismatch and selectivity runs belong to signoff/inuwel_sensor.toml, which ``make test`` runs beside signoff/inuwel.toml, so for their first 10 minutes ten or eleven runs shared the 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - 559fec7
+     - 8cafdbb
+   * - system, slowest corner
+     - 418 s (ff)
+     - 616 s (ff: 465 s wake and measurement, 149 s write and read)
+   * - system, all 5 runs
+     - 2038 s
+     - 2766 s
+   * - power, tt
+     - 573 s
+     - 585 s
+   * - margins, all 10 runs
+     - 2640 s
+     - 2389 s
+   * - powerdown, all 3 runs
+     - 1321 s
+     - 324 s (ends after the wake)
+   * - model, all 5 runs
+     - 724 s
+     - 377 s
+   * - startup, all 5 runs
+     - 254 s
+     - 359 s
+   * - ring_mismatch, tt, 25 draws
+     - 414 s
+     - 618 s
+   * - selectivity, tt
+     - 440 s
+     - 307 s
+   * - every run of the spec groups
+     - 9794 s
+     - 9331 s
+   * - spec group of signoff/inuwel.toml, wall
+     - 1365 s
+     - 1065 s
+
+The ``.ci/run`` of 8cafdbb (package install, build, layout, tests, the own rule check on both drawn blocks, ``signoff run`` on the three configurations with all five planted faults, and ``make plots``) took 1177 s of wall time on 8 cores, 5.4 minutes inside the 25-minute budget. Its longest run was the system run at ff (616 s). Two earlier runs of this work did not pass: e73fd79 took 1422 s, but its ring rows named cells without a layout in the sensor's configuration and its 25 ring draws ran into the 15-minute limit at 901 s, and the run of 23eafea was stopped part-way, because its ring rows started after every run of the locked rows and would have closed it late (doc/notes/sensor.rst, "Runs on the drawn sensor").

@@ -1,7 +1,7 @@
 Sensor and counter notes
 ========================
 
-Every figure in these notes comes from a run of the named testbench (``signoff sim`` or a hand run of the same deck) made while the block was designed, on the schematic unless the entry names the extracted driver.
+Every figure in these notes comes from a run of the named testbench (``signoff sim`` or a hand run of the same deck) made while the block was designed, on the schematic unless the entry names the extracted driver or sensor.
 
 The rings alternate slow and fast inverting stages behind an enable NAND. In
 inuwel_ro_n every stage pulls down through a 1 um nMOS switch into a limiter,
@@ -139,7 +139,8 @@ Each change below was checked in hand runs of the extracted sensor at tt before 
 - ``inuwel::ring_frequencies`` enables the rings at 15 ns, once the header's weak gate buffer has charged the switched rail, takes long steps until then and steps of up to 10 ps after, and measures the second and third periods after the enable. It read 391.89 and 266.93 MHz, against 391.81 and 266.88 MHz from six periods after an enable at 1.5 ns at 2.5 ps steps, in 58 s for a 40 ns run against 194 s for six periods at 5 ps steps. Two periods after an enable at 5 ns, before the rail had settled, read 0.7% and 0.4% low. Steps of up to 20 ps in the old window read 0.3% and 0.14% low, and the trapezoidal rule at 20 ps read within 0.09% but lost its step in two of four ring mismatch draws, so the gear rule stays.
 - The ring mismatch draws take steps of up to 20 ps after the enable, in place of 10 ps. Four draws read each period 0.1 to 0.3% longer, with each draw's departure from the first within 2 ps of the 10 ps figure, in 86% of the time.
 - The system testbench's run A and the count of the powerdown testbench's old run take steps of up to 20 ps while the rings run, because both compare the shifted counts with the ring edges of their own waveform. Steps of 30 and 40 ps took longer than 20 ps in the ring deck, from rejected steps.
-- The startup testbench takes steps of up to 10 ps, a five-hundredth of the start-up time that its row holds.
+- The startup testbench takes steps of up to 10 ps, a thousandth of the start-up time that its row holds, and runs to 32 ns, past the extracted p ring's fourth rising edge at ss.
+- The ring draws take steps of up to 20 ps for the first 5 ns, while the header turns on, then long steps until the enable, and hold every node to ground through 1 TOhm. Each draw ends soon after the p ring's third rising edge: at 24 ns at tt, 26 ns at ff and sf and 32 ns at ss and fs. ``make calibrate`` ran every corner's draws to 32 ns, before the ends were set by corner; a draw that ends later takes longer steps before the enable, and the periods of the same seed agreed to six digits.
 
 Failures met
 ------------
@@ -259,3 +260,31 @@ Power run lost its step at 41 ns with the extracted sensor
    steps of up to 1 ns passed the same point. Every node is now held to
    ground through 1 TOhm (rshunt), which passed and moves the supply
    current by at most a few nA.
+
+Ring draws lost their step before the enable
+   The long steps before the enable stopped with "timestep too small" at
+   the enable buffer's inner node between 3 and 4 ns, and the draw wrote no
+   periods: seeds 21, 78 and 89 of 100 at ss and four of 25 at sf with the
+   draws ending at 26 ns, and seeds 78, 81 and 93 at ss with the end at
+   32 ns and 1 TOhm from every node to ground, which had saved seed 21.
+   Steps of up to 20 ps for the first 5 ns passed seeds 21, 78, 81, 89 and
+   93 at ss, and a draw that had passed read the same periods.
+
+Ring rows judged without a layout in the sensor's configuration
+   The first CI run with the ring mismatch and selectivity rows in
+   signoff/inuwel_sensor.toml failed both, because their benches named
+   inuwel_ro_n and inuwel_ro_p, which have no layout of their own, and a
+   configuration of kind analog judges a row only on drawn cells. The
+   benches now name the sensor alone, whose extracted netlist holds both
+   rings. In the same run the 25 ring draws at tt ran into signoff's
+   15-minute limit (901 s beside eight other runs), so each draw now ends
+   at 24 ns at tt.
+
+Ring rows did not start first
+   Listing an own file of the ring rows before the locked limits in
+   signoff/inuwel.toml's include did not start their runs first: signoff
+   merges the specification's files first, whatever the order of the
+   includes, and the ring mismatch run again started after every run of the
+   locked rows. The rows moved to signoff/inuwel_sensor.toml, which runs
+   beside it.
+

@@ -25,7 +25,7 @@ INUWEL is a word-line underdrive controller for the SRAM of an automotive microc
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this repository (commit @COMMIT@) with an empty HOME, which took @CIMIN@ minutes on 8 cores: `signoff run` of signoff/inuwel.toml, signoff/inuwel_driver.toml and signoff/inuwel_sensor.toml, over the five corners of the locked limits (tt, ss at 0.95 V and -40 C, ff at 1.05 V and -40 C, sf and fs) and each row's own temperatures and supplies. The driver with its level shifters and the process sensor with both rings are drawn (layout/inuwel_driver.py, layout/inuwel_sensor.py), and every row that uses either simulates its extracted layout (Magic, capacitance only). The bit cells, the precharge, the write driver and the array stay schematics with estimated wire loads, as do the wires between the blocks, so signoff's status for the rows of signoff/inuwel.toml reads "on the schematic" even where the driver and the sensor in them are extracted. The View column says which. The rows on `signoff/pending` are the two missed stretch rows and the missed code sigma under the rings' own mismatch. The supply current counts the driver's VSM current and its return into VDD each by magnitude.
+Every figure below comes from one run of `.ci/run` on a clean clone of this repository (commit 8cafdbb) with an empty HOME, which took 19.6 minutes on 8 cores: `signoff run` of signoff/inuwel.toml, signoff/inuwel_driver.toml and signoff/inuwel_sensor.toml, over the five corners of the locked limits (tt, ss at 0.95 V and -40 C, ff at 1.05 V and -40 C, sf and fs) and each row's own temperatures and supplies. The driver with its level shifters and the process sensor with both rings are drawn (layout/inuwel_driver.py, layout/inuwel_sensor.py), and every row that uses either simulates its extracted layout (Magic, capacitance only). The bit cells, the precharge, the write driver and the array stay schematics with estimated wire loads, as do the wires between the blocks, so signoff's status for the rows of signoff/inuwel.toml reads "on the schematic" even where the driver and the sensor in them are extracted. The View column says which. The rows on `signoff/pending` are the two missed stretch rows and the missed code sigma under the rings' own mismatch. The supply current counts the driver's VSM current and its return into VDD each by magnitude.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
@@ -51,22 +51,22 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this repo
 | counter flow, hold slack with 5% derate | at least 0 ns | 0.12 ns | slow and fast Liberty | routed counter |
 | word line with sel low through power-up (own row) | at most 100 mV | 87.6 mV | sf, 125 C | extracted driver |
 | word line's dip below ground at select (own row) | at most 300 mV | 139.7 mV | fs | extracted driver |
-| sensor current in power-down (own row) | at most 300 nA | @LEAK@ | ff, 125 C | extracted sensor |
+| sensor current in power-down (own row) | at most 300 nA | 153.5 nA | ff, 125 C | extracted sensor |
 | peak sensor current at wake (own row) | at most 2000 uA | 50.1 uA | ff, -40 C | extracted sensor |
-| switched rail within 1% after the header turns on (own row) | at most 10 ns | @RAIL@ | ss | extracted sensor |
+| switched rail within 1% after the header turns on (own row) | at most 10 ns | 7.97 ns | ss | extracted sensor |
 | pd falling to done of the first measurement (own row, whole-circuit run) | at most 260 ns | 255.6 ns | tt | extracted sensor, counter RTL |
 | power-down and wake, errors (own row) | 0 | 0 | tt, ss, ff | extracted sensor, counter RTL |
 | level sigma under mismatch, code 8 (stretch) | at most 3 mV | 0.22 mV | tt, 30 samples | extracted driver |
 | span of the drawn driver alone (own row, signoff/inuwel_driver.toml) | at least 150 mV | 200.0 mV | tt | extracted driver |
 | lower ring frequency of the drawn sensor as a fraction of the schematic's (own row, signoff/inuwel_sensor.toml) | at least 0.7 | 0.764 (ro_p 266.9 MHz against 349.3; ro_n 0.936) | tt | extracted sensor |
-| fuse-code sigma under the rings' own mismatch, both count sigmas at their upper 95% bound (own row, signoff/inuwel_sensor.toml) | at most 0.33 | missed, @RCS@ | tt, 25 draws | extracted sensor |
+| fuse-code sigma under the rings' own mismatch, both count sigmas at their upper 95% bound (own row, signoff/inuwel_sensor.toml) | at most 0.33 | missed, 0.428 | tt, 25 draws | extracted sensor |
 | ring selectivity, own move over the other type's move (own row, signoff/inuwel_sensor.toml) | at least 2 | 2.03 (ro_n; ro_p 3.23) | tt | extracted sensor |
 | DRC (kit deck), LVS (Magic and netgen) of the drawn driver and sensor | 0 errors, match | 0, match (111 and 452 devices) | | layout |
 | LU.b and wide-metal spacing, own check (`make rules`) | 0 violations | 0 (farthest N+ 15.0 um from a tie in the driver, 5.2 um in the sensor) | | layout |
 
-@VERDICTS@ The two stretch rows of k at 6 are missed at fs and tt, where the driver's range leaves no code that serves both the cold write and the hot read, and they stand on `signoff/pending` as 'tool:' rows, because signoff fails a plain pending row under a stretch row. The negative bit-line write assist is the way to 6. The ring start-up row grew from 3.3 ns to 7.8 ns when the rings moved behind the power-down header, to 8.8 ns with the rings resized for matching, and to 9.24 ns with the drawn sensor, whose wiring slows the rings. The startup testbench raises osc_en 1 ns after VDD, while the header's weak gate buffer is still turning the switched rail on. A hand run of the same deck at ss with osc_en 30 ns after VDD on the schematic sensor, when the rail stood at 0.95 V, gave 3.4 ns, which is the case in operation, because the counter raises osc_en only after the wake wait. The testbench was left as it is.
+signoff/inuwel.toml and signoff/inuwel_driver.toml ended in SIGNOFF PASS, and signoff/inuwel_sensor.toml in SIGNOFF OPEN, with its one failure on signoff/pending (the missed code sigma under the rings' mismatch, 0.428 at tt from 25 draws of the extracted sensor). The two stretch rows of k at 6 are missed at fs and tt, where the driver's range leaves no code that serves both the cold write and the hot read, and they stand on `signoff/pending` as 'tool:' rows, because signoff fails a plain pending row under a stretch row. The negative bit-line write assist is the way to 6. The ring start-up row grew from 3.3 ns to 7.8 ns when the rings moved behind the power-down header, to 8.8 ns with the rings resized for matching, and to 9.24 ns with the drawn sensor, whose wiring slows the rings. The startup testbench raises osc_en 1 ns after VDD, while the header's weak gate buffer is still turning the switched rail on. A hand run of the same deck at ss with osc_en 30 ns after VDD on the schematic sensor, when the rail stood at 0.95 V, gave 3.4 ns, which is the case in operation, because the counter raises osc_en only after the wake wait. The testbench was left as it is.
 
-The drawn sensor is slower than its schematic: ro_n by 6% and ro_p by 24% at tt, from the wire on each ring node (doc/notes/sensor.rst, review finding D1 in doc/design_review.rst). The calibration, the model's ring fit and the counter's ring clock constraints were all redone on the drawn rings. The read SNM is Seevinck's square with the bit lines held by the precharge devices, not clamped at VSMA, which reads 2 to 4 mV higher (doc/notes/memory.rst). The margin rows judge every code that a part of the corner can be fused at, with the rings' phase and their own mismatch counted (see Trim), at VDD 0.95 V and 1.05 V. The code sigma under the rings' mismatch is 0.27 to 0.46 over the corners in `make calibrate` on the drawn rings (0.30 to 0.45 on the schematic rings, 0.60 to 0.81 before the rings were resized), so the row at 0.33 stays open (doc/notes/sensor.rst). @RUNTIMES@ The planted faults are caught in the same run: a VDD twin unit sourced from VSM in schematic and layout alike fails level_monotonic, the fuse pins of legs 1 and 2 swapped at their level shifters fail level_step, a count cleared on the first enabled ring edge fails logic_bench, a unit drain left off wl in the driver's layout fails LVS, and a ring stage whose gates are cut off the stage before in the sensor's layout fails LVS. Each block's shortest testbench was also run once at the crossings of the ranges (ss cold at low supply, ff hot at low supply, and the widest and narrowest rail gap at sf and fs, both temperatures), outside CI, before the sensor was drawn, and every row held there except the span and step rows, which are stated at nominal supplies only (doc/crossings.rst).
+The drawn sensor is slower than its schematic: ro_n by 6% and ro_p by 24% at tt, from the wire on each ring node (doc/notes/sensor.rst, review finding D1 in doc/design_review.rst). The calibration, the model's ring fit and the counter's ring clock constraints were all redone on the drawn rings. The read SNM is Seevinck's square with the bit lines held by the precharge devices, not clamped at VSMA, which reads 2 to 4 mV higher (doc/notes/memory.rst). The margin rows judge every code that a part of the corner can be fused at, with the rings' phase and their own mismatch counted (see Trim), at VDD 0.95 V and 1.05 V. The code sigma under the rings' mismatch is 0.27 to 0.46 over the corners in `make calibrate` on the drawn rings (0.30 to 0.45 on the schematic rings, 0.60 to 0.81 before the rings were resized), so the row at 0.33 stays open (doc/notes/sensor.rst). The longest single run was the system testbench's at ff, at 616 s, and every run stayed under its 15-minute limit; the 25 ring draws took 618 s beside the whole circuit's runs (run times in doc/design_review.rst). The planted faults are caught in the same run: a VDD twin unit sourced from VSM in schematic and layout alike fails level_monotonic, the fuse pins of legs 1 and 2 swapped at their level shifters fail level_step, a count cleared on the first enabled ring edge fails logic_bench, a unit drain left off wl in the driver's layout fails LVS, and a ring stage whose gates are cut off the stage before in the sensor's layout fails LVS. Each block's shortest testbench was also run once at the crossings of the ranges (ss cold at low supply, ff hot at low supply, and the widest and narrowest rail gap at sf and fs, both temperatures), outside CI, before the sensor was drawn, and every row held there except the span and step rows, which are stated at nominal supplies only (doc/crossings.rst).
 
 ## Trim
 
@@ -116,7 +116,7 @@ Run the main job at the typical corner (wake the sensor from power-down, measure
 
     make run
 
-It builds what it needs and runs the system testbench at tt on one core, with the drawn driver and sensor extracted, which took @MAKERUN@ in the CI run. It prints the run's figures and its rows (errors, shifted counts, fused code, word-line level and settling, read signal) at the end.
+It builds what it needs and runs the system testbench at tt on one core, with the drawn driver and sensor extracted, which took 556 s (about 9 minutes, 410 s for the wake and the measurement and 146 s for the write and read) in the CI run. It prints the run's figures and its rows (errors, shifted counts, fused code, word-line level and settling, read signal) at the end.
 
 Run the tests (the Tcl unit tests, the counter's RTL testbench, the own rule check on the drawn driver and sensor, then `signoff run` on every configuration in `signoff/`, the drawn blocks' beside the whole design's):
 
