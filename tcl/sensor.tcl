@@ -14,9 +14,10 @@ proc inuwel::test_header {} {
 # conditions unless a header is given. The header's weak gate turns it on over about 10 ns, so the rings are enabled
 # at 15 ns, once the switched rail has settled, and the run takes long steps until then. The run ends at stop_ns,
 # which must leave both rings their fourth rising edge after the enable: the p ring of the extracted sensor makes it
-# at 26.8 ns at tt and the test conditions, and at 30.4 ns with the slow pMOS section of the selectivity run. Two periods from the settled rail at 10 ps steps read both frequencies
-# within 0.02% of six periods from an enable at 1.5 ns at 2.5 ps steps, in a fifth of the time of those at 5 ps
-# (hand runs on the extracted sensor at tt, doc/notes/sensor.rst).
+# at 26.8 ns at tt and the test conditions, and at 30.4 ns with the slow pMOS section of the selectivity run.
+# Two periods from the settled rail at 10 ps steps read both frequencies within 0.02% of six periods from an enable
+# at 1.5 ns at 2.5 ps steps, in about a quarter of the time of six periods at 5 ps steps (hand runs on the extracted
+# sensor at tt, doc/notes/sensor.rst).
 proc inuwel::ring_frequencies {name {header ""} {stop_ns 34}} {
     variable stdcells
     number $stop_ns "the run's end"
@@ -77,7 +78,7 @@ xcwire_ro_off ro_off 0 cparasitic c=3f
 xcwire_ro_hold ro_hold 0 cparasitic c=3f"
 }
 
-# Rings whose outputs rose above a tenth of VDD between a time and the clamps' release, each named with its peak
+# Rings whose outputs rose above a tenth of VDD between a time and the clamps' release; each one's peak is printed
 proc inuwel::clamped_rings {waves vdd from release} {
     set high {}
     foreach ring {n p} {
@@ -200,10 +201,10 @@ while seed < [expr {$first + $draws}]
   reset
 
   * Take steps of up to 20 ps while the header turns on, because long steps there lost their step at the enable
-  * buffer between 3 and 4 ns in 3 to 4 of 100 draws at ss and sf, then long steps until osc_en, then steps of up
-  * to 20 ps. On the extracted sensor at tt these read four draws'
-  * periods 0.1 to 0.3% longer than 10 ps steps did, with each draw's departure from the first within 2 ps of
-  * theirs, in 86% of the time. The second period after the enable is within 0.05% of the fourth.
+  * buffer between 3 and 4 ns in 3 of 100 draws at ss and 4 of 25 at sf, then long steps until osc_en, then steps
+  * of up to 20 ps. On the extracted sensor at tt these read four draws' periods 0.1 to 0.3% longer than 10 ps
+  * steps did, with each draw's departure from the first within 2 ps of theirs, in 86% of the time. The second
+  * period after the enable is within 0.05% of the fourth.
   * The run ends at stop_ns, which must leave the p ring its third rising edge: on the extracted sensor that came
   * at 23.1 ns at tt and after 26 ns at ss.
   stop when time > 5n
