@@ -91,8 +91,8 @@ run: all
 	signoff sim signoff/inuwel.toml system --corner tt
 
 # unit tests, then sign-off of every configuration
-# The drawn blocks' configurations are short, so they run beside the whole circuit's, whose last runs leave cores
-# idle, and their output follows its own. Any failure fails the target.
+# The drawn blocks' configurations run beside the whole circuit's, whose last runs leave cores idle, so that the
+# sensor's long ring runs do not follow it; their output follows its own. Any failure fails the target.
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 MAIN_CONFIG := signoff/inuwel.toml
 BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
