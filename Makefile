@@ -19,11 +19,11 @@ MODEL_OSDI := $(BUILD)/model/inuwel.osdi
 
 .PHONY: all counter counter-tb model layout rules screenshot run test calibrate crossings settling ring-fit calibration-check model-curves plots clean
 
-all: counter spice/inuwel_array.spice layout model
+all: counter spice/inuwel_array.spice spice/inuwel_column.spice layout model
 
-# regular netlist typed out by a script
-spice/inuwel_array.spice: scripts/array_netlist.tcl
-	tclsh $< $@
+# regular netlists typed out by a script
+spice/inuwel_array.spice spice/inuwel_column.spice &: scripts/array_netlist.tcl
+	tclsh $< spice/inuwel_array.spice spice/inuwel_column.spice
 
 counter: $(BUILD)/inuwel_counter.v $(BUILD)/inuwel_counter.spice $(BUILD)/inuwel_counter.vvp
 
