@@ -119,7 +119,7 @@ test: all
 calibrate: all
 	tclsh scripts/calibrate.tcl
 
-# each block's shortest testbench at the crossings of the ranges, rewrites doc/crossings.rst
+# each block's shortest testbench at the crossings of the ranges, rewrites every group's section of doc/crossings.rst
 crossings: all
 	tclsh scripts/crossings.tcl
 
