@@ -8,13 +8,17 @@ set reachable [inuwel::reachable_codes rings]
 set n_counts [dict get $reachable n_counts]
 set p_counts [dict get $reachable p_counts]
 set codes [dict get $reachable codes]
+set n_periods [dict get $reachable n_periods]
+set p_periods [dict get $reachable p_periods]
 
-# Judge each code at both ends of the logic supply, the trimmed codes and the untrimmed ones for comparison
+# Judge each code at both ends of the logic supply, the trimmed codes and the untrimmed ones for comparison.
+# Code 15 drives the word line from VSM alone, as a macro without underdrive does.
 set typical_code $inuwel::calibration::typical_code
 set fixed_code $inuwel::calibration::fixed_code
+set plain_code 15
 set judged [dict create]
 set points [dict create]
-foreach code [lsort -integer -unique [list {*}$codes $typical_code $fixed_code]] {
+foreach code [lsort -integer -unique [list {*}$codes $typical_code $fixed_code $plain_code]] {
     set lowest [dict create rsnm_mv Inf write_trip_mv Inf]
     foreach vdd {0.95 1.05} {
         set margins [inuwel::cell_margins margins_code${code}_vdd[string map {. p} $vdd] $code -vdd $vdd]
@@ -36,10 +40,13 @@ foreach code $codes {
     }
 }
 
-# State the level error against the corner's target, at the typical code and at the trimmed codes
+# State the level error against the corner's target, at the typical code, at the trimmed codes and at the code of
+# the rings' exact periods
 set target [dict get $inuwel::calibration::targets $::env(SIGNOFF_PROCESS)]
+set exact_code [inuwel::exact_code $n_periods $p_periods]
+puts [format "the map gives code %d at the exact periods, n %.3f and p %.3f" $exact_code $n_periods $p_periods]
 set errors [dict create]
-set nominal_codes [lsort -integer -unique [list $typical_code {*}$codes]]
+set nominal_codes [lsort -integer -unique [list $typical_code $exact_code {*}$codes]]
 inuwel::at_conditions nominal 25 1.0 1.2 {
     set nominal_levels [inuwel::code_levels nominal_levels $nominal_codes 1.0]
 }
@@ -56,27 +63,32 @@ foreach code $codes {
 }
 
 # Pick the points that set each k: the lowest nominal read SNM and write trip of each set of codes
-set sets [dict create trimmed $codes fixed [list $fixed_code] typical [list $typical_code]]
+set sets [dict create trimmed $codes fixed [list $fixed_code] typical [list $typical_code] plain [list $plain_code]]
 set chosen [dict create]
-set levels [dict create read {} write {}]
 dict for {name members} $sets {
     dict set chosen $name [inuwel::setting_points $points $members]
+}
+
+# Draw each word-line level once, because the draws see nothing of a point but its level
+set levels [dict create read {} write {}]
+set drawn [dict create]
+dict for {name choice} $chosen {
     foreach kind {read write} {
-        set point [dict get $chosen $name $kind]
-        if {$point ni [dict get $levels $kind]} {
-            dict lappend levels $kind $point
+        set level [expr {[dict get $points [dict get $choice $kind] level_mv] / 1000.0}]
+        dict set drawn $name $kind $level
+        if {$level ni [dict get $levels $kind]} {
+            dict lappend levels $kind $level
         }
     }
 }
 
-# Draw the cell's devices under the corner's mismatch sections at those points, one ngspice session a kind
+# Draw the cell's devices under the corner's mismatch sections at those levels, one ngspice session a kind
 set draws [dict create]
 foreach kind {read write} {
-    set kind_points [dict get $levels $kind]
-    set kind_levels [lmap point $kind_points {expr {[dict get $points $point level_mv] / 1000.0}}]
+    set kind_levels [dict get $levels $kind]
     set found [inuwel::mismatch_margins mismatch $kind_levels -kind $kind]
-    for {set index 0} {$index < [llength $kind_points]} {incr index} {
-        dict set draws $kind [lindex $kind_points $index] [dict get $found $index]
+    for {set index 0} {$index < [llength $kind_levels]} {incr index} {
+        dict set draws $kind [lindex $kind_levels $index] [dict get $found $index]
     }
 }
 puts "the cell's devices drawn $inuwel::draws times with the kit's mismatch sections in place of the corner's, seeds 1 to $inuwel::draws, in one ngspice session a kind; k assumes normal lobes"
@@ -89,7 +101,7 @@ dict for {name members} $sets {
     set suffix [expr {$name eq "trimmed" ? "" : "_$name"}]
     foreach kind {read write} limit [list $inuwel::read_limit_mv $inuwel::write_limit_mv] keys {{read_a read_b} {write_bl write_blb}} {
         set point [dict get $chosen $name $kind]
-        set found [dict get $draws $kind $point]
+        set found [dict get $draws $kind [dict get $drawn $name $kind]]
         set margin [inuwel::sigma_margin [dict get $found [lindex $keys 0]] [dict get $found [lindex $keys 1]] $limit]
         puts [format "%s %s k set by code %d at VDD %.2f V (level %.1f mV): %s mean %.1f mV sigma %.2f mV k %.2f, %s mean %.1f mV sigma %.2f mV k %.2f, k %.2f +- %.2f, lower bound %.2f" \
             $name $kind {*}$point [dict get $points $point level_mv] \
@@ -114,14 +126,18 @@ dict for {name members} $sets {
 inuwel::report [dict merge $figures [dict create \
     level_error_before_mv [dict get $errors $typical_code] \
     level_error_after_mv $after \
+    level_error_exact_mv [dict get $errors $exact_code] \
     rsnm_mv [dict get $worst rsnm_mv] \
     write_trip_mv [dict get $worst write_trip_mv] \
     rsnm_fixed_mv [dict get $judged $fixed_code rsnm_mv] \
     write_trip_fixed_mv [dict get $judged $fixed_code write_trip_mv] \
     rsnm_typical_mv [dict get $judged $typical_code rsnm_mv] \
     write_trip_typical_mv [dict get $judged $typical_code write_trip_mv] \
+    rsnm_plain_mv [dict get $judged $plain_code rsnm_mv] \
+    write_trip_plain_mv [dict get $judged $plain_code write_trip_mv] \
     fixed_code $fixed_code \
     typical_code $typical_code \
+    exact_code $exact_code \
     code [lindex $codes 0] \
     code_high [lindex $codes end] \
     count_n [lindex $n_counts 0] \

@@ -139,7 +139,7 @@ proc inuwel::reachable_codes {name} {
     set codes [window_codes [code_window [count_pairs $n_periods $p_periods $sigma_n $sigma_p] $inuwel::calibration::coefficients]]
     puts [format "counted at 25 C, VDD 1.0 V, VSM 1.2 V: n %.3f and p %.3f periods in the gate, counts n %s, p %s, giving codes %s by phase and %s by phase and mismatch (count sigmas %.3f and %.3f)" \
         $n_periods $p_periods $n_counts $p_counts $phase_codes $codes $sigma_n $sigma_p]
-    return [dict create n_counts $n_counts p_counts $p_counts phase_codes $phase_codes codes $codes]
+    return [dict create n_counts $n_counts p_counts $p_counts phase_codes $phase_codes codes $codes n_periods $n_periods p_periods $p_periods]
 }
 
 # Count sigmas of both rings under mismatch at a corner, from the calibration

@@ -35,6 +35,20 @@ proc inuwel::map_code {n p coefficients} {
     return [expr {max(0, min(15, int(round($offset + $n_weight * $n + $p_weight * $p))))}]
 }
 
+# Code of the calibrated map at the rings' exact periods in the gate, between the counts of either phase
+proc inuwel::exact_code {n_periods p_periods {coefficients ""}} {
+    if {$coefficients eq ""} {
+        set coefficients $inuwel::calibration::coefficients
+    }
+    foreach ring {n p} {
+        set periods [number [set ${ring}_periods] "the $ring ring's periods in the gate"]
+        if {$periods <= 0} {
+            error "the $ring ring gives $periods periods in the gate"
+        }
+    }
+    return [map_code $n_periods $p_periods $coefficients]
+}
+
 # Codes of every pair of the given n and p counts
 proc inuwel::count_codes {n_counts p_counts} {
     set codes {}

@@ -126,6 +126,30 @@ test worst-2 {lists of unequal length fail} -body {
     inuwel::worst_of {{5 9 30} {7 2}}
 } -returnCodes error -match glob -result {*differ in length*}
 
+test exact-1 {the map at the exact periods, where the counts of one phase give another code} -setup use_test_calibration -body {
+    list [inuwel::exact_code 40.9 38.4] [inuwel::fuse_code 40 38]
+} -result {5 6}
+
+test exact-2 {the swapped periods give another code} -setup use_test_calibration -body {
+    inuwel::exact_code 38.4 40.9
+} -result 7
+
+test exact-3 {coefficients given override the calibration's} -setup use_test_calibration -body {
+    inuwel::exact_code 40.9 38.4 {0.0 0.1 0.1}
+} -result 8
+
+test exact-4 {a garbled period count fails} -setup use_test_calibration -body {
+    inuwel::exact_code 40.9 3x.4
+} -returnCodes error -match glob -result {*p ring's periods*not a number*}
+
+test exact-5 {a stopped ring fails} -setup use_test_calibration -body {
+    inuwel::exact_code 0 38.4
+} -returnCodes error -match glob -result {*n ring gives 0 periods*}
+
+test exact-6 {a missing period count fails} -setup use_test_calibration -body {
+    inuwel::exact_code 40.9
+} -returnCodes error -match glob -result {wrong # args*}
+
 puts "count pairs under mismatch and phase"
 
 proc near {value expected tolerance} {

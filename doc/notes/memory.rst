@@ -74,8 +74,9 @@ k - 1.645 standard errors. k assumes normal lobes and trips.
 The margins testbench (``benches/margins.tcl``) takes the word-line level of
 every judged code from the driver (extracted) at the row's temperature, both
 VDD ends and VSM 1.14 V, with the nominal read SNM and write trip there. For
-each set of codes (the trimmed codes, the best fixed code and the typical
-code) it then draws the cell's devices 200 times with the kit's mismatch
+each set of codes (the trimmed codes, the best fixed code, the typical code
+and code 15, the plain word line at VSM that a macro without underdrive
+drives) it then draws the cell's devices 200 times with the kit's mismatch
 sections (``mos_<corner>_mismatch``) in place of the corner's sections of the
 header, at the two points that set k: the point of the set with the lowest
 nominal read SNM for the read k, and the one with the lowest nominal write
@@ -83,7 +84,8 @@ trip for the write k. The cell sees only the word-line level, and in the
 CI run on 400c7d3 at ff, -40 C (codes 8 to 13 at both VDD ends) a lobe's
 sigma moved by 0.03 mV and a write side's by 0.2 mV across the codes, against
 means that moved 4.5 mV (read) and 12.7 mV (write) a code, so the lowest mean
-sets the lowest k. The full table of k over every code and level is
+sets the lowest k. Because the draws see nothing of a point but its level,
+a level that two sets share is drawn once. The full table of k over every code and level is
 ``make calibrate``'s (doc/sigma_table.txt). The draws run in one ngspice
 session a kind (``setseed`` and ``reset`` draw every instance anew), seeds 1
 to 200, the same at every level, corner and temperature. signoff's own

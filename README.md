@@ -82,7 +82,7 @@ At test the rings are counted at 25 C, VDD 1.0 V and VSM 1.2 V, and `inuwel::fus
 
 The exact counts, the code sets and the levels come from `make calibrate` (calibration bench, extracted rings and driver; 100 draws of the rings a corner, count sigmas in doc/calibration_record.txt), and the shifted counts and fused codes from the system testbench in the CI run. "Before trim" is the level at the code that typical silicon takes (11), and "after trim" the level of the worst code that the part's sensor can give, both against the corner's target (margins testbench, CI run). The trim is chosen for k, not for the level, so the level can sit a code or two from the target.
 
-k is (mean - limit) / sigma of a margin under the kit's mismatch models, from 200 fixed-seed draws of the cell's devices at a word-line level. The read SNM adds the tails of both lobes and the write trip those of both sides, and k assumes normal lobes. The rows hold the lower 95% bound of k, k less 1.645 standard errors. The table gives the lower bounds of read and write k, worst over -40 and 125 C and VDD 0.95 and 1.05 V at VSM 1.14 V, from the margins testbench in the CI run (extracted driver levels, schematic cell, 200 draws), which draws each set of codes at its point of lowest nominal read SNM and of lowest nominal write trip (doc/notes/memory.rst). "Trimmed" takes every code that a part of the corner can be fused at, with the rings' phase and 3 sigma of their own mismatch counted, "fixed" is the best single code for every corner (13), and "typical" is the code of typical silicon (11).
+k is (mean - limit) / sigma of a margin under the kit's mismatch models, from 200 fixed-seed draws of the cell's devices at a word-line level. The read SNM adds the tails of both lobes and the write trip those of both sides, and k assumes normal lobes. The rows hold the lower 95% bound of k, k less 1.645 standard errors. The table gives the lower bounds of read and write k, worst over -40 and 125 C and VDD 0.95 and 1.05 V at VSM 1.14 V, from the margins testbench in the CI run (extracted driver levels, schematic cell, 200 draws), which draws each set of codes at its point of lowest nominal read SNM and of lowest nominal write trip (doc/notes/memory.rst). "Trimmed" takes every code that a part of the corner can be fused at, with the rings' phase and 3 sigma of their own mismatch counted, "fixed" is the best single code for every corner (13), and "typical" is the code of typical silicon (11). The testbench also judges code 15, the plain word line at VSM that a macro without underdrive drives, from the same runs, and prints its nominal margins and k with the suffix _plain.
 
 | Corner | Trimmed, read and write | Fixed code 13 | Typical code 11 |
 |---|---|---|---|
