@@ -72,6 +72,40 @@ Pins
      - 0 to VSM
      - word line
 
+The monitor (inuwel_array) has pins of its own. Its cells and precharge run from VSMA, which is kept apart from VSM so that the cells' read current is not counted in the controller's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VSMA
+     - supply
+     - VSM voltage
+     - cells, precharge, bit-line holds and the level shifters of the monitor
+   * - wl
+     - in
+     - 0 to VSM
+     - word line of the critical row, from the driver
+   * - pre_n
+     - in
+     - VDD
+     - precharge and equalise the critical column's bit lines, active low
+   * - we
+     - in
+     - VDD
+     - write enable of the critical column
+   * - din
+     - in
+     - VDD
+     - write data (din high writes a 1 into the shared cell: blb is pulled low and bl is held at VSMA)
+   * - bl, blb
+     - inout
+     - 0 to VSMA
+     - bit lines of the critical column, for observation
+
 Operation
 ---------
 
@@ -121,6 +155,29 @@ Sensor power-down
 Raise pd to power the rings down. The counter clamps both ring outputs low and, one clock later, turns off the header in the rings' supply. A measurement that runs is ended first in the order of a normal end, and its counts are dropped (done stays low). In power-down start is ignored, and shift still shifts the register.
 
 Lower pd to wake the rings. The header turns on, the counter waits 4 clocks for the switched rail and then releases the clamps. With pd changed just after a clk edge, the counter takes a start on the 8th rising clk edge after pd falls, and a start before that is ignored. Reset also leaves the sensor powered down, and its synchroniser adds 2 clocks, so after reset the first start is taken on the 10th rising clk edge after rst_n rises. The counts of a measurement started at once are valid.
+
+Monitor write and read
+----------------------
+
+With we high, the write driver pulls one bit line of the critical column to ground through a stacked pair of nMOS devices and holds the other at VSMA through a 4 um pMOS, whose gate is shifted to VSMA from the data and we. The held line keeps the written cell's zero side from reading it down, so a weak cell is written in the word line's pulse rather than left half-flipped. With we low both holds are off and the read path is the precharge and the cell alone.
+
+Drive the column in this order (the figures below were simulated with these times):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time
+   * - raise pre_n, and set din and we for a write
+     - at least 1 ns before sel rises
+   * - keep sel high in a write (the write time)
+     - at least 2 ns
+   * - lower we after sel falls
+     - 0.3 ns or more
+   * - lower pre_n after sel falls
+     - 0.5 ns or more, and we low for at least 1 ns before the next read's sel rises, because the hold's gate takes about 0.5 ns to return to VSMA
+
+A read is judged by the bit-line split 0.3 ns after the word line crosses half of its level, which a sense amplifier with an offset below 50 mV would read correctly at 100 mV.
 
 Electrical characteristics
 --------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who saw only the requirements and the plan. A second set of cases (S) came from a later reading of the plan and the specification, and a third (P) from a reading of the landed netlists, testbenches and waveforms. The sensor's power-down changed the architecture, so its plan (doc/notes/power_down.rst) was reviewed on its own before design by a reviewer who saw only the specification and that note (PD). That reviewer's hand runs used a ring of its own making, not the project's rings. The work beyond the specification was reviewed before design against a mismatch sweep of the cell (B), and the landed design was read again with a clean-clone CI run (Q). The sensor's matching was reviewed before design against draws of the first rings under the kit's mismatch models (C), and the limited rings that came of it were reviewed by a reviewer who saw only the specification and doc/notes/ring_matching.rst, with hand runs of its own in a folder of its own (M). The drawn sensor's findings (D) come from the runs that put it into signoff, read against the schematic's. Each finding below gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it.
+The plan was reviewed before any design work by reviewers who saw only the requirements and the plan. A second set of cases (S) came from a later reading of the plan and the specification, and a third (P) from a reading of the landed netlists, testbenches and waveforms. The sensor's power-down changed the architecture, so its plan (doc/notes/power_down.rst) was reviewed on its own before design by a reviewer who saw only the specification and that note (PD). That reviewer's hand runs used a ring of its own making, not the project's rings. The work beyond the specification was reviewed before design against a mismatch sweep of the cell (B), and the landed design was read again with a clean-clone CI run (Q). The sensor's matching was reviewed before design against draws of the first rings under the kit's mismatch models (C), and the limited rings that came of it were reviewed by a reviewer who saw only the specification and doc/notes/ring_matching.rst, with hand runs of its own in a folder of its own (M). The drawn sensor's findings (D) come from the runs that put it into signoff, read against the schematic's. A later reading of the landed design with a clean-clone CI run and short decks of its own found E1 to E5, the review of the write-assist plan found F3, and a reading of the landed netlists, testbenches and waveforms found G1 and G4. Each finding below gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it.
 
 Findings
 --------
@@ -245,6 +245,46 @@ Findings
      - medium
      - The draws end at 32 ns, and the calibration reran ss, sf and fs. A missing period already fails the reader of the period table.
      - make calibrate, tests/sensor.test (counts-5)
+   * - F3
+     - The write driver only pulls down, so the high bit line floats while the written cell's zero side reads it down. At tt, -40 C and wl 0.99 V a cell whose DC trip is 158 mV, which the 150 mV write row counts as written, stayed unwritten for 8 ns, and was written in 0.28 ns with the line held.
+     - medium
+     - The write driver holds the high line at VSMA through the write: a 4 um pMOS on each line, its gate shifted to VSMA by an inuwel_ls from a NAND of we and the data. The read path is unchanged, because both holds are off with we low.
+     - own rows column_high_line (high line within 50 mV of VSMA, word line at VSMA) and column_weakest_write (DC trip at the lowest word line that still writes within the 2 ns write time, at most 150 mV), at every corner, -40 and 125 C; system.write_high_drop_mv
+   * - G1
+     - The whole-circuit read check took bl - blb 50 ps before the word line fell, when the low line was at ground, so it read VSMA plus the floating line's coupling at every corner and passed a read whose split 0.3 ns after the word line's half point was 9.2 mV.
+     - medium
+     - Each read is judged by the split 0.3 ns after the word line crosses half of its level, at least 100 mV, and the time for the split to reach 50 mV is printed. The column testbench reads the shared cell the same way at the driver's lowest level (VDD, code 0). A planted fault, the bl hold's gate wired to its shifter's inverted output so that the hold fights every read of a zero, brings the column's split to 66 to 88 mV (tt, ss, ff, hand runs of the patched copy).
+     - own rows read_split (system, every corner) and column_read_split (every corner, -40 and 125 C); the planted fault tests/faults/bl_hold_on_in_read.patch, which fails column_read_split
+   * - G4
+     - Each row cell's bit lines carried only their precharge and 1 fF of wire, so they collapsed in about 60 ps and a half-selected cell saw about two thirds of a real column's stress.
+     - low
+     - Each row cell's bit lines carry the column's load: 5 fF of wire and the drains of 15 off access devices (one kit nMOS with m=15 a line).
+     - function_typical and function_corners (the system run's disturb check on every row cell)
+   * - E1
+     - ``make run`` ran the system testbench for nine minutes and printed nothing until its end.
+     - medium
+     - The system testbench prints a line as each phase starts and ends (wake, count, shift, trim, drive, write, read) with the simulated time reached, and ``make run`` follows the run's log as it is written.
+     - ``make run`` on a fresh clone (duration in the README)
+   * - E2
+     - The crossings of the ranges still held the first rings' runs after the sensor was resized and drawn.
+     - medium
+     - The crossings script reruns single groups and names each group's run. The startup testbench ran again on the extracted sensor, and the new column testbench ran at every crossing. Every row held (slowest start-up 9.24 ns at ss, -40 C, VDD 0.95 V).
+     - doc/crossings.rst (sensor and column sections)
+   * - E3
+     - The level error after trim read worse than before trim, because "after" took the worst code of a part at 3 sigma of its sensor and "before" one code at the exact counts.
+     - low
+     - The margins testbench prints the level error at the code of the corner's exact counts beside the worst code's, and judges the plain word line at VSM (code 15) beside the best fixed and the typical code. The README gives both.
+     - margins testbench (level_error_exact_mv and the _plain figures), README trim tables
+   * - E4
+     - The drawn inuwel_ro_p lost a quarter of its speed to wire.
+     - medium
+     - Deferred to the sensor's redraw, as recorded under D1.
+     - sensor_ring_frequency, ring_selectivity
+   * - E5
+     - No planted circuit fault moved a figure of the model once the swapped-leg fault was aimed at level_step.
+     - medium
+     - The swapped-leg fault is aimed at model_agreement again: at tt the model's fit at codes 5 and 10 misses the patched driver by 30.8 mV at code 3 (hand run of the patched copy).
+     - the fault entry of tests/faults/swapped_leg.patch (fails model_agreement)
 
 Run times (R1)
 --------------
