@@ -87,8 +87,17 @@ screenshot: $(DRIVER_GDS) $(SENSOR_GDS)
 	$(KLAYOUT) -r layout/screenshot.py -rd gds=$(SENSOR_GDS) -rd output=doc/inuwel_sensor_layout.png
 
 # main job at the typical corner
+# Follow the testbench's log, because signoff prints a command testbench's output only when it ends.
+# Remove the last run's log first, so that tail shows only this run's.
+RUN_LOG := $(BUILD)/signoff/inuwel.sim.system/spec/system/tt/command.log
+
 run: all
-	signoff sim signoff/inuwel.toml system --corner tt
+	@rm -f $(RUN_LOG)
+	@signoff sim signoff/inuwel.toml system --corner tt > $(BUILD)/run.log 2>&1 & pid=$$!; \
+	tail -n +1 -F --pid=$$pid $(RUN_LOG) 2> /dev/null; \
+	wait $$pid; status=$$?; \
+	cat $(BUILD)/run.log; \
+	exit $$status
 
 # unit tests, then sign-off of every configuration
 # The drawn blocks' configurations run beside the whole circuit's, whose last runs leave cores idle, so that the

@@ -52,11 +52,12 @@ dict set stored xrow0 0
 set run [inuwel::column_deck read $vdd $resistance $stored]
 inuwel::simulate read [dict get $run deck]
 set waves [inuwel::read_waves [file join $folder column.txt]]
-set read [inuwel::read_split [dict get $waves v(wl)] [dict get $waves v(blb)] [dict get $waves v(bl)] $vdd \
-    [expr {[dict get $run rise_s] - 0.1e-9}] [expr {$inuwel::sense_ns * 1e-9}] 0.05]
-set split [dict get $read split_v]
-puts [format "read of a zero at word line %.3f V: split %.1f mV at %.2f ns after half level, 50 mV after %s ns" \
-    $vdd [expr {1e3 * $split}] $inuwel::sense_ns [format %.3f [expr {1e9 * [dict get $read reach_s]}]]]
+set read [lindex [inuwel::read_splits $waves [list 0 [expr {[dict get $run rise_s] - 0.1e-9}] [dict get $run stop_s]] \
+    [expr {$inuwel::sense_ns * 1e-9}] 0.05] 0]
+set split [dict get $read split]
+set reach [dict get $read reach]
+puts [format "read of a zero at word line %.3f V: split %.1f mV at %.2f ns after half level, 50 mV after %s" \
+    $vdd [expr {1e3 * $split}] $inuwel::sense_ns [expr {$reach eq {} ? "never" : [format "%.3f ns" [expr {1e9 * $reach}]]}]]
 set lost [inuwel::lost_cells $waves $stored $half]
 if {[llength $lost]} {
     puts "read disturbed [join $lost {, }]"
@@ -66,8 +67,8 @@ if {[llength $lost]} {
 # Bisect for the lowest word-line level at which the write lands within the write time
 dict set stored xrow0 1
 set figures [dict create driver_ohm $resistance read_split_mv [expr {1e3 * $split}]]
-if {[dict get $read reach_s] < Inf} {
-    dict set figures read_split_time_ns [expr {1e9 * [dict get $read reach_s]}]
+if {$reach ne {}} {
+    dict set figures read_split_time_ns [expr {1e9 * $reach}]
 }
 set steps 8
 try {

@@ -66,6 +66,43 @@ xarray wl pre_n we din bl blb vsma logic 0 inuwel_array
     return $text
 }
 
+# Control commands that print each phase's start and end (name, start and end triples) with the time reached,
+# stopping at each boundary and ending the run at the last
+proc phase_control {phases} {
+    set boundaries {}
+    foreach {name start end} $phases {
+        lappend boundaries [inuwel::seconds $start] [inuwel::seconds $end]
+    }
+    set boundaries [lsort -real -unique $boundaries]
+    set text ""
+    set command run
+    foreach time $boundaries {
+        set now 0
+        if {$time > 0} {
+            if {$time < [lindex $boundaries end]} {
+                append text "stop when time > [format %g $time]\n"
+            }
+            append text "$command\nlet now = time\[length(time) - 1\] * 1e9\n"
+            set command resume
+            set now {$&now}
+        }
+        foreach {name start end} $phases {
+            if {[inuwel::seconds $end] == $time} {
+                append text "echo \"phase $name ends at $now ns\"\n"
+            }
+        }
+        foreach {name start end} $phases {
+            if {[inuwel::seconds $start] == $time} {
+                append text "echo \"phase $name starts at $now ns\"\n"
+            }
+        }
+        if {$time > 0 && $time < [lindex $boundaries end]} {
+            append text "delete all\n"
+        }
+    }
+    return $text
+}
+
 # Run A: wake the sensor from power-down and measure at the test conditions with the sensor and counter of the top
 # level, as the powerdown testbench wakes it, then shift the counts out.
 # Leave the driver and the monitor array to run B, because none of their nodes moves while the rings count
@@ -85,7 +122,8 @@ vshift shift_source 0 pwl(0 0 [format %.1fn [expr {$shift_from * 1e9}]] 0 [forma
 
 * Start the switched rail discharged, as after a long power-down.
 .ic v(xsensor.vring)=0
-
+"
+append deck {
 .tran 20p 491n
 .control
 set wr_singlescale
@@ -97,19 +135,28 @@ set xtrtol=7
 * Take steps of up to TSTEP while the rings run, whose edges the run compares with its own waveform, so 20 ps serve, from just before the clock edge at 164 ns that raises osc_en to the one at 356 ns that lowers it, and of up to TSTOP/50 outside.
 * ngspice reads nostepsizelimit again at each resume, and each stop is deleted first because its condition still holds.
 set nostepsizelimit
+echo "phase wake starts at 0 ns"
 stop when time > 162n
 run
+let now = time[length(time) - 1] * 1e9
+echo "phase wake ends at $&now ns"
+echo "phase count starts at $&now ns"
 unset nostepsizelimit
 delete all
 stop when time > 358n
 resume
+let now = time[length(time) - 1] * 1e9
+echo "phase count ends at $&now ns"
+echo "phase shift starts at $&now ns"
 set nostepsizelimit
 delete all
 resume
+let now = time[length(time) - 1] * 1e9
+echo "phase shift ends at $&now ns"
 wrdata measure.txt v(pd) v(ro_off) v(ro_hold) v(ro_n) v(ro_p) v(sync_n) v(sync_p) v(sdo) v(done)
 .endc
-"
-inuwel::simulate measure $deck
+}
+inuwel::simulate measure $deck -show {^phase }
 set waves [inuwel::read_waves [file join $folder measure.txt]]
 set vdd 1.0
 set half [expr {$vdd / 2}]
@@ -147,14 +194,20 @@ foreach ring {n p} count [list $n_count $p_count] {
 }
 
 # Trim from the shifted counts
+set reached [format %g [expr {1e9 * [lindex [dict get $waves v(sdo)] end 0]}]]
+puts "phase trim starts at $reached ns"
 set code [inuwel::fuse_code $n_count $p_count]
 puts "counts $n_count and $p_count give code $code"
+puts "phase trim ends at $reached ns"
 
 # Run B: write and read the shared cell at the corner's conditions
+# Time each write from we's rise to sel's fall and each read while sel is high
 set write_one {3n 9n}
 set read_one {15n 19n}
-set write_zero {25n 30n}
+set write_zero {24n 30n}
 set read_zero {36n 40n}
+set stop 43n
+set phases [list drive 0 3n {write 1} 3n 10n {read 1} 14n 20n {write 0} 24n 31n {read 0} 35n $stop]
 set deck [inuwel::header]
 append deck [circuit $code whole] "
 vclock clock_source 0 0
@@ -183,16 +236,15 @@ dict for {cell value} $stored {
 # rings' rail floats, and the operating point of the limited rings then fails at ss, -40 C.
 append deck "
 .option rshunt=1e10
-.tran 10p 43n
+.tran 10p $stop
 .control
 set wr_singlescale
 set wr_vecnames
 save v(bl) v(blb) v(wl) v(sel) [join $nodes]
-run
-wrdata pattern.txt v(bl) v(blb) v(wl) v(sel) [join $nodes]
+[phase_control $phases]wrdata pattern.txt v(bl) v(blb) v(wl) v(sel) [join $nodes]
 .endc
 "
-inuwel::simulate pattern $deck
+inuwel::simulate pattern $deck -show {^phase }
 set waves [inuwel::read_waves [file join $folder pattern.txt]]
 set vsm $::env(SIGNOFF_VSM)
 set half [expr {$vsm / 2}]
@@ -207,18 +259,35 @@ foreach {window value} [list $write_one 1 $write_zero 0] {
     }
 }
 
-# Check each read on the bit lines just before the word line falls
-set read_dv Inf
-foreach {window value} [list $read_one 1 $read_zero 0] {
-    set time [expr {[inuwel::seconds [lindex $window 1]] - 0.05e-9}]
-    set dv [expr {[inuwel::value_at [dict get $waves v(bl)] $time] - [inuwel::value_at [dict get $waves v(blb)] $time]}]
-    set dv [expr {$value ? $dv : -$dv}]
-    puts [format "read %d: bit lines %.1f mV apart in the stored direction" $value [expr {1e3 * $dv}]]
-    if {$dv < 0.05} {
+# Judge each read by its bit-line split 0.3 ns after the word line crosses half of its level
+set sense_delay 0.3e-9
+set split_min 0.05
+set reads [inuwel::read_splits $waves [list 1 {*}[lmap time $read_one {inuwel::seconds $time}] \
+    0 {*}[lmap time $read_zero {inuwel::seconds $time}]] $sense_delay $split_min]
+foreach read $reads {
+    set line [format "read %d: split %.1f mV in the stored direction at %.3f ns, %.1f ns after the word line's half level" \
+        [dict get $read value] [expr {1e3 * [dict get $read split]}] [expr {1e9 * ([dict get $read half] + $sense_delay)}] \
+        [expr {1e9 * $sense_delay}]]
+    if {[dict get $read reach] eq {}} {
+        append line [format ", and never %.0f mV before the word line falls" [expr {1e3 * $split_min}]]
+    } else {
+        append line [format ", %.0f mV after %.3f ns" [expr {1e3 * $split_min}] [expr {1e9 * [dict get $read reach]}]]
+    }
+    puts $line
+    if {[dict get $read split] < $split_min} {
         incr errors
     }
-    set read_dv [expr {min($read_dv, $dv)}]
 }
+set worst_read [inuwel::worst_read $reads]
+
+# Take the high bit line's lowest level in each write, until the word line falls
+set writes [inuwel::write_high_levels $waves [list 1 {*}[lmap time $write_one {inuwel::seconds $time}] \
+    0 {*}[lmap time $write_zero {inuwel::seconds $time}]]]
+foreach write $writes {
+    puts [format "write %d: high bit line %s lowest at %.1f mV before the word line falls at %.3f ns" \
+        [dict get $write value] [dict get $write line] [expr {1e3 * [dict get $write lowest]}] [expr {1e9 * [dict get $write fall]}]]
+}
+set write_high_min [inuwel::least $writes lowest]
 
 # Check that no other cell was disturbed
 dict for {cell value} $stored {
@@ -255,7 +324,16 @@ inuwel::report [dict create \
     count_p $p_count \
     code $code \
     wake_to_done_ns [expr {($done_high - $pd_low) * 1e9}] \
-    read_dv_mv [expr {1e3 * $read_dv}] \
+    read_split_mv [expr {1e3 * [dict get $worst_read split]}] \
+    write_high_min_mv [expr {1e3 * $write_high_min}] \
+    write_high_drop_mv [expr {1e3 * ($vsm - $write_high_min)}] \
     wl_level_mv [expr {1e3 * $level}] \
     wl_settle_ns [expr {1e9 * ($settled - $select_rise)}] \
     wl_undershoot_mv $undershoot]
+
+# Leave the time to 50 mV out when a read never got there, which the errors count already holds
+if {[dict get $worst_read reach] eq {}} {
+    puts "a read never reached 50 mV, so there is no figure read_split_time_ns"
+} else {
+    inuwel::report [dict create read_split_time_ns [expr {1e9 * [dict get $worst_read reach]}]]
+}

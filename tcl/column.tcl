@@ -40,43 +40,6 @@ proc inuwel::pass_of {answer} {
     return $answer
 }
 
-# Split of two bit lines in the stored direction at a sense time after the word line's rise through half its level,
-# and the time from that crossing until the split first reaches a threshold. low is the line that the read
-# discharges. Returns a dict of split_v, at (the sense time) and reach_s (Inf where the split never reaches it).
-proc inuwel::read_split {wl high low level from sense threshold} {
-    if {$level <= 0} {
-        error "the word-line level $level is not above zero"
-    }
-    set rises [crossings_from $wl [expr {$level / 2.0}] rise $from]
-    if {![llength $rises]} {
-        error "the word line never rises through half its level after $from s"
-    }
-    set half [lindex $rises 0]
-    set at [expr {$half + $sense}]
-    set split [expr {[value_at $high $at] - [value_at $low $at]}]
-
-    # Walk the split from the half-level crossing until it first reaches the threshold
-    set reach Inf
-    set previous {}
-    foreach sample $low {
-        lassign $sample time volts
-        if {$time < $half} {
-            continue
-        }
-        set difference [expr {[value_at $high $time] - $volts}]
-        if {$difference >= $threshold} {
-            set reach [expr {$time - $half}]
-            if {$previous ne {}} {
-                lassign $previous last_time last_difference
-                set reach [expr {$last_time - $half + ($threshold - $last_difference) * ($time - $last_time) / ($difference - $last_difference)}]
-            }
-            break
-        }
-        set previous [list $time $difference]
-    }
-    return [dict create split_v $split at $at reach_s $reach]
-}
-
 # Deck of the column: one write of a zero into the shared cell, or one read of its stored zero, with the word
 # line from a source through the driver's output resistance. The cells of the column start in a pattern.
 proc inuwel::column_deck {kind level resistance stored} {

@@ -75,8 +75,24 @@ proc inuwel::run_folder {name} {
     return [file join [pwd] build work $name]
 }
 
-# Run one deck in the run folder and return its log
-proc inuwel::simulate {name text} {
+# Run one deck in the run folder and return its log. With -show PATTERN, the log's lines that match the
+# pattern are also printed as ngspice writes them.
+proc inuwel::simulate {name text args} {
+    set show {}
+    while {[llength $args]} {
+        set args [lassign $args option]
+        switch -- $option {
+            -show {
+                if {![llength $args]} {
+                    error "inuwel::simulate: -show needs a pattern"
+                }
+                set args [lassign $args show]
+            }
+            default {
+                error "inuwel::simulate: unknown option $option"
+            }
+        }
+    }
     set folder $::env(SIGNOFF_DIR)
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
@@ -84,7 +100,13 @@ proc inuwel::simulate {name text} {
     puts "simulating $name"
     set here [pwd]
     cd $folder
-    set failed [catch {exec ngspice -b $deck >& $log} message]
+    if {$show eq {}} {
+        set failed [catch {exec ngspice -b $deck >& $log} message]
+    } else {
+        # Make ngspice's output line-buffered, because into a pipe it is block-buffered and the lines
+        # would come only as the run ends.
+        set failed [catch {follow [list stdbuf -oL ngspice -b $deck] $log $show} message]
+    }
     cd $here
     set output [read_file $log]
     set problems [run_errors $output]
@@ -95,6 +117,31 @@ proc inuwel::simulate {name text} {
         error "ngspice failed on $name ([lindex $problems 0]); see $log"
     }
     return $output
+}
+
+# Run a command with its output and errors into a log, byte for byte, and print each line that matches a pattern
+# as it comes. A line is also split at carriage returns, because ngspice ends its progress lines with one and
+# the next line can follow it directly. Fails as exec does when the command exits with an error.
+proc inuwel::follow {command log pattern} {
+    if {[catch {regexp -- $pattern {}} message]} {
+        error "the pattern '$pattern' is no regular expression: $message"
+    }
+    set output [open $log wb]
+    if {[catch {open |[concat $command [list 2>@1]] rb} pipe]} {
+        close $output
+        error $pipe
+    }
+    while {[gets $pipe line] >= 0} {
+        puts -nonewline $output [expr {[eof $pipe] ? $line : "$line\n"}]
+        foreach part [split $line \r] {
+            if {[regexp -- $pattern $part]} {
+                puts $part
+                flush stdout
+            }
+        }
+    }
+    close $output
+    close $pipe
 }
 
 # Lines of an ngspice log that void its results

@@ -261,3 +261,177 @@ proc inuwel::single_edges {waves threshold from edges} {
     }
     return $found
 }
+
+# Time of the one crossing of a threshold in a direction inside an open window
+proc inuwel::single_crossing {samples threshold direction from to} {
+    if {$to <= $from} {
+        error "the window ends at $to, before it starts at $from"
+    }
+    set times [lmap time [crossings $samples $threshold $direction] {
+        if {$time <= $from || $time >= $to} continue
+        set time
+    }]
+    if {[llength $times] != 1} {
+        error [format "the signal crosses %.4g in the %s direction %d times between %.4g and %.4g s, not once" \
+            $threshold $direction [llength $times] $from $to]
+    }
+    return [lindex $times 0]
+}
+
+# Bit-line split in the stored data's direction, bl - blb for a 1 and blb - bl for a 0, on the lines' shared time column
+proc inuwel::bit_line_split {bl blb value} {
+    if {$value ni {0 1}} {
+        error "the stored value is 0 or 1, not '$value'"
+    }
+    if {[llength $bl] != [llength $blb]} {
+        error "bl holds [llength $bl] samples and blb [llength $blb]"
+    }
+    if {[llength $bl] < 2} {
+        error "a waveform needs at least two samples"
+    }
+    set sign [expr {$value ? 1.0 : -1.0}]
+    lmap high $bl low $blb {
+        foreach sample [list $high $low] {
+            if {[llength $sample] != 2 || ![string is double -strict [lindex $sample 0]] || ![string is double -strict [lindex $sample 1]]} {
+                error "the sample '$sample' is not a time and a value"
+            }
+        }
+        if {[lindex $high 0] != [lindex $low 0]} {
+            error "bl and blb are sampled at different times ([lindex $high 0] and [lindex $low 0] s)"
+        }
+        list [lindex $high 0] [expr {$sign * ([lindex $high 1] - [lindex $low 1])}]
+    }
+}
+
+# First time from a given time on at which a rising signal reaches a threshold, which it must start below.
+# Fails with the error code INUWEL REACH when the signal stays below it until the window ends.
+proc inuwel::reach_time {samples threshold from to} {
+    if {$to <= $from} {
+        error "the window ends at $to, before it starts at $from"
+    }
+    if {[value_at $samples $from] >= $threshold} {
+        error [format "the signal is already at or above %.4g at %.4g s" $threshold $from]
+    }
+    foreach time [crossings $samples $threshold rise] {
+        if {$time > $to} {
+            break
+        }
+        if {$time >= $from} {
+            return $time
+        }
+    }
+    return -code error -errorcode {INUWEL REACH} [format "the signal stays below %.4g until %.4g s" $threshold $to]
+}
+
+# Each read's bit-line split at its sense time, a delay after the word line crosses half of its level on its rise.
+# reads holds the stored value and the read window's open and close times of each read. The word line's level is
+# its value just before the window closes. Returns a dict for each read: value, level, half (the crossing's time),
+# split (at the sense time) and reach (time from the crossing until the split reaches the threshold, or empty).
+proc inuwel::read_splits {waves reads delay threshold} {
+    foreach name {v(wl) v(bl) v(blb)} {
+        if {![dict exists $waves $name]} {
+            error "the waves hold no $name"
+        }
+    }
+    if {![llength $reads] || [llength $reads] % 3} {
+        error "reads holds a value, an open and a close time for each read, not '$reads'"
+    }
+    if {$delay <= 0 || $threshold <= 0} {
+        error "the sense delay and the threshold must be above zero, not $delay and $threshold"
+    }
+    set wl [dict get $waves v(wl)]
+    set results {}
+    foreach {value open close} $reads {
+        set level [value_at $wl [expr {$close - 50e-12}]]
+        if {$level <= 0} {
+            error [format "the word line stands at %.4g V at the end of the read from %.4g s" $level $open]
+        }
+        set half [single_crossing $wl [expr {$level / 2}] rise $open $close]
+        set split [bit_line_split [dict get $waves v(bl)] [dict get $waves v(blb)] $value]
+        set sense [expr {$half + $delay}]
+        if {$sense >= $close} {
+            error [format "the sense time %.4g s lies past the read's end at %.4g s" $sense $close]
+        }
+        try {
+            set reach [expr {[reach_time $split $threshold $open $close] - $half}]
+        } trap {INUWEL REACH} {} {
+            set reach {}
+        }
+        lappend results [dict create value $value level $level half $half split [value_at $split $sense] reach $reach]
+    }
+    return $results
+}
+
+# Smallest split and longest time to the threshold over a set of reads, the time empty when a read never got there
+proc inuwel::worst_read {results} {
+    if {![llength $results]} {
+        error "there are no reads to judge"
+    }
+    set split Inf
+    set reach -Inf
+    foreach result $results {
+        foreach key {split reach} {
+            if {![dict exists $result $key]} {
+                error "the read '$result' holds no $key"
+            }
+        }
+        set split [expr {min($split, [dict get $result split])}]
+        if {[dict get $result reach] eq {} || $reach eq {}} {
+            set reach {}
+        } else {
+            set reach [expr {max($reach, [dict get $result reach])}]
+        }
+    }
+    return [dict create split $split reach $reach]
+}
+
+# Bit line that a write leaves high, the one whose pull-down the data bit keeps off
+proc inuwel::write_high_line {value} {
+    switch -- $value {
+        1 {return v(bl)}
+        0 {return v(blb)}
+    }
+    error "the written value is 0 or 1, not '$value'"
+}
+
+# Lowest level of the high bit line in each write, from the write's start until the word line falls through half of
+# its level. writes holds the written value and the write's start and the select's end. Returns a dict for each write:
+# value, line, fall (the word line's time) and lowest.
+proc inuwel::write_high_levels {waves writes} {
+    if {![dict exists $waves v(wl)]} {
+        error "the waves hold no v(wl)"
+    }
+    if {![llength $writes] || [llength $writes] % 3} {
+        error "writes holds a value, a start and a select end for each write, not '$writes'"
+    }
+    set wl [dict get $waves v(wl)]
+    set results {}
+    foreach {value start close} $writes {
+        set line [write_high_line $value]
+        if {![dict exists $waves $line]} {
+            error "the waves hold no $line"
+        }
+        set level [value_at $wl [expr {$close - 50e-12}]]
+        if {$level <= 0} {
+            error [format "the word line stands at %.4g V at the end of the write from %.4g s" $level $start]
+        }
+        set fall [single_crossing $wl [expr {$level / 2}] fall $start [expr {$close + 1e-9}]]
+        lappend results [dict create value $value line $line fall $fall lowest [lowest [dict get $waves $line] $start $fall]]
+    }
+    return $results
+}
+
+# Smallest value of one key over a list of dicts
+proc inuwel::least {results key} {
+    if {![llength $results]} {
+        error "there are no results to take the least $key of"
+    }
+    set least Inf
+    foreach result $results {
+        if {![dict exists $result $key] || ![string is double -strict [dict get $result $key]]} {
+            error "the result '$result' holds no number $key"
+        }
+        set least [expr {min($least, [dict get $result $key])}]
+    }
+    return $least
+}

@@ -48,54 +48,6 @@ test bisect-8 {a test that answers neither 1 nor 0 fails} -body {
     inuwel::bisect 0.3 1.2 8 {format maybe}
 } -returnCodes error -match glob -result {*not 1 or 0*}
 
-# A read: the word line rises from 0 to 1.0 V between 1.0 and 1.1 ns, the low line falls at 2 V/ns from 1.05 ns
-proc read_waves {slope} {
-    set wl {}
-    set high {}
-    set low {}
-    for {set i 0} {$i <= 300} {incr i} {
-        set time [expr {$i * 1e-11}]
-        set ns [expr {$time * 1e9}]
-        lappend wl [list $time [expr {$ns < 1.0 ? 0.0 : ($ns < 1.1 ? 10.0 * ($ns - 1.0) : 1.0)}]]
-        lappend high [list $time 1.2]
-        lappend low [list $time [expr {$ns < 1.05 ? 1.2 : max(0.0, 1.2 - $slope * ($ns - 1.05))}]]
-    }
-    return [list $wl $high $low]
-}
-
-test split-1 {split at the sense time after the half-level crossing} -body {
-    lassign [read_waves 2.0] wl high low
-    set read [inuwel::read_split $wl $high $low 1.0 0 0.3e-9 0.05]
-    list [format %.4f [expr {[dict get $read at] * 1e9}]] [format %.1f [expr {1e3 * [dict get $read split_v]}]] \
-        [format %.4f [expr {1e9 * [dict get $read reach_s]}]]
-} -result {1.3500 600.0 0.0250}
-
-test split-2 {half the slope gives half the split} -body {
-    lassign [read_waves 1.0] wl high low
-    format %.1f [expr {1e3 * [dict get [inuwel::read_split $wl $high $low 1.0 0 0.3e-9 0.05] split_v]}]
-} -result 300.0
-
-test split-3 {a split in the wrong direction reads negative} -body {
-    lassign [read_waves 2.0] wl high low
-    set read [inuwel::read_split $wl $low $high 1.0 0 0.3e-9 0.05]
-    list [format %.1f [expr {1e3 * [dict get $read split_v]}]] [dict get $read reach_s]
-} -result {-600.0 Inf}
-
-test split-4 {the half level follows the stated level} -body {
-    lassign [read_waves 2.0] wl high low
-    format %.4f [expr {1e9 * [dict get [inuwel::read_split $wl $high $low 0.4 0 0.3e-9 0.05] at]}]
-} -result 1.3200
-
-test split-5 {a word line that never rises fails} -body {
-    lassign [read_waves 2.0] wl high low
-    inuwel::read_split $wl $high $low 1.0 2e-9 0.3e-9 0.05
-} -returnCodes error -match glob -result {*never rises*}
-
-test split-6 {a garbled sample fails} -body {
-    lassign [read_waves 2.0] wl high low
-    inuwel::read_split [lreplace $wl 5 5 {5e-11 high}] $high $low 1.0 0 0.3e-9 0.05
-} -returnCodes error -match glob -result {*not a time and a value*}
-
 # Stored cells and their q waveforms
 set stored [dict create xrow0 1 xcol1 0 xcol2 1]
 set waves [dict create \

@@ -82,4 +82,51 @@ test errors-2 {a failed measure is an error, a recovered gmin step is not} -body
     inuwel::run_errors "Warning: Dynamic gmin stepping failed\nperiod_n = failed\nok"
 } -result {{period_n = failed}}
 
+test follow-1 {prints the matching lines as they come, also after a carriage return, and keeps the log byte for byte} -setup {
+    set folder [makeDirectory follow]
+} -body {
+    set text "progress 1\rphase wake starts at 0 ns\nnoise 3\nphase wake ends at 162 ns\nlast"
+    inuwel::follow [list printf %s $text] [file join $folder run.log] {^phase }
+    set handle [open [file join $folder run.log] rb]
+    set logged [read $handle]
+    close $handle
+    string equal $logged $text
+} -cleanup {
+    removeDirectory follow
+} -output "phase wake starts at 0 ns\nphase wake ends at 162 ns\n" -result 1
+
+test follow-2 {error output is followed and logged too} -setup {
+    set folder [makeDirectory follow]
+} -body {
+    inuwel::follow [list sh -c {echo "phase drive starts at 0 ns" >&2}] [file join $folder run.log] {^phase }
+    inuwel::read_file [file join $folder run.log]
+} -cleanup {
+    removeDirectory follow
+} -output "phase drive starts at 0 ns\n" -result "phase drive starts at 0 ns\n"
+
+test follow-3 {a command that exits with an error fails after its lines are logged} -setup {
+    set folder [makeDirectory follow]
+} -body {
+    list [catch {inuwel::follow [list sh -c {echo "phase shift starts at 358 ns"; exit 3}] [file join $folder run.log] {^phase }}] \
+        [inuwel::read_file [file join $folder run.log]]
+} -cleanup {
+    removeDirectory follow
+} -output "phase shift starts at 358 ns\n" -result [list 1 "phase shift starts at 358 ns\n"]
+
+test follow-4 {a command that cannot start fails} -setup {
+    set folder [makeDirectory follow]
+} -body {
+    inuwel::follow [list no_such_command_here] [file join $folder run.log] {^phase }
+} -cleanup {
+    removeDirectory follow
+} -returnCodes error -match glob -result {*no_such_command_here*}
+
+test follow-5 {a garbled pattern fails} -body {
+    inuwel::follow [list printf x] [file join [temporaryDirectory] unused.log] {(}
+} -returnCodes error -match glob -result {*no regular expression*}
+
+test simulate-1 {an unknown option or -show without a pattern fails} -body {
+    list [catch {inuwel::simulate deck "" -quiet} first] $first [catch {inuwel::simulate deck "" -show} second] $second
+} -result {1 {inuwel::simulate: unknown option -quiet} 1 {inuwel::simulate: -show needs a pattern}}
+
 cleanupTests

@@ -252,4 +252,163 @@ test single-6 {a garbled sample fails} -body {
     inuwel::single_edges [dict create e {{0 0} {1e-9 high}}] 0.5 0 {e e rise}
 } -returnCodes error -match glob -result {*not a time and a value*}
 
+# Word line rising from 1 to 1.2 ns to 1.2 V and falling from 5 to 5.2 ns, sampled every 10 ps to 8 ns. bl stays at
+# 1.2 V and blb falls at 0.5 V/ns from 1.1 ns, when the word line crosses half its level, to 1.0 V at 1.5 ns.
+proc ramp {time start stop from to} {
+    if {$time <= $start} {return $from}
+    if {$time >= $stop} {return $to}
+    expr {$from + ($to - $from) * ($time - $start) / ($stop - $start)}
+}
+proc read_waves {{bl_level 1.2}} {
+    set waves [dict create v(wl) {} v(bl) {} v(blb) {}]
+    for {set step 0} {$step <= 800} {incr step} {
+        set time [expr {$step * 10e-12}]
+        set wl [expr {$time < 3e-9 ? [ramp $time 1e-9 1.2e-9 0.0 1.2] : [ramp $time 5e-9 5.2e-9 1.2 0.0]}]
+        dict lappend waves v(wl) [list $time $wl]
+        dict lappend waves v(bl) [list $time $bl_level]
+        dict lappend waves v(blb) [list $time [ramp $time 1.1e-9 1.5e-9 1.2 1.0]]
+    }
+    return $waves
+}
+proc millivolts {value} {format %.1f [expr {1e3 * $value}]}
+proc picoseconds {value} {format %.1f [expr {1e12 * $value}]}
+
+test single-crossing-1 {the rise inside the window, not the fall} -body {
+    set wl [dict get [read_waves] v(wl)]
+    list [picoseconds [inuwel::single_crossing $wl 0.6 rise 0 8e-9]] [picoseconds [inuwel::single_crossing $wl 0.6 fall 0 8e-9]]
+} -result {1100.0 5100.0}
+
+test single-crossing-2 {a window without the edge fails} -body {
+    inuwel::single_crossing [dict get [read_waves] v(wl)] 0.6 rise 2e-9 8e-9
+} -returnCodes error -match glob -result {*0 times*not once}
+
+test single-crossing-3 {two edges fail} -body {
+    inuwel::single_crossing {{0 0} {1e-9 1} {2e-9 0} {3e-9 1}} 0.5 rise 0 3e-9
+} -returnCodes error -match glob -result {*2 times*not once}
+
+test split-1 {bl less blb for a stored 1 and blb less bl for a stored 0} -body {
+    set waves [read_waves]
+    lmap value {1 0} {millivolts [inuwel::value_at [inuwel::bit_line_split [dict get $waves v(bl)] [dict get $waves v(blb)] $value] 1.4e-9]}
+} -result {150.0 -150.0}
+
+test split-2 {lines sampled at different times fail} -body {
+    inuwel::bit_line_split {{0 1.2} {1e-9 1.2}} {{0 1.2} {2e-9 1.1}} 1
+} -returnCodes error -match glob -result {*different times*}
+
+test split-3 {a garbled sample fails} -body {
+    inuwel::bit_line_split {{0 1.2} {1e-9 1.2}} {{0 1.2} {1e-9 high}} 1
+} -returnCodes error -match glob -result {*not a time and a value*}
+
+test split-4 {a stored value other than 0 or 1 fails} -body {
+    inuwel::bit_line_split {{0 1.2} {1e-9 1.2}} {{0 1.2} {1e-9 1.1}} x
+} -returnCodes error -match glob -result {*0 or 1*}
+
+test reach-1 {a known ramp reaches 50 mV} -body {
+    picoseconds [inuwel::reach_time {{0 0} {1e-9 0} {2e-9 0.2}} 0.05 0 2e-9]
+} -result 1250.0
+
+test reach-2 {a signal that never gets there fails with its own error code} -body {
+    catch {inuwel::reach_time {{0 0} {1e-9 0.01} {2e-9 0.04}} 0.05 0 2e-9} message options
+    dict get $options -errorcode
+} -result {INUWEL REACH}
+
+test reach-3 {a signal already above the threshold at the start fails} -body {
+    inuwel::reach_time {{0 0.1} {1e-9 0.2}} 0.05 0 1e-9
+} -returnCodes error -match glob -result {*already at or above*}
+
+test reads-1 {the split 0.3 ns after the half-level crossing and the time to 50 mV} -body {
+    set result [lindex [inuwel::read_splits [read_waves] {1 0.5e-9 4.5e-9} 0.3e-9 0.05] 0]
+    list [millivolts [dict get $result level]] [picoseconds [dict get $result half]] \
+        [millivolts [dict get $result split]] [picoseconds [dict get $result reach]]
+} -result {1200.0 1100.0 150.0 100.0}
+
+test reads-2 {a stored 0 on the same lines gives a negative split that never reaches 50 mV} -body {
+    set result [lindex [inuwel::read_splits [read_waves] {0 0.5e-9 4.5e-9} 0.3e-9 0.05] 0]
+    list [millivolts [dict get $result split]] [dict get $result reach]
+} -result {-150.0 {}}
+
+test reads-3 {a slower split is smaller at the sense time and later to 50 mV} -body {
+    set result [lindex [inuwel::read_splits [read_waves] {1 0.5e-9 4.5e-9} 0.1e-9 0.03] 0]
+    list [millivolts [dict get $result split]] [picoseconds [dict get $result reach]]
+} -result {50.0 60.0}
+
+test reads-4 {a missing line fails} -body {
+    inuwel::read_splits [dict remove [read_waves] v(blb)] {1 0.5e-9 4.5e-9} 0.3e-9 0.05
+} -returnCodes error -match glob -result {*hold no v(blb)*}
+
+test reads-5 {a garbled list of reads fails} -body {
+    inuwel::read_splits [read_waves] {1 0.5e-9} 0.3e-9 0.05
+} -returnCodes error -match glob -result {*for each read*}
+
+test reads-6 {a read whose word line does not rise in the window fails} -body {
+    inuwel::read_splits [read_waves] {1 2e-9 4.5e-9} 0.3e-9 0.05
+} -returnCodes error -match glob -result {*0 times*}
+
+test reads-7 {a sense time past the window fails} -body {
+    inuwel::read_splits [read_waves] {1 0.5e-9 1.3e-9} 0.3e-9 0.05
+} -returnCodes error -match glob -result {*past the read's end*}
+
+test worst-read-1 {smallest split and longest time, in both orders} -body {
+    set early [dict create split 0.12 reach 0.1e-9]
+    set late [dict create split 0.15 reach 0.2e-9]
+    list [inuwel::worst_read [list $early $late]] [inuwel::worst_read [list $late $early]]
+} -result {{split 0.12 reach 2e-10} {split 0.12 reach 2e-10}}
+
+test worst-read-2 {a read that never reached the threshold leaves no time, in both orders} -body {
+    set never [dict create split 0.02 reach {}]
+    set late [dict create split 0.15 reach 0.2e-9]
+    list [inuwel::worst_read [list $never $late]] [inuwel::worst_read [list $late $never]]
+} -result {{split 0.02 reach {}} {split 0.02 reach {}}}
+
+test worst-read-3 {no reads or a read without its split fails} -body {
+    list [catch {inuwel::worst_read {}}] [catch {inuwel::worst_read {{reach 1e-10}}}]
+} -result {1 1}
+
+test high-line-1 {a 1 pulls blb low and leaves bl high, a 0 the other way} -body {
+    list [inuwel::write_high_line 1] [inuwel::write_high_line 0]
+} -result {v(bl) v(blb)}
+
+test high-line-2 {a value other than 0 or 1 fails} -body {
+    inuwel::write_high_line {}
+} -returnCodes error -match glob -result {*0 or 1*}
+
+# bl dips to 1.1 V at 3 ns while the word line is high and to 1.0 V at 6 ns after it fell
+proc write_waves {} {
+    set waves [read_waves]
+    dict set waves v(bl) [lmap sample [dict get $waves v(bl)] {
+        lassign $sample time
+        list $time [expr {1.2 - [ramp $time 2.5e-9 3e-9 0.0 0.1] + [ramp $time 3e-9 3.5e-9 0.0 0.1] \
+            - [ramp $time 5.5e-9 6e-9 0.0 0.2] + [ramp $time 6e-9 6.5e-9 0.0 0.2]}]
+    }]
+    return $waves
+}
+
+test high-levels-1 {the high line's dip until the word line falls, not after} -body {
+    set result [lindex [inuwel::write_high_levels [write_waves] {1 0.5e-9 5e-9}] 0]
+    list [dict get $result line] [picoseconds [dict get $result fall]] [millivolts [dict get $result lowest]]
+} -result {v(bl) 5100.0 1100.0}
+
+test high-levels-2 {a written 0 takes blb} -body {
+    set result [lindex [inuwel::write_high_levels [write_waves] {0 0.5e-9 5e-9}] 0]
+    list [dict get $result line] [millivolts [dict get $result lowest]]
+} -result {v(blb) 1000.0}
+
+test high-levels-3 {a missing high line fails} -body {
+    inuwel::write_high_levels [dict remove [write_waves] v(bl)] {1 0.5e-9 5e-9}
+} -returnCodes error -match glob -result {*hold no v(bl)*}
+
+test high-levels-4 {a garbled list of writes fails} -body {
+    inuwel::write_high_levels [write_waves] {1 0.5e-9 5e-9 0}
+} -returnCodes error -match glob -result {*for each write*}
+
+test least-1 {the smaller value, in both orders} -body {
+    set low [dict create lowest 1.10]
+    set high [dict create lowest 1.15]
+    list [inuwel::least [list $low $high] lowest] [inuwel::least [list $high $low] lowest]
+} -result {1.1 1.1}
+
+test least-2 {a result without the key or with a garbled value fails} -body {
+    list [catch {inuwel::least {{lowest 1.1} {other 1.0}} lowest}] [catch {inuwel::least {{lowest 1.1} {lowest x}} lowest}] [catch {inuwel::least {} lowest}]
+} -result {1 1 1}
+
 cleanupTests

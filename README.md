@@ -116,7 +116,7 @@ Run the main job at the typical corner (wake the sensor from power-down, measure
 
     make run
 
-It builds what it needs and runs the system testbench at tt on one core, with the drawn driver and sensor extracted, which took 556 s (about 9 minutes, 410 s for the wake and the measurement and 146 s for the write and read) in the CI run. It prints the run's figures and its rows (errors, shifted counts, fused code, word-line level and settling, read signal) at the end.
+It builds what it needs and runs the system testbench at tt on one core, with the drawn driver and sensor extracted, which took 556 s (about 9 minutes, 410 s for the wake and the measurement and 146 s for the write and read) in the CI run. While it runs, it prints a line as each phase starts and ends (wake, count and shift in the first run, trim, then drive, write and read in the second) with the simulated time reached. At the end it prints the run's figures and its rows (errors, shifted counts, fused code, word-line level and settling, the reads' bit-line split at the sense time, and the high bit line's lowest level in the writes).
 
 Run the tests (the Tcl unit tests, the counter's RTL testbench, the own rule check on the drawn driver and sensor, then `signoff run` on every configuration in `signoff/`, the drawn blocks' beside the whole design's):
 
