@@ -280,12 +280,12 @@ foreach read $reads {
 }
 set worst_read [inuwel::worst_read $reads]
 
-# Take the high bit line's lowest level in each write, until the word line falls
+# Take the high bit line's lowest level in each write while the word line is up
 set writes [inuwel::write_high_levels $waves [list 1 {*}[lmap time $write_one {inuwel::seconds $time}] \
     0 {*}[lmap time $write_zero {inuwel::seconds $time}]]]
 foreach write $writes {
-    puts [format "write %d: high bit line %s lowest at %.1f mV before the word line falls at %.3f ns" \
-        [dict get $write value] [dict get $write line] [expr {1e3 * [dict get $write lowest]}] [expr {1e9 * [dict get $write fall]}]]
+    puts [format "write %d: high bit line %s lowest at %.1f mV while the word line is above half its level, %.3f to %.3f ns" \
+        [dict get $write value] [dict get $write line] [expr {1e3 * [dict get $write lowest]}] [expr {1e9 * [dict get $write rise]}] [expr {1e9 * [dict get $write fall]}]]
 }
 set write_high_min [inuwel::least $writes lowest]
 

@@ -177,6 +177,8 @@ Drive the column in this order (the figures below were simulated with these time
    * - lower pre_n after sel falls
      - 0.5 ns or more, and we low for at least 1 ns before the next read's sel rises, because the hold's gate takes about 0.5 ns to return to VSMA
 
+pre_n may rise together with we, as it does in the whole-circuit testbench. The precharge's equaliser is then still on for about 0.1 ns while the low line starts to fall, and it pulls the high line down by up to about 110 mV (ff) before the hold takes it back to VSMA. The word line is still low then, so no cell sees the dip, and the high-line figures below are taken while the word line is above half of its level.
+
 A read is judged by the bit-line split 0.3 ns after the word line crosses half of its level, which a sense amplifier with an offset below 50 mV would read correctly at 100 mV.
 
 Electrical characteristics

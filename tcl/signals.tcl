@@ -394,9 +394,9 @@ proc inuwel::write_high_line {value} {
     error "the written value is 0 or 1, not '$value'"
 }
 
-# Lowest level of the high bit line in each write, from the write's start until the word line falls through half of
-# its level. writes holds the written value and the write's start and the select's end. Returns a dict for each write:
-# value, line, fall (the word line's time) and lowest.
+# Lowest level of the high bit line in each write while the word line is above half of its level, which is when the
+# written cell reads the line down. writes holds the written value and the write's start and the select's end.
+# Returns a dict for each write: value, line, rise and fall (the word line's times) and lowest.
 proc inuwel::write_high_levels {waves writes} {
     if {![dict exists $waves v(wl)]} {
         error "the waves hold no v(wl)"
@@ -415,8 +415,9 @@ proc inuwel::write_high_levels {waves writes} {
         if {$level <= 0} {
             error [format "the word line stands at %.4g V at the end of the write from %.4g s" $level $start]
         }
-        set fall [single_crossing $wl [expr {$level / 2}] fall $start [expr {$close + 1e-9}]]
-        lappend results [dict create value $value line $line fall $fall lowest [lowest [dict get $waves $line] $start $fall]]
+        set rise [single_crossing $wl [expr {$level / 2}] rise $start $close]
+        set fall [single_crossing $wl [expr {$level / 2}] fall $start [expr {$close + 3e-9}]]
+        lappend results [dict create value $value line $line rise $rise fall $fall lowest [lowest [dict get $waves $line] $rise $fall]]
     }
     return $results
 }

@@ -388,6 +388,16 @@ test high-levels-1 {the high line's dip until the word line falls, not after} -b
     list [dict get $result line] [picoseconds [dict get $result fall]] [millivolts [dict get $result lowest]]
 } -result {v(bl) 5100.0 1100.0}
 
+test high-levels-1b {a dip before the word line rises is not the written cell's} -body {
+    set waves [write_waves]
+    dict set waves v(bl) [lmap sample [dict get $waves v(bl)] {
+        lassign $sample time volts
+        list $time [expr {$volts - [ramp $time 0.5e-9 0.7e-9 0.0 0.3] + [ramp $time 0.7e-9 0.9e-9 0.0 0.3]}]
+    }]
+    set result [lindex [inuwel::write_high_levels $waves {1 0.2e-9 5e-9}] 0]
+    list [picoseconds [dict get $result rise]] [millivolts [dict get $result lowest]]
+} -result {1100.0 1100.0}
+
 test high-levels-2 {a written 0 takes blb} -body {
     set result [lindex [inuwel::write_high_levels [write_waves] {0 0.5e-9 5e-9}] 0]
     list [dict get $result line] [millivolts [dict get $result lowest]]
