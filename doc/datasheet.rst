@@ -109,7 +109,7 @@ The monitor (inuwel_array) has pins of its own. Its cells and precharge run from
 Operation
 ---------
 
-**Select.** With sel low, wl is held at VSS. When sel rises, the pull-down lets go and the 15 enabled units pull wl to its level. Code 0 gives VDD, code 15 gives VSM, and the steps between are 12 to 15 mV at nominal supplies. wl settles to within 5 mV of its level in 1.4 ns into the 16-cell monitor row at ss, -40 C (system testbench, CI run, extracted driver). Longer rows take longer, as the table below gives for the far end of a row with 0.5 fF of wire a cell (``make settling``, doc/settling_record.txt, ss, -40 C, VDD 0.95 V, VSM 1.14 V, extracted driver).
+**Select.** With sel low, wl is held at VSS. When sel rises, the pull-down lets go and the 15 enabled units pull wl to its level. Code 0 gives VDD, code 15 gives VSM, and the steps between are 12 to 15 mV at nominal supplies. wl settles to within 5 mV of its level in 1.54 ns into the 16-cell monitor row at ss, -40 C, whose bit lines carry a column's load (system testbench, CI run, extracted driver). Longer rows take longer, as the table below gives for the far end of a row with 0.5 fF of wire a cell (``make settling``, doc/settling_record.txt, ss, -40 C, VDD 0.95 V, VSM 1.14 V, extracted driver).
 
 .. list-table::
    :header-rows: 1
@@ -209,7 +209,7 @@ Minimum and maximum are over the five corners of the specification (tt, ss at -4
      - make model-curves, model fitted to the extracted driver
    * - Largest step between codes
      -
-     - 15.4 mV
+     - 15.3 mV
      -
      - tt, nominal supplies
      - level, CI run, extracted
@@ -238,21 +238,63 @@ Minimum and maximum are over the five corners of the specification (tt, ss at -4
      - ff, -40 and 125 C, VDD 0.95 and 1.05 V, VSM 1.26 V (typical: tt, code 8)
      - crowbar and power, CI run, extracted
    * - wl settling to 5 mV into the 16-cell row
-     - 0.84 ns
-     - 1.15 ns
-     - 1.43 ns
+     - 0.88 ns
+     - 1.20 ns
+     - 1.54 ns
      - from sel at half VDD (worst ss)
      - system, CI run, extracted
    * - wl dip below ground at select
-     - 106.0 mV
-     - 121.1 mV
-     - 139.7 mV
+     - 107.6 mV
+     - 121.3 mV
+     - 140.2 mV
      - worst fs
      - system, CI run, extracted
-   * - wl with sel low through power-up
-     - 49.0 mV
+   * - Read split 0.3 ns after wl crosses half its level, shared cell
+     - 592.1 mV
+     - 871.0 mV
+     - 1177.3 mV
+     - trimmed code, 16-cell column (worst ss)
+     - system, CI run, extracted driver and sensor, schematic monitor
+   * - Read split's time to 50 mV from wl's half level
      -
-     - 87.6 mV
+     - 0.049 ns
+     - 0.083 ns
+     - same (worst ss)
+     - system, CI run, extracted driver and sensor, schematic monitor
+   * - Read split 0.3 ns after wl's half level, wl at VDD (code 0)
+     - 502.7 mV
+     -
+     - 1148.6 mV
+     - every corner at -40 and 125 C, wl through the driver's output resistance of 832 to 1568 Ohm (worst ss, -40 C)
+     - column, CI run, schematic column
+   * - High bit line's drop below VSMA while wl is up in a write
+     - 13.4 mV
+     - 16.3 mV
+     - 17.1 mV
+     - trimmed code (worst ff)
+     - system, CI run, extracted driver, schematic monitor
+   * - High bit line's drop below VSMA, wl at VSMA
+     - 18.6 mV
+     -
+     - 26.4 mV
+     - every corner at -40 and 125 C (worst fs, 125 C)
+     - column, CI run, schematic column
+   * - Lowest wl at which a 2 ns write lands
+     - 788.7 mV
+     -
+     - 968.0 mV
+     - every corner at -40 and 125 C (highest sf, -40 C)
+     - column, CI run, schematic column
+   * - DC write trip of that weakest written cell
+     - 51.3 mV
+     -
+     - 75.7 mV
+     - same (worst ff, 125 C), so every cell with a trip of 150 mV is written
+     - column, CI run, schematic column and half cell
+   * - wl with sel low through power-up
+     - 49.1 mV
+     -
+     - 87.4 mV
      - either rail order and VDD off, -40 and 125 C (worst sf, 125 C)
      - powerup, CI run, extracted
    * - Read SNM, trimmed code, VSM 1.14 V

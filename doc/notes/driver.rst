@@ -9,12 +9,12 @@ Word line at select
 When sel rises, the pull-down lets go while the enabled units' gates fall by
 VSM, and their gate-drain overlap kicks wl below ground before the units
 pull it up. The system testbench prints the dip as ``wl_undershoot_mv``. In
-the last ``.ci/run`` it was 120.6, 106.0, 154.7, 119.3 and 138.4 mV at tt,
+the ``.ci/run`` of 2ce2069 it was 121.3, 107.6, 133.6, 119.3 and 140.2 mV at tt,
 ss, ff, sf and fs (extracted driver), and between 106 and 148 mV at the
 crossings of doc/crossings.rst, so it stays far from the forward bias of the
 pull-down's drain junction. No device was changed for it, and the project's
 own row wl_undershoot holds it to 300 mV at every corner. wl then settles to
-within 5 mV of its level 0.87 to 1.43 ns after sel (``wl_settle_ns``, same
+within 5 mV of its level 0.88 to 1.54 ns after sel (``wl_settle_ns``, same
 run, ss the slowest).
 
 Design failures

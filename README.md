@@ -25,13 +25,13 @@ INUWEL is a word-line underdrive controller for the SRAM of an automotive microc
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this repository (commit 8cafdbb) with an empty HOME, which took 19.6 minutes on 8 cores: `signoff run` of signoff/inuwel.toml, signoff/inuwel_driver.toml and signoff/inuwel_sensor.toml, over the five corners of the locked limits (tt, ss at 0.95 V and -40 C, ff at 1.05 V and -40 C, sf and fs) and each row's own temperatures and supplies. The driver with its level shifters and the process sensor with both rings are drawn (layout/inuwel_driver.py, layout/inuwel_sensor.py), and every row that uses either simulates its extracted layout (Magic, capacitance only). The bit cells, the precharge, the write driver and the array stay schematics with estimated wire loads, as do the wires between the blocks, so signoff's status for the rows of signoff/inuwel.toml reads "on the schematic" even where the driver and the sensor in them are extracted. The View column says which. The rows on `signoff/pending` are the two missed stretch rows and the missed code sigma under the rings' own mismatch. The supply current counts the driver's VSM current and its return into VDD each by magnitude.
+Every figure below comes from one run of `.ci/run` on a clean clone of this repository (commit 2ce2069) with an empty HOME, which took 887 s (14.8 minutes) on 8 cores: `signoff run` of signoff/inuwel.toml, signoff/inuwel_driver.toml and signoff/inuwel_sensor.toml, over the five corners of the locked limits (tt, ss at 0.95 V and -40 C, ff at 1.05 V and -40 C, sf and fs) and each row's own temperatures and supplies. The driver with its level shifters and the process sensor with both rings are drawn (layout/inuwel_driver.py, layout/inuwel_sensor.py), and every row that uses either simulates its extracted layout (Magic, capacitance only). The bit cells, the precharge, the write driver, the column and the array stay schematics with estimated wire loads, as do the wires between the blocks, so signoff's status for the rows of signoff/inuwel.toml reads "on the schematic" even where the driver and the sensor in them are extracted. The View column says which. The rows on `signoff/pending` are the two missed stretch rows and the missed code sigma under the rings' own mismatch. The supply current counts the driver's VSM current and its return into VDD each by magnitude.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
 | word-line level against typical, every code | at most 15 mV | 1.08 mV | ff, 125 C | extracted driver |
 | span, code 15 less code 0 | at least 150 mV | 200.0 mV | tt | extracted driver |
-| largest step | at most 20 mV | 15.4 mV | tt | extracted driver |
+| largest step | at most 20 mV | 15.3 mV | tt | extracted driver |
 | smallest step (monotonic) | at least 0.1 mV | 11.7 mV | tt | extracted driver |
 | current from VSM into VDD, worst code | at most 150 uA | 86.3 uA | ff, -40 C, VDD 0.95 V | extracted driver |
 | read static noise margin, trimmed code, VSM 1.14 V | at least 120 mV | 195.8 mV | fs, 125 C | extracted driver and sensor, schematic cells |
@@ -41,16 +41,21 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this repo
 | the same two figures held at 6 (own stretch rows) | at least 6 | missed, 5.16 and 5.24 | fs, 125 C and tt, -40 C | as above |
 | sensor, counter and driver current | at most 500 uA | 305.8 uA (rings 109.5, counter 106.8, driver 89.5) | tt | extracted driver and sensor, counter as kit cells |
 | whole circuit, errors (wake from power-down, measure, trim, write and read) | 0 | 0 at every corner | tt, ss, ff, sf, fs | extracted driver and sensor, schematic rest, counter RTL |
+| whole circuit, bit-line split 0.3 ns after the word line crosses half its level, smaller read (own row) | at least 100 mV | 592.1 mV (50 mV after 0.083 ns) | ss | extracted driver and sensor, schematic monitor |
+| column, bit-line split 0.3 ns after the word line crosses half its level, word line at VDD (code 0) (own row) | at least 100 mV | 502.7 mV | ss, -40 C | schematic column, word line through the extracted driver's output resistance |
+| column, held high bit line's drop below VSMA in a write, word line at VSMA (own row) | at most 50 mV | 26.4 mV | fs, 125 C | schematic column |
+| column, DC write trip of the weakest cell that a 2 ns write still writes (own row) | at most 150 mV | 75.7 mV | ff, 125 C | schematic column and half cell |
+| column, write at VSMA, low line at ground and no other cell disturbed, errors (own row) | 0 | 0 | every corner, -40 and 125 C | schematic column |
 | ring start-up after osc_en | at most 10 ns | 9.24 ns | ss | extracted sensor |
-| model against transistors, word-line level, every code | at most 5 mV | 0.02 mV | tt | model, extracted driver |
+| model against transistors, word-line level, every code | at most 5 mV | 0.05 mV | tt | model, extracted driver |
 | model's ring counts against the rings (own row) | at most 3% | 1.24% | fs | model, extracted sensor |
 | counter logic testbench, failures | 0 | 0 (45 ring corners from the model) | | RTL, model |
 | counter reset test, unknown outputs | 0 | 0 | | RTL |
 | counter flow, routing violations | 0 | 0 | slow and fast Liberty | routed counter |
 | counter flow, setup slack with 5% derate | at least 0 ns | 0.41 ns | slow and fast Liberty | routed counter |
 | counter flow, hold slack with 5% derate | at least 0 ns | 0.12 ns | slow and fast Liberty | routed counter |
-| word line with sel low through power-up (own row) | at most 100 mV | 87.6 mV | sf, 125 C | extracted driver |
-| word line's dip below ground at select (own row) | at most 300 mV | 139.7 mV | fs | extracted driver |
+| word line with sel low through power-up (own row) | at most 100 mV | 87.4 mV | sf, 125 C | extracted driver |
+| word line's dip below ground at select (own row) | at most 300 mV | 140.2 mV | fs | extracted driver |
 | sensor current in power-down (own row) | at most 300 nA | 153.5 nA | ff, 125 C | extracted sensor |
 | peak sensor current at wake (own row) | at most 2000 uA | 50.1 uA | ff, -40 C | extracted sensor |
 | switched rail within 1% after the header turns on (own row) | at most 10 ns | 7.97 ns | ss | extracted sensor |
@@ -66,45 +71,45 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this repo
 
 signoff/inuwel.toml and signoff/inuwel_driver.toml ended in SIGNOFF PASS, and signoff/inuwel_sensor.toml in SIGNOFF OPEN, with its one failure on signoff/pending (the missed code sigma under the rings' mismatch, 0.428 at tt from 25 draws of the extracted sensor). The two stretch rows of k at 6 are missed at fs and tt, where the driver's range leaves no code that serves both the cold write and the hot read, and they stand on `signoff/pending` as 'tool:' rows, because signoff fails a plain pending row under a stretch row. The negative bit-line write assist is the way to 6. The ring start-up row grew from 3.3 ns to 7.8 ns when the rings moved behind the power-down header, to 8.8 ns with the rings resized for matching, and to 9.24 ns with the drawn sensor, whose wiring slows the rings. The startup testbench raises osc_en 1 ns after VDD, while the header's weak gate buffer is still turning the switched rail on. A hand run of the same deck at ss with osc_en 30 ns after VDD on the schematic sensor, when the rail stood at 0.95 V, gave 3.4 ns, which is the case in operation, because the counter raises osc_en only after the wake wait. The testbench was left as it is.
 
-The drawn sensor is slower than its schematic: ro_n by 6% and ro_p by 24% at tt, from the wire on each ring node (doc/notes/sensor.rst, review finding D1 in doc/design_review.rst). The calibration, the model's ring fit and the counter's ring clock constraints were all redone on the drawn rings. The read SNM is Seevinck's square with the bit lines held by the precharge devices, not clamped at VSMA, which reads 2 to 4 mV higher (doc/notes/memory.rst). The margin rows judge every code that a part of the corner can be fused at, with the rings' phase and their own mismatch counted (see Trim), at VDD 0.95 V and 1.05 V. The code sigma under the rings' mismatch is 0.27 to 0.46 over the corners in `make calibrate` on the drawn rings (0.30 to 0.45 on the schematic rings, 0.60 to 0.81 before the rings were resized), so the row at 0.33 stays open (doc/notes/sensor.rst). The longest single run was the system testbench's at ff, at 616 s, and every run stayed under its 15-minute limit; the 25 ring draws took 618 s beside the whole circuit's runs (run times in doc/design_review.rst). The planted faults are caught in the same run: a VDD twin unit sourced from VSM in schematic and layout alike fails level_monotonic, the fuse pins of legs 1 and 2 swapped at their level shifters fail level_step, a count cleared on the first enabled ring edge fails logic_bench, a unit drain left off wl in the driver's layout fails LVS, and a ring stage whose gates are cut off the stage before in the sensor's layout fails LVS. Each block's shortest testbench was also run once at the crossings of the ranges (ss cold at low supply, ff hot at low supply, and the widest and narrowest rail gap at sf and fs, both temperatures), outside CI, and every row held there except the span and step rows, which are stated at nominal supplies only (doc/crossings.rst). The driver's and the array's testbenches ran there on commit 8b20feb, before the sensor was drawn. The startup testbench ran again on commit d2e6618 with the extracted sensor, and its slowest start-up was 9.24 ns at ss, -40 C and VDD 0.95 V, against the 10 ns limit.
+The drawn sensor is slower than its schematic: ro_n by 6% and ro_p by 24% at tt, from the wire on each ring node (doc/notes/sensor.rst, review finding D1 in doc/design_review.rst). The calibration, the model's ring fit and the counter's ring clock constraints were all redone on the drawn rings. The read SNM is Seevinck's square with the bit lines held by the precharge devices, not clamped at VSMA, which reads 2 to 4 mV higher (doc/notes/memory.rst). The margin rows judge every code that a part of the corner can be fused at, with the rings' phase and their own mismatch counted (see Trim), at VDD 0.95 V and 1.05 V. The code sigma under the rings' mismatch is 0.27 to 0.46 over the corners in `make calibrate` on the drawn rings (0.30 to 0.45 on the schematic rings, 0.60 to 0.81 before the rings were resized), so the row at 0.33 stays open (doc/notes/sensor.rst). The longest single run was the power testbench's at tt, at 374 s, and every run stayed under its 15-minute limit (run times in doc/design_review.rst). The planted faults are caught in the same run: a VDD twin unit sourced from VSM in schematic and layout alike fails level_monotonic, the fuse pins of legs 1 and 2 swapped at their level shifters fail model_agreement (30.2 to 31.8 mV at the five corners), the gate of the write driver's bl hold wired to its level shifter's inverted output, so that the hold fights every read of a zero, fails column_read_split (65.7 to 87.7 mV), a count cleared on the first enabled ring edge fails logic_bench, a unit drain left off wl in the driver's layout fails LVS, and a ring stage whose gates are cut off the stage before in the sensor's layout fails LVS. Each block's shortest testbench was also run once at the crossings of the ranges (ss cold at low supply, ff hot at low supply, and the widest and narrowest rail gap at sf and fs, both temperatures), outside CI, and every row held there except the span and step rows, which are stated at nominal supplies only (doc/crossings.rst). The driver's and the array's testbenches ran there on commit 8b20feb, before the sensor was drawn. The startup testbench ran again on commit d2e6618 with the extracted sensor, and its slowest start-up was 9.24 ns at ss, -40 C and VDD 0.95 V, against the 10 ns limit. The column testbench ran there on commit e6a93a5, and every one of its rows held: the smallest read split was 502.7 mV (ss, -40 C, VDD 0.95 V), the largest drop of the held line 28.3 mV (fs, 125 C, VDD 0.95 V, VSM 1.26 V) and the largest trip of the weakest written cell 97.4 mV (sf, -40 C, VDD 0.95 V, VSM 1.26 V).
 
 ## Trim
 
 At test the rings are counted at 25 C, VDD 1.0 V and VSM 1.2 V, and `inuwel::fuse_code` maps the two counts to the fuse code. A cell fails by the mismatch of its own six devices, so the map is chosen for the largest worst margin in sigma of that mismatch (k, below). A part's code can differ from its corner's code for two reasons: either ring can read one count off with its phase at the gate, and the part carries one sensor, whose own local mismatch moves every cell of the part by the same code error. `make calibrate` therefore draws both rings of the extracted sensor 100 times at every corner under the kit's mismatch models, takes each count sigma at the upper 95% bound of its estimate, and judges each corner by the codes between the 0.135% and 99.865% points of a fixed-seed Monte Carlo of both counts (normal count errors at the bound sigmas and a uniform phase). It searches the map's three coefficients directly for the largest worst k of those codes over the five corners (record in doc/calibration_record.txt, the table of k over every code in doc/sigma_table.txt, extracted driver levels and rings, schematic cell). The margins testbench judges the same codes, so every k below is what a part at 3 sigma of its sensor gets. The target level of a corner is the 25 C, nominal-supply level of the code at its exact counts.
 
-| Corner | n and p count (exact) | Codes by phase | Codes by phase and mismatch | Shifted counts and fused code | Level error before trim | Level error after trim, worst code |
-|---|---|---|---|---|---|---|
-| tt | 50.15 and 34.16 | 11 12 | 10 11 12 13 | 50, 34, code 11 | 0.0 mV | 24.4 mV |
-| ss | 36.42 and 23.97 | 13 14 | 13 14 15 | 37, 24, code 13 | -35.9 mV | -11.8 mV |
-| ff | 66.23 and 47.99 | 8 9 10 | 8 9 10 11 | 66, 48, code 10 | 12.6 mV | -25.8 mV |
-| sf | 47.31 and 37.38 | 15 | 14 15 | 47, 37, code 15 | -48.3 mV | -11.8 mV |
-| fs | 52.45 and 31.19 | 7 8 | 6 7 8 9 | 53, 31, code 7 | 38.1 mV | -26.6 mV |
+| Corner | n and p count (exact) | Codes by phase | Codes by phase and mismatch | Shifted counts and fused code | Level error before trim | Level error after trim, exact counts | Level error after trim, worst code at 3 sigma |
+|---|---|---|---|---|---|---|---|
+| tt | 50.15 and 34.16 | 11 12 | 10 11 12 13 | 50, 34, code 11 | 0.0 mV | 0.0 mV (code 11) | 24.5 mV |
+| ss | 36.42 and 23.97 | 13 14 | 13 14 15 | 37, 24, code 13 | -35.9 mV | 0.0 mV (code 14) | -11.7 mV |
+| ff | 66.23 and 47.99 | 8 9 10 | 8 9 10 11 | 66, 48, code 10 | 12.6 mV | 0.0 mV (code 10) | -25.8 mV |
+| sf | 47.31 and 37.38 | 15 | 14 15 | 47, 37, code 15 | -48.3 mV | 0.0 mV (code 15) | -11.8 mV |
+| fs | 52.45 and 31.19 | 7 8 | 6 7 8 9 | 53, 31, code 7 | 38.1 mV | 0.0 mV (code 8) | -26.6 mV |
 
-The exact counts, the code sets and the levels come from `make calibrate` (calibration bench, extracted rings and driver; 100 draws of the rings a corner, count sigmas in doc/calibration_record.txt), and the shifted counts and fused codes from the system testbench in the CI run. "Before trim" is the level at the code that typical silicon takes (11), and "after trim" the level of the worst code that the part's sensor can give, both against the corner's target (margins testbench, CI run). The trim is chosen for k, not for the level, so the level can sit a code or two from the target.
+The exact counts, the code sets and the levels come from `make calibrate` (calibration bench, extracted rings and driver; 100 draws of the rings a corner, count sigmas in doc/calibration_record.txt), and the shifted counts and fused codes from the system testbench in the CI run. "Before trim" is the level at the code that typical silicon takes (11). "After trim, exact counts" is the level at the code that the map gives at the corner's exact counts, the part with no sensor mismatch and no phase error, which is the target by definition, so the column shows only that the testbench's levels agree with the calibration's within 0.03 mV. "After trim, worst code at 3 sigma" is the level of the worst code that a part at 3 sigma of its sensor's mismatch and phase can be fused at. All three are against the corner's target (margins testbench, CI run). The trim is chosen for k, not for the level, so the level can sit a code or two from the target.
 
-k is (mean - limit) / sigma of a margin under the kit's mismatch models, from 200 fixed-seed draws of the cell's devices at a word-line level. The read SNM adds the tails of both lobes and the write trip those of both sides, and k assumes normal lobes. The rows hold the lower 95% bound of k, k less 1.645 standard errors. The table gives the lower bounds of read and write k, worst over -40 and 125 C and VDD 0.95 and 1.05 V at VSM 1.14 V, from the margins testbench in the CI run (extracted driver levels, schematic cell, 200 draws), which draws each set of codes at its point of lowest nominal read SNM and of lowest nominal write trip (doc/notes/memory.rst). "Trimmed" takes every code that a part of the corner can be fused at, with the rings' phase and 3 sigma of their own mismatch counted, "fixed" is the best single code for every corner (13), and "typical" is the code of typical silicon (11). The testbench also judges code 15, the plain word line at VSM that a macro without underdrive drives, from the same runs, and prints its nominal margins and k with the suffix _plain.
+k is (mean - limit) / sigma of a margin under the kit's mismatch models, from 200 fixed-seed draws of the cell's devices at a word-line level. The read SNM adds the tails of both lobes and the write trip those of both sides, and k assumes normal lobes. The rows hold the lower 95% bound of k, k less 1.645 standard errors. The table gives the lower bounds of read and write k, worst over -40 and 125 C and VDD 0.95 and 1.05 V at VSM 1.14 V, from the margins testbench in the CI run (extracted driver levels, schematic cell, 200 draws), which draws each set of codes at its point of lowest nominal read SNM and of lowest nominal write trip (doc/notes/memory.rst). "Trimmed" takes every code that a part of the corner can be fused at, with the rings' phase and 3 sigma of their own mismatch counted, "fixed" is the best single code for every corner (13), "typical" is the code of typical silicon (11), and "plain" is code 15, the word line at VSM that a macro without underdrive drives, judged from the same runs. The plain word line writes best and reads worst, so its hot reads at ff and fs set its worst k.
 
-| Corner | Trimmed, read and write | Fixed code 13 | Typical code 11 |
-|---|---|---|---|
-| tt | 6.29 and 5.24 | 6.29 and 6.94 | 6.56 and 5.82 |
-| ss | 7.39 and 6.46 | 7.67 and 6.46 | 7.95 and 5.34 |
-| ff | 5.19 and 5.31 | 4.91 and 8.28 | 5.19 and 7.11 |
-| sf | 7.68 and 5.57 | 7.97 and 5.01 | 8.26 and 3.81 |
-| fs | 5.16 and 5.46 | 4.63 and 9.55 | 4.89 and 8.46 |
-| worst | 5.16 (k 5.64) | 4.63 (k 5.06) | 3.81 (k 4.18) |
+| Corner | Trimmed, read and write | Fixed code 13 | Typical code 11 | Plain word line at VSM, code 15 |
+|---|---|---|---|---|
+| tt | 6.29 and 5.24 | 6.29 and 6.94 | 6.56 and 5.82 | 6.02 and 8.02 |
+| ss | 7.39 and 6.46 | 7.67 and 6.46 | 7.95 and 5.34 | 7.39 and 7.53 |
+| ff | 5.19 and 5.31 | 4.91 and 8.28 | 5.19 and 7.11 | 4.64 and 9.36 |
+| sf | 7.68 and 5.57 | 7.97 and 5.01 | 8.26 and 3.81 | 7.68 and 6.13 |
+| fs | 5.16 and 5.46 | 4.63 and 9.55 | 4.89 and 8.46 | 4.37 and 10.64 |
+| worst | 5.16 (k 5.64) | 4.63 (k 5.06) | 3.81 (k 4.18) | 4.37 (k 4.79) |
 
 With the rings' mismatch counted, the trim keeps a worst k of 5.64 on the drawn rings (calibration grid, make calibrate), against 5.67 on the schematic rings. The earlier map, judged at the same 3-sigma part of the first rings, fell to about 5.1 (review finding C1, arithmetic on the earlier table of k).
 
 The trim also pays in millivolts. This table gives the lower of the two nominal margins over their limits (read SNM less 120 mV, write trip less 150 mV), worst over the same conditions, from the margins testbench in the CI run (extracted driver, schematic cells).
 
-| Corner | Trimmed | Fixed code 13 | Typical code 11 |
-|---|---|---|---|
-| tt | 93.1 mV | 93.1 mV | 97.1 mV |
-| ss | 109.4 mV | 113.4 mV | 113.9 mV |
-| ff | 76.8 mV | 72.9 mV | 76.8 mV |
-| sf | 113.9 mV | 109.8 mV | 83.2 mV |
-| fs | 75.8 mV | 68.2 mV | 72.0 mV |
-| worst | 75.8 mV | 68.2 mV | 72.0 mV |
+| Corner | Trimmed | Fixed code 13 | Typical code 11 | Plain, code 15 |
+|---|---|---|---|---|
+| tt | 93.1 mV | 93.1 mV | 97.1 mV | 89.2 mV |
+| ss | 109.4 mV | 113.4 mV | 113.9 mV | 109.4 mV |
+| ff | 76.8 mV | 72.9 mV | 76.8 mV | 69.1 mV |
+| sf | 113.9 mV | 109.8 mV | 83.2 mV | 113.9 mV |
+| fs | 75.8 mV | 68.2 mV | 72.0 mV | 64.6 mV |
+| worst | 75.8 mV | 68.2 mV | 72.0 mV | 64.6 mV |
 
 The model's own records, `make model-curves` and `make calibration-check`, are described in doc/datasheet.rst with their results.
 
@@ -116,7 +121,7 @@ Run the main job at the typical corner (wake the sensor from power-down, measure
 
     make run
 
-It builds what it needs and runs the system testbench at tt on one core, with the drawn driver and sensor extracted, which took 556 s (about 9 minutes, 410 s for the wake and the measurement and 146 s for the write and read) in the CI run. While it runs, it prints a line as each phase starts and ends (wake, count and shift in the first run, trim, then drive, write and read in the second) with the simulated time reached. At the end it prints the run's figures and its rows (errors, shifted counts, fused code, word-line level and settling, the reads' bit-line split at the sense time, and the high bit line's lowest level in the writes).
+It builds what it needs and runs the system testbench at tt on one core, with the drawn driver and sensor extracted, which took 300 s of wall time on a fresh clone of commit 471cba8 with an empty HOME, build included (204 s for the wake and the measurement, 88 s for the write and read). While it runs, it prints a line as each phase starts and ends (wake, count and shift in the first run, trim, then drive, write and read in the second) with the simulated time reached. At the end it prints the run's figures and its rows (errors, shifted counts, fused code, word-line level and settling, the reads' bit-line split at the sense time, and the high bit line's lowest level in the writes).
 
 Run the tests (the Tcl unit tests, the counter's RTL testbench, the own rule check on the drawn driver and sensor, then `signoff run` on every configuration in `signoff/`, the drawn blocks' beside the whole design's):
 
