@@ -253,7 +253,7 @@ Findings
    * - G1
      - The whole-circuit read check took bl - blb 50 ps before the word line fell, when the low line was at ground, so it read VSMA plus the floating line's coupling at every corner and passed a read whose split 0.3 ns after the word line's half point was 9.2 mV.
      - medium
-     - Each read is judged by the split 0.3 ns after the word line crosses half of its level, at least 100 mV, and the time for the split to reach 50 mV is printed. The column testbench reads the shared cell the same way at the driver's lowest level (VDD, code 0). A planted fault, the bl hold's gate wired to its shifter's inverted output so that the hold fights every read of a zero, brings the column's split to 66 to 88 mV (tt, ss, ff, hand runs of the patched copy).
+     - Each read is judged by the split 0.3 ns after the word line crosses half of its level, at least 100 mV, and the time for the split to reach 50 mV is printed. The column testbench reads the shared cell the same way at the driver's lowest level (VDD, code 0). A planted fault, the bl hold's gate wired to its shifter's inverted output so that the hold fights every read of a zero, brings the column's split to 65.7 to 87.7 mV at every corner and both temperatures (faults check of the CI run on 2ce2069), against 502.7 mV or more without it.
      - own rows read_split (system, every corner) and column_read_split (every corner, -40 and 125 C); the planted fault tests/faults/bl_hold_on_in_read.patch, which fails column_read_split
    * - G4
      - Each row cell's bit lines carried only their precharge and 1 fF of wire, so they collapsed in about 60 ps and a half-selected cell saw about two thirds of a real column's stress.
@@ -268,7 +268,7 @@ Findings
    * - E2
      - The crossings of the ranges still held the first rings' runs after the sensor was resized and drawn.
      - medium
-     - The crossings script reruns single groups and names each group's run. The startup testbench ran again on the extracted sensor, and the new column testbench ran at every crossing. Every row held (slowest start-up 9.24 ns at ss, -40 C, VDD 0.95 V).
+     - The crossings script reruns single groups and names each group's run. The startup testbench ran again on the extracted sensor, and the new column testbench ran at every crossing. Every row held: slowest start-up 9.24 ns at ss, -40 C, VDD 0.95 V, smallest column read split 502.7 mV, largest drop of the held line 28.3 mV and largest trip of the weakest written cell 97.4 mV.
      - doc/crossings.rst (sensor and column sections)
    * - E3
      - The level error after trim read worse than before trim, because "after" took the worst code of a part at 3 sigma of its sensor and "before" one code at the exact counts.
@@ -283,7 +283,7 @@ Findings
    * - E5
      - No planted circuit fault moved a figure of the model once the swapped-leg fault was aimed at level_step.
      - medium
-     - The swapped-leg fault is aimed at model_agreement again: at tt the model's fit at codes 5 and 10 misses the patched driver by 30.8 mV at code 3 (hand run of the patched copy).
+     - The swapped-leg fault is aimed at model_agreement again: the model's fit at codes 5 and 10 misses the patched driver by 30.2 to 31.8 mV at the five corners (faults check of the CI run on 2ce2069).
      - the fault entry of tests/faults/swapped_leg.patch (fails model_agreement)
 
 Run times (R1)
@@ -506,3 +506,30 @@ The table gives the wall times of the single-threaded runs inside the ``signoff 
      - 1065 s
 
 The ``.ci/run`` of 8cafdbb (package install, build, layout, tests, the own rule check on both drawn blocks, ``signoff run`` on the three configurations with all five planted faults, and ``make plots``) took 1177 s of wall time on 8 cores, 5.4 minutes inside the 25-minute budget. Its longest run was the system run at ff (616 s). Two earlier runs of this work did not pass: e73fd79 took 1422 s, but its ring rows named cells without a layout in the sensor's configuration and its 25 ring draws ran into the 15-minute limit at 901 s, and the run of 23eafea was stopped part-way, because its ring rows started after every run of the locked rows and would have closed it late (doc/notes/sensor.rst, "Runs on the drawn sensor").
+
+Run times with the column testbench
+-----------------------------------
+
+The ``.ci/run`` of 2ce2069 on a clean clone with an empty HOME (package install, build, layout, tests, the own rule check on both drawn blocks, ``signoff run`` on the three configurations with all six planted faults, and ``make plots``) took 887 s of wall time on 8 cores. The table gives the wall times of its single-threaded runs, from the run folders' file times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - 2ce2069
+   * - system, slowest corner
+     - 365 s (ff)
+   * - power, tt
+     - 374 s
+   * - margins, slowest run
+     - 195 s (tt, -40 C)
+   * - column, each of 10 runs
+     - 29 to 32 s
+   * - model, each of 5 runs
+     - 48 to 61 s
+   * - faults of signoff/inuwel.toml, wall
+     - 141 s
+   * - spec group of signoff/inuwel.toml, wall
+     - 711 s
+
+The system runs are shorter than in the run of 8cafdbb (616 s at ff), although run B now holds the row cells' column loads and the write driver's holds. The two runs were not made under the same load, and the difference was not traced further. A hand run of the margins testbench at tt on one core took 237 s of CPU before the plain word line was added and 278 s after.
