@@ -149,3 +149,57 @@ Read sweep one point short
    digits stopped one point before VSMA, and the sweep reader rejected the
    file. Both sweeps now step a source in whole numbers and a behavioural
    source scales it to volts.
+
+Column and write driver
+-----------------------
+
+The write driver holds the high bit line at VSMA through a 4 um pMOS on each
+line, whose gate an inuwel_ls shifts to VSMA from a NAND of we and the data.
+With only a pull-down the high line floated, and the written cell's zero side
+read it down (the whole-circuit testbench read 793 mV on it at tt, 407 mV
+below VSMA, before the hold was added). With the hold the line stays within
+13 to 17 mV of VSMA in the whole-circuit writes and within 26.4 mV in the
+column testbench with the word line at VSMA (CI run on 2ce2069).
+
+The column testbench (``benches/column.tcl``) holds the column's 16 cells,
+its precharge and the write driver with estimated wire loads, and drives the
+word line from a source through the extracted driver's output resistance,
+which it measures at code 8 from the level's drop under a 20 uA load. It
+bisects in 8 steps from 0.3 V to VSMA for the lowest word line at which a
+write of the shared cell lands within the 2 ns write time, and takes the DC
+write trip of the half cell at that level by the margins testbench's path
+sweep. The read is taken at VDD, the driver's lowest level (code 0).
+
+Column design failures
+----------------------
+
+Quarter-width access device left the read row met
+   The first weak-read fault was the access device at a quarter of its
+   width (w=0.075u, below the kit's 0.15u minimum). The column's split 0.3 ns
+   after the word line's half level still read 771.4 mV at tt, against
+   853.7 mV for the cell as designed, because a 16-cell column is light and
+   the split runs close to the rail by then. An access device four and ten
+   times as long read 697.6 mV and 329.7 mV at tt (258.4 mV at ss), and a
+   thick-oxide access device did not write at all, which stopped the
+   testbench instead of failing the row (hand runs of patched copies on
+   44754bf). Only a read about ten times weaker than the cell's fails the
+   100 mV row. The planted fault is therefore the bl hold's gate on its
+   shifter's inverted output, which holds bl at VSMA in every read of a zero
+   and brings the split to 65.7 to 87.7 mV. A write that does not land at
+   VSMA now counts as an error of the column testbench and leaves its read
+   figures standing, rather than stopping the run.
+
+Equaliser pulled the high line down at the write's start
+   With pre_n and we rising together, as in the whole-circuit testbench, the
+   precharge's equaliser is still on for about 0.1 ns while the write
+   driver starts to pull the low line down, and it took the high line down
+   by up to 108 mV at ff before the hold brought it back. The word line is
+   still low then. The high-line figures are therefore taken while the word
+   line is above half of its level, and the datasheet states the dip.
+
+Word line's fall not found at ss
+   The first ss run of the whole-circuit testbench with the high-line
+   figure stopped, because it sought the word line's fall through half its
+   level only until 1 ns after sel fell, and the deselect takes about
+   1.5 ns at ss. It now seeks it until 3 ns after sel, well before the next
+   select.
