@@ -33,13 +33,14 @@ proc write_lands {level} {
     set q [inuwel::value_at [dict get $waves v(xcolumn.xrow0.q)] $stop]
     set landed [expr {$q < $half}]
 
-    # Check the rest of the column, and the high line until the word line falls
-    set lost [inuwel::lost_cells $waves $stored $half xrow0]
+    # Check the rest of the column, and the high line while the word line is up
+    set lost [inuwel::lost_cells $waves $stored $half xcolumn xrow0]
     if {[llength $lost]} {
         puts "write at $level V disturbed [join $lost {, }]"
         incr errors [llength $lost]
     }
-    set lowest [inuwel::lowest [dict get $waves v(blb)] [dict get $run rise_s] [dict get $run fall_s]]
+    set write [lindex [inuwel::write_high_levels $waves [list 0 [expr {[dict get $run rise_s] - 0.5e-9}] [dict get $run fall_s]]] 0]
+    set lowest [dict get $write lowest]
     set low_line [inuwel::value_at [dict get $waves v(bl)] [dict get $run fall_s]]
     dict set high_line $level [list $lowest $low_line]
     puts [format "write at word line %.4f V: q %.3f V at the end, %s; high line at least %.1f mV, low line %.1f mV when the word line falls" \
@@ -58,7 +59,7 @@ set split [dict get $read split]
 set reach [dict get $read reach]
 puts [format "read of a zero at word line %.3f V: split %.1f mV at %.2f ns after half level, 50 mV after %s" \
     $vdd [expr {1e3 * $split}] $inuwel::sense_ns [expr {$reach eq {} ? "never" : [format "%.3f ns" [expr {1e9 * $reach}]]}]]
-set lost [inuwel::lost_cells $waves $stored $half]
+set lost [inuwel::lost_cells $waves $stored $half xcolumn]
 if {[llength $lost]} {
     puts "read disturbed [join $lost {, }]"
     incr errors [llength $lost]

@@ -290,17 +290,9 @@ foreach write $writes {
 set write_high_min [inuwel::least $writes lowest]
 
 # Check that no other cell was disturbed
-dict for {cell value} $stored {
-    if {$cell eq "xrow0"} {
-        continue
-    }
-    foreach sample [dict get $waves v(xarray.$cell.q)] {
-        if {([lindex $sample 1] > $half) != $value} {
-            puts "cell $cell lost its $value at [lindex $sample 0] s"
-            incr errors
-            break
-        }
-    }
+foreach cell [inuwel::lost_cells $waves $stored $half xarray xrow0] {
+    puts "cell $cell lost its [dict get $stored $cell]"
+    incr errors
 }
 
 # Time the word line to within 5 mV of its level in the first read

@@ -102,14 +102,14 @@ wrdata column.txt v(wl) v(bl) v(blb) [join $nodes]
     return [dict create deck $deck rise_s [expr {$rise * 1e-9}] fall_s [expr {$kind eq "write" ? $fall * 1e-9 : Inf}] stop_s [expr {$stop * 1e-9}]]
 }
 
-# Cells of the column that do not hold their stored value at the end of a run, or anywhere in it
-proc inuwel::lost_cells {waves stored half {except {}}} {
+# Cells of an instance that do not hold their stored value anywhere in a run
+proc inuwel::lost_cells {waves stored half instance {except {}}} {
     set lost {}
     dict for {cell value} $stored {
         if {$cell in $except} {
             continue
         }
-        set node v(xcolumn.$cell.q)
+        set node v($instance.$cell.q)
         if {![dict exists $waves $node]} {
             error "the waves hold no $node"
         }

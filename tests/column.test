@@ -56,16 +56,24 @@ set waves [dict create \
     v(xcolumn.xcol2.q) {{0 1.2} {1e-9 0.5}}]
 
 test lost-1 {finds the cell that crossed half the supply, and skips the exception} -body {
-    inuwel::lost_cells $waves $stored 0.6 xrow0
+    inuwel::lost_cells $waves $stored 0.6 xcolumn xrow0
 } -result xcol2
 
 test lost-2 {without the exception the written cell counts too} -body {
-    inuwel::lost_cells $waves $stored 0.6
+    inuwel::lost_cells $waves $stored 0.6 xcolumn
 } -result {xrow0 xcol2}
 
 test lost-3 {a missing cell fails} -body {
-    inuwel::lost_cells $waves [dict create xcol3 1] 0.6
+    inuwel::lost_cells $waves [dict create xcol3 1] 0.6 xcolumn
 } -returnCodes error -match glob -result {*no v(xcolumn.xcol3.q)*}
+
+test lost-4 {the instance names the nodes} -body {
+    set array_waves [dict create]
+    dict for {node samples} $waves {
+        dict set array_waves [string map {xcolumn xarray} $node] $samples
+    }
+    list [inuwel::lost_cells $array_waves $stored 0.6 xarray xrow0] [catch {inuwel::lost_cells $array_waves $stored 0.6 xcolumn}]
+} -result {xcol2 1}
 
 test deck-1 {a column run is a write or a read} -body {
     inuwel::column_deck erase 1.0 1000 $stored
