@@ -25,7 +25,7 @@ INUWEL is a word-line underdrive controller for the SRAM of an automotive microc
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this repository (commit 2ce2069) with an empty HOME, which took 887 s (14.8 minutes) on 8 cores. A second run on commit 26730d1, which takes the column's high line while the word line is up and checks disturbed cells with one procedure, gave every figure of the tables below the same in 872 s. The runs were: `signoff run` of signoff/inuwel.toml, signoff/inuwel_driver.toml and signoff/inuwel_sensor.toml, over the five corners of the locked limits (tt, ss at 0.95 V and -40 C, ff at 1.05 V and -40 C, sf and fs) and each row's own temperatures and supplies. The driver with its level shifters and the process sensor with both rings are drawn (layout/inuwel_driver.py, layout/inuwel_sensor.py), and every row that uses either simulates its extracted layout (Magic, capacitance only). The bit cells, the precharge, the write driver, the column and the array stay schematics with estimated wire loads, as do the wires between the blocks, so signoff's status for the rows of signoff/inuwel.toml reads "on the schematic" even where the driver and the sensor in them are extracted. The View column says which. The rows on `signoff/pending` are the two missed stretch rows and the missed code sigma under the rings' own mismatch. The supply current counts the driver's VSM current and its return into VDD each by magnitude.
+Every figure below comes from one run of `.ci/run` on a clean clone of this repository (commit 2ce2069) with an empty HOME, which took 887 s (14.8 minutes) on 8 cores. A second run on commit 26730d1, which takes the column's high line while the word line is up and checks disturbed cells with one procedure, passed in 872 s with the same column, read-split and planted-fault figures (the only ones compared). The runs were: `signoff run` of signoff/inuwel.toml, signoff/inuwel_driver.toml and signoff/inuwel_sensor.toml, over the five corners of the locked limits (tt, ss at 0.95 V and -40 C, ff at 1.05 V and -40 C, sf and fs) and each row's own temperatures and supplies. The driver with its level shifters and the process sensor with both rings are drawn (layout/inuwel_driver.py, layout/inuwel_sensor.py), and every row that uses either simulates its extracted layout (Magic, capacitance only). The bit cells, the precharge, the write driver, the column and the array stay schematics with estimated wire loads, as do the wires between the blocks, so signoff's status for the rows of signoff/inuwel.toml reads "on the schematic" even where the driver and the sensor in them are extracted. The View column says which. The rows on `signoff/pending` are the two missed stretch rows and the missed code sigma under the rings' own mismatch. The supply current counts the driver's VSM current and its return into VDD each by magnitude.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
