@@ -17,7 +17,7 @@ DRIVER_GDS := $(BUILD)/layout/inuwel_driver.gds
 SENSOR_GDS := $(BUILD)/layout/inuwel_sensor.gds
 MODEL_OSDI := $(BUILD)/model/inuwel.osdi
 
-.PHONY: all counter counter-tb model layout rules screenshot run test calibrate crossings settling ring-fit calibration-check model-curves plots clean
+.PHONY: all counter counter-tb model layout rules screenshot run test calibrate crossings settling ramps ring-fit calibration-check model-curves plots clean
 
 all: counter spice/inuwel_array.spice spice/inuwel_column.spice layout model
 
@@ -152,6 +152,10 @@ plots:
 # word-line settling into 64, 128 and 256-cell rows at ss, rewrites doc/settling_record.txt
 settling: all
 	tclsh scripts/settling.tcl
+
+# word line while VSM ramps alone in 10 ns, 100 ns and 1 us, at ss, -40 C and sf, 125 C, rewrites doc/powerup_ramp_record.txt
+ramps: all
+	tclsh scripts/powerup_ramps.tcl
 
 clean:
 	rm -f $(BUILD)/inuwel_counter.v $(BUILD)/inuwel_counter.spice $(BUILD)/inuwel_counter.vvp

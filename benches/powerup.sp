@@ -10,20 +10,24 @@
 * Rail sequences at 1 V/us:
 * 0 to 8 us, VSM up, VDD up, VDD down, VSM down (the datasheet order)
 * 8 to 16 us, VDD leads VSM by 0.3 V up and lags it by 0.3 V down
-* 16 to 22 us, VSM alone for 4 us
+* 16 to 22 us, VSM alone, rising from 0 to its level in vsm_ramp and falling as fast
 * 22 to 30 us, VDD up fully while VSM is 0 (forbidden, reported apart)
 * The row has a VSM source of its own, so that i(vsm) is the driver's alone.
+* vsm_ramp is the fastest VSM ramp that the datasheet allows. With VDD off the units' n-well junctions
+* lift wl with VSM until the hold conducts near VSM 0.4 V, so a faster ramp lifts it further; the
+* power-up ramp testbench (make ramps) runs this deck at faster ramps.
 .param lead=0.3
+.param vsm_ramp=1u
 vdd vdd 0 pwl(0 0 2u 0 3u {vdd} 4u {vdd} 5u 0
 + 8u 0 {8u+vdd*1u} {vdd} 13u {vdd} {13u+(vsm-vdd+lead)*1u} {vdd} {13u+(vsm+lead)*1u} 0
 + 22u 0 23u {vdd} 28u {vdd} 29u 0)
 vsm vsm 0 pwl(0 0 1u {vsm} 6u {vsm} 7u 0
 + 8u 0 {8u+lead*1u} 0 {8u+(lead+vsm)*1u} {vsm} 13u {vsm} {13u+vsm*1u} 0
-+ 16u 0 17u {vsm} 21u {vsm} 22u 0
++ 16u 0 {16u+vsm_ramp} {vsm} 21u {vsm} {21u+vsm_ramp} 0
 + 24u 0 25u {vsm} 26u {vsm} 27u 0)
 vsma vsma 0 pwl(0 0 1u {vsm} 6u {vsm} 7u 0
 + 8u 0 {8u+lead*1u} 0 {8u+(lead+vsm)*1u} {vsm} 13u {vsm} {13u+vsm*1u} 0
-+ 16u 0 17u {vsm} 21u {vsm} 22u 0
++ 16u 0 {16u+vsm_ramp} {vsm} 21u {vsm} {21u+vsm_ramp} 0
 + 24u 0 25u {vsm} 26u {vsm} 27u 0)
 vlogic logic 0 pwl(0 0 2u 0 3u {vdd} 4u {vdd} 5u 0
 + 8u 0 {8u+vdd*1u} {vdd} 13u {vdd} {13u+(vsm-vdd+lead)*1u} {vdd} {13u+(vsm+lead)*1u} 0
@@ -66,11 +70,13 @@ run
 
 * Take the allowed sequences, then the forbidden order apart
 meas tran wl_max max v(wl) from=0 to=22u
+meas tran wl_vsm_alone max v(wl) from=16u to=22u
 meas tran backfeed max i(vdd) from=0 to=22u
 meas tran wl_reverse max v(wl) from=22u to=30u
 meas tran reverse_draw min i(vdd) from=22u to=30u
 meas tran vsm_idle find i(vsm) at=12u
 let wl_max_mv = wl_max * 1e3
+let wl_vsm_alone_mv = wl_vsm_alone * 1e3
 let vdd_backfeed_ua = backfeed * 1e6
 let wl_reverse_mv = wl_reverse * 1e3
 let reverse_vdd_ma = -reverse_draw * 1e3
@@ -83,6 +89,6 @@ meas tran vsma_ramp_charge integ vsma_draw from=0 to=1u
 meas tran vsma_steady find vsma_draw at=3.5u
 let vsma_ramp_ua = vsma_ramp_charge / 1u * 1e6
 let vsma_steady_na = vsma_steady * 1e9
-print wl_max_mv vdd_backfeed_ua wl_reverse_mv reverse_vdd_ma vsm_idle_ua vsma_ramp_ua vsma_steady_na
+print wl_max_mv wl_vsm_alone_mv vdd_backfeed_ua wl_reverse_mv reverse_vdd_ma vsm_idle_ua vsma_ramp_ua vsma_steady_na
 .endc
 .end

@@ -201,7 +201,8 @@ puts "counts $n_count and $p_count give code $code"
 puts "phase trim ends at $reached ns"
 
 # Run B: write and read the shared cell at the corner's conditions
-# Time each write from we's rise to sel's fall and each read while sel is high
+# Time each write from we's rise to sel's fall and each read while sel is high.
+# The precharge opens 1 ns after each sel falls, the last time at 41 ns.
 set write_one {3n 9n}
 set read_one {15n 19n}
 set write_zero {24n 30n}
@@ -216,7 +217,7 @@ vpd pd_source 0 0
 vstart start_source 0 0
 vshift shift_source 0 0
 vselect select_source 0 pwl(0 0 4n 0 4.1n {vdd} 9n {vdd} 9.1n 0 15n 0 15.1n {vdd} 19n {vdd} 19.1n 0 25n 0 25.1n {vdd} 30n {vdd} 30.1n 0 36n 0 36.1n {vdd} 40n {vdd} 40.1n 0)
-vpre pre_source 0 pwl(0 0 3n 0 3.1n {vdd} 10n {vdd} 10.1n 0 14n 0 14.1n {vdd} 20n {vdd} 20.1n 0 24n 0 24.1n {vdd} 31n {vdd} 31.1n 0 35n 0 35.1n {vdd})
+vpre pre_source 0 pwl(0 0 3n 0 3.1n {vdd} 10n {vdd} 10.1n 0 14n 0 14.1n {vdd} 20n {vdd} 20.1n 0 24n 0 24.1n {vdd} 31n {vdd} 31.1n 0 35n 0 35.1n {vdd} 41n {vdd} 41.1n 0)
 vwe we_source 0 pwl(0 0 3n 0 3.1n {vdd} 10n {vdd} 10.1n 0 24n 0 24.1n {vdd} 31n {vdd} 31.1n 0)
 vdin din_source 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 "
@@ -240,8 +241,8 @@ append deck "
 .control
 set wr_singlescale
 set wr_vecnames
-save v(bl) v(blb) v(wl) v(sel) [join $nodes]
-[phase_control $phases]wrdata pattern.txt v(bl) v(blb) v(wl) v(sel) [join $nodes]
+save v(bl) v(blb) v(wl) v(sel) v(pre_n) i(vsm) [join $nodes]
+[phase_control $phases]wrdata pattern.txt v(bl) v(blb) v(wl) v(sel) v(pre_n) i(vsm) [join $nodes]
 .endc
 "
 inuwel::simulate pattern $deck -show {^phase }
@@ -295,17 +296,18 @@ foreach cell [inuwel::lost_cells $waves $stored $half xarray xrow0] {
     incr errors
 }
 
-# Time the word line to within 5 mV of its level in the first read
-set select_rise [lindex [inuwel::crossings [dict get $waves v(sel)] [expr {$::env(SIGNOFF_VDD) / 2}] rise] 1]
-set final_time [expr {[inuwel::seconds [lindex $read_one 1]] - 0.05e-9}]
-set level [inuwel::value_at [dict get $waves v(wl)] $final_time]
-set settled $select_rise
-foreach sample [dict get $waves v(wl)] {
-    lassign $sample time volts
-    if {$time > $select_rise && $time < $final_time && abs($volts - $level) > 5e-3} {
-        set settled $time
-    }
+# Time each select and deselect of the word line: the select from sel's half point until the word line stays within
+# 5 mV of its level, the deselect from sel's half point until it drops below 50 mV, its level when pre_n crosses half
+# VDD after the deselect, and the charge from VSM in the 2 ns after each half point above the draw at their end.
+# Each window runs from before sel rises until after the precharge opens.
+set timings [inuwel::select_timing $waves {3.5e-9 10.8e-9 14.5e-9 20.8e-9 24.5e-9 31.8e-9 35.5e-9 41.8e-9} \
+    $::env(SIGNOFF_VDD) 5e-3 50e-3 2e-9]
+foreach timing $timings name {{write 1} {read 1} {write 0} {read 0}} {
+    puts [format "%s: word line at %.1f mV, within 5 mV %.3f ns after sel rises, below 50 mV %.3f ns after sel falls, %.1f mV when the precharge opens; VSM charge %.1f fC at the select and %.1f fC at the deselect" \
+        $name [expr {1e3 * [dict get $timing level]}] [expr {1e9 * [dict get $timing select]}] [expr {1e9 * [dict get $timing deselect]}] \
+        [expr {1e3 * [dict get $timing at_open]}] [expr {1e15 * [dict get $timing select_charge]}] [expr {1e15 * [dict get $timing deselect_charge]}]]
 }
+set level [dict get [lindex $timings 1] level]
 
 # Take the word line's dip below ground as the pull-down lets go at each select
 set undershoot [expr {-1e3 * [inuwel::lowest [dict get $waves v(wl)] 0 43e-9]}]
@@ -320,7 +322,11 @@ inuwel::report [dict create \
     write_high_min_mv [expr {1e3 * $write_high_min}] \
     write_high_drop_mv [expr {1e3 * ($vsm - $write_high_min)}] \
     wl_level_mv [expr {1e3 * $level}] \
-    wl_settle_ns [expr {1e9 * ($settled - $select_rise)}] \
+    select_ns [expr {1e9 * [inuwel::most $timings select]}] \
+    deselect_ns [expr {1e9 * [inuwel::most $timings deselect]}] \
+    wl_at_precharge_mv [expr {1e3 * [inuwel::most $timings at_open]}] \
+    select_charge_fc [expr {1e15 * [inuwel::most $timings select_charge]}] \
+    deselect_charge_fc [expr {1e15 * [inuwel::most $timings deselect_charge]}] \
     wl_undershoot_mv $undershoot]
 
 # Leave the time to 50 mV out when a read never got there, which the errors count already holds

@@ -76,7 +76,7 @@ def nand(twin, leg, wn, wp):
     gate, enable, middle = f"gate_{twin}{leg}", f"en_{twin}{leg}", f"mid_{twin}{leg}"
     return [((f"mp_{twin}{leg}a", "p", wp, 0.13, gate, enable, "vsm", "vsm"),
              (f"mn_{twin}{leg}a", "n", wn, 0.13, gate, enable, middle, "vss")),
-            ((f"mp_{twin}{leg}b", "p", wp, 0.13, gate, "sel_vsm", "vsm", "vsm"),
+            ((f"mp_{twin}{leg}b", "p", 3 * wp if twin == "vsm" else wp, 0.13, gate, "sel_vsm", "vsm", "vsm"),
              (f"mn_{twin}{leg}b", "n", wn, 0.13, middle, "sel_vsm", "vss", "vss"))]
 
 
@@ -84,8 +84,11 @@ def leg_enables(leg, wn, wp):
     return nand("vsm", leg, wn, wp) + nand("vdd", leg, wn, wp)
 
 
+# The select buffer is a NOR2 of sel_latchb and pd_gate.
 LOGIC = [("taps", "vsm"),
-         (("mp_sel", "p", 2, 0.13, "sel_vsm", "sel_latchb", "vsm", "vsm"),
+         (("mp_selfast", "p", 6, 0.13, "selp", "pd_gate", "vsm", "vsm"),
+          ("mn_selfast", "n", 6, 0.13, "sel_vsm", "pd_gate", "vss", "vss")),
+         (("mp_sel", "p", 6, 0.13, "sel_vsm", "sel_latchb", "selp", "vsm"),
           ("mn_sel", "n", 1, 0.13, "sel_vsm", "sel_latchb", "vss", "vss")),
          *leg_enables(0, 0.5, 0.3), *leg_enables(1, 0.5, 0.3), ("taps", "vsm"),
          *leg_enables(2, 1, 0.6), *leg_enables(3, 2, 1.2), ("taps", "vsm")]
@@ -111,6 +114,7 @@ def shifter_latch(port, out, outb):
 # wells of two nets need 1.8 um of substrate between them.
 SHIFTER_ROW = [("taps", "vsm"), *[column for shifter in SHIFTERS[:2] for column in shifter_latch(*shifter)],
                ("gap", 3.0), ("taps", "vdd"), *[column for shifter in SHIFTERS for column in shifter_input(*shifter)],
+               (("mp_pdinv", "p", 4, 0.13, "pd_gate", "sel", "vdd", "vdd"), ("mn_pdinv", "n", 2, 0.13, "pd_gate", "sel", "vss", "vss")),
                ("gap", 3.0), ("taps", "vsm"), *[column for shifter in SHIFTERS[2:] for column in shifter_latch(*shifter)],
                ("taps", "vsm")]
 
@@ -124,20 +128,19 @@ POWER_UP = [("taps", "vsm"),
             ("mp_vsmclamp2", "p", 0.5, 0.3, "gate_vsm2", "vdd", "vsm", "vsm"),
             ("mp_vsmclamp3", "p", 0.5, 0.3, "gate_vsm3", "vdd", "vsm", "vsm"),
             # VDD twin gate clamps
-            ("mp_vddclamp0", "p", 1, 0.13, "gate_vdd0", "vsm", "vdd", "vsm"),
-            ("mp_vddclamp1", "p", 1, 0.13, "gate_vdd1", "vsm", "vdd", "vsm"),
-            ("mp_vddclamp2", "p", 1, 0.13, "gate_vdd2", "vsm", "vdd", "vsm"),
-            ("mp_vddclamp3", "p", 1, 0.13, "gate_vdd3", "vsm", "vdd", "vsm"),
+            ("mp_vddclamp0", "p", 3, 0.13, "gate_vdd0", "vsm", "vdd", "vsm"),
+            ("mp_vddclamp1", "p", 3, 0.13, "gate_vdd1", "vsm", "vdd", "vsm"),
+            ("mp_vddclamp2", "p", 3, 0.13, "gate_vdd2", "vsm", "vdd", "vsm"),
+            ("mp_vddclamp3", "p", 3, 0.13, "gate_vdd3", "vsm", "vdd", "vsm"),
             # VDD-loss detector on VSM
             (("mp_det", "p", 1, 0.6, "det", "vdd", "vsm", "vsm"), ("mn_det", "n", 1, 0.6, "det", "vdd", "vss", "vss")),
             ("mp_boot1", "p", 4, 4, "vsm", "det", "vsm", "vsm"),
             ("mp_boot2", "p", 4, 4, "vsm", "det", "vsm", "vsm"),
             ("mn_force", "n", 1, 0.13, "sel_latch", "det", "vss", "vss"),
             ("mn_hold", "n", 1, 2, "wl", "det", "vss", "vss"),
-            ("taps", "vsm"), ("gap", 3.0), ("taps", "vdd"),
-            # pull-down from VDD logic
-            (("mp_pdinv", "p", 1, 0.13, "pd_gate", "sel", "vdd", "vdd"), ("mn_pdinv", "n", 0.5, 0.13, "pd_gate", "sel", "vss", "vss")),
-            ("mn_pd", "n", 2, 0.13, "wl", "pd_gate", "vss", "vss")]
+            ("taps", "vsm"),
+            # pull-down from VDD logic; its inverter sits with the shifters' input inverters
+            ("mn_pd", "n", 4, 0.13, "wl", "pd_gate", "vss", "vss")]
 
 
 # column geometry
@@ -308,7 +311,8 @@ for net in sorted({net for band in bands for net in [*band.vias, *band.up]}):
 # other nets so that a pMOS stub always meets its track above the nMOS stub below it, then pack
 # each rank's nets into rows, left edge first.
 for band in bands:
-    spans = sorted((min(xs) - 0.2, max(xs) + 0.2, net) for net, xs in band.vias.items())
+    # Give each track at least 0.6 um, so that a net with two near terminals meets the Metal2 area rule (M2.d).
+    spans = sorted((min(xs) - 0.2, max(max(xs) + 0.2, min(xs) + 0.4), net) for net, xs in band.vias.items())
     wide_top = [net for net in ("wl", "vsm", "vdd") if net in band.vias]
     rank = {net: 0 for _, _, net in spans if net not in WIDE}
     for _ in range(len(rank) + 1):

@@ -26,9 +26,9 @@ set crossings {
 set groups {
     driver {
         title Driver
-        benches {level crowbar powerup}
+        benches {level crowbar powerup deselect}
         vsm 1
-        note {The span and step rows are the specification's at typical process and nominal supplies. At a crossing
+        note {The deselect testbench selects and deselects the critical row at codes 15 and 0. The span and step rows are the specification's at typical process and nominal supplies. At a crossing
 the level testbench runs at the crossing's own supplies, where the span equals VSM less VDD (90 mV at the narrow
 gap and 310 mV at the wide one) and the steps scale with it. Those two rows are listed as signoff judged them,
 but they do not apply there. The driver works at a crossing when every code lies above the one below it (the

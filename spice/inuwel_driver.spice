@@ -8,15 +8,20 @@ xls1 wid1 en_vsm1 en_vdd1 vdd vsm vss inuwel_ls
 xls2 wid2 en_vsm2 en_vdd2 vdd vsm vss inuwel_ls
 xls3 wid3 en_vsm3 en_vdd3 vdd vsm vss inuwel_ls
 
-* select buffer on VSM
-xmn_sel sel_vsm sel_latchb vss vss sg13_lv_nmos w=1u l=0.13u   $ eight NAND inputs
-xmp_sel sel_vsm sel_latchb vsm vsm sg13_lv_pmos w=2u l=0.13u
+* select buffer on VSM, a NOR2 of sel_latchb and pd_gate
+* pd_gate rises about 0.2 ns after sel falls, while sel_latchb rises only after the shifter's slow
+* edge, 1.3 ns at ss, -40 C (extracted); so the deselect takes pd_gate, and sel_latchb alone holds
+* the buffer off while VDD is missing and pd_gate is low.
+xmn_sel sel_vsm sel_latchb vss vss sg13_lv_nmos w=1u l=0.13u        $ holds sel_vsm low at power-up, when pd_gate is dead
+xmn_selfast sel_vsm pd_gate vss vss sg13_lv_nmos w=6u l=0.13u     $ deselect: empties the eight NAND inputs and 26 fF of wire within 0.2 ns at ss
+xmp_sel sel_vsm sel_latchb selp vsm sg13_lv_pmos w=6u l=0.13u      $ two 6 um in series drive about as a 3 um device, for the select edge
+xmp_selfast selp pd_gate vsm vsm sg13_lv_pmos w=6u l=0.13u         $ turns off at deselect, so the fast pull-down does not fight the buffer; with pd_gate at VDD it sees 0.31 V of Vsg at most
 
 * leg enables, NAND2 on VSM
 xmn_vsm0a gate_vsm0 en_vsm0 mid_vsm0 vss sg13_lv_nmos w=0.5u l=0.13u   $ one unit
 xmn_vsm0b mid_vsm0 sel_vsm vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmp_vsm0a gate_vsm0 en_vsm0 vsm vsm sg13_lv_pmos w=0.3u l=0.13u
-xmp_vsm0b gate_vsm0 sel_vsm vsm vsm sg13_lv_pmos w=0.3u l=0.13u
+xmp_vsm0b gate_vsm0 sel_vsm vsm vsm sg13_lv_pmos w=0.9u l=0.13u
 xmn_vdd0a gate_vdd0 en_vdd0 mid_vdd0 vss sg13_lv_nmos w=0.5u l=0.13u   $ one unit
 xmn_vdd0b mid_vdd0 sel_vsm vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmp_vdd0a gate_vdd0 en_vdd0 vsm vsm sg13_lv_pmos w=0.3u l=0.13u
@@ -25,7 +30,7 @@ xmp_vdd0b gate_vdd0 sel_vsm vsm vsm sg13_lv_pmos w=0.3u l=0.13u
 xmn_vsm1a gate_vsm1 en_vsm1 mid_vsm1 vss sg13_lv_nmos w=0.5u l=0.13u   $ two units
 xmn_vsm1b mid_vsm1 sel_vsm vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmp_vsm1a gate_vsm1 en_vsm1 vsm vsm sg13_lv_pmos w=0.3u l=0.13u
-xmp_vsm1b gate_vsm1 sel_vsm vsm vsm sg13_lv_pmos w=0.3u l=0.13u
+xmp_vsm1b gate_vsm1 sel_vsm vsm vsm sg13_lv_pmos w=0.9u l=0.13u
 xmn_vdd1a gate_vdd1 en_vdd1 mid_vdd1 vss sg13_lv_nmos w=0.5u l=0.13u   $ two units
 xmn_vdd1b mid_vdd1 sel_vsm vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmp_vdd1a gate_vdd1 en_vdd1 vsm vsm sg13_lv_pmos w=0.3u l=0.13u
@@ -34,7 +39,7 @@ xmp_vdd1b gate_vdd1 sel_vsm vsm vsm sg13_lv_pmos w=0.3u l=0.13u
 xmn_vsm2a gate_vsm2 en_vsm2 mid_vsm2 vss sg13_lv_nmos w=1u l=0.13u   $ four units
 xmn_vsm2b mid_vsm2 sel_vsm vss vss sg13_lv_nmos w=1u l=0.13u
 xmp_vsm2a gate_vsm2 en_vsm2 vsm vsm sg13_lv_pmos w=0.6u l=0.13u
-xmp_vsm2b gate_vsm2 sel_vsm vsm vsm sg13_lv_pmos w=0.6u l=0.13u
+xmp_vsm2b gate_vsm2 sel_vsm vsm vsm sg13_lv_pmos w=1.8u l=0.13u
 xmn_vdd2a gate_vdd2 en_vdd2 mid_vdd2 vss sg13_lv_nmos w=1u l=0.13u   $ four units
 xmn_vdd2b mid_vdd2 sel_vsm vss vss sg13_lv_nmos w=1u l=0.13u
 xmp_vdd2a gate_vdd2 en_vdd2 vsm vsm sg13_lv_pmos w=0.6u l=0.13u
@@ -43,7 +48,7 @@ xmp_vdd2b gate_vdd2 sel_vsm vsm vsm sg13_lv_pmos w=0.6u l=0.13u
 xmn_vsm3a gate_vsm3 en_vsm3 mid_vsm3 vss sg13_lv_nmos w=2u l=0.13u   $ eight units, about 25 fF of gate
 xmn_vsm3b mid_vsm3 sel_vsm vss vss sg13_lv_nmos w=2u l=0.13u
 xmp_vsm3a gate_vsm3 en_vsm3 vsm vsm sg13_lv_pmos w=1.2u l=0.13u
-xmp_vsm3b gate_vsm3 sel_vsm vsm vsm sg13_lv_pmos w=1.2u l=0.13u
+xmp_vsm3b gate_vsm3 sel_vsm vsm vsm sg13_lv_pmos w=3.6u l=0.13u   $ three times the enable pMOS, so the VSM twins' gates rise within 0.15 ns at deselect; the VDD twins need only reach VDD less a threshold
 xmn_vdd3a gate_vdd3 en_vdd3 mid_vdd3 vss sg13_lv_nmos w=2u l=0.13u   $ eight units, about 25 fF of gate
 xmn_vdd3b mid_vdd3 sel_vsm vss vss sg13_lv_nmos w=2u l=0.13u
 xmp_vdd3a gate_vdd3 en_vdd3 vsm vsm sg13_lv_pmos w=1.2u l=0.13u
@@ -95,15 +100,15 @@ xmp_vsmclamp3 gate_vsm3 vdd vsm vsm sg13_lv_pmos w=0.5u l=0.3u
 * VDD twin gate clamps
 * Pull every VDD twin's gate to VDD while VSM lags, because the VSM NAND2 cannot hold it high then
 * and the twins would lift wl from VDD.
-xmp_vddclamp0 gate_vdd0 vsm vdd vsm sg13_lv_pmos w=1u l=0.13u   $ beats the NAND2 pMOS that drains the gate into the low VSM
-xmp_vddclamp1 gate_vdd1 vsm vdd vsm sg13_lv_pmos w=1u l=0.13u
-xmp_vddclamp2 gate_vdd2 vsm vdd vsm sg13_lv_pmos w=1u l=0.13u
-xmp_vddclamp3 gate_vdd3 vsm vdd vsm sg13_lv_pmos w=1u l=0.13u
+xmp_vddclamp0 gate_vdd0 vsm vdd vsm sg13_lv_pmos w=3u l=0.13u   $ beats the NAND2 pMOS that drain the gate into the low VSM, now that the select buffer holds sel_vsm firmly low; at 1 um wl reached 101 mV at ss, 125 C with VDD 0.3 V ahead
+xmp_vddclamp1 gate_vdd1 vsm vdd vsm sg13_lv_pmos w=3u l=0.13u
+xmp_vddclamp2 gate_vdd2 vsm vdd vsm sg13_lv_pmos w=3u l=0.13u
+xmp_vddclamp3 gate_vdd3 vsm vdd vsm sg13_lv_pmos w=3u l=0.13u
 
 * pull-down from VDD logic
-xmn_pdinv pd_gate sel vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmp_pdinv pd_gate sel vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmn_pd wl pd_gate vss vss sg13_lv_nmos w=2u l=0.13u   $ outweighs the VDD twins while VDD leads VSM at power-up
+xmn_pdinv pd_gate sel vss vss sg13_lv_nmos w=2u l=0.13u   $ equal rise and fall at VDD
+xmp_pdinv pd_gate sel vdd vdd sg13_lv_pmos w=4u l=0.13u     $ drives 16 um of gate and 17 fF of riser: the pull-down and the select buffer
+xmn_pd wl pd_gate vss vss sg13_lv_nmos w=4u l=0.13u   $ empties wl within 0.1 ns once the units are off; outweighs the VDD twins while VDD leads VSM at power-up
 
 * VDD-loss detector on VSM
 * Drive both pull-downs from the detector's first stage alone, because a buffer chain on VSM

@@ -436,3 +436,101 @@ proc inuwel::least {results key} {
     }
     return $least
 }
+
+# Largest value of one key over a list of dicts
+proc inuwel::most {results key} {
+    if {![llength $results]} {
+        error "there are no results to take the most $key of"
+    }
+    set most -Inf
+    foreach result $results {
+        if {![dict exists $result $key] || ![string is double -strict [dict get $result $key]]} {
+            error "the result '$result' holds no number $key"
+        }
+        set most [expr {max($most, [dict get $result $key])}]
+    }
+    return $most
+}
+
+# Integral of a sampled signal over a window by trapezoids, its ends interpolated, less a steady value over the
+# window's length: the charge of a current above a steady draw
+proc inuwel::charge {samples from to {steady 0}} {
+    if {$to <= $from} {
+        error "the window ends at $to, before it starts at $from"
+    }
+    foreach sample $samples {
+        if {[llength $sample] != 2 || ![string is double -strict [lindex $sample 0]] || ![string is double -strict [lindex $sample 1]]} {
+            error "the sample '$sample' is not a time and a value"
+        }
+    }
+    set points [list [list $from [value_at $samples $from]]]
+    foreach sample $samples {
+        if {[lindex $sample 0] > $from && [lindex $sample 0] < $to} {
+            lappend points $sample
+        }
+    }
+    lappend points [list $to [value_at $samples $to]]
+    set sum 0.0
+    foreach first [lrange $points 0 end-1] second [lrange $points 1 end] {
+        lassign $first t0 v0
+        lassign $second t1 v1
+        set sum [expr {$sum + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+    }
+    return [expr {$sum - $steady * ($to - $from)}]
+}
+
+# Timing of each select of the word line and its charge from VSM. windows holds the open and close times of each
+# select, and each window must hold one rise and one fall of sel and, after the fall, one fall of pre_n, both judged
+# at half of vdd. The draw from VSM is -i(vsm). Returns a dict for each select with
+#   rise and fall: sel's half points
+#   level: the word line just before sel falls
+#   select: from the rise until the word line stays within band of its level
+#   deselect: from the fall until the word line first drops below floor
+#   open and at_open: pre_n's half point after the fall, and the word line there
+#   select_charge and deselect_charge: the draw in span after each half point, above the draw at the span's end
+proc inuwel::select_timing {waves windows vdd band floor span} {
+    foreach name {v(sel) v(wl) v(pre_n) i(vsm)} {
+        if {![dict exists $waves $name]} {
+            error "the waves hold no $name"
+        }
+    }
+    if {![llength $windows] || [llength $windows] % 2} {
+        error "windows holds an open and a close time for each select, not '$windows'"
+    }
+    if {$band <= 0 || $floor <= 0 || $span <= 0 || $vdd <= 0} {
+        error "the band, floor, span and vdd must be above zero, not $band, $floor, $span and $vdd"
+    }
+    set sel [dict get $waves v(sel)]
+    set wl [dict get $waves v(wl)]
+    set draw [lmap sample [dict get $waves i(vsm)] {
+        if {[llength $sample] != 2 || ![string is double -strict [lindex $sample 1]]} {
+            error "the sample '$sample' is not a time and a value"
+        }
+        list [lindex $sample 0] [expr {-[lindex $sample 1]}]
+    }]
+    set half [expr {$vdd / 2.0}]
+    set results {}
+    foreach {open close} $windows {
+        set rise [single_crossing $sel $half rise $open $close]
+        set fall [single_crossing $sel $half fall $open $close]
+        if {$fall <= $rise} {
+            error [format "sel falls at %.4g s, before it rises at %.4g s" $fall $rise]
+        }
+        set level [value_at $wl [expr {$fall - 50e-12}]]
+        set select [settle_time $wl $rise [expr {$fall - 50e-12}] $level $band]
+        set below [crossings_from $wl $floor fall $fall]
+        if {![llength $below] || [lindex $below 0] >= $close} {
+            error [format "the word line stays above %.4g V from sel's fall at %.4g s until %.4g s" $floor $fall $close]
+        }
+        set pre [single_crossing [dict get $waves v(pre_n)] $half fall $fall $close]
+        set result [dict create rise $rise fall $fall level $level select $select \
+            deselect [expr {[lindex $below 0] - $fall}] open $pre at_open [value_at $wl $pre]]
+        foreach edge {rise fall} name {select_charge deselect_charge} {
+            set start [dict get $result $edge]
+            set end [expr {$start + $span}]
+            dict set result $name [charge $draw $start $end [value_at $draw $end]]
+        }
+        lappend results $result
+    }
+    return $results
+}

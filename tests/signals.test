@@ -421,4 +421,85 @@ test least-2 {a result without the key or with a garbled value fails} -body {
     list [catch {inuwel::least {{lowest 1.1} {other 1.0}} lowest}] [catch {inuwel::least {{lowest 1.1} {lowest x}} lowest}] [catch {inuwel::least {} lowest}]
 } -result {1 1 1}
 
+test most-1 {the larger value, in both orders} -body {
+    set low [dict create deselect 0.4e-9]
+    set high [dict create deselect 0.6e-9]
+    list [picoseconds [inuwel::most [list $low $high] deselect]] [picoseconds [inuwel::most [list $high $low] deselect]]
+} -result {600.0 600.0}
+
+test most-2 {a result without the key, with a garbled value, or no result fails} -body {
+    list [catch {inuwel::most {{deselect 1} {other 2}} deselect}] [catch {inuwel::most {{deselect 1} {deselect x}} deselect}] [catch {inuwel::most {} deselect}]
+} -result {1 1 1}
+
+proc femtocoulombs {value} {format %.2f [expr {1e15 * $value}]}
+
+test charge-1 {1 mA for 2 ns is 2 pC, the window's ends interpolated between samples} -body {
+    femtocoulombs [inuwel::charge {{0 1e-3} {1e-9 1e-3} {4e-9 1e-3}} 0.5e-9 2.5e-9]
+} -result 2000.00
+
+test charge-2 {a ramp's area, less a steady draw over the window} -body {
+    list [femtocoulombs [inuwel::charge {{0 0} {2e-9 2e-3}} 0 2e-9]] [femtocoulombs [inuwel::charge {{0 0} {2e-9 2e-3}} 0 2e-9 1e-3]]
+} -result {2000.00 0.00}
+
+test charge-3 {a reversed window, a window past the samples, or a garbled sample fails} -body {
+    list [catch {inuwel::charge {{0 0} {2e-9 1}} 1e-9 0.5e-9}] [catch {inuwel::charge {{0 0} {2e-9 1}} 1e-9 3e-9}] \
+        [catch {inuwel::charge {{0 0} {1e-9 x} {2e-9 1}} 0 2e-9}]
+} -result {1 1 1}
+
+# One select, sampled every 10 ps to 8 ns. sel rises from 1.0 to 1.1 ns and falls from 5.0 to 5.1 ns to and from 1 V.
+# The word line rises linearly from 1.2 to 2.2 ns to 1.2 V and falls linearly from 5.2 ns to 0 over fall_time.
+# pre_n falls from 1 V over 0.1 ns from pre_at. VSM delivers 50 uA from 1.05 ns, 200 uA more from 1.05 to 1.55 ns,
+# and 150 uA from 5.05 to 5.35 ns, then nothing, each change over 10 ps: 99.75 fC above the steady draw at the select
+# (the steady draw ramps in over its first 10 ps) and 45.25 fC at the deselect.
+proc select_waves {{fall_time 0.6e-9} {pre_at 5.5e-9} {floor 0.0} {sign -1}} {
+    set waves [dict create v(sel) {} v(wl) {} v(pre_n) {} i(vsm) {}]
+    for {set step 0} {$step <= 800} {incr step} {
+        set time [expr {$step * 10e-12}]
+        set sel [expr {$time < 3e-9 ? [ramp $time 1e-9 1.1e-9 0.0 1.0] : [ramp $time 5e-9 5.1e-9 1.0 0.0]}]
+        set wl [expr {$time < 3e-9 ? [ramp $time 1.2e-9 2.2e-9 0.0 1.2] : [ramp $time 5.2e-9 [expr {5.2e-9 + $fall_time}] 1.2 $floor]}]
+        if {$time < 3e-9} {
+            set draw [expr {[ramp $time 1.05e-9 1.06e-9 0.0 50e-6] + [ramp $time 1.05e-9 1.06e-9 0.0 200e-6] - [ramp $time 1.55e-9 1.56e-9 0.0 200e-6]}]
+        } else {
+            set draw [expr {[ramp $time 5.05e-9 5.06e-9 50e-6 150e-6] - [ramp $time 5.35e-9 5.36e-9 0.0 150e-6]}]
+        }
+        dict lappend waves v(sel) [list $time $sel]
+        dict lappend waves v(wl) [list $time $wl]
+        dict lappend waves v(pre_n) [list $time [ramp $time $pre_at [expr {$pre_at + 0.1e-9}] 1.0 0.0]]
+        dict lappend waves i(vsm) [list $time [expr {$sign * $draw}]]
+    }
+    return $waves
+}
+proc timing_figures {result} {
+    list [picoseconds [dict get $result select]] [picoseconds [dict get $result deselect]] [millivolts [dict get $result at_open]] \
+        [femtocoulombs [dict get $result select_charge]] [femtocoulombs [dict get $result deselect_charge]]
+}
+
+test timing-1 {a known select: within 5 mV of its level 1146 ps after sel's rise, below 50 mV 725 ps after its fall, and its charges} -body {
+    timing_figures [lindex [inuwel::select_timing [select_waves] {0.5e-9 7.9e-9} 1.0 5e-3 50e-3 2e-9] 0]
+} -result {1145.8 725.0 500.0 99.75 45.25}
+
+test timing-2 {a fall twice as long lengthens the deselect and leaves the word line higher when the precharge opens} -body {
+    set result [lindex [inuwel::select_timing [select_waves 1.2e-9] {0.5e-9 7.9e-9} 1.0 5e-3 50e-3 2e-9] 0]
+    list [picoseconds [dict get $result deselect]] [millivolts [dict get $result at_open]]
+} -result {1300.0 850.0}
+
+test timing-3 {a later precharge finds the word line lower} -body {
+    millivolts [dict get [lindex [inuwel::select_timing [select_waves 0.6e-9 5.95e-9] {0.5e-9 7.9e-9} 1.0 5e-3 50e-3 2e-9] 0] at_open]
+} -result 0.0
+
+test timing-4 {VSM's current taken with the other sign gives charges of the other sign} -body {
+    set result [lindex [inuwel::select_timing [select_waves 0.6e-9 5.5e-9 0.0 1] {0.5e-9 7.9e-9} 1.0 5e-3 50e-3 2e-9] 0]
+    list [femtocoulombs [dict get $result select_charge]] [femtocoulombs [dict get $result deselect_charge]]
+} -result {-99.75 -45.25}
+
+test timing-5 {a word line that stays above 50 mV fails} -body {
+    inuwel::select_timing [select_waves 0.6e-9 5.5e-9 0.1] {0.5e-9 7.9e-9} 1.0 5e-3 50e-3 2e-9
+} -returnCodes error -match glob -result {*stays above 0.05 V*}
+
+test timing-6 {a missing current, a garbled list of windows, or a window without the precharge's fall fails} -body {
+    list [catch {inuwel::select_timing [dict remove [select_waves] i(vsm)] {0.5e-9 7.9e-9} 1.0 5e-3 50e-3 2e-9} message] [string match {*hold no i(vsm)*} $message] \
+        [catch {inuwel::select_timing [select_waves] {0.5e-9} 1.0 5e-3 50e-3 2e-9}] \
+        [catch {inuwel::select_timing [select_waves] {0.5e-9 5.4e-9} 1.0 5e-3 50e-3 2e-9}]
+} -result {1 1 1 1}
+
 cleanupTests
