@@ -73,23 +73,30 @@ def unit_row():
 
 
 def nand(twin, leg, wn, wp):
+    """The VSM twins' pMOS on sel_vsm is three times the enable pMOS, in two halves where it would pass 2 um."""
     gate, enable, middle = f"gate_{twin}{leg}", f"en_{twin}{leg}", f"mid_{twin}{leg}"
-    return [((f"mp_{twin}{leg}a", "p", wp, 0.13, gate, enable, "vsm", "vsm"),
-             (f"mn_{twin}{leg}a", "n", wn, 0.13, gate, enable, middle, "vss")),
-            ((f"mp_{twin}{leg}b", "p", 3 * wp if twin == "vsm" else wp, 0.13, gate, "sel_vsm", "vsm", "vsm"),
-             (f"mn_{twin}{leg}b", "n", wn, 0.13, middle, "sel_vsm", "vss", "vss"))]
+    wb = 3 * wp if twin == "vsm" else wp
+    halves = 2 if wb > 2 else 1
+    columns = [((f"mp_{twin}{leg}a", "p", wp, 0.13, gate, enable, "vsm", "vsm"),
+                (f"mn_{twin}{leg}a", "n", wn, 0.13, gate, enable, middle, "vss")),
+               ((f"mp_{twin}{leg}b", "p", wb / halves, 0.13, gate, "sel_vsm", "vsm", "vsm"),
+                (f"mn_{twin}{leg}b", "n", wn, 0.13, middle, "sel_vsm", "vss", "vss"))]
+    return columns + [(f"mp_{twin}{leg}b{k}", "p", wb / halves, 0.13, gate, "sel_vsm", "vsm", "vsm") for k in range(1, halves)]
 
 
 def leg_enables(leg, wn, wp):
     return nand("vsm", leg, wn, wp) + nand("vdd", leg, wn, wp)
 
 
-# The select buffer is a NOR2 of sel_latchb and pd_gate.
+# The select buffer is a NOR2 of sel_latchb and pd_gate, its 6 um devices in 3 um fingers, so that the band grows
+# by 1 um over its 2 um NAND2 devices rather than 4 um. 2 um fingers widened the band, and their longer tracks
+# slowed the deselect more than the shorter risers sped it (doc/notes/driver.rst).
 LOGIC = [("taps", "vsm"),
-         (("mp_selfast", "p", 6, 0.13, "selp", "pd_gate", "vsm", "vsm"),
-          ("mn_selfast", "n", 6, 0.13, "sel_vsm", "pd_gate", "vss", "vss")),
-         (("mp_sel", "p", 6, 0.13, "sel_vsm", "sel_latchb", "selp", "vsm"),
+         *[((f"mp_selfast{k}", "p", 3, 0.13, "selp", "pd_gate", "vsm", "vsm"),
+            (f"mn_selfast{k}", "n", 3, 0.13, "sel_vsm", "pd_gate", "vss", "vss")) for k in range(2)],
+         (("mp_sel0", "p", 3, 0.13, "sel_vsm", "sel_latchb", "selp", "vsm"),
           ("mn_sel", "n", 1, 0.13, "sel_vsm", "sel_latchb", "vss", "vss")),
+         ("mp_sel1", "p", 3, 0.13, "sel_vsm", "sel_latchb", "selp", "vsm"),
          *leg_enables(0, 0.5, 0.3), *leg_enables(1, 0.5, 0.3), ("taps", "vsm"),
          *leg_enables(2, 1, 0.6), *leg_enables(3, 2, 1.2), ("taps", "vsm")]
 
@@ -140,7 +147,7 @@ POWER_UP = [("taps", "vsm"),
             ("mn_hold", "n", 1, 2, "wl", "det", "vss", "vss"),
             ("taps", "vsm"),
             # pull-down from VDD logic; its inverter sits with the shifters' input inverters
-            ("mn_pd", "n", 4, 0.13, "wl", "pd_gate", "vss", "vss")]
+            ("mn_pd0", "n", 2, 0.13, "wl", "pd_gate", "vss", "vss"), ("mn_pd1", "n", 2, 0.13, "wl", "pd_gate", "vss", "vss")]
 
 
 # column geometry

@@ -12,10 +12,14 @@ xls3 wid3 en_vsm3 en_vdd3 vdd vsm vss inuwel_ls
 * pd_gate rises about 0.2 ns after sel falls, while sel_latchb rises only after the shifter's slow
 * edge, 1.3 ns at ss, -40 C (extracted); so the deselect takes pd_gate, and sel_latchb alone holds
 * the buffer off while VDD is missing and pd_gate is low.
+* Each 6 um device is two 3 um fingers, as drawn.
 xmn_sel sel_vsm sel_latchb vss vss sg13_lv_nmos w=1u l=0.13u        $ holds sel_vsm low at power-up, when pd_gate is dead
-xmn_selfast sel_vsm pd_gate vss vss sg13_lv_nmos w=6u l=0.13u     $ deselect: empties the eight NAND inputs and 26 fF of wire within 0.2 ns at ss
-xmp_sel sel_vsm sel_latchb selp vsm sg13_lv_pmos w=6u l=0.13u      $ two 6 um in series drive about as a 3 um device, for the select edge
-xmp_selfast selp pd_gate vsm vsm sg13_lv_pmos w=6u l=0.13u         $ turns off at deselect, so the fast pull-down does not fight the buffer; with pd_gate at VDD it sees 0.31 V of Vsg at most
+xmn_selfast0 sel_vsm pd_gate vss vss sg13_lv_nmos w=3u l=0.13u    $ 6 um for the deselect: empties the eight NAND inputs and their wire within 0.2 ns at ss
+xmn_selfast1 sel_vsm pd_gate vss vss sg13_lv_nmos w=3u l=0.13u
+xmp_sel0 sel_vsm sel_latchb selp vsm sg13_lv_pmos w=3u l=0.13u     $ 6 um, and 6 um in series below drive about as a 3 um device, for the select edge
+xmp_sel1 sel_vsm sel_latchb selp vsm sg13_lv_pmos w=3u l=0.13u
+xmp_selfast0 selp pd_gate vsm vsm sg13_lv_pmos w=3u l=0.13u        $ turns off at deselect, so the fast pull-down does not fight the buffer; with pd_gate at VDD it sees 0.31 V of Vsg at most
+xmp_selfast1 selp pd_gate vsm vsm sg13_lv_pmos w=3u l=0.13u
 
 * leg enables, NAND2 on VSM
 xmn_vsm0a gate_vsm0 en_vsm0 mid_vsm0 vss sg13_lv_nmos w=0.5u l=0.13u   $ one unit
@@ -48,7 +52,8 @@ xmp_vdd2b gate_vdd2 sel_vsm vsm vsm sg13_lv_pmos w=0.6u l=0.13u
 xmn_vsm3a gate_vsm3 en_vsm3 mid_vsm3 vss sg13_lv_nmos w=2u l=0.13u   $ eight units, about 25 fF of gate
 xmn_vsm3b mid_vsm3 sel_vsm vss vss sg13_lv_nmos w=2u l=0.13u
 xmp_vsm3a gate_vsm3 en_vsm3 vsm vsm sg13_lv_pmos w=1.2u l=0.13u
-xmp_vsm3b gate_vsm3 sel_vsm vsm vsm sg13_lv_pmos w=3.6u l=0.13u   $ three times the enable pMOS, so the VSM twins' gates rise within 0.15 ns at deselect; the VDD twins need only reach VDD less a threshold
+xmp_vsm3b gate_vsm3 sel_vsm vsm vsm sg13_lv_pmos w=1.8u l=0.13u   $ with vsm3b1, three times the enable pMOS, so the VSM twins' gates rise within 0.15 ns at deselect; the VDD twins need only reach VDD less a threshold
+xmp_vsm3b1 gate_vsm3 sel_vsm vsm vsm sg13_lv_pmos w=1.8u l=0.13u
 xmn_vdd3a gate_vdd3 en_vdd3 mid_vdd3 vss sg13_lv_nmos w=2u l=0.13u   $ eight units, about 25 fF of gate
 xmn_vdd3b mid_vdd3 sel_vsm vss vss sg13_lv_nmos w=2u l=0.13u
 xmp_vdd3a gate_vdd3 en_vdd3 vsm vsm sg13_lv_pmos w=1.2u l=0.13u
@@ -107,8 +112,9 @@ xmp_vddclamp3 gate_vdd3 vsm vdd vsm sg13_lv_pmos w=3u l=0.13u
 
 * pull-down from VDD logic
 xmn_pdinv pd_gate sel vss vss sg13_lv_nmos w=2u l=0.13u   $ equal rise and fall at VDD
-xmp_pdinv pd_gate sel vdd vdd sg13_lv_pmos w=4u l=0.13u     $ drives 16 um of gate and 17 fF of riser: the pull-down and the select buffer
-xmn_pd wl pd_gate vss vss sg13_lv_nmos w=4u l=0.13u   $ empties wl within 0.1 ns once the units are off; outweighs the VDD twins while VDD leads VSM at power-up
+xmp_pdinv pd_gate sel vdd vdd sg13_lv_pmos w=4u l=0.13u     $ drives 16 um of gate and the riser: the pull-down and the select buffer
+xmn_pd0 wl pd_gate vss vss sg13_lv_nmos w=2u l=0.13u   $ 4 um with pd1: empties wl within 0.1 ns once the units are off; outweighs the VDD twins while VDD leads VSM at power-up
+xmn_pd1 wl pd_gate vss vss sg13_lv_nmos w=2u l=0.13u
 
 * VDD-loss detector on VSM
 * Drive both pull-downs from the detector's first stage alone, because a buffer chain on VSM
