@@ -109,7 +109,13 @@ The monitor (inuwel_array) has pins of its own. Its cells and precharge run from
 Operation
 ---------
 
-**Select.** With sel low, wl is held at VSS. When sel rises, the pull-down lets go and the 15 enabled units pull wl to its level. Code 0 gives VDD, code 15 gives VSM, and the steps between are 12 to 15 mV at nominal supplies. wl settles to within 5 mV of its level in 1.54 ns into the 16-cell monitor row at ss, -40 C, whose bit lines carry a column's load (system testbench, CI run, extracted driver). Longer rows take longer, as the table below gives for the far end of a row with 0.5 fF of wire a cell (``make settling``, doc/settling_record.txt, ss, -40 C, VDD 0.95 V, VSM 1.14 V, extracted driver).
+**Select.** With sel low, wl is held at VSS. When sel rises, the pull-down lets go and the 15 enabled units pull wl to its level. Code 0 gives VDD, code 15 gives VSM, and the steps between are 12 to 15 mV at nominal supplies. The select time runs from sel's half point until wl stays within 5 mV of its level, and the deselect time from sel's half point on its fall until wl is below 50 mV. When sel falls, the VDD inverter of sel turns the pull-down on and, through the select buffer, turns the units off within about 0.3 ns, so the deselect does not wait for the sel level shifter. The table gives both times into the 16-cell monitor row, whose bit lines carry a column's load, at the code that each corner's part is trimmed to, with wl's level when pre_n falls 1 ns after sel and the charge that VSM delivers in the 2 ns after each of sel's edges above the draw at their end (system testbench, CI run, extracted driver and sensor, schematic monitor).
+
+@@TIMING_TABLE@@
+
+At the ends of the code range, codes 15 and 0, the deselect takes at most @@DESELECT_BENCH_MAX@@ over every corner at -40 and 125 C, and the select at most @@SELECT_BENCH_MAX@@, at code 0, where the last 5 mV come through the VDD twins alone (deselect testbench, CI run, extracted driver). At the crossings of the supply ranges the deselect takes at most @@DESELECT_CROSSINGS@@ (doc/crossings.rst).
+
+Longer rows take longer to select, as the table below gives for the far end of a row with 0.5 fF of wire a cell (``make settling`` on ac4b410, doc/settling_record.txt, ss, -40 C, VDD 0.95 V, VSM 1.14 V, extracted driver).
 
 .. list-table::
    :header-rows: 1
@@ -118,14 +124,14 @@ Operation
      - Settling to 5 mV, code 8
      - Settling to 5 mV, code 15
    * - 64
+     - 2.04 ns
      - 1.91 ns
-     - 1.78 ns
    * - 128
-     - 2.58 ns
-     - 2.36 ns
+     - 2.71 ns
+     - 2.49 ns
    * - 256
-     - 3.96 ns
-     - 3.55 ns
+     - 4.09 ns
+     - 3.68 ns
 
 **Measurement.** Raise start for one clock. The counter raises the rings' enable, waits 4 clocks, opens a gate of exactly 16 clocks (128 ns), waits 4 more clocks, copies both counts into the shift register and raises done, 24 clocks after start. Each count is the number of ring rising edges that arrive while that ring's synchronised gate (sync_n, sync_p) is high, and a count that wrapped reads 255. Then hold shift high for 16 clocks and sample sdo before each rising clk edge. A start during a measurement is ignored, and shift before done shifts out zeros.
 
@@ -147,7 +153,25 @@ Hold VDD at the sensor within 5 mV of 1.0 V during the count. On the drawn rings
 Rail order
 ----------
 
-Every driver pMOS has its n-well on VSM, so VSM must rise before VDD and fall after it, and VDD must never exceed VSM by more than 0.3 V. While VDD is below about 0.5 V, a detector on VSM deselects the row and holds wl low. With sel low, wl stays below 100 mV in either rail order and with VDD off (figure in the table below).
+Every driver pMOS has its n-well on VSM, so VSM must rise before VDD and fall after it, and VDD must never exceed VSM by more than 0.3 V. While VDD is below about 0.5 V, a detector on VSM deselects the row and holds wl low. With sel low, wl stays below 100 mV in either rail order and with VDD off (figure in the table below), as long as VSM takes at least 1 us to rise from 0 V to its level.
+
+That ramp is the fastest that the power-up testbench runs. With VDD off, the units' n-well junctions lift wl with VSM until the detector's hold conducts near VSM 0.4 V, so a faster ramp lifts wl further. The table gives the highest wl while VSM and VSMA rise alone (``make ramps`` on ac4b410, doc/powerup_ramp_record.txt, extracted driver). A wider or shorter hold does not help, because nothing conducts before VSM reaches about 0.4 V (doc/notes/driver.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - VSM ramp from 0 V to its level
+     - ss, -40 C, VSM 1.14 V
+     - sf, 125 C, VSM 1.2 V
+   * - 10 ns
+     - 146.7 mV
+     - 191.2 mV
+   * - 100 ns
+     - 104.3 mV
+     - 86.3 mV
+   * - 1 us (allowed)
+     - 82.3 mV
+     - 48.2 mV
 
 Sensor power-down
 -----------------
@@ -503,7 +527,7 @@ The table gives the fitted parameters and the model's worst level error over the
 Layout
 ------
 
-The driver with its level shifters is drawn by layout/inuwel_driver.py from the kit's cells (60.6 um by 64.0 um, 111 devices). The 30 units sit in one n-well on VSM with a dummy at each end, and each leg's two twins share a centroid.
+The driver with its level shifters is drawn by layout/inuwel_driver.py from the kit's cells (60.6 um by 71.5 um, 120 devices as Magic extracts them). The 30 units sit in one n-well on VSM with a dummy at each end, and each leg's two twins share a centroid.
 
 .. image:: inuwel_driver_layout.png
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who saw only the requirements and the plan. A second set of cases (S) came from a later reading of the plan and the specification, and a third (P) from a reading of the landed netlists, testbenches and waveforms. The sensor's power-down changed the architecture, so its plan (doc/notes/power_down.rst) was reviewed on its own before design by a reviewer who saw only the specification and that note (PD). That reviewer's hand runs used a ring of its own making, not the project's rings. The work beyond the specification was reviewed before design against a mismatch sweep of the cell (B), and the landed design was read again with a clean-clone CI run (Q). The sensor's matching was reviewed before design against draws of the first rings under the kit's mismatch models (C), and the limited rings that came of it were reviewed by a reviewer who saw only the specification and doc/notes/ring_matching.rst, with hand runs of its own in a folder of its own (M). The drawn sensor's findings (D) come from the runs that put it into signoff, read against the schematic's. A later reading of the landed design with a clean-clone CI run and short decks of its own found E1 to E5, the review of the write-assist plan found F3, and a reading of the landed netlists, testbenches and waveforms found G1 and G4. Each finding below gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it.
+The plan was reviewed before any design work by reviewers who saw only the requirements and the plan. A second set of cases (S) came from a later reading of the plan and the specification, and a third (P) from a reading of the landed netlists, testbenches and waveforms. The sensor's power-down changed the architecture, so its plan (doc/notes/power_down.rst) was reviewed on its own before design by a reviewer who saw only the specification and that note (PD). That reviewer's hand runs used a ring of its own making, not the project's rings. The work beyond the specification was reviewed before design against a mismatch sweep of the cell (B), and the landed design was read again with a clean-clone CI run (Q). The sensor's matching was reviewed before design against draws of the first rings under the kit's mismatch models (C), and the limited rings that came of it were reviewed by a reviewer who saw only the specification and doc/notes/ring_matching.rst, with hand runs of its own in a folder of its own (M). The drawn sensor's findings (D) come from the runs that put it into signoff, read against the schematic's. A later reading of the landed design with a clean-clone CI run and short decks of its own found E1 to E5, the review of the write-assist plan found F3, and a reading of the landed netlists, testbenches and waveforms found G1 to G4. Each finding below gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it.
 
 Findings
 --------
@@ -255,6 +255,16 @@ Findings
      - medium
      - Each read is judged by the split 0.3 ns after the word line crosses half of its level, at least 100 mV, and the time for the split to reach 50 mV is printed. The column testbench reads the shared cell the same way at the driver's lowest level (VDD, code 0). A planted fault, the bl hold's gate wired to its shifter's inverted output so that the hold fights every read of a zero, brings the column's split to 65.7 to 87.7 mV at every corner and both temperatures (faults check of the CI run on 2ce2069), against 502.7 mV or more without it.
      - own rows read_split (system, every corner) and column_read_split (every corner, -40 and 125 C); the planted fault tests/faults/bl_hold_on_in_read.patch, which fails column_read_split
+   * - G2
+     - At ss, -40 C, VDD 0.95 V and code 13 the word line reached 50 mV 1.51 ns after sel's half point and was still at 0.65 V when the precharge opened, because the units turned off only after the sel level shifter's slow rising edge (its 0.3 um latch pMOS), the select buffer and the NAND2s, while the pull-down fought them. A deselect drew 382 fC from VSM.
+     - medium
+     - The select buffer is a NOR2 of sel_latchb and pd_gate, the VDD inverter of sel that also drives the early pull-down, so the deselect no longer waits for the shifter. The VSM twins' NAND2 pMOS on sel_vsm are three times wider, the pull-down is 4 um and its inverter 2 um / 4 um in the shifters' VDD well, and the VDD twins' gate clamps are 3 um, which keeps the power-up row (doc/notes/driver.rst). The driver was redrawn and signed off extracted (DRC, LVS, own rule check). Deselect CIFIG_DESELECT.
+     - own rows deselect_time (at most 0.7 ns) and precharge_clear (word line below 50 mV when pre_n falls, 1 ns after sel), system at every corner; driver_deselect (deselect testbench, codes 15 and 0, every corner at -40 and 125 C, and at the crossings of doc/crossings.rst); the select time and the VSM charges are printed by both testbenches and stated in the datasheet
+   * - G3
+     - With VSM alone ramping and VDD off, the word line peaked at 84.5 mV (ss, -40 C) for a 1 us ramp, 107.2 mV for 100 ns and 150.2 mV for 10 ns (205.2 mV at sf, 125 C), against the 100 mV row, and the datasheet stated no ramp.
+     - low
+     - The datasheet states that VSM takes at least 1 us from 0 V to its level, and the power-up testbench's VSM-alone sequence ramps in that time (``vsm_ramp``). A wider or shorter hold was tried and does not help, because nothing conducts before VSM reaches about 0.4 V. ``make ramps`` on ac4b410 gave 82.3, 104.3 and 146.7 mV at ss, -40 C and 48.2, 86.3 and 191.2 mV at sf, 125 C for ramps of 1 us, 100 ns and 10 ns (extracted driver).
+     - own row powerup_wl at every corner, -40 and 125 C; ``make ramps`` (doc/powerup_ramp_record.txt)
    * - G4
      - Each row cell's bit lines carried only their precharge and 1 fF of wire, so they collapsed in about 60 ps and a half-selected cell saw about two thirds of a real column's stress.
      - low

@@ -115,3 +115,22 @@ proc inuwel::code_results {log count} {
     }
     return [list $levels $currents [value $log settle_mv]]
 }
+
+# The one run of a bench under a signoff output folder, for a record: its folder, the driver's view in it
+# ("extracted layout" or "schematic"), its header and its log. Fails unless the folder holds exactly one run of the
+# bench and the run holds inuwel_driver.
+proc inuwel::driver_run {folder bench} {
+    set runs [glob -nocomplain -directory [file join $folder spec $bench] -type d *]
+    if {[llength $runs] != 1} {
+        error "found [llength $runs] runs of $bench in $folder, not one"
+    }
+    set run [lindex $runs 0]
+    set cells [read_file [file join $run cells.spice]]
+    if {![regexp -line {^\* inuwel_driver} $cells]} {
+        error "the run $run holds no inuwel_driver"
+    }
+    return [dict create run $run \
+        view [expr {[regexp -line {^\* inuwel_driver, extracted} $cells] ? "extracted layout" : "schematic"}] \
+        header [read_file [file join $run header.spice]] \
+        log [read_file [file join $run command.log]]]
+}

@@ -129,4 +129,41 @@ test simulate-1 {an unknown option or -show without a pattern fails} -body {
     list [catch {inuwel::simulate deck "" -quiet} first] $first [catch {inuwel::simulate deck "" -show} second] $second
 } -result {1 {inuwel::simulate: unknown option -quiet} 1 {inuwel::simulate: -show needs a pattern}}
 
+# A signoff output folder with runs of a bench, each with its cells, header and log
+proc bench_runs {folder bench runs cells} {
+    foreach run $runs {
+        set path [file join $folder spec $bench $run]
+        file mkdir $path
+        inuwel::write_file [file join $path cells.spice] $cells
+        inuwel::write_file [file join $path header.spice] ".temp -40\n"
+        inuwel::write_file [file join $path command.log] "run $run\n"
+    }
+}
+
+test driver-run-1 {the one run's view, header and log, extracted or schematic} -setup {
+    set folder [makeDirectory runs]
+    bench_runs [file join $folder a] settling ss "* The cells of bench settling\n* inuwel_driver, extracted by Magic\n.subckt inuwel_driver\n"
+    bench_runs [file join $folder b] settling ss "* The cells of bench settling\n* inuwel_driver\n.subckt inuwel_driver\n"
+} -body {
+    set a [inuwel::driver_run [file join $folder a] settling]
+    set b [inuwel::driver_run [file join $folder b] settling]
+    list [dict get $a view] [dict get $b view] [string trim [dict get $a header]] [string trim [dict get $a log]] [file tail [dict get $a run]]
+} -cleanup {
+    removeDirectory runs
+} -result {{extracted layout} schematic {.temp -40} {run ss} ss}
+
+test driver-run-2 {two runs, no run, or a run without the driver fails} -setup {
+    set folder [makeDirectory runs]
+    bench_runs [file join $folder two] settling {ss ff} "* inuwel_driver, extracted by Magic\n"
+    bench_runs [file join $folder none] other ss "* inuwel_driver\n"
+    bench_runs [file join $folder nodriver] settling ss "* inuwel_sensor, extracted by Magic\n"
+} -body {
+    lmap case {two none nodriver} {
+        catch {inuwel::driver_run [file join $folder $case] settling} message
+        set message
+    }
+} -cleanup {
+    removeDirectory runs
+} -match glob -result {{found 2 runs of settling*not one} {found 0 runs of settling*not one} {*holds no inuwel_driver}}
+
 cleanupTests

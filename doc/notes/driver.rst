@@ -13,12 +13,86 @@ the ``.ci/run`` of 2ce2069 it was 121.3, 107.6, 133.6, 119.3 and 140.2 mV at tt,
 ss, ff, sf and fs (extracted driver), and between 106 and 148 mV at the
 crossings of doc/crossings.rst, so it stays far from the forward bias of the
 pull-down's drain junction. No device was changed for it, and the project's
-own row wl_undershoot holds it to 300 mV at every corner. wl then settles to
+own row wl_undershoot holds it to 300 mV at every corner. wl then settled to
 within 5 mV of its level 0.88 to 1.54 ns after sel (``wl_settle_ns``, same
-run, ss the slowest).
+run, ss the slowest). The system testbench now prints that time for every
+select as ``select_ns``, the longest of the four.
+
+Word line at deselect
+---------------------
+
+When sel falls, the pull-down turns on at once, but the units turn off only
+when their gates are back at their source. In the first driver the select
+buffer took its edge from the sel level shifter's inverted output, which
+rises through the shifter's 0.3 um latch pMOS, so at ss, -40 C, VDD 0.95 V
+and code 13 wl reached 50 mV 1.48 ns after sel's half point and drew 380 fC
+from VSM a deselect (hand run of the driver into the critical row, the
+extracted driver of 9f229fd). Each stage's share: sel_latchb 0.78 ns, the
+select buffer 0.26 ns, the NAND2s 0.31 ns and wl 0.14 ns. The schematic
+alone took 0.67 ns, so most of the time was the drawn wiring (24 fF on
+sel_vsm, 28 fF on gate_vsm3).
+
+The select buffer is now a NOR2 of sel_latchb and pd_gate, the VDD inverter
+of sel that also drives the pull-down. pd_gate rises about 0.2 ns after sel
+falls and pulls sel_vsm down through a 6 um nMOS, and a 6 um pMOS in series
+with the buffer's pMOS turns off with it, so the two do not fight. sel_latchb
+still holds the buffer off while VDD is missing and pd_gate is dead. The
+VSM twins' NAND2 pMOS on sel_vsm are three times the enable pMOS, the
+pull-down is 4 um and its inverter 2 um / 4 um, and the inverter sits with
+the shifters' input inverters so that sel's wire stays short. On the
+redrawn, extracted driver the deselect took 0.58 ns at ss, -40 C, code 13
+and 0.60 ns at ss, -40 C with VDD 0.95 V and VSM 1.26 V (hand runs). The deselect and system testbenches
+print it with the charge, and doc/crossings.rst gives it at the crossings
+of the ranges.
 
 Design failures
 ---------------
+
+Fast pull-down fighting the select buffer
+   The first fix added only an nMOS on sel_vsm driven by pd_gate. At 4 um it
+   brought the deselect to 1.08 ns, but the buffer's pMOS stayed on until
+   sel_latchb rose, and the deselect drew 424 fC from VSM instead of 380 fC
+   (hand runs, extracted driver of 9f229fd with the device added). A pMOS in
+   series, driven by pd_gate, turned the buffer into a NOR2: 0.64 ns and
+   252 fC, with the VSM NAND2 pMOS tripled and a 3 um pull-down.
+
+pd_gate's riser on the first draw
+   With the pull-down's inverter left in the power-up band, pd_gate crossed
+   the logic band on a riser and carried 16 fF of wire, and the deselect
+   took 0.62 ns at ss, -40 C (extracted, hand run). The inverter moved into
+   the shifters' VDD well: sel's wire fell from 17.6 to 10.4 fF and the
+   deselect to 0.58 ns, and the wider inverter and 6 um nMOS took it to
+   0.53 ns.
+
+wl lifted while VDD leads VSM
+   With all eight NAND2 pMOS on sel_vsm tripled, and sel_vsm now held firmly
+   low by the new nMOS, the VDD twins' NAND2s drained their gates into the
+   low VSM harder than the 1 um VDD clamps held them at VDD. With VDD 0.3 V
+   ahead of VSM wl rose to 127.4 mV at ss, 125 C (``signoff sim
+   signoff/inuwel.toml powerup --corner ss``, extracted, working tree before
+   fd7fd52), against 80.5 mV for the driver of 9f229fd (hand run of the same
+   deck). The VDD twins do not need the wider pMOS, because their gates need
+   only reach VDD less a threshold (100.8 mV with them back at their old
+   width, hand run), and
+   the VDD clamps are now 3 um (71.8 mV at ss, 125 C and 81.4 mV at ss,
+   -40 C in the same command, on the draw before the fingers below).
+
+Fingers that slowed the deselect
+   To win back the height that the 6 um select devices and the 4 um
+   inverter and pull-down had added (64.0 um became 79.5 um), the first
+   split drew them as 2 um, 1 um and 2 um fingers. The logic and shifter
+   bands grew wider, sel's wire went from 10.4 to 20.5 fF, sel_vsm's from
+   25.8 to 32.4 fF and pd_gate's from 17.7 to 30.8 fF, and the deselect
+   took 0.74 ns at ss, -40 C, code 13 (extracted, hand run), against
+   0.53 ns unsplit. The inverter is one device again and the select buffer
+   has 3 um fingers: the block is 71.5 um tall and the deselect 0.58 ns.
+
+Metal2 area on the redrawn driver
+   The redraw put the riser of en_vsm0 exactly over its terminal in the logic
+   band, so its track was 0.42 um long and 0.109 um2, below the 0.144 um2 of
+   M2.d (``signoff run signoff/inuwel_driver.toml``). The layout script now
+   draws every channel track at least 0.6 um long.
+
 
 Row cells flipped during the level run
    The operating point leaves the 16 row cells at their metastable point
@@ -137,11 +211,23 @@ Time step too small on a dead rail
    node of the sel buffer while its rail was at 0 V. A maximum step of 20 ns
    in the ``.tran`` line fixed it, and the 30 us run takes about 10 s.
 
+VSM ramps faster than 1 us
+   With VDD off the units' n-well junctions and gate overlaps lift wl by
+   about a quarter of VSM until the detector's hold conducts near VSM 0.4 V.
+   A 10 ns ramp lifted wl to 146.7 mV at ss, -40 C and 191.2 mV at sf,
+   125 C, and a 100 ns ramp to 104.3 mV at ss, -40 C (``make ramps`` on
+   ac4b410, extracted). A wider or shorter hold was tried on the extracted
+   driver (4 um / 2 um, 8 um / 2 um, 4 um / 0.5 um and 16 um / 1 um): 121 to
+   145 mV at the 10 ns ramp at ss, -40 C (hand runs), because nothing
+   conducts while VSM is below about 0.4 V and a wider hold loads det. The
+   datasheet therefore states a VSM ramp of at least 1 us, which is the
+   ramp of the power-up testbench's VSM-alone sequence (``vsm_ramp``).
+
 Open items
 ----------
 
-* powerup_wl is judged at every corner at -40 and 125 C. Its worst case on
-  the extracted driver is sf, 125 C at 87 mV, 13 mV inside the limit.
+* powerup_wl is judged at every corner at -40 and 125 C with VSM ramps of
+  1 us, the fastest that the datasheet allows.
 * In the forbidden order (VDD at 1.05 V with VSM at 0 V) wl stays below 75 mV
   (72 mV at sf, 125 C), but the VDD twins' sources and the VDD twin gate
   clamps forward-bias into the n-well and draw 161 mA from VDD at ff, 125 C

@@ -21,7 +21,7 @@ the picture below.
 Placement
 ---------
 
-The block is 60.6 um wide and 64.0 um tall (3876 um2). It is built of four
+The block is 60.6 um wide and 71.5 um tall (4332 um2). It is built of four
 bands, stacked from the top. Each band has a row of pMOS in its n-wells, a
 channel of horizontal Metal2 tracks, and a row of nMOS below. Every device
 terminal drops to its band's channel on a Metal1 stub and meets its net's
@@ -32,9 +32,9 @@ pair, they share one column.
 Band     Width    Content
 ======== ======== ====================================================================
 units    59.6 um  30 pull-up units and two dummies in one row, one VSM n-well
-power-up 37.2 um  gate clamps, VDD-loss detector, pull-down and its VDD inverter
-logic    33.4 um  select buffer and the eight NAND2, one VSM n-well
-shifters 37.5 um  latches in two VSM n-wells, the five input inverters in a VDD n-well between them
+power-up 37.9 um  gate clamps, VDD-loss detector, pull-down
+logic    40.2 um  select buffer (a NOR2 with 3 um fingers) and the eight NAND2, one VSM n-well
+shifters 39.2 um  latches in two VSM n-wells, the five input inverters and the pull-down's inverter in a VDD n-well between them
 ======== ======== ====================================================================
 
 The units are sg13_lv_pmos with w 0.5 um, l 0.6 um and one finger, at a
@@ -55,7 +55,9 @@ leaves its drain open.
 The power-up band holds the schematic's clamp, pull-down and detector groups.
 They are listed in ``POWER_UP``, which you can edit on its own. The band is
 placed at the left under the unit row and leaves about 22 um free on its
-right.
+right. The pull-down's inverter sits with the level shifters' input
+inverters, in their VDD n-well, so that sel's wire stays short and pd_gate
+reaches the select buffer in the logic band on the way to the pull-down.
 
 Wells and taps
 --------------
@@ -97,14 +99,15 @@ wl      wl track below the unit row
 vdd     vdd rail above the unit row
 vsm     Metal2 rail over the ntap1 strip
 vss     vss rail of the power-up band
-sel     sel track of the power-up band
+sel     sel track of the level shifters
 wid0-3  input tracks of the level shifters
 ======= ======================================
 
 Results
 -------
 
-The figures come from ``signoff run signoff/inuwel_driver.toml`` in the last ``.ci/run`` (DRC, LVS
+The figures come from ``signoff run signoff/inuwel_driver.toml`` and ``signoff extract
+signoff/inuwel_driver.toml inuwel_driver`` on the driver as redrawn for the deselect (DRC, LVS
 and extraction of the drawn driver) and from ``signoff sim`` runs of the
 named testbenches on the extracted driver. The wiring capacitance is Magic's
 extraction with parasitics ``c``.
@@ -113,17 +116,18 @@ extraction with parasitics ``c``.
 Check                          Result
 ============================== ==========================================
 DRC, kit deck, main and extra  no marker
-LVS (Magic and netgen)         111 devices and 9 ports match
-area                           3876 um2
-wiring capacitance             309.1 fF in all
+LVS (Magic and netgen)         120 devices and 9 ports match
+area                           4332 um2
+wiring capacitance             331.3 fF in all
 ============================== ==========================================
 
 ================ ============ ================ ============
 Net              Wiring (fF)  Net              Wiring (fF)
 ================ ============ ================ ============
-wl               22.3         sel_vsm          24.0
-gate_vsm3        28.6         gate_vdd3        26.4
-det              13.1
+wl               24.0         sel_vsm          27.7
+gate_vsm3        29.8         gate_vdd3        28.0
+det              14.5         pd_gate          20.4
+sel              10.4         sel_latchb       9.1
 ================ ============ ================ ============
 
 A net's figure is the sum of its capacitance to ground and its coupling to

@@ -71,7 +71,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this repo
 
 signoff/inuwel.toml and signoff/inuwel_driver.toml ended in SIGNOFF PASS, and signoff/inuwel_sensor.toml in SIGNOFF OPEN, with its one failure on signoff/pending (the missed code sigma under the rings' mismatch, 0.428 at tt from 25 draws of the extracted sensor). The two stretch rows of k at 6 are missed at fs and tt, where the driver's range leaves no code that serves both the cold write and the hot read, and they stand on `signoff/pending` as 'tool:' rows, because signoff fails a plain pending row under a stretch row. The negative bit-line write assist is the way to 6. The ring start-up row grew from 3.3 ns to 7.8 ns when the rings moved behind the power-down header, to 8.8 ns with the rings resized for matching, and to 9.24 ns with the drawn sensor, whose wiring slows the rings. The startup testbench raises osc_en 1 ns after VDD, while the header's weak gate buffer is still turning the switched rail on. A hand run of the same deck at ss with osc_en 30 ns after VDD on the schematic sensor, when the rail stood at 0.95 V, gave 3.4 ns, which is the case in operation, because the counter raises osc_en only after the wake wait. The testbench was left as it is.
 
-The drawn sensor is slower than its schematic: ro_n by 6% and ro_p by 24% at tt, from the wire on each ring node (doc/notes/sensor.rst, review finding D1 in doc/design_review.rst). The calibration, the model's ring fit and the counter's ring clock constraints were all redone on the drawn rings. The read SNM is Seevinck's square with the bit lines held by the precharge devices, not clamped at VSMA, which reads 2 to 4 mV higher (doc/notes/memory.rst). The margin rows judge every code that a part of the corner can be fused at, with the rings' phase and their own mismatch counted (see Trim), at VDD 0.95 V and 1.05 V. The code sigma under the rings' mismatch is 0.27 to 0.46 over the corners in `make calibrate` on the drawn rings (0.30 to 0.45 on the schematic rings, 0.60 to 0.81 before the rings were resized), so the row at 0.33 stays open (doc/notes/sensor.rst). The longest single run was the power testbench's at tt, at 374 s, and every run stayed under its 15-minute limit (run times in doc/design_review.rst). The planted faults are caught in the same run: a VDD twin unit sourced from VSM in schematic and layout alike fails level_monotonic, the fuse pins of legs 1 and 2 swapped at their level shifters fail model_agreement (30.2 to 31.8 mV at the five corners), the gate of the write driver's bl hold wired to its level shifter's inverted output, so that the hold fights every read of a zero, fails column_read_split (65.7 to 87.7 mV), a count cleared on the first enabled ring edge fails logic_bench, a unit drain left off wl in the driver's layout fails LVS, and a ring stage whose gates are cut off the stage before in the sensor's layout fails LVS. Each block's shortest testbench was also run once at the crossings of the ranges (ss cold at low supply, ff hot at low supply, and the widest and narrowest rail gap at sf and fs, both temperatures), outside CI, and every row held there except the span and step rows, which are stated at nominal supplies only (doc/crossings.rst). The driver's and the array's testbenches ran there on commit 8b20feb, before the sensor was drawn. The startup testbench ran again on commit d2e6618 with the extracted sensor, and its slowest start-up was 9.24 ns at ss, -40 C and VDD 0.95 V, against the 10 ns limit. The column testbench ran there on commit e6a93a5, and every one of its rows held: the smallest read split was 502.7 mV (ss, -40 C, VDD 0.95 V), the largest drop of the held line 28.3 mV (fs, 125 C, VDD 0.95 V, VSM 1.26 V) and the largest trip of the weakest written cell 97.4 mV (sf, -40 C, VDD 0.95 V, VSM 1.26 V).
+The drawn sensor is slower than its schematic: ro_n by 6% and ro_p by 24% at tt, from the wire on each ring node (doc/notes/sensor.rst, review finding D1 in doc/design_review.rst). The calibration, the model's ring fit and the counter's ring clock constraints were all redone on the drawn rings. The read SNM is Seevinck's square with the bit lines held by the precharge devices, not clamped at VSMA, which reads 2 to 4 mV higher (doc/notes/memory.rst). The margin rows judge every code that a part of the corner can be fused at, with the rings' phase and their own mismatch counted (see Trim), at VDD 0.95 V and 1.05 V. The code sigma under the rings' mismatch is 0.27 to 0.46 over the corners in `make calibrate` on the drawn rings (0.30 to 0.45 on the schematic rings, 0.60 to 0.81 before the rings were resized), so the row at 0.33 stays open (doc/notes/sensor.rst). The longest single run was the power testbench's at tt, at 374 s, and every run stayed under its 15-minute limit (run times in doc/design_review.rst). The planted faults are caught in the same run: a VDD twin unit sourced from VSM in schematic and layout alike fails level_monotonic, the fuse pins of legs 1 and 2 swapped at their level shifters fail model_agreement (30.2 to 31.8 mV at the five corners), the gate of the write driver's bl hold wired to its level shifter's inverted output, so that the hold fights every read of a zero, fails column_read_split (65.7 to 87.7 mV), a count cleared on the first enabled ring edge fails logic_bench, a unit drain left off wl in the driver's layout fails LVS, and a ring stage whose gates are cut off the stage before in the sensor's layout fails LVS. Each block's shortest testbench was also run once at the crossings of the ranges (ss cold at low supply, ff hot at low supply, and the widest and narrowest rail gap at sf and fs, both temperatures), outside CI, and every row held there except the span and step rows, which are stated at nominal supplies only (doc/crossings.rst). The driver's testbenches (level, crowbar, powerup and deselect) ran there again on commit ac4b410 with the driver redrawn for the deselect: the longest deselect was 0.589 ns (ss, -40 C, VDD 0.95 V, VSM 1.14 V), the highest word line through power-up 81.1 mV (same crossing) and the largest current from VSM into VDD 83.8 uA (sf, -40 C, VDD 0.95 V, VSM 1.26 V). The array's testbenches ran there on commit 8b20feb, before the sensor was drawn and the driver redrawn. The startup testbench ran again on commit d2e6618 with the extracted sensor, and its slowest start-up was 9.24 ns at ss, -40 C and VDD 0.95 V, against the 10 ns limit. The column testbench ran there on commit e6a93a5, and every one of its rows held: the smallest read split was 502.7 mV (ss, -40 C, VDD 0.95 V), the largest drop of the held line 28.3 mV (fs, 125 C, VDD 0.95 V, VSM 1.26 V) and the largest trip of the weakest written cell 97.4 mV (sf, -40 C, VDD 0.95 V, VSM 1.26 V).
 
 ## Trim
 
@@ -121,7 +121,7 @@ Run the main job at the typical corner (wake the sensor from power-down, measure
 
     make run
 
-It builds what it needs and runs the system testbench at tt on one core, with the drawn driver and sensor extracted, which took 300 s of wall time on a fresh clone of commit 471cba8 with an empty HOME, build included (204 s for the wake and the measurement, 88 s for the write and read). While it runs, it prints a line as each phase starts and ends (wake, count and shift in the first run, trim, then drive, write and read in the second) with the simulated time reached. At the end it prints the run's figures and its rows (errors, shifted counts, fused code, word-line level and settling, the reads' bit-line split at the sense time, and the high bit line's lowest level in the writes).
+It builds what it needs and runs the system testbench at tt on one core, with the drawn driver and sensor extracted, which took 300 s of wall time on a fresh clone of commit 471cba8 with an empty HOME, build included (204 s for the wake and the measurement, 88 s for the write and read). While it runs, it prints a line as each phase starts and ends (wake, count and shift in the first run, trim, then drive, write and read in the second) with the simulated time reached. At the end it prints the run's figures and its rows (errors, shifted counts, fused code, word-line level, select and deselect times, the word line when the precharge opens and the VSM charge of a select and a deselect, the reads' bit-line split at the sense time, and the high bit line's lowest level in the writes).
 
 Run the tests (the Tcl unit tests, the counter's RTL testbench, the own rule check on the drawn driver and sensor, then `signoff run` on every configuration in `signoff/`, the drawn blocks' beside the whole design's):
 
@@ -140,6 +140,7 @@ The other targets write records that are too long for CI, and each rewrites a co
 | `make model-curves` | the model, fitted to the driver at each corner and temperature, over both supply ranges | doc/model_curves_record.txt |
 | `make calibration-check` | `inuwel::fuse_code` on the model's counts over a fine grid of process and temperature | doc/calibration_check.txt |
 | `make settling` | word-line settling into 64, 128 and 256-cell rows at ss, -40 C | doc/settling_record.txt |
+| `make ramps` | the word line while VSM ramps alone in 10 ns, 100 ns and 1 us, at ss, -40 C and sf, 125 C | doc/powerup_ramp_record.txt |
 | `make plots` | gnuplot on the last `signoff run`, the ring fit record and the calibration's records | doc/level_curves.png, doc/margins.png, doc/sigma_curves.png, doc/ring_counts.png |
 | `make crossings` | each block's shortest testbench at the crossings of the ranges (about 40 minutes on 8 cores), or some groups alone with `tclsh scripts/crossings.tcl GROUP` | the groups' sections of doc/crossings.rst |
 
@@ -153,7 +154,7 @@ The other targets write records that are too long for CI, and each rewrites a co
 | rtl/ | the counter in SystemVerilog, its testbench, the logic testbench and the reset test |
 | benches/ | ngspice decks and Tcl command testbenches |
 | tcl/ | the `inuwel` Tcl package (trim, measurements, simulation helpers) |
-| scripts/ | synthesis, netlist conversion, calibration, ring fit, settling, crossing and plot scripts |
+| scripts/ | synthesis, netlist conversion, calibration, ring fit, settling, power-up ramp, crossing and plot scripts |
 | signoff/ | the sign-off configurations (inuwel.toml for the whole design, with inuwel_driver.toml for the drawn driver and inuwel_sensor.toml for the drawn sensor), the locked limits and the pending list |
 | tests/ | Tcl tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review, design notes and records |
