@@ -109,11 +109,55 @@ The monitor (inuwel_array) has pins of its own. Its cells and precharge run from
 Operation
 ---------
 
-**Select.** With sel low, wl is held at VSS. When sel rises, the pull-down lets go and the 15 enabled units pull wl to its level. Code 0 gives VDD, code 15 gives VSM, and the steps between are 12 to 15 mV at nominal supplies. The select time runs from sel's half point until wl stays within 5 mV of its level, and the deselect time from sel's half point on its fall until wl is below 50 mV. When sel falls, the VDD inverter of sel turns the pull-down on and, through the select buffer, turns the units off within about 0.3 ns, so the deselect does not wait for the sel level shifter. The table gives both times into the 16-cell monitor row, whose bit lines carry a column's load, at the code that each corner's part is trimmed to, with wl's level when pre_n falls 1 ns after sel and the charge that VSM delivers in the 2 ns after each of sel's edges above the draw at their end (system testbench, CI run, extracted driver and sensor, schematic monitor).
+**Select.** With sel low, wl is held at VSS. When sel rises, the pull-down lets go and the 15 enabled units pull wl to its level. Code 0 gives VDD, code 15 gives VSM, and the steps between are 12 to 15 mV at nominal supplies. The select time runs from sel's half point until wl stays within 5 mV of its level, and the deselect time from sel's half point on its fall until wl is below 50 mV. When sel falls, the VDD inverter of sel turns the pull-down on and, through the select buffer, turns the units off, so the deselect does not wait for the sel level shifter's slow edge. The table gives both times into the 16-cell monitor row, whose bit lines carry a column's load, at the code that each corner's part is trimmed to, with wl's level when pre_n falls 1 ns after sel and the charge that VSM delivers in the 2 ns after each of sel's edges above the draw at their end (system testbench, CI run, extracted driver and sensor, schematic monitor). The row deselect_time holds the deselect to 0.7 ns and precharge_clear holds wl below 50 mV when pre_n falls.
 
-@@TIMING_TABLE@@
+.. list-table::
+   :header-rows: 1
 
-At the ends of the code range, codes 15 and 0, the deselect takes at most @@DESELECT_BENCH_MAX@@ over every corner at -40 and 125 C, and the select at most @@SELECT_BENCH_MAX@@, at code 0, where the last 5 mV come through the VDD twins alone (deselect testbench, CI run, extracted driver). At the crossings of the supply ranges the deselect takes at most @@DESELECT_CROSSINGS@@ (doc/crossings.rst).
+   * - Corner
+     - Trimmed code
+     - Select
+     - Deselect
+     - wl when pre_n falls
+     - VSM charge, select
+     - VSM charge, deselect
+   * - tt, 25 C, VDD 1.0 V, VSM 1.2 V
+     - 11
+     - 1.29 ns
+     - 0.368 ns
+     - 0.0 mV
+     - 246.9 fC
+     - 216.4 fC
+   * - ss, -40 C, VDD 0.95 V, VSM 1.14 V
+     - 13
+     - 1.66 ns
+     - 0.587 ns
+     - 0.3 mV
+     - 253.3 fC
+     - 241.9 fC
+   * - ff, -40 C, VDD 1.05 V, VSM 1.26 V
+     - 10
+     - 0.94 ns
+     - 0.261 ns
+     - 0.0 mV
+     - 253.2 fC
+     - 226.1 fC
+   * - sf, 25 C, VDD 1.0 V, VSM 1.2 V
+     - 15
+     - 1.25 ns
+     - 0.378 ns
+     - 0.0 mV
+     - 306.5 fC
+     - 217.8 fC
+   * - fs, 25 C, VDD 1.0 V, VSM 1.2 V
+     - 7
+     - 1.36 ns
+     - 0.361 ns
+     - 0.0 mV
+     - 193.7 fC
+     - 202.3 fC
+
+At the ends of the code range, codes 15 and 0, the deselect takes at most 0.589 ns (ss, -40 C, code 15) over every corner at -40 and 125 C, and the select at most 2.23 ns (ss, 125 C, code 0), where the last 5 mV come through the VDD twins alone (deselect testbench, CI run, extracted driver). At the crossings of the supply ranges the deselect takes at most 0.589 ns, at ss, -40 C, VDD 0.95 V and VSM 1.14 V (deselect testbench on ac4b410, doc/crossings.rst).
 
 Longer rows take longer to select, as the table below gives for the far end of a row with 0.5 fF of wire a cell (``make settling`` on ac4b410, doc/settling_record.txt, ss, -40 C, VDD 0.95 V, VSM 1.14 V, extracted driver).
 
@@ -246,12 +290,12 @@ Minimum and maximum are over the five corners of the specification (tt, ss at -4
    * - Level against typical, every code
      -
      - 0 mV
-     - 1.08 mV
+     - 1.10 mV
      - nominal supplies, -40 to 125 C (worst ff, 125 C)
      - level, CI run, extracted
    * - Level sigma under mismatch, code 8
      -
-     - 0.22 mV
+     - 0.29 mV
      -
      - tt, 30 samples
      - mismatch, CI run, extracted
@@ -261,28 +305,64 @@ Minimum and maximum are over the five corners of the specification (tt, ss at -4
      - 86.3 uA
      - ff, -40 and 125 C, VDD 0.95 and 1.05 V, VSM 1.26 V (typical: tt, code 8)
      - crowbar and power, CI run, extracted
-   * - wl settling to 5 mV into the 16-cell row
-     - 0.88 ns
-     - 1.20 ns
-     - 1.54 ns
-     - from sel at half VDD (worst ss)
+   * - Select time, sel's half point to wl within 5 mV of its level, 16-cell row
+     - 0.94 ns
+     - 1.29 ns
+     - 1.66 ns
+     - trimmed code (worst ss)
+     - system, CI run, extracted
+   * - Select time at codes 15 and 0
+     - 1.09 ns
+     -
+     - 2.23 ns
+     - every corner at -40 and 125 C (worst ss, 125 C, code 0)
+     - deselect, CI run, extracted
+   * - Deselect time, sel's half point to wl below 50 mV, 16-cell row
+     - 0.261 ns
+     - 0.368 ns
+     - 0.587 ns
+     - trimmed code (worst ss)
+     - system, CI run, extracted
+   * - Deselect time at codes 15 and 0
+     - 0.263 ns
+     -
+     - 0.589 ns
+     - every corner at -40 and 125 C (worst ss, -40 C, code 15)
+     - deselect, CI run, extracted
+   * - wl when pre_n falls, 1 ns after sel
+     -
+     - 0.0 mV
+     - 0.3 mV
+     - trimmed code (worst ss)
+     - system, CI run, extracted
+   * - Charge from VSM in the 2 ns after sel rises, above the draw at its end
+     - 193.7 fC
+     - 246.9 fC
+     - 306.5 fC
+     - trimmed code (highest sf, code 15)
+     - system, CI run, extracted
+   * - Charge from VSM in the 2 ns after sel falls
+     - 202.3 fC
+     - 216.4 fC
+     - 241.9 fC
+     - trimmed code (highest ss)
      - system, CI run, extracted
    * - wl dip below ground at select
-     - 107.6 mV
-     - 121.3 mV
-     - 140.2 mV
+     - 130.7 mV
+     - 138.8 mV
+     - 159.2 mV
      - worst fs
      - system, CI run, extracted
    * - Read split 0.3 ns after wl crosses half its level, shared cell
-     - 592.1 mV
-     - 871.0 mV
-     - 1177.3 mV
+     - 581.2 mV
+     - 861.0 mV
+     - 1171.4 mV
      - trimmed code, 16-cell column (worst ss)
      - system, CI run, extracted driver and sensor, schematic monitor
    * - Read split's time to 50 mV from wl's half level
      -
-     - 0.049 ns
-     - 0.083 ns
+     - 0.050 ns
+     - 0.084 ns
      - same (worst ss)
      - system, CI run, extracted driver and sensor, schematic monitor
    * - Read split 0.3 ns after wl's half level, wl at VDD (code 0)
@@ -292,9 +372,9 @@ Minimum and maximum are over the five corners of the specification (tt, ss at -4
      - every corner at -40 and 125 C, wl through the driver's output resistance of 832 to 1568 Ohm (worst ss, -40 C)
      - column, CI run, schematic column
    * - High bit line's drop below VSMA while wl is up in a write
-     - 13.4 mV
-     - 16.3 mV
-     - 17.1 mV
+     - 13.3 mV
+     - 16.2 mV
+     - 17.0 mV
      - trimmed code (worst ff)
      - system, CI run, extracted driver, schematic monitor
    * - High bit line's drop below VSMA, wl at VSMA
@@ -316,10 +396,10 @@ Minimum and maximum are over the five corners of the specification (tt, ss at -4
      - same (worst ff, 125 C), so every cell with a trip of 150 mV is written
      - column, CI run, schematic column and half cell
    * - wl with sel low through power-up
-     - 49.1 mV
+     - 30.6 mV
      -
-     - 87.4 mV
-     - either rail order and VDD off, -40 and 125 C (worst sf, 125 C)
+     - 81.1 mV
+     - either rail order and VDD off, rails ramping in 1 us, -40 and 125 C (worst ss, -40 C)
      - powerup, CI run, extracted
    * - Read SNM, trimmed code, VSM 1.14 V
      - 195.8 mV
@@ -328,7 +408,7 @@ Minimum and maximum are over the five corners of the specification (tt, ss at -4
      - -40 and 125 C, VDD 0.95 and 1.05 V (worst fs, 125 C)
      - margins, CI run, extracted driver and sensor, schematic cells
    * - Write trip, trimmed code, VSM 1.14 V
-     - 259.4 mV
+     - 260.9 mV
      -
      - 354.7 mV
      - same (worst ff, -40 C)
@@ -427,7 +507,7 @@ The target level of a corner is the 25 C, nominal-supply level of the code at th
      - 38.1 mV
      - -26.6 mV
 
-The trim cuts the worst level error from 48.3 mV to 26.6 mV over every code that a part can be fused at. The calibration picks the map for the cell's margin in sigma, not for the level, so the level can sit a code or two from its target. In the nominal cell margins, the lower of the read SNM less 120 mV and the write trip less 150 mV is at least 75.8 mV with the trimmed codes, against 68.2 mV with the best fixed code (13) and 72.0 mV with the typical code (11). What the trim buys in sigma is given under "Margins in sigma".
+The trim cuts the worst level error from 48.3 mV to 26.6 mV over every code that a part can be fused at. The calibration picks the map for the cell's margin in sigma, not for the level, so the level can sit a code or two from its target. In the nominal cell margins, the lower of the read SNM less 120 mV and the write trip less 150 mV is at least 75.8 mV with the trimmed codes, against 68.3 mV with the best fixed code (13) and 72.0 mV with the typical code (11). What the trim buys in sigma is given under "Margins in sigma".
 
 .. image:: level_curves.png
 

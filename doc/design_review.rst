@@ -258,7 +258,7 @@ Findings
    * - G2
      - At ss, -40 C, VDD 0.95 V and code 13 the word line reached 50 mV 1.51 ns after sel's half point and was still at 0.65 V when the precharge opened, because the units turned off only after the sel level shifter's slow rising edge (its 0.3 um latch pMOS), the select buffer and the NAND2s, while the pull-down fought them. A deselect drew 382 fC from VSM.
      - medium
-     - The select buffer is a NOR2 of sel_latchb and pd_gate, the VDD inverter of sel that also drives the early pull-down, so the deselect no longer waits for the shifter. The VSM twins' NAND2 pMOS on sel_vsm are three times wider, the pull-down is 4 um and its inverter 2 um / 4 um in the shifters' VDD well, and the VDD twins' gate clamps are 3 um, which keeps the power-up row (doc/notes/driver.rst). The driver was redrawn and signed off extracted (DRC, LVS, own rule check). Deselect CIFIG_DESELECT.
+     - The select buffer is a NOR2 of sel_latchb and pd_gate, the VDD inverter of sel that also drives the early pull-down, so the deselect no longer waits for the shifter. The VSM twins' NAND2 pMOS on sel_vsm are three times wider, the pull-down is 4 um and its inverter 2 um / 4 um in the shifters' VDD well, and the VDD twins' gate clamps are 3 um, which keeps the power-up row (doc/notes/driver.rst). The driver was redrawn and signed off extracted (DRC, LVS, own rule check). In the CI run on b76c499 the longest deselect was 0.587 ns at the trimmed code (ss) and 0.589 ns at codes 15 and 0 (ss, -40 C), the word line was at most 0.27 mV when the precharge opened, a deselect drew 202 to 242 fC from VSM, and the power-up row held at 81.1 mV (ss, -40 C). At the crossings of the ranges the longest deselect was 0.589 ns (ac4b410).
      - own rows deselect_time (at most 0.7 ns) and precharge_clear (word line below 50 mV when pre_n falls, 1 ns after sel), system at every corner; driver_deselect (deselect testbench, codes 15 and 0, every corner at -40 and 125 C, and at the crossings of doc/crossings.rst); the select time and the VSM charges are printed by both testbenches and stated in the datasheet
    * - G3
      - With VSM alone ramping and VDD off, the word line peaked at 84.5 mV (ss, -40 C) for a 1 us ramp, 107.2 mV for 100 ns and 150.2 mV for 10 ns (205.2 mV at sf, 125 C), against the 100 mV row, and the datasheet stated no ramp.
@@ -520,26 +520,37 @@ The ``.ci/run`` of 8cafdbb (package install, build, layout, tests, the own rule 
 Run times with the column testbench
 -----------------------------------
 
-The ``.ci/run`` of 2ce2069 on a clean clone with an empty HOME (package install, build, layout, tests, the own rule check on both drawn blocks, ``signoff run`` on the three configurations with all six planted faults, and ``make plots``) took 887 s of wall time on 8 cores. The table gives the wall times of its single-threaded runs, from the run folders' file times.
+The ``.ci/run`` of 2ce2069 on a clean clone with an empty HOME (package install, build, layout, tests, the own rule check on both drawn blocks, ``signoff run`` on the three configurations with all six planted faults, and ``make plots``) took 887 s of wall time on 8 cores, and the same of b76c499, with the deselect testbench and the redrawn driver, 919 s. The table gives the wall times of their single-threaded runs, from the run folders' file times.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - 2ce2069
+     - b76c499
    * - system, slowest corner
      - 365 s (ff)
+     - 370 s (ff)
    * - power, tt
      - 374 s
+     - 378 s
    * - margins, slowest run
      - 195 s (tt, -40 C)
+     - 182 s (fs, -40 C)
    * - column, each of 10 runs
      - 29 to 32 s
+     - 27 to 30 s
    * - model, each of 5 runs
      - 48 to 61 s
+     - 45 to 50 s
+   * - deselect, each of 10 runs
+     -
+     - 14 to 17 s
    * - faults of signoff/inuwel.toml, wall
      - 141 s
+     - 150 s
    * - spec group of signoff/inuwel.toml, wall
      - 711 s
+     - 728 s
 
 The system runs are shorter than in the run of 8cafdbb (616 s at ff), although run B now holds the row cells' column loads and the write driver's holds. The two runs were not made under the same load, and the difference was not traced further. A hand run of the margins testbench at tt on one core took 237 s of CPU before the plain word line was added and 278 s after.

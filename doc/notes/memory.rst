@@ -200,6 +200,6 @@ Equaliser pulled the high line down at the write's start
 Word line's fall not found at ss
    The first ss run of the whole-circuit testbench with the high-line
    figure stopped, because it sought the word line's fall through half its
-   level only until 1 ns after sel fell, and the deselect takes about
-   1.5 ns at ss. It now seeks it until 3 ns after sel, well before the next
+   level only until 1 ns after sel fell, and the deselect then took about
+   1.5 ns at ss (0.59 ns since the driver's deselect was sped up). It now seeks it until 3 ns after sel, well before the next
    select.

@@ -25,23 +25,23 @@ INUWEL is a word-line underdrive controller for the SRAM of an automotive microc
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this repository (commit 2ce2069) with an empty HOME, which took 887 s (14.8 minutes) on 8 cores. A second run on commit 26730d1, which takes the column's high line while the word line is up and checks disturbed cells with one procedure, passed in 872 s with the same column, read-split and planted-fault figures (the only ones compared). The runs were: `signoff run` of signoff/inuwel.toml, signoff/inuwel_driver.toml and signoff/inuwel_sensor.toml, over the five corners of the locked limits (tt, ss at 0.95 V and -40 C, ff at 1.05 V and -40 C, sf and fs) and each row's own temperatures and supplies. The driver with its level shifters and the process sensor with both rings are drawn (layout/inuwel_driver.py, layout/inuwel_sensor.py), and every row that uses either simulates its extracted layout (Magic, capacitance only). The bit cells, the precharge, the write driver, the column and the array stay schematics with estimated wire loads, as do the wires between the blocks, so signoff's status for the rows of signoff/inuwel.toml reads "on the schematic" even where the driver and the sensor in them are extracted. The View column says which. The rows on `signoff/pending` are the two missed stretch rows and the missed code sigma under the rings' own mismatch. The supply current counts the driver's VSM current and its return into VDD each by magnitude.
+Every figure below comes from one run of `.ci/run` on a clean clone of this repository (commit b76c499) with an empty HOME, which took 919 s (15.3 minutes) on 8 cores. The runs were: `signoff run` of signoff/inuwel.toml, signoff/inuwel_driver.toml and signoff/inuwel_sensor.toml, over the five corners of the locked limits (tt, ss at 0.95 V and -40 C, ff at 1.05 V and -40 C, sf and fs) and each row's own temperatures and supplies. The driver with its level shifters and the process sensor with both rings are drawn (layout/inuwel_driver.py, layout/inuwel_sensor.py), and every row that uses either simulates its extracted layout (Magic, capacitance only). The bit cells, the precharge, the write driver, the column and the array stay schematics with estimated wire loads, as do the wires between the blocks, so signoff's status for the rows of signoff/inuwel.toml reads "on the schematic" even where the driver and the sensor in them are extracted. The View column says which. The rows on `signoff/pending` are the two missed stretch rows and the missed code sigma under the rings' own mismatch. The supply current counts the driver's VSM current and its return into VDD each by magnitude.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
-| word-line level against typical, every code | at most 15 mV | 1.08 mV | ff, 125 C | extracted driver |
+| word-line level against typical, every code | at most 15 mV | 1.10 mV | ff, 125 C | extracted driver |
 | span, code 15 less code 0 | at least 150 mV | 200.0 mV | tt | extracted driver |
 | largest step | at most 20 mV | 15.3 mV | tt | extracted driver |
 | smallest step (monotonic) | at least 0.1 mV | 11.7 mV | tt | extracted driver |
 | current from VSM into VDD, worst code | at most 150 uA | 86.3 uA | ff, -40 C, VDD 0.95 V | extracted driver |
 | read static noise margin, trimmed code, VSM 1.14 V | at least 120 mV | 195.8 mV | fs, 125 C | extracted driver and sensor, schematic cells |
-| write trip, trimmed code, VSM 1.14 V | at least 150 mV | 259.4 mV | ff, -40 C | extracted driver and sensor, schematic cells |
+| write trip, trimmed code, VSM 1.14 V | at least 150 mV | 260.9 mV | ff, -40 C | extracted driver and sensor, schematic cells |
 | read SNM in sigma of the cell's mismatch, trimmed code, lower 95% bound of k (own row) | at least 5 | 5.16 (k 5.64) | fs, 125 C | extracted driver levels and sensor, schematic cell, 200 draws |
 | write trip in sigma, trimmed code, lower 95% bound of k (own row) | at least 5 | 5.24 (k 5.73) | tt, -40 C | extracted driver levels and sensor, schematic cell, 200 draws |
 | the same two figures held at 6 (own stretch rows) | at least 6 | missed, 5.16 and 5.24 | fs, 125 C and tt, -40 C | as above |
 | sensor, counter and driver current | at most 500 uA | 305.8 uA (rings 109.5, counter 106.8, driver 89.5) | tt | extracted driver and sensor, counter as kit cells |
 | whole circuit, errors (wake from power-down, measure, trim, write and read) | 0 | 0 at every corner | tt, ss, ff, sf, fs | extracted driver and sensor, schematic rest, counter RTL |
-| whole circuit, bit-line split 0.3 ns after the word line crosses half its level, smaller read (own row) | at least 100 mV | 592.1 mV (50 mV after 0.083 ns) | ss | extracted driver and sensor, schematic monitor |
+| whole circuit, bit-line split 0.3 ns after the word line crosses half its level, smaller read (own row) | at least 100 mV | 581.2 mV (50 mV after 0.084 ns) | ss | extracted driver and sensor, schematic monitor |
 | column, bit-line split 0.3 ns after the word line crosses half its level, word line at VDD (code 0) (own row) | at least 100 mV | 502.7 mV | ss, -40 C | schematic column, word line through the extracted driver's output resistance |
 | column, held high bit line's drop below VSMA in a write, word line at VSMA (own row) | at most 50 mV | 26.4 mV | fs, 125 C | schematic column |
 | column, DC write trip of the weakest cell that a 2 ns write still writes (own row) | at most 150 mV | 75.7 mV | ff, 125 C | schematic column and half cell |
@@ -54,24 +54,27 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this repo
 | counter flow, routing violations | 0 | 0 | slow and fast Liberty | routed counter |
 | counter flow, setup slack with 5% derate | at least 0 ns | 0.41 ns | slow and fast Liberty | routed counter |
 | counter flow, hold slack with 5% derate | at least 0 ns | 0.12 ns | slow and fast Liberty | routed counter |
-| word line with sel low through power-up (own row) | at most 100 mV | 87.4 mV | sf, 125 C | extracted driver |
-| word line's dip below ground at select (own row) | at most 300 mV | 140.2 mV | fs | extracted driver |
+| word line with sel low through power-up, rails ramping in 1 us (own row) | at most 100 mV | 81.1 mV | ss, -40 C | extracted driver |
+| whole circuit, sel's half point to the word line below 50 mV, longest of four deselects at the trimmed code (own row) | at most 0.7 ns | 0.587 ns | ss | extracted driver and sensor, schematic monitor |
+| whole circuit, word line when pre_n falls 1 ns after sel (own row) | at most 50 mV | 0.27 mV | ss | extracted driver and sensor, schematic monitor |
+| driver into the critical row, deselect at codes 15 and 0 (own row) | at most 0.7 ns | 0.589 ns | ss, -40 C | extracted driver |
+| word line's dip below ground at select (own row) | at most 300 mV | 159.2 mV | fs | extracted driver |
 | sensor current in power-down (own row) | at most 300 nA | 153.5 nA | ff, 125 C | extracted sensor |
 | peak sensor current at wake (own row) | at most 2000 uA | 50.1 uA | ff, -40 C | extracted sensor |
 | switched rail within 1% after the header turns on (own row) | at most 10 ns | 7.97 ns | ss | extracted sensor |
 | pd falling to done of the first measurement (own row, whole-circuit run) | at most 260 ns | 255.6 ns | tt | extracted sensor, counter RTL |
 | power-down and wake, errors (own row) | 0 | 0 | tt, ss, ff | extracted sensor, counter RTL |
-| level sigma under mismatch, code 8 (stretch) | at most 3 mV | 0.22 mV | tt, 30 samples | extracted driver |
+| level sigma under mismatch, code 8 (stretch) | at most 3 mV | 0.29 mV | tt, 30 samples | extracted driver |
 | span of the drawn driver alone (own row, signoff/inuwel_driver.toml) | at least 150 mV | 200.0 mV | tt | extracted driver |
 | lower ring frequency of the drawn sensor as a fraction of the schematic's (own row, signoff/inuwel_sensor.toml) | at least 0.7 | 0.764 (ro_p 266.9 MHz against 349.3; ro_n 0.936) | tt | extracted sensor |
 | fuse-code sigma under the rings' own mismatch, both count sigmas at their upper 95% bound (own row, signoff/inuwel_sensor.toml) | at most 0.33 | missed, 0.428 | tt, 25 draws | extracted sensor |
 | ring selectivity, own move over the other type's move (own row, signoff/inuwel_sensor.toml) | at least 2 | 2.03 (ro_n; ro_p 3.23) | tt | extracted sensor |
-| DRC (kit deck), LVS (Magic and netgen) of the drawn driver and sensor | 0 errors, match | 0, match (111 and 452 devices) | | layout |
-| LU.b and wide-metal spacing, own check (`make rules`) | 0 violations | 0 (farthest N+ 15.0 um from a tie in the driver, 5.2 um in the sensor) | | layout |
+| DRC (kit deck), LVS (Magic and netgen) of the drawn driver and sensor | 0 errors, match | 0, match (120 and 452 devices) | | layout |
+| LU.b and wide-metal spacing, own check (`make rules`) | 0 violations | 0 (farthest N+ 16.0 um from a tie in the driver, 5.2 um in the sensor) | | layout |
 
 signoff/inuwel.toml and signoff/inuwel_driver.toml ended in SIGNOFF PASS, and signoff/inuwel_sensor.toml in SIGNOFF OPEN, with its one failure on signoff/pending (the missed code sigma under the rings' mismatch, 0.428 at tt from 25 draws of the extracted sensor). The two stretch rows of k at 6 are missed at fs and tt, where the driver's range leaves no code that serves both the cold write and the hot read, and they stand on `signoff/pending` as 'tool:' rows, because signoff fails a plain pending row under a stretch row. The negative bit-line write assist is the way to 6. The ring start-up row grew from 3.3 ns to 7.8 ns when the rings moved behind the power-down header, to 8.8 ns with the rings resized for matching, and to 9.24 ns with the drawn sensor, whose wiring slows the rings. The startup testbench raises osc_en 1 ns after VDD, while the header's weak gate buffer is still turning the switched rail on. A hand run of the same deck at ss with osc_en 30 ns after VDD on the schematic sensor, when the rail stood at 0.95 V, gave 3.4 ns, which is the case in operation, because the counter raises osc_en only after the wake wait. The testbench was left as it is.
 
-The drawn sensor is slower than its schematic: ro_n by 6% and ro_p by 24% at tt, from the wire on each ring node (doc/notes/sensor.rst, review finding D1 in doc/design_review.rst). The calibration, the model's ring fit and the counter's ring clock constraints were all redone on the drawn rings. The read SNM is Seevinck's square with the bit lines held by the precharge devices, not clamped at VSMA, which reads 2 to 4 mV higher (doc/notes/memory.rst). The margin rows judge every code that a part of the corner can be fused at, with the rings' phase and their own mismatch counted (see Trim), at VDD 0.95 V and 1.05 V. The code sigma under the rings' mismatch is 0.27 to 0.46 over the corners in `make calibrate` on the drawn rings (0.30 to 0.45 on the schematic rings, 0.60 to 0.81 before the rings were resized), so the row at 0.33 stays open (doc/notes/sensor.rst). The longest single run was the power testbench's at tt, at 374 s, and every run stayed under its 15-minute limit (run times in doc/design_review.rst). The planted faults are caught in the same run: a VDD twin unit sourced from VSM in schematic and layout alike fails level_monotonic, the fuse pins of legs 1 and 2 swapped at their level shifters fail model_agreement (30.2 to 31.8 mV at the five corners), the gate of the write driver's bl hold wired to its level shifter's inverted output, so that the hold fights every read of a zero, fails column_read_split (65.7 to 87.7 mV), a count cleared on the first enabled ring edge fails logic_bench, a unit drain left off wl in the driver's layout fails LVS, and a ring stage whose gates are cut off the stage before in the sensor's layout fails LVS. Each block's shortest testbench was also run once at the crossings of the ranges (ss cold at low supply, ff hot at low supply, and the widest and narrowest rail gap at sf and fs, both temperatures), outside CI, and every row held there except the span and step rows, which are stated at nominal supplies only (doc/crossings.rst). The driver's testbenches (level, crowbar, powerup and deselect) ran there again on commit ac4b410 with the driver redrawn for the deselect: the longest deselect was 0.589 ns (ss, -40 C, VDD 0.95 V, VSM 1.14 V), the highest word line through power-up 81.1 mV (same crossing) and the largest current from VSM into VDD 83.8 uA (sf, -40 C, VDD 0.95 V, VSM 1.26 V). The array's testbenches ran there on commit 8b20feb, before the sensor was drawn and the driver redrawn. The startup testbench ran again on commit d2e6618 with the extracted sensor, and its slowest start-up was 9.24 ns at ss, -40 C and VDD 0.95 V, against the 10 ns limit. The column testbench ran there on commit e6a93a5, and every one of its rows held: the smallest read split was 502.7 mV (ss, -40 C, VDD 0.95 V), the largest drop of the held line 28.3 mV (fs, 125 C, VDD 0.95 V, VSM 1.26 V) and the largest trip of the weakest written cell 97.4 mV (sf, -40 C, VDD 0.95 V, VSM 1.26 V).
+The drawn sensor is slower than its schematic: ro_n by 6% and ro_p by 24% at tt, from the wire on each ring node (doc/notes/sensor.rst, review finding D1 in doc/design_review.rst). The calibration, the model's ring fit and the counter's ring clock constraints were all redone on the drawn rings. The read SNM is Seevinck's square with the bit lines held by the precharge devices, not clamped at VSMA, which reads 2 to 4 mV higher (doc/notes/memory.rst). The margin rows judge every code that a part of the corner can be fused at, with the rings' phase and their own mismatch counted (see Trim), at VDD 0.95 V and 1.05 V. The code sigma under the rings' mismatch is 0.27 to 0.46 over the corners in `make calibrate` on the drawn rings (0.30 to 0.45 on the schematic rings, 0.60 to 0.81 before the rings were resized), so the row at 0.33 stays open (doc/notes/sensor.rst). The longest single run was the power testbench's at tt, at 378 s, and every run stayed under its 15-minute limit (run times in doc/design_review.rst). The planted faults are caught in the same run: a VDD twin unit sourced from VSM in schematic and layout alike fails level_monotonic, the fuse pins of legs 1 and 2 swapped at their level shifters fail model_agreement (30.2 to 31.8 mV at the five corners), the gate of the write driver's bl hold wired to its level shifter's inverted output, so that the hold fights every read of a zero, fails column_read_split (65.7 to 87.7 mV), a count cleared on the first enabled ring edge fails logic_bench, a unit drain left off wl in the driver's layout fails LVS, and a ring stage whose gates are cut off the stage before in the sensor's layout fails LVS. Each block's shortest testbench was also run once at the crossings of the ranges (ss cold at low supply, ff hot at low supply, and the widest and narrowest rail gap at sf and fs, both temperatures), outside CI, and every row held there except the span and step rows, which are stated at nominal supplies only (doc/crossings.rst). The driver's testbenches (level, crowbar, powerup and deselect) ran there again on commit ac4b410 with the driver redrawn for the deselect: the longest deselect was 0.589 ns (ss, -40 C, VDD 0.95 V, VSM 1.14 V), the highest word line through power-up 81.1 mV (same crossing) and the largest current from VSM into VDD 83.8 uA (sf, -40 C, VDD 0.95 V, VSM 1.26 V). The array's testbenches ran there on commit 8b20feb, before the sensor was drawn and the driver redrawn. The startup testbench ran again on commit d2e6618 with the extracted sensor, and its slowest start-up was 9.24 ns at ss, -40 C and VDD 0.95 V, against the 10 ns limit. The column testbench ran there on commit e6a93a5, and every one of its rows held: the smallest read split was 502.7 mV (ss, -40 C, VDD 0.95 V), the largest drop of the held line 28.3 mV (fs, 125 C, VDD 0.95 V, VSM 1.26 V) and the largest trip of the weakest written cell 97.4 mV (sf, -40 C, VDD 0.95 V, VSM 1.26 V).
 
 ## Trim
 
@@ -104,12 +107,12 @@ The trim also pays in millivolts. This table gives the lower of the two nominal 
 
 | Corner | Trimmed | Fixed code 13 | Typical code 11 | Plain, code 15 |
 |---|---|---|---|---|
-| tt | 93.1 mV | 93.1 mV | 97.1 mV | 89.2 mV |
-| ss | 109.4 mV | 113.4 mV | 113.9 mV | 109.4 mV |
+| tt | 93.2 mV | 93.2 mV | 97.1 mV | 89.2 mV |
+| ss | 109.4 mV | 113.4 mV | 117.4 mV | 109.4 mV |
 | ff | 76.8 mV | 72.9 mV | 76.8 mV | 69.1 mV |
 | sf | 113.9 mV | 109.8 mV | 83.2 mV | 113.9 mV |
-| fs | 75.8 mV | 68.2 mV | 72.0 mV | 64.6 mV |
-| worst | 75.8 mV | 68.2 mV | 72.0 mV | 64.6 mV |
+| fs | 75.8 mV | 68.3 mV | 72.0 mV | 64.6 mV |
+| worst | 75.8 mV | 68.3 mV | 72.0 mV | 64.6 mV |
 
 The model's own records, `make model-curves` and `make calibration-check`, are described in doc/datasheet.rst with their results.
 
