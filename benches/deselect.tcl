@@ -49,13 +49,6 @@ inuwel::simulate deselect $deck
 set waves [inuwel::read_waves [file join $env(SIGNOFF_DIR) deselect.txt]]
 set timings [inuwel::select_timing $waves {1.5e-9 8.8e-9 13.5e-9 20.8e-9} $::env(SIGNOFF_VDD) 5e-3 50e-3 2e-9]
 foreach timing $timings code {15 0} {
-    puts [format "code %d: word line at %.1f mV, within 5 mV %.3f ns after sel rises, below 50 mV %.3f ns after sel falls, %.1f mV when the precharge opens; VSM charge %.1f fC at the select and %.1f fC at the deselect" \
-        $code [expr {1e3 * [dict get $timing level]}] [expr {1e9 * [dict get $timing select]}] [expr {1e9 * [dict get $timing deselect]}] \
-        [expr {1e3 * [dict get $timing at_open]}] [expr {1e15 * [dict get $timing select_charge]}] [expr {1e15 * [dict get $timing deselect_charge]}]]
+    puts [inuwel::select_line "code $code" $timing]
 }
-inuwel::report [dict create \
-    select_ns [expr {1e9 * [inuwel::most $timings select]}] \
-    deselect_ns [expr {1e9 * [inuwel::most $timings deselect]}] \
-    wl_at_precharge_mv [expr {1e3 * [inuwel::most $timings at_open]}] \
-    select_charge_fc [expr {1e15 * [inuwel::most $timings select_charge]}] \
-    deselect_charge_fc [expr {1e15 * [inuwel::most $timings deselect_charge]}]]
+inuwel::report [inuwel::select_figures $timings]

@@ -303,9 +303,7 @@ foreach cell [inuwel::lost_cells $waves $stored $half xarray xrow0] {
 set timings [inuwel::select_timing $waves {3.5e-9 10.8e-9 14.5e-9 20.8e-9 24.5e-9 31.8e-9 35.5e-9 41.8e-9} \
     $::env(SIGNOFF_VDD) 5e-3 50e-3 2e-9]
 foreach timing $timings name {{write 1} {read 1} {write 0} {read 0}} {
-    puts [format "%s: word line at %.1f mV, within 5 mV %.3f ns after sel rises, below 50 mV %.3f ns after sel falls, %.1f mV when the precharge opens; VSM charge %.1f fC at the select and %.1f fC at the deselect" \
-        $name [expr {1e3 * [dict get $timing level]}] [expr {1e9 * [dict get $timing select]}] [expr {1e9 * [dict get $timing deselect]}] \
-        [expr {1e3 * [dict get $timing at_open]}] [expr {1e15 * [dict get $timing select_charge]}] [expr {1e15 * [dict get $timing deselect_charge]}]]
+    puts [inuwel::select_line $name $timing]
 }
 set level [dict get [lindex $timings 1] level]
 
@@ -322,12 +320,8 @@ inuwel::report [dict create \
     write_high_min_mv [expr {1e3 * $write_high_min}] \
     write_high_drop_mv [expr {1e3 * ($vsm - $write_high_min)}] \
     wl_level_mv [expr {1e3 * $level}] \
-    select_ns [expr {1e9 * [inuwel::most $timings select]}] \
-    deselect_ns [expr {1e9 * [inuwel::most $timings deselect]}] \
-    wl_at_precharge_mv [expr {1e3 * [inuwel::most $timings at_open]}] \
-    select_charge_fc [expr {1e15 * [inuwel::most $timings select_charge]}] \
-    deselect_charge_fc [expr {1e15 * [inuwel::most $timings deselect_charge]}] \
     wl_undershoot_mv $undershoot]
+inuwel::report [inuwel::select_figures $timings]
 
 # Leave the time to 50 mV out when a read never got there, which the errors count already holds
 if {[dict get $worst_read reach] eq {}} {

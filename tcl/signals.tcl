@@ -534,3 +534,21 @@ proc inuwel::select_timing {waves windows vdd band floor span} {
     }
     return $results
 }
+
+# One line that names a select and gives its timing and charges, from a result of inuwel::select_timing
+proc inuwel::select_line {name timing} {
+    format "%s: word line at %.1f mV, within 5 mV %.3f ns after sel rises, below 50 mV %.3f ns after sel falls, %.1f mV when the precharge opens; VSM charge %.1f fC at the select and %.1f fC at the deselect" \
+        $name [expr {1e3 * [dict get $timing level]}] [expr {1e9 * [dict get $timing select]}] [expr {1e9 * [dict get $timing deselect]}] \
+        [expr {1e3 * [dict get $timing at_open]}] [expr {1e15 * [dict get $timing select_charge]}] [expr {1e15 * [dict get $timing deselect_charge]}]
+}
+
+# The worst of a set of selects as figures: the longest select and deselect, the highest word line when the
+# precharge opens, and the largest charges
+proc inuwel::select_figures {timings} {
+    dict create \
+        select_ns [expr {1e9 * [most $timings select]}] \
+        deselect_ns [expr {1e9 * [most $timings deselect]}] \
+        wl_at_precharge_mv [expr {1e3 * [most $timings at_open]}] \
+        select_charge_fc [expr {1e15 * [most $timings select_charge]}] \
+        deselect_charge_fc [expr {1e15 * [most $timings deselect_charge]}]
+}

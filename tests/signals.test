@@ -502,4 +502,18 @@ test timing-6 {a missing current, a garbled list of windows, or a window without
         [catch {inuwel::select_timing [select_waves] {0.5e-9 5.4e-9} 1.0 5e-3 50e-3 2e-9}]
 } -result {1 1 1 1}
 
+test select-figures-1 {the longest deselect and the highest word line at the precharge, with the selects in either order} -body {
+    set quick [lindex [inuwel::select_timing [select_waves] {0.5e-9 7.9e-9} 1.0 5e-3 50e-3 2e-9] 0]
+    set slow [lindex [inuwel::select_timing [select_waves 1.2e-9] {0.5e-9 7.9e-9} 1.0 5e-3 50e-3 2e-9] 0]
+    lmap order [list [list $quick $slow] [list $slow $quick]] {
+        set figures [inuwel::select_figures $order]
+        list [format %.4f [dict get $figures select_ns]] [format %.3f [dict get $figures deselect_ns]] \
+            [format %.1f [dict get $figures wl_at_precharge_mv]] [format %.2f [dict get $figures deselect_charge_fc]]
+    }
+} -result {{1.1458 1.300 850.0 45.25} {1.1458 1.300 850.0 45.25}}
+
+test select-line-1 {a select's line in ns, mV and fC} -body {
+    inuwel::select_line {read 1} [lindex [inuwel::select_timing [select_waves] {0.5e-9 7.9e-9} 1.0 5e-3 50e-3 2e-9] 0]
+} -result {read 1: word line at 1200.0 mV, within 5 mV 1.146 ns after sel rises, below 50 mV 0.725 ns after sel falls, 500.0 mV when the precharge opens; VSM charge 99.7 fC at the select and 45.2 fC at the deselect}
+
 cleanupTests
