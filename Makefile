@@ -17,7 +17,7 @@ DRIVER_GDS := $(BUILD)/layout/inuwel_driver.gds
 SENSOR_GDS := $(BUILD)/layout/inuwel_sensor.gds
 MODEL_OSDI := $(BUILD)/model/inuwel.osdi
 
-.PHONY: all counter counter-tb model layout rules screenshot run test calibrate crossings settling ramps ring-fit calibration-check model-curves plots clean
+.PHONY: all counter counter-tb model layout rules screenshot run test calibrate crossings settling ramps assist-depth ring-fit calibration-check model-curves plots clean
 
 all: counter spice/inuwel_array.spice spice/inuwel_column.spice layout model
 
@@ -123,6 +123,11 @@ test: all
 	exit $$status
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# held-equivalent depth of the assist mode from the column bench at every corner, both temperatures and both VDD ends,
+# rewrites tcl/assist_depth.tcl and doc/assist_depth_record.txt
+assist-depth: all
+	tclsh scripts/assist_depth.tcl
 
 # calibration sweep at the five corners, rewrites tcl/calibration.tcl
 calibrate: all

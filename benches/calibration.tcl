@@ -28,8 +28,10 @@ proc levels {label temp vdd vsm} {
     puts [format "%s: %s mV" $label [join [lmap level $found {format %.1f [expr {1000 * $level}]}] " "]]
 }
 levels nominal 25 1.0 1.2
-foreach vdd {0.95 1.05} {
-    levels levels_v[string map {. p} $vdd] $temp $vdd 1.14
+foreach vsm {1.14 1.26} {
+    foreach vdd {0.95 1.05} {
+        levels levels_v[string map {. p} $vdd]_vsm[string map {. p} $vsm] $temp $vdd $vsm
+    }
 }
 
 # Draw the cell on a grid of word-line levels, with two levels between grid points that check the interpolation
@@ -51,5 +53,23 @@ foreach level [concat $grid $checks] {
     puts [format "%s level %.3f V: read lobes %.1f (%.2f) and %.1f (%.2f) mV, write trips %.1f (%.2f) and %.1f (%.2f) mV" $kind $level {*}[lrange $row 4 11]]
     incr index
 }
+
+# Draw the write side again at VSM 1.26 V, where the assist mode's low codes are hardest to write, on a grid that
+# reaches the highest level, with the lines run below ground because the low levels' trips lie there when cold
+set high_grid {0.94 0.96 0.98 1.0 1.02 1.04 1.06 1.08 1.1 1.12 1.14 1.16 1.18 1.2 1.22 1.24 1.26}
+inuwel::at_conditions high_grid $temp 1.0 1.26 {
+    set draws [inuwel::mismatch_margins high_grid $high_grid -kind write -low -0.3]
+}
+set index 0
+foreach level $high_grid {
+    set row [list write_grid $temp 1.26 $level]
+    foreach side {write_bl write_blb} {
+        lappend row {*}[inuwel::mean_sigma [dict get $draws $index $side]]
+    }
+    lappend row $inuwel::draws
+    puts $table $row
+    puts [format "write grid at VSM 1.26 V, level %.3f V: write trips %.1f (%.2f) and %.1f (%.2f) mV" $level {*}[lrange $row 4 7]]
+    incr index
+}
 close $table
-puts "calibration_levels = [expr {[llength $grid] + [llength $checks]}]"
+puts "calibration_levels = [expr {[llength $grid] + [llength $checks] + [llength $high_grid]}]"

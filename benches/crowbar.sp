@@ -31,7 +31,7 @@ xbwe we we_src logic 0 sg13g2_buf_1
 
 * driver into the critical row
 xdriver sel wid0 wid1 wid2 wid3 wl vdd vsm 0 inuwel_driver
-xrow wl pre_n we 0 bl blb vsm logic 0 inuwel_array
+xrow wl pre_n we 0 0 bl blb vsm logic 0 inuwel_array
 
 * Start the row's cells at q low, because the operating point leaves them metastable and they
 * would flip a nanosecond into the run and kick wl.

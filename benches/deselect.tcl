@@ -32,7 +32,7 @@ vdin din 0 0
 * driver into the critical row and column, with the top level's wire to the row's first cell
 xdriver sel wid0 wid1 wid2 wid3 wl vdd vsm 0 inuwel_driver
 xcwire_wl wl 0 cparasitic c=4f
-xrow wl pre_n we din bl blb vsma logic 0 inuwel_array
+xrow wl pre_n we din 0 bl blb vsma logic 0 inuwel_array
 
 * Start the shared cell at 0, because the operating point leaves the cells metastable.
 .ic v(xrow.xrow0.q)=0 v(xrow.xrow0.qb)={vsm}

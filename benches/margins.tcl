@@ -3,33 +3,68 @@
 lappend auto_path [file join [pwd] tcl]
 package require inuwel
 
-# Count the rings at the test conditions and take every code that the sensor's phase and mismatch can give
-set reachable [inuwel::reachable_codes rings]
+# Count the rings at the test conditions and take every code that the sensor's phase, mismatch and test tolerance
+# can give in each mode
+set reachable [inuwel::reachable_codes rings {base assist}]
 set n_counts [dict get $reachable n_counts]
 set p_counts [dict get $reachable p_counts]
-set codes [dict get $reachable codes]
+set codes [dict get $reachable codes_base]
+set assist_codes [dict get $reachable codes_assist]
 set n_periods [dict get $reachable n_periods]
 set p_periods [dict get $reachable p_periods]
 
+# Take the held-equivalent depth of the assist mode at this corner and temperature, at both ends of the logic supply
+# and of VSM
+set temp [inuwel::number $::env(SIGNOFF_TEMP) temperature]
+set vsm [inuwel::number $::env(SIGNOFF_VSM) VSM]
+set high_vsm 1.26
+set depths [dict create]
+foreach vdd {0.95 1.05} {
+    foreach supply [list $vsm $high_vsm] {
+        dict set depths [list $vdd $supply] [inuwel::held_depth $::env(SIGNOFF_PROCESS) $temp $vdd $supply]
+        puts [format "held-equivalent depth of the assist mode at VDD %.2f V, VSM %.2f V: %.1f mV (%s)" $vdd $supply [dict get $depths [list $vdd $supply]] $inuwel::assist_depth::source]
+    }
+}
+
 # Judge each code at both ends of the logic supply, the trimmed codes and the untrimmed ones for comparison.
 # Code 15 drives the word line from VSM alone, as a macro without underdrive does.
+# Points are {code vdd vsm}, and the assist mode's points carry the depth in their write trip.
 set typical_code $inuwel::calibration::typical_code
 set fixed_code $inuwel::calibration::fixed_code
+set assist_fixed_code [dict get $inuwel::calibration::assist fixed_code]
 set plain_code 15
 set judged [dict create]
 set points [dict create]
-foreach code [lsort -integer -unique [list {*}$codes $typical_code $fixed_code $plain_code]] {
+set assist_points [dict create]
+foreach code [lsort -integer -unique [list {*}$codes {*}$assist_codes $typical_code $fixed_code $assist_fixed_code $plain_code]] {
     set lowest [dict create rsnm_mv Inf write_trip_mv Inf]
     foreach vdd {0.95 1.05} {
         set margins [inuwel::cell_margins margins_code${code}_vdd[string map {. p} $vdd] $code -vdd $vdd]
         puts [format "code %d at VDD %.2f V: level %.1f mV, read SNM %.1f mV, write trip %.1f mV" \
             $code $vdd [dict get $margins level_mv] [dict get $margins rsnm_mv] [dict get $margins write_trip_mv]]
-        dict set points [list $code $vdd] $margins
+        dict set points [list $code $vdd $vsm] $margins
+        dict set assist_points [list $code $vdd $vsm] [dict replace $margins write_trip_mv [expr {[dict get $margins write_trip_mv] + [dict get $depths [list $vdd $vsm]]}]]
         foreach figure {rsnm_mv write_trip_mv} {
             dict set lowest $figure [expr {min([dict get $lowest $figure], [dict get $margins $figure])}]
         }
     }
     dict set judged $code $lowest
+}
+
+# Take the assist mode's write trips again at VSM 1.26 V, where its low codes are hardest to write, because their
+# word line stays near VDD while the pull-up grows
+set high_points [dict create]
+foreach code [lsort -integer -unique [list {*}$assist_codes $assist_fixed_code]] {
+    foreach vdd {0.95 1.05} {
+        set name margins_code${code}_vdd[string map {. p} $vdd]_vsm[string map {. p} $high_vsm]
+        inuwel::at_conditions $name $temp $vdd $high_vsm {
+            set margins [inuwel::cell_margins $name $code -vdd $vdd -low -0.3]
+        }
+        set depth [dict get $depths [list $vdd $high_vsm]]
+        puts [format "code %d at VDD %.2f V, VSM %.2f V: level %.1f mV, write trip %.1f mV, with the depth %.1f mV" \
+            $code $vdd $high_vsm [dict get $margins level_mv] [dict get $margins write_trip_mv] [expr {[dict get $margins write_trip_mv] + $depth}]]
+        dict set high_points [list $code $vdd $high_vsm] [dict replace $margins write_trip_mv [expr {[dict get $margins write_trip_mv] + $depth}]]
+    }
 }
 
 # Take the worst over the codes that either ring phase can give
@@ -62,38 +97,57 @@ foreach code $codes {
     }
 }
 
-# Pick the points that set each k: the lowest nominal read SNM and write trip of each set of codes
-set sets [dict create trimmed $codes fixed [list $fixed_code] typical [list $typical_code] plain [list $plain_code]]
+# Pick the points that set each k: the lowest nominal read SNM and write trip of each set of codes. In the assist
+# mode the write trip carries the depth and is taken at both ends of VSM.
+set sets [dict create trimmed $codes fixed [list $fixed_code] typical [list $typical_code] plain [list $plain_code] \
+    assist $assist_codes assist_fixed [list $assist_fixed_code]]
 set chosen [dict create]
 dict for {name members} $sets {
-    dict set chosen $name [inuwel::setting_points $points $members]
+    if {[string match assist* $name]} {
+        dict set chosen $name read [dict get [inuwel::setting_points $assist_points $members] read]
+        dict set chosen $name write [dict get [inuwel::setting_points [dict merge $assist_points $high_points] $members] write]
+    } else {
+        dict set chosen $name [inuwel::setting_points $points $members]
+    }
 }
 
-# Draw each word-line level once, because the draws see nothing of a point but its level
-set levels [dict create read {} write {}]
+set every_point [dict merge $points $high_points]
+
+# Draw each word-line level once at each VSM, because the draws see nothing of a point but its level and VSM
+set levels [dict create]
 set drawn [dict create]
 dict for {name choice} $chosen {
     foreach kind {read write} {
-        set level [expr {[dict get $points [dict get $choice $kind] level_mv] / 1000.0}]
+        set point [dict get $choice $kind]
+        set level [expr {[dict get $every_point $point level_mv] / 1000.0}]
+        set key [list $kind [lindex $point 2]]
         dict set drawn $name $kind $level
-        if {$level ni [dict get $levels $kind]} {
-            dict lappend levels $kind $level
+        if {![dict exists $levels $key] || $level ni [dict get $levels $key]} {
+            dict lappend levels $key $level
         }
     }
 }
 
-# Draw the cell's devices under the corner's mismatch sections at those levels, one ngspice session a kind
+# Draw the cell's devices under the corner's mismatch sections at those levels, one ngspice session a kind and VSM
 set draws [dict create]
-foreach kind {read write} {
-    set kind_levels [dict get $levels $kind]
-    set found [inuwel::mismatch_margins mismatch $kind_levels -kind $kind]
+dict for {key kind_levels} $levels {
+    lassign $key kind supply
+    set name mismatch_vsm[string map {. p} $supply]
+    if {$supply == $vsm} {
+        set found [inuwel::mismatch_margins $name $kind_levels -kind $kind]
+    } else {
+        inuwel::at_conditions $name $temp 1.0 $supply {
+            set found [inuwel::mismatch_margins $name $kind_levels -kind $kind -low -0.3]
+        }
+    }
     for {set index 0} {$index < [llength $kind_levels]} {incr index} {
-        dict set draws $kind [lindex $kind_levels $index] [dict get $found $index]
+        dict set draws $kind $supply [lindex $kind_levels $index] [dict get $found $index]
     }
 }
-puts "the cell's devices drawn $inuwel::draws times with the kit's mismatch sections in place of the corner's, seeds 1 to $inuwel::draws, in one ngspice session a kind; k assumes normal lobes"
+puts "the cell's devices drawn $inuwel::draws times with the kit's mismatch sections in place of the corner's, seeds 1 to $inuwel::draws, in one ngspice session a kind and VSM; k assumes normal lobes"
 
-# Turn each set's draws into k, read lobes and write sides each with their tails added
+# Turn each set's draws into k, read lobes and write sides each with their tails added. In the assist mode every
+# draw's write trip gains the held-equivalent depth at its supplies.
 set figures [dict create draws $inuwel::draws]
 set sides {read {lobe a} write {bl side}}
 set other_sides {read {lobe b} write {blb side}}
@@ -101,22 +155,32 @@ dict for {name members} $sets {
     set suffix [expr {$name eq "trimmed" ? "" : "_$name"}]
     foreach kind {read write} limit [list $inuwel::read_limit_mv $inuwel::write_limit_mv] keys {{read_a read_b} {write_bl write_blb}} {
         set point [dict get $chosen $name $kind]
-        set found [dict get $draws $kind [dict get $drawn $name $kind]]
-        set margin [inuwel::sigma_margin [dict get $found [lindex $keys 0]] [dict get $found [lindex $keys 1]] $limit]
-        puts [format "%s %s k set by code %d at VDD %.2f V (level %.1f mV): %s mean %.1f mV sigma %.2f mV k %.2f, %s mean %.1f mV sigma %.2f mV k %.2f, k %.2f +- %.2f, lower bound %.2f" \
-            $name $kind {*}$point [dict get $points $point level_mv] \
+        lassign $point code point_vdd point_vsm
+        set found [dict get $draws $kind $point_vsm [dict get $drawn $name $kind]]
+        set first [dict get $found [lindex $keys 0]]
+        set second [dict get $found [lindex $keys 1]]
+        set depth 0.0
+        if {$kind eq "write" && [string match assist* $name]} {
+            set depth [dict get $depths [list $point_vdd $point_vsm]]
+            set first [lmap trip $first {expr {$trip + $depth}}]
+            set second [lmap trip $second {expr {$trip + $depth}}]
+        }
+        set margin [inuwel::sigma_margin $first $second $limit]
+        puts [format "%s %s k set by code %d at VDD %.2f V, VSM %.2f V (level %.1f mV, depth %.1f mV): %s mean %.1f mV sigma %.2f mV k %.2f, %s mean %.1f mV sigma %.2f mV k %.2f, k %.2f +- %.2f, lower bound %.2f" \
+            $name $kind $code $point_vdd $point_vsm [dict get $every_point $point level_mv] $depth \
             [dict get $sides $kind] [dict get $margin mean_1] [dict get $margin sigma_1] [dict get $margin k_1] \
             [dict get $other_sides $kind] [dict get $margin mean_2] [dict get $margin sigma_2] [dict get $margin k_2] \
             [dict get $margin k] [dict get $margin error] [dict get $margin bound]]
         dict set figures ${kind}_k$suffix [dict get $margin k]
         dict set figures ${kind}_k_error$suffix [dict get $margin error]
         dict set figures ${kind}_k_bound$suffix [dict get $margin bound]
-        if {$name eq "trimmed"} {
-            dict set figures ${kind}_code [lindex $point 0]
-            dict set figures ${kind}_vdd [lindex $point 1]
+        if {$name in {trimmed assist}} {
+            dict set figures ${kind}_code$suffix $code
+            dict set figures ${kind}_vdd$suffix $point_vdd
+            dict set figures ${kind}_vsm$suffix $point_vsm
             foreach side {1 2} {
-                dict set figures ${kind}_mean${side}_mv [dict get $margin mean_$side]
-                dict set figures ${kind}_sigma${side}_mv [dict get $margin sigma_$side]
+                dict set figures ${kind}_mean${side}_mv$suffix [dict get $margin mean_$side]
+                dict set figures ${kind}_sigma${side}_mv$suffix [dict get $margin sigma_$side]
             }
         }
     }
@@ -137,6 +201,11 @@ inuwel::report [dict merge $figures [dict create \
     write_trip_plain_mv [dict get $judged $plain_code write_trip_mv] \
     fixed_code $fixed_code \
     typical_code $typical_code \
+    assist_fixed_code $assist_fixed_code \
+    assist_code [lindex $assist_codes 0] \
+    assist_code_high [lindex $assist_codes end] \
+    assist_depth_low_mv [tcl::mathfunc::min {*}[dict values $depths]] \
+    assist_write_trip_bare_mv [expr {[dict get [dict merge $assist_points $high_points] [dict get $chosen assist write] write_trip_mv] - [dict get $depths [lrange [dict get $chosen assist write] 1 2]]}] \
     exact_code $exact_code \
     code [lindex $codes 0] \
     code_high [lindex $codes end] \

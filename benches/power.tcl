@@ -57,7 +57,7 @@ xb_din din din_source logic 0 sg13g2_buf_1
 xsensor osc_en ro_off ro_hold ro_n ro_p vdd_sensor 0 inuwel_sensor
 xcounter clk rst_n start shift ro_n ro_p pd osc_en sdo done sync_n sync_p ro_off ro_hold vdd_counter 0 inuwel_counter
 xdriver sel wid0 wid1 wid2 wid3 wl vdd_driver vsm_driver 0 inuwel_driver
-xarray wl pre_n we din bl blb vsma logic 0 inuwel_array
+xarray wl pre_n we din 0 bl blb vsma logic 0 inuwel_array
 xcwire_osc_en osc_en 0 cparasitic c=5f
 xcwire_ro_n ro_n 0 cparasitic c=10f
 xcwire_ro_p ro_p 0 cparasitic c=10f

@@ -45,7 +45,7 @@ xbwe we low_src logic 0 sg13g2_buf_1
 
 * driver into the critical row
 xdriver sel wid0 wid1 wid2 wid3 wl vdd vsm 0 inuwel_driver
-xrow wl pre_n we 0 bl blb vsma logic 0 inuwel_array
+xrow wl pre_n we 0 0 bl blb vsma logic 0 inuwel_array
 
 * Start every bit cell with qb 20 mV above q, standing in for the mismatch that picks a cell's
 * state at power-up. The schematic cells are exactly symmetric and would otherwise sit at their

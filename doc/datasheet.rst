@@ -101,9 +101,13 @@ The monitor (inuwel_array) has pins of its own. Its cells and precharge run from
      - in
      - VDD
      - write data (din high writes a 1 into the shared cell: blb is pulled low and bl is held at VSMA)
+   * - nbl
+     - in
+     - VDD
+     - negative bit-line write assist, raised late in each write of the assist mode and tied low in the base mode (see "Write assist")
    * - bl, blb
      - inout
-     - 0 to VSMA
+     - -0.2 V to VSMA
      - bit lines of the critical column, for observation
 
 Operation
@@ -188,11 +192,11 @@ Trim each part once at test, at 25 C with VDD 1.0 V and VSM 1.2 V:
 
 1. Hold rst_n low over at least one rising clk edge, then release it with pd low. The counter wakes the rings first and takes a start from the 10th rising clk edge after rst_n rises.
 2. Raise start, wait for done, and shift the 16 bits out.
-3. Call ``inuwel::fuse_code n_count p_count`` (package ``inuwel`` in tcl/), and blow its result into wid[3:0].
+3. Call ``inuwel::fuse_code -mode base n_count p_count`` (package ``inuwel`` in tcl/) for a macro without the write assist, or ``inuwel::fuse_code -mode assist n_count p_count`` for one that writes with the negative bit line, and blow its result into wid[3:0]. Without ``-mode`` the base mode's map is used.
 
 The procedure raises an error for a missing or non-integer count, a count of 0 or 255, a count outside the calibrated range and an n/p ratio outside its calibrated range, so that a defective part is never trimmed. Its coefficients come from ``make calibrate`` (doc/calibration_record.txt), which searches the map for the largest worst margin in sigma of the cell's mismatch over the codes that a part of each corner can be fused at, with the rings' phase at the gate and their own local mismatch counted (see "Margins in sigma"). The code then holds over temperature and supply.
 
-Hold VDD at the sensor within 5 mV of 1.0 V during the count. On the drawn rings the counts move by about 1.5 (ro_n) and 1.0 (ro_p) per 10 mV of VDD at tt (rings testbench of ``make ring-fit`` at 0.95 and 1.05 V, doc/ring_fit_record.txt), which moves the code by about 0.36, and the calibration does not allow for a supply error.
+Hold VDD at the sensor's pins within 10 mV of 1.0 V and the part within 5 C of 25 C during the count. The calibration counts these bounds as uniform errors of the test conditions, on top of the rings' own mismatch and phase, through each corner's count slopes (about 1.5 for ro_n and 1.0 for ro_p per 10 mV of VDD at tt, and under 0.2 per 5 C, from the rings testbench of ``make ring-fit``, doc/ring_fit_record.txt). doc/calibration_record.txt gives each corner's codes with and without that tolerance. A wider tolerance widens the codes that a part can be fused at, and the stated margins no longer hold.
 
 Rail order
 ----------
@@ -248,6 +252,55 @@ Drive the column in this order (the figures below were simulated with these time
 pre_n may rise together with we, as it does in the whole-circuit testbench. The precharge's equaliser is then still on for about 0.1 ns while the low line starts to fall, and it pulls the high line down by up to about 110 mV (ff) before the hold takes it back to VSMA. The word line is still low then, so no cell sees the dip, and the high-line figures below are taken while the word line is above half of its level.
 
 A read is judged by the bit-line split 0.3 ns after the word line crosses half of its level, which a sense amplifier with an offset below 50 mV would read correctly at 100 mV.
+
+Write assist
+------------
+
+The monitor's write driver has a second mode, the negative bit-line write assist. In the assist mode the written bit line is pulled below ground for the last part of the write, so a cell whose write trip lies below ground is still written, while the word line keeps the fused code and the other cells of the row see an ordinary read. The trim then moves the code down for the reads (``inuwel::fuse_code -mode assist``). A macro either uses the assist in every write or never does, and is trimmed with that mode's map. Tie nbl low for the base mode, in which the driver writes as described above.
+
+Both pull-downs share one source, held to ground by a footer. When nbl rises during a write, the footer lets go and a plate falls from VDD, which couples a 63 fF MIM capacitor's step into the shared source against a 294 fF MIM capacitor to ground. The pull-down of the written line stays on, so the line follows the source below ground, and the written cell's current is drawn from the capacitors, not from a floating line. The design (doc/notes/write_assist.rst) was reviewed before it was built (findings F1 to F5 and N1 to N10 in doc/design_review.rst).
+
+Drive nbl in this order:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Time
+   * - nbl rises
+     - 0.7 to 1.1 ns before the word line falls through half its level, with the word line at its level (in the whole-circuit testbench, 0.45 ns before sel falls)
+   * - nbl falls
+     - after the word line is below 50 mV, and at least 0.1 ns before we falls
+   * - we, din, pre_n
+     - as in the base mode; hold we low while the supplies ramp
+
+nbl is ignored while we is low and for about 0.37 ns after we rises (ff, -40 C), so a write with nbl already high still lands where the base mode writes. The depth lasts about a nanosecond, because the written cell drives its current into the line, so nbl must not rise earlier than the window allows.
+
+The stated depth is 100 mV, credited as the held-equivalent depth: the difference of the half cell's DC write trips at the lowest word-line levels at which a 2 ns write of the shared cell lands in each mode, with nbl at the short end of its window. The table gives it over the corners, -40 and 125 C, and both ends of VDD and VSM (``make assist-depth``, doc/assist_depth_record.txt, schematic column).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Least
+     - Most
+   * - held-equivalent depth, VDD 0.95 V
+     - 121.9 mV (ss, -40 C, VSM 1.14 V)
+     - 151.9 mV (sf, -40 C, VSM 1.26 V)
+   * - held-equivalent depth, VDD 1.05 V
+     - 153.9 mV (fs, 125 C, VSM 1.14 V)
+     - 165.9 mV (tt, -40 C, VSM 1.26 V)
+   * - shared source's lowest level below ground
+     - 155.0 mV
+     - 181.6 mV (ss, -40 C, VDD 1.05 V, VSM 1.14 V)
+   * - written line below ground when the word line falls, longest write (nbl 1.1 ns before), flipped cell
+     - 68.5 mV (ff, -40 C, VDD 0.95 V, VSM 1.26 V)
+     - 112.8 mV
+   * - the same for a cell that does not flip
+     - 27.1 mV (ff, VDD 0.95 V, VSM 1.26 V)
+     - 122.8 mV
+
+In the assist mode the read k is that of the base mode at the same code, and the write k adds the held-equivalent depth of its corner, temperature and supplies to both sides' trips over the same draws of the cell. The assist mode's low codes keep the word line near VDD while a higher VSM strengthens the cell's pull-up, so its write k is taken at VSM 1.14 and 1.26 V. Without the depth, the trip at the assist mode's codes is below the specification's 150 mV at the cold corners (141.3 mV at tt, -40 C, VDD 0.95 V, VSM 1.26 V). The specification's margin rows are judged in the base mode, and a macro that uses the assist relies on the negative bit line for its writes.
 
 Electrical characteristics
 --------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who saw only the requirements and the plan. A second set of cases (S) came from a later reading of the plan and the specification, and a third (P) from a reading of the landed netlists, testbenches and waveforms. The sensor's power-down changed the architecture, so its plan (doc/notes/power_down.rst) was reviewed on its own before design by a reviewer who saw only the specification and that note (PD). That reviewer's hand runs used a ring of its own making, not the project's rings. The work beyond the specification was reviewed before design against a mismatch sweep of the cell (B), and the landed design was read again with a clean-clone CI run (Q). The sensor's matching was reviewed before design against draws of the first rings under the kit's mismatch models (C), and the limited rings that came of it were reviewed by a reviewer who saw only the specification and doc/notes/ring_matching.rst, with hand runs of its own in a folder of its own (M). The drawn sensor's findings (D) come from the runs that put it into signoff, read against the schematic's. A later reading of the landed design with a clean-clone CI run and short decks of its own found E1 to E5, the review of the write-assist plan found F3, and a reading of the landed netlists, testbenches and waveforms found G1 to G4. Each finding below gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it.
+The plan was reviewed before any design work by reviewers who saw only the requirements and the plan. A second set of cases (S) came from a later reading of the plan and the specification, and a third (P) from a reading of the landed netlists, testbenches and waveforms. The sensor's power-down changed the architecture, so its plan (doc/notes/power_down.rst) was reviewed on its own before design by a reviewer who saw only the specification and that note (PD). That reviewer's hand runs used a ring of its own making, not the project's rings. The work beyond the specification was reviewed before design against a mismatch sweep of the cell (B), and the landed design was read again with a clean-clone CI run (Q). The sensor's matching was reviewed before design against draws of the first rings under the kit's mismatch models (C), and the limited rings that came of it were reviewed by a reviewer who saw only the specification and doc/notes/ring_matching.rst, with hand runs of its own in a folder of its own (M). The drawn sensor's findings (D) come from the runs that put it into signoff, read against the schematic's. A later reading of the landed design with a clean-clone CI run and short decks of its own found E1 to E5, the review of the write-assist plan found F1 to F5, and a reading of the landed netlists, testbenches and waveforms found G1 to G4 and H1. The negative bit-line write assist changed the architecture, so its plan (doc/notes/write_assist.rst) was reviewed before design by a reviewer who saw only the specification and that note, with hand runs on a cell of its own making in a folder of its own (N). The reviewer's cell (pull-down 0.3 um, access 0.2 um) was weaker in writing than the project's, so its figures show the mechanisms and not the project's margins. Each finding below gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it.
 
 Findings
 --------
@@ -295,6 +295,81 @@ Findings
      - medium
      - The swapped-leg fault is aimed at model_agreement again: the model's fit at codes 5 and 10 misses the patched driver by 30.2 to 31.8 mV at the five corners (faults check of the CI run on 2ce2069).
      - the fault entry of tests/faults/swapped_leg.patch (fails model_agreement)
+   * - F1
+     - A bit line that is grounded, released and coupled below ground through a minimum MIM capacitor (2.1 fF) is recharged by the written cell's pull-up (about 26 uA) within about 80 ps, so at ff, -40 C it went only to -41 mV and was back above ground 20 ps later.
+     - high
+     - The pull-downs stay on and the step is coupled into their shared source after the footer lets go, from a 63 fF boost capacitor against a 294 fF depth capacitor on the shared source (doc/notes/write_assist.rst). The credited depth is the held-equivalent depth that a transient write delivers, 121.9 to 165.9 mV over every corner, -40 and 125 C, VDD 0.95 and 1.05 V and VSM 1.14 and 1.26 V (``make assist-depth``, schematic column, doc/assist_depth_record.txt).
+     - own rows column_assist_depth (every corner, -40 and 125 C), column_assist_vdd_ends (tt, both VDD ends) and column_assist_writes; ``make assist-depth``
+   * - F2
+     - With the driver's lowest level at VDD, the plan's k of 8.2 at a 100 mV depth was overstated, because no depth changes a read and code 0 gives a read k of 7.01 at fs, 125 C, VDD 1.05 V.
+     - medium
+     - The plan states a ceiling of about 6.5 to 7 for the landed cell, set by the reads. The margins testbench states k in both modes at both VDD ends.
+     - own rows read_sigma_assist and write_sigma_assist (margins, every corner, -40 and 125 C)
+   * - F4
+     - The hot leakage that bleeds a negative line (ff, 125 C, VSMA 1.26 V) was never simulated, because the whole-circuit corners take ff at -40 C.
+     - medium
+     - The column testbench runs every corner at -40 and 125 C, ff at VDD 1.05 V and VSMA 1.26 V, with a one beside the written line in every other cell and the longest write (nbl 1.1 ns before the word line falls). The written cell itself dominates the bleed (10 to 33 uA against under 1 uA of leakage).
+     - own rows column_assist_hold (flipped cell, at least 50 mV below ground when the word line falls), column_assist_unflipped and column_function (every unselected cell's nodes)
+   * - F5
+     - "Margins in sigma" allowed a re-size while the nominal rows held, while the base mode's k rows leave only about 5 mV of write trip, so a re-size that cost 20 mV passed one clause and took the write k to about 4.7.
+     - low
+     - One clause: a re-size holds every base-mode row, the k rows included. The cell was not re-sized (doc/notes/write_assist.rst).
+     - the base mode's k rows read_sigma and write_sigma in the same runs as the assist mode's
+   * - H1
+     - The trim counted the rings at exactly 25 C and VDD 1.0 V. A VDD error of 10 mV at test moves the code by about 0.35, as much as the sensor's own sigma, and the datasheet stated no tolerance.
+     - low
+     - The calibration's Monte Carlo adds a uniform VDD error within 10 mV and a uniform temperature error within 5 C to each draw of the rings' mismatch and phase, through each corner's count slopes from the ring fit record, and searches each mode's map over those codes. The calibration record gives each corner's codes with and without the tolerance, and the datasheet's trim procedure states it.
+     - ``make calibrate`` (doc/calibration_record.txt), margins testbench (its codes include the tolerance), tests/trim.test (shift and slopes)
+   * - N1
+     - A cell that has not yet flipped drives its pull-up current (about 33 uA at VSMA 1.26 V, -40 C) into the boosted node, and with 30 fF and 150 fF the depth fell by about 80 mV in 0.4 ns. The review's own cell did not write at code 0 with VSMA 1.26 V in either mode.
+     - high
+     - The capacitors were sized for that charge (63 fF and 294 fF, about 1.8 times the total), and the assist mode's write k is also judged at VSM 1.26 V, with the depth recorded there. On the project's cell the held-equivalent depth at VSM 1.26 V is 135.9 to 165.9 mV (``make assist-depth``).
+     - ``make assist-depth`` at both VSM ends; margins testbench and ``make calibrate`` (assist write k at VSM 1.26 V)
+   * - N2
+     - With nbl already high when we rises, the footer let go before the line reached ground, and the precharge could charge the floating source: the write failed at eight corner cases where the base mode wrote.
+     - high
+     - The boost is enabled by a NOR of we's inverse and a copy of we delayed by three long-channel inverters, so the footer holds until about 0.37 ns after we rises (ff, -40 C), and with nbl already high the plate falls 0.24 ns after a 20 fF line is below 50 mV (hand run of the write driver alone). A write with nbl high before we rises lands wherever the base mode writes.
+     - own row column_assist_writes (the early-nbl write at the base mode's lowest level, every corner, -40 and 125 C)
+   * - N3
+     - Adding a depth to the bit-line trip would change the specification's write-margin row.
+     - high
+     - The specification's rows (write_margin, write_sigma) stay on the bare trip of the base mode's codes. The assist mode's credited figures are rows of the project's own, named as such, and the margins testbench prints the bare trip of the assist mode's setting point beside them (``assist_write_trip_bare_mv``).
+     - own rows write_sigma_assist and read_sigma_assist; the specification's rows unchanged
+   * - N4
+     - The plan's held-equivalent depth came from 4 of 40 supply and corner cases, at one end of the window and one VSMA.
+     - medium
+     - ``make assist-depth`` runs all 40 cases (five corners, -40 and 125 C, both VDD ends, both VSM ends) at the short end of the window, which the hand runs showed is the shallower end. The record gives VSM beside each depth.
+     - ``make assist-depth`` (doc/assist_depth_record.txt); own rows column_assist_depth and column_assist_vdd_ends
+   * - N5
+     - The longest-write row was planned only at ff, 125 C, VDD 1.05 V, and a cell that never flips can take a released line above ground.
+     - medium
+     - The longest write runs at every corner, -40 and 125 C, with a flipped cell at VSMA and with an unflipped cell 20 mV below the assist's lowest level, judged apart. The unflipped cell kept the line 27.1 mV below ground at worst (ff, -40 C, VDD 0.95 V, VSM 1.26 V, ``make assist-depth``).
+     - own rows column_assist_hold (flipped, at least 50 mV) and column_assist_unflipped (below ground)
+   * - N6
+     - The footer turned off up to 0.22 ns before the plate fell, so the shared source floated while the cell drove current into it.
+     - medium
+     - The footer's gate and the plate are both inverted from one boost node, by a small and a large inverter, so the footer lets go as the plate starts to fall. The boost still takes about 0.3 ns from nbl to the plate at ss, -40 C, VDD 0.95 V, where a window from 0.6 ns gave 82 mV, so the window begins at 0.7 ns (121.9 mV).
+     - own row column_assist_depth at the window's short end
+   * - N7
+     - The whole-circuit testbench timed nbl from sel, so the lead that the cell sees included the driver's deselect delay.
+     - medium
+     - The whole-circuit testbench measures, in each assisted write, nbl's rise to the word line's half point on its fall, the word line below 50 mV to nbl's fall, and nbl's fall to we's fall, and counts an error outside 0.7 to 1.1 ns, at or before the word line's fall or within 0.1 ns of we.
+     - function_typical and function_corners (system errors); ``inuwel::boost_timing`` in tests/signals.test
+   * - N8
+     - The end-of-write kick reached +72 to +76 mV, and the NAND's 0.6 um pull-up turned the footer on slowly.
+     - low
+     - The NAND's pMOS are 1 um and the footer's own inverter turns it on with the plate's rise. The kick lands after the word line is below 50 mV, which the whole-circuit testbench checks, and the precharge then restores the line.
+     - function_corners (boost window and the data of every cell)
+   * - N9
+     - A precharge pMOS with a VDD-level gate leaks up to 1.77 uA into a negative line.
+     - low
+     - None needed. The precharge's gate comes from pre_n through its level shifter and swings to VSMA. The note and the datasheet say so.
+     - column_assist_hold and column_assist_unflipped include the precharge's leakage
+   * - N10
+     - A -300 mV row on the shared source could not fail on the planned circuit.
+     - low
+     - The row holds the shared source above -250 mV, where the off devices' leakage into it is still under a microampere. A depth capacitor that was left out would take the source to about -0.8 V.
+     - own row column_assist_source
 
 Run times (R1)
 --------------

@@ -126,11 +126,10 @@ proc record_rows {name columns} {
     return $rows
 }
 set worst_k [dict create]
-foreach row [record_rows sigma_table.txt 9] {
-    lassign $row corner temp vdd code level read_k - write_k
-    foreach kind {read write} {
+foreach row [record_rows sigma_table.txt 16] {
+    lassign $row corner temp vdd code level read_k - write_k - - assist_k - - - high_k
+    foreach kind {read write assist} value [list $read_k $write_k [expr {min($assist_k, $high_k)}]] {
         set key [list $corner $code $kind]
-        set value [set ${kind}_k]
         if {![dict exists $worst_k $key] || $value < [dict get $worst_k $key]} {
             dict set worst_k $key $value
         }
@@ -140,7 +139,7 @@ set lines {}
 for {set code 0} {$code < 16} {incr code} {
     set row [list $code]
     foreach corner $corners {
-        foreach kind {read write} {
+        foreach kind {read write assist} {
             if {![dict exists $worst_k [list $corner $code $kind]]} {
                 error "plots: the sigma table has no $kind k at $corner, code $code"
             }
@@ -150,18 +149,27 @@ for {set code 0} {$code < 16} {incr code} {
     lappend lines [join $row " "]
 }
 inuwel::write_file [file join $data sigma.dat] "[join $lines \n]\n"
-set lines {}
-set index 0
-foreach row [record_rows calibration_record.txt 16] {
-    foreach code [lindex $row 7] {
-        lappend lines "$index $code [dict get $worst_k [list [lindex $row 0] $code read]] [dict get $worst_k [list [lindex $row 0] $code write]]"
+
+# Codes of each mode's map from the calibration record, base mode first, each with its read and write k
+set rows [record_rows calibration_record.txt 18]
+if {[llength $rows] != 2 * [llength $corners]} {
+    error "plots: the calibration record holds [llength $rows] corner rows, not [expr {2 * [llength $corners]}]"
+}
+foreach mode {base assist} file {sigma_trimmed.dat sigma_assist.dat} first [list 0 [llength $corners]] {
+    set lines {}
+    set index 0
+    foreach row [lrange $rows $first [expr {$first + [llength $corners] - 1}]] {
+        if {[lindex $row 0] ne [lindex $corners $index]} {
+            error "plots: the $mode mode's rows of the calibration record are not in corner order"
+        }
+        foreach code [lindex $row 8] {
+            set write [dict get $worst_k [list [lindex $row 0] $code [expr {$mode eq "base" ? "write" : "assist"}]]]
+            lappend lines "$index $code [dict get $worst_k [list [lindex $row 0] $code read]] $write"
+        }
+        incr index
     }
-    incr index
+    inuwel::write_file [file join $data $file] "[join $lines \n]\n"
 }
-if {$index != [llength $corners]} {
-    error "plots: the calibration record names $index corners, not [llength $corners]"
-}
-inuwel::write_file [file join $data sigma_trimmed.dat] "[join $lines \n]\n"
 
 # Draw the curves
 set script [string map [list @DATA@ $data @DOC@ [file join $root doc] @FIXED@ $fixed_code @TYPICAL@ $typical_code] {
@@ -211,15 +219,18 @@ set xtics 1
 set key outside right
 unset xlabel
 set ylabel "read k"
-set title "Worst k, -40 and 125 C, both VDD ends, VSM 1.14 V, 200 draws, normal lobes assumed"
-plot for [i=0:4] "@DATA@/sigma.dat" using 1:(column(2 + 2 * i)) with lines linecolor i + 1 title word("tt ss ff sf fs", i + 1), \
+set title "Worst k, -40/125 C, both VDD ends, 200 draws, normal lobes"
+plot for [i=0:4] "@DATA@/sigma.dat" using 1:(column(2 + 3 * i)) with lines linecolor i + 1 title word("tt ss ff sf fs", i + 1), \
      for [i=0:4] "@DATA@/sigma_trimmed.dat" using ($1 == i ? $2 : 1/0):3 with points pointtype 7 linecolor i + 1 notitle, \
+     for [i=0:4] "@DATA@/sigma_assist.dat" using ($1 == i ? $2 : 1/0):3 with points pointtype 6 linecolor i + 1 notitle, \
      5 with lines dashtype 2 linecolor "black" title "5", 6 with lines dashtype 3 linecolor "black" title "6"
 unset title
 set ylabel "write k"
-set xlabel "code (dots: codes that the corner's sensor gives, phase and 3 sigma of ring mismatch)"
-plot for [i=0:4] "@DATA@/sigma.dat" using 1:(column(3 + 2 * i)) with lines linecolor i + 1 title word("tt ss ff sf fs", i + 1), \
+set xlabel "code (solid, filled: base mode; dashed, open: assist mode)"
+plot for [i=0:4] "@DATA@/sigma.dat" using 1:(column(3 + 3 * i)) with lines linecolor i + 1 title word("tt ss ff sf fs", i + 1), \
+     for [i=0:4] "@DATA@/sigma.dat" using 1:(column(4 + 3 * i)) with lines dashtype 2 linecolor i + 1 notitle, \
      for [i=0:4] "@DATA@/sigma_trimmed.dat" using ($1 == i ? $2 : 1/0):4 with points pointtype 7 linecolor i + 1 notitle, \
+     for [i=0:4] "@DATA@/sigma_assist.dat" using ($1 == i ? $2 : 1/0):4 with points pointtype 6 linecolor i + 1 notitle, \
      5 with lines dashtype 2 linecolor "black" title "5", 6 with lines dashtype 3 linecolor "black" title "6"
 unset multiplot
 set xtics ("tt" 0, "ss" 1, "ff" 2, "sf" 3, "fs" 4)

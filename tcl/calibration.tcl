@@ -9,13 +9,26 @@ namespace eval inuwel::calibration {
     variable typical_code 11
     variable count_draws 100
     variable count_sigma {
-        tt {0.4361 0.2935}
+        tt {0.4362 0.2938}
         ss {0.3462 0.2026}
-        ff {0.5683 0.3915}
-        sf {0.4629 0.3332}
+        ff {0.5688 0.3917}
+        sf {0.4629 0.3330}
         fs {0.4169 0.2764}
     }
+    variable test_tolerance {vdd_mv 10 temp_c 5}
+    variable count_slopes {
+        tt {n_vdd 0.15450 n_cold 0.03846 n_hot 0.02350 p_vdd 0.09960 p_cold 0.00985 p_hot 0.02480}
+        ss {n_vdd 0.13530 n_cold 0.03000 n_hot 0.02390 p_vdd 0.08420 p_cold 0.00600 p_hot 0.02180}
+        ff {n_vdd 0.16930 n_cold 0.03538 n_hot 0.01350 p_vdd 0.11850 p_cold 0.01292 p_hot 0.02460}
+        sf {n_vdd 0.15640 n_cold 0.04323 n_hot 0.02920 p_vdd 0.10320 p_cold 0.00908 p_hot 0.02160}
+        fs {n_vdd 0.15170 n_cold 0.02985 n_hot 0.01500 p_vdd 0.09770 p_cold 0.01077 p_hot 0.02750}
+    }
     variable fixed_code 13
+    variable assist {
+        coefficients {8.12625 -0.37 0.4075}
+        fixed_code 4
+        typical_code 3
+    }
     variable targets {
         tt 1151.9
         ss 1188.4

@@ -130,9 +130,11 @@ proc inuwel::cell_margins {name code args} {
         error "the code '$code' is not an integer from 0 to 15"
     }
     set vdd $::env(SIGNOFF_VDD)
+    set low 0.0
     foreach {option value} $args {
         switch -- $option {
             -vdd {set vdd $value}
+            -low {set low [number $value "the write ramp's low end"]}
             default {error "inuwel::cell_margins: unknown option $option"}
         }
     }
@@ -165,13 +167,14 @@ proc inuwel::cell_margins {name code args} {
     append deck "xread0 in out0 bl wl vsm 0 inuwel_halfcell\n"
     append deck "xread1 in out1 blb wl vsm 0 inuwel_halfcell\n"
 
-    # Write a one with blb low, then ramp bl down slowly.
+    # Write a one with blb low, then ramp bl down slowly, both to the low end, which lies below ground where a
+    # word line near VDD and a high VSM leave the trip below ground.
     # A DC sweep would need a nodeset, which is lost when the driver forces gmin stepping.
-    # The 300 ns ramp reads the trip about 3 mV below its DC value, on the safe side.
+    # The ramp falls at VSM in 300 ns and reads the trip about 3 mV below its DC value, on the safe side.
     # Hold blb low in the DC analyses, so that the operating point finds no metastable cell.
-    set ramp_ns 300
-    append deck "vbl blw 0 dc {vsm} pwl(0 0 1n {vsm} 10n {vsm} [expr {10 + $ramp_ns}]n 0)\n"
-    append deck "vblb blbw 0 dc 0 pwl(0 0 5n 0 6n {vsm})\n"
+    set ramp_ns [format %.1f [expr {300.0 * ($vsm - $low) / $vsm}]]
+    append deck "vbl blw 0 dc {vsm} pwl(0 0 1n {vsm} 10n {vsm} [expr {10 + $ramp_ns}]n $low)\n"
+    append deck "vblb blbw 0 dc $low pwl(0 $low 5n $low 6n {vsm})\n"
     append deck "xwrite blw blbw wl vsm 0 inuwel_bitcell\n"
 
     # Settle the driver from power-up and sweep the write cell, then take the DC point and the read curves

@@ -42,7 +42,9 @@ proc inuwel::pass_of {answer} {
 
 # Deck of the column: one write of a zero into the shared cell, or one read of its stored zero, with the word
 # line from a source through the driver's output resistance. The cells of the column start in a pattern.
-proc inuwel::column_deck {kind level resistance stored} {
+# A write in the assist mode raises nbl the boost time before the word line falls, or before we rises when early,
+# and lowers it after the word line falls.
+proc inuwel::column_deck {kind level resistance stored args} {
     variable write_ns
     variable stdcells
     if {$kind ni {write read}} {
@@ -50,6 +52,32 @@ proc inuwel::column_deck {kind level resistance stored} {
     }
     number $level "word-line level"
     number $resistance "driver resistance"
+    set mode base
+    set boost_ns 0.7
+    set write $write_ns
+    set early 0
+    foreach {option value} $args {
+        switch -- $option {
+            -mode {
+                if {$value ni {base assist}} {
+                    error "the mode '$value' is neither base nor assist"
+                }
+                set mode $value
+            }
+            -boost {set boost_ns [number $value "boost time"]}
+            -write {set write [number $value "write time"]}
+            -early {
+                if {$value ni {0 1}} {
+                    error "the early nbl flag '$value' is not 0 or 1"
+                }
+                set early $value
+            }
+            default {error "inuwel::column_deck: unknown option $option"}
+        }
+    }
+    if {$boost_ns <= 0 || $boost_ns >= $write} {
+        error "the boost time $boost_ns ns does not lie within the write time $write ns"
+    }
     set deck "[header]\n.include $::env(SIGNOFF_NETLIST)\n.include $stdcells\n"
     append deck "
 * supplies, logic inputs on a rail of their own
@@ -61,25 +89,32 @@ vlogic logic 0 {vdd}
 xb_pre pre_n pre_source logic 0 sg13g2_buf_1
 xb_we we we_source logic 0 sg13g2_buf_1
 xb_din din din_source logic 0 sg13g2_buf_1
+xb_nbl nbl nbl_source logic 0 sg13g2_buf_1
 vdin din_source 0 0
 "
     if {$kind eq "write"} {
         set rise 2.0
-        set fall [expr {$rise + 0.05 + $write_ns}]
+        set fall [expr {$rise + 0.05 + $write}]
         set stop [expr {$fall + 1.5}]
         append deck [format "vpre pre_source 0 pwl(0 0 1n 0 1.1n {vdd} %.2fn {vdd} %.2fn 0)\n" [expr {$fall + 0.5}] [expr {$fall + 0.6}]]
         append deck [format "vwe we_source 0 pwl(0 0 1n 0 1.1n {vdd} %.2fn {vdd} %.2fn 0)\n" [expr {$fall + 0.3}] [expr {$fall + 0.4}]]
         append deck [format "vwl wl_source 0 pwl(0 0 %.2fn 0 %.2fn %.6g %.2fn %.6g %.2fn 0)\n" $rise [expr {$rise + 0.1}] $level $fall $level [expr {$fall + 0.1}]]
+        if {$mode eq "assist"} {
+            set boost [expr {$early ? 0.1 : $fall - $boost_ns}]
+            append deck [format "vnbl nbl_source 0 pwl(0 0 %.3fn 0 %.3fn {vdd} %.3fn {vdd} %.3fn 0)\n" $boost [expr {$boost + 0.05}] [expr {$fall + 0.15}] [expr {$fall + 0.2}]]
+        } else {
+            append deck "vnbl nbl_source 0 0\n"
+        }
     } else {
         set rise 1.5
         set stop 3.0
-        append deck "vpre pre_source 0 pwl(0 0 1n 0 1.1n {vdd})\nvwe we_source 0 0\n"
+        append deck "vpre pre_source 0 pwl(0 0 1n 0 1.1n {vdd})\nvwe we_source 0 0\nvnbl nbl_source 0 0\n"
         append deck [format "vwl wl_source 0 pwl(0 0 %.2fn 0 %.2fn %.6g)\n" $rise [expr {$rise + 0.1}] $level]
     }
     append deck [format "rwl wl_source wl %.6g\n" $resistance]
     append deck "
 * column, and the row's load on the word line
-xcolumn wl pre_n we din bl blb vsma vdd 0 inuwel_column
+xcolumn wl pre_n we din nbl bl blb vsma vdd 0 inuwel_column
 xcwl wl 0 cparasitic c=20f    \$ estimated, 8 fF of row wire and 15 other cells' access gates
 "
     set nodes {}
@@ -87,19 +122,51 @@ xcwl wl 0 cparasitic c=20f    \$ estimated, 8 fF of row wire and 15 other cells'
         set q [expr {$value ? "{vsm}" : 0}]
         set qb [expr {$value ? 0 : "{vsm}"}]
         append deck ".ic v(xcolumn.$cell.q)=$q v(xcolumn.$cell.qb)=$qb\n"
-        lappend nodes v(xcolumn.$cell.q)
+        lappend nodes v(xcolumn.$cell.q) v(xcolumn.$cell.qb)
     }
+    set vectors "v(wl) v(bl) v(blb) v(nbl) v(xcolumn.xwrite.shared_source) [join $nodes]"
     append deck "
 .tran 5p [format %.2fn $stop]
 .control
 set wr_singlescale
 set wr_vecnames
-save v(wl) v(bl) v(blb) [join $nodes]
+save $vectors
 run
-wrdata column.txt v(wl) v(bl) v(blb) [join $nodes]
+wrdata column.txt $vectors
 .endc
 "
-    return [dict create deck $deck rise_s [expr {$rise * 1e-9}] fall_s [expr {$kind eq "write" ? $fall * 1e-9 : Inf}] stop_s [expr {$stop * 1e-9}]]
+    set result [dict create deck $deck rise_s [expr {$rise * 1e-9}] fall_s [expr {$kind eq "write" ? $fall * 1e-9 : Inf}] stop_s [expr {$stop * 1e-9}]]
+    if {$kind eq "write" && $mode eq "assist"} {
+        dict set result boost_s [expr {($early ? 0.1 : $fall - $boost_ns) * 1e-9}]
+    }
+    return $result
+}
+
+# Largest move in mV of any stored node of the instance's cells from the rail that it holds, both nodes of each cell
+proc inuwel::disturbance {waves stored vsm instance {except {}}} {
+    number $vsm VSM
+    set largest 0.0
+    set where {}
+    dict for {cell value} $stored {
+        if {$cell in $except} {
+            continue
+        }
+        foreach node {q qb} held [list $value [expr {!$value}]] {
+            set name v($instance.$cell.$node)
+            if {![dict exists $waves $name]} {
+                error "the waves hold no $name"
+            }
+            set rail [expr {$held ? $vsm : 0.0}]
+            foreach sample [dict get $waves $name] {
+                set move [expr {1000.0 * abs([number [lindex $sample 1] "the level of $name"] - $rail)}]
+                if {$move > $largest} {
+                    set largest $move
+                    set where $cell.$node
+                }
+            }
+        }
+    }
+    return [list $largest $where]
 }
 
 # Cells of an instance that do not hold their stored value anywhere in a run
@@ -154,11 +221,12 @@ proc inuwel::driver_resistance {name code} {
     return [expr {$drop / 1000.0 / 20e-6}]
 }
 
-# DC write trip in mV of the half cell on bl at a word-line level, the cell's devices nominal
-proc inuwel::write_trip_at {name level} {
+# DC write trip in mV of the half cell on bl at a word-line level, the cell's devices nominal. The bit lines run
+# down to the low end, below ground for the trips of the assist mode, and the cell is first written to one there.
+proc inuwel::write_trip_at {name level {low 0.0}} {
     number $level "word-line level"
     set vsm [number $::env(SIGNOFF_VSM) VSM]
-    set path [write_path $vsm]
+    set path [write_path $vsm $low]
     set deck "[header]\n.include $::env(SIGNOFF_NETLIST)\n"
     append deck "vsm vsm 0 {vsm}\nvwl wl 0 $level\nvpath path 0 0\n"
     append deck [path_sources $path blw blbw path]

@@ -127,7 +127,7 @@ proc inuwel::cosim_counter {root folder} {
 # Codes that a part of this corner can be fused at, counted at the test conditions: those of both rounded counts
 # of each ring (its phase), and those between the 0.135% and 99.865% points of the code over the phase and the
 # rings' own mismatch, at the count sigmas that the calibration took for the corner
-proc inuwel::reachable_codes {name} {
+proc inuwel::reachable_codes {name {modes base}} {
     variable gate_s
     set rings [ring_frequencies $name]
     set n_periods [expr {[dict get $rings f_n_hz] * $gate_s}]
@@ -136,10 +136,33 @@ proc inuwel::reachable_codes {name} {
     set p_counts [possible_counts [dict get $rings f_p_hz] $gate_s]
     set phase_codes [count_codes $n_counts $p_counts]
     lassign [count_sigma $::env(SIGNOFF_PROCESS)] sigma_n sigma_p
-    set codes [window_codes [code_window [count_pairs $n_periods $p_periods $sigma_n $sigma_p] $inuwel::calibration::coefficients]]
-    puts [format "counted at 25 C, VDD 1.0 V, VSM 1.2 V: n %.3f and p %.3f periods in the gate, counts n %s, p %s, giving codes %s by phase and %s by phase and mismatch (count sigmas %.3f and %.3f)" \
-        $n_periods $p_periods $n_counts $p_counts $phase_codes $codes $sigma_n $sigma_p]
-    return [dict create n_counts $n_counts p_counts $p_counts phase_codes $phase_codes codes $codes n_periods $n_periods p_periods $p_periods]
+    set tolerance [test_tolerance $::env(SIGNOFF_PROCESS)]
+    set pairs [count_pairs $n_periods $p_periods $sigma_n $sigma_p 100000 1 $tolerance]
+    set result [dict create n_counts $n_counts p_counts $p_counts phase_codes $phase_codes n_periods $n_periods p_periods $p_periods]
+    foreach mode $modes {
+        set codes [window_codes [code_window $pairs [mode_coefficients $mode]]]
+        dict set result codes_$mode $codes
+        puts [format "counted at 25 C, VDD 1.0 V, VSM 1.2 V: n %.3f and p %.3f periods in the gate, counts n %s, p %s; %s mode: codes %s by phase and %s by phase, mismatch and test tolerance (count sigmas %.3f and %.3f, VDD within %g mV, %g C within %g C)" \
+            $n_periods $p_periods $n_counts $p_counts $mode [count_codes $n_counts $p_counts $mode] $codes $sigma_n $sigma_p \
+            [dict get $tolerance vdd_mv] 25 [dict get $tolerance temp_c]]
+    }
+    dict set result codes [dict get $result codes_[lindex $modes 0]]
+    return $result
+}
+
+# Test tolerance of a corner from the calibration: its bounds and the corner's count slopes
+proc inuwel::test_tolerance {process} {
+    foreach name {test_tolerance count_slopes} {
+        if {![info exists inuwel::calibration::$name]} {
+            error "the calibration holds no $name"
+        }
+    }
+    if {![dict exists $inuwel::calibration::count_slopes $process]} {
+        error "the calibration holds no count slopes for corner '$process'"
+    }
+    set tolerance [dict merge $inuwel::calibration::test_tolerance [dict get $inuwel::calibration::count_slopes $process]]
+    check_tolerance $tolerance
+    return $tolerance
 }
 
 # Count sigmas of both rings under mismatch at a corner, from the calibration

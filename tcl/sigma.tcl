@@ -187,17 +187,22 @@ proc inuwel::read_lobes {block} {
 
 # Bit-line path of the write sweep: write a one, ramp bl down, restore it, then ramp blb down.
 # Each segment is {points bl_from bl_to blb_from blb_to}. Only the fine ramps below 0.6 V read a trip.
-proc inuwel::write_path {vsm} {
+# The low end (0 V unless given) is where the lines are driven to write.
+proc inuwel::write_path {vsm {low 0.0}} {
     variable write_step_mv
+    number $low "the low end of the write path"
     set fine 0.6
-    set points [expr {int(round(1000.0 * $fine / $write_step_mv))}]
+    if {$low >= $fine} {
+        error "the low end $low V of the write path is not below the fine ramp's top $fine V"
+    }
+    set points [expr {int(round(1000.0 * ($fine - $low) / $write_step_mv))}]
     return [list \
-        [list 20 $vsm $vsm 0 $vsm] \
+        [list 20 $vsm $vsm $low $vsm] \
         [list 20 $vsm $fine $vsm $vsm] \
-        [list $points $fine 0 $vsm $vsm] \
-        [list 20 0 $vsm $vsm $vsm] \
+        [list $points $fine $low $vsm $vsm] \
+        [list 20 $low $vsm $vsm $vsm] \
         [list 20 $vsm $vsm $vsm $fine] \
-        [list $points $vsm $vsm $fine 0]]
+        [list $points $vsm $vsm $fine $low]]
 }
 
 # Points of a path, the first one at zero
@@ -280,9 +285,11 @@ proc inuwel::mismatch_margins {name levels args} {
     set count $draws
     set first 1
     set kinds {read write}
+    set low 0.0
     foreach {option value} $args {
         switch -- $option {
             -draws {set count $value}
+            -low {set low [number $value "the write path's low end"]}
             -first {set first $value}
             -kind {
                 if {$value ni {read write}} {
@@ -306,7 +313,7 @@ proc inuwel::mismatch_margins {name levels args} {
     }
     set vsm [number $::env(SIGNOFF_VSM) VSM]
     set folder $::env(SIGNOFF_DIR)
-    set path [write_path $vsm]
+    set path [write_path $vsm $low]
     set write_points [path_points $path]
 
     # Read half cells, bit lines held by the precharge devices
@@ -433,19 +440,37 @@ proc inuwel::grid_sides {grid level} {
     return [lmap a [lrange $low 1 end] b [lrange $high 1 end] {expr {$a + ($b - $a) * $fraction}}]
 }
 
-# Read and write k at a word-line level from a grid of draws
-proc inuwel::grid_k {grid level draws} {
+# Read and write k at a word-line level from a grid of draws. A negative bit line of the given held-equivalent
+# depth adds to both write sides' trips, and leaves the reads alone.
+proc inuwel::grid_k {grid level draws {depth_mv 0}} {
     variable read_limit_mv
     variable write_limit_mv
+    number $depth_mv "the held-equivalent depth"
+    if {$depth_mv < 0} {
+        error "the held-equivalent depth $depth_mv mV is negative"
+    }
     lassign [grid_sides $grid $level] mean_a sigma_a mean_b sigma_b mean_bl sigma_bl mean_blb sigma_blb
     return [dict create \
         read [sides_k $mean_a $sigma_a $mean_b $sigma_b $read_limit_mv $draws] \
-        write [sides_k $mean_bl $sigma_bl $mean_blb $sigma_blb $write_limit_mv $draws]]
+        write [sides_k [expr {$mean_bl + $depth_mv}] $sigma_bl [expr {$mean_blb + $depth_mv}] $sigma_blb $write_limit_mv $draws]]
+}
+
+# Write k at a word-line level from a grid of write draws alone, {level mean_bl sigma_bl mean_blb sigma_blb} rows,
+# with a held-equivalent depth added to both sides
+proc inuwel::write_grid_k {grid level draws {depth_mv 0}} {
+    set rows {}
+    foreach row $grid {
+        if {[llength $row] != 5} {
+            error "the write grid row '$row' does not hold a level and two means and sigmas"
+        }
+        lappend rows [list {*}$row {*}[lrange $row 1 4]]
+    }
+    return [dict get [grid_k $rows $level $draws $depth_mv] write]
 }
 
 # Points of a set of codes whose nominal margins are lowest, where the draws run.
 # The cell sees only the word-line level, whose sigma moves far less between the codes of a set than the mean,
-# so the lowest mean sets k. Points are {code vdd} keys of a dict of margins holding rsnm_mv and write_trip_mv.
+# so the lowest mean sets k. Points are keys that begin with the code ({code vdd} or {code vdd vsm}) of a dict of margins holding rsnm_mv and write_trip_mv.
 # Returns a dict with the read point and the write point.
 proc inuwel::setting_points {margins codes} {
     if {![llength $codes]} {

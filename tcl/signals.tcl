@@ -552,3 +552,24 @@ proc inuwel::select_figures {timings} {
         select_charge_fc [expr {1e15 * [most $timings select_charge]}] \
         deselect_charge_fc [expr {1e15 * [most $timings deselect_charge]}]
 }
+
+# Timing of the assist's boost in one write window: nbl's rise to the word line's fall through half its level (the
+# lead), the word line below the floor to nbl's fall (the clearance), and nbl's fall to we's fall, in seconds
+proc inuwel::boost_timing {waves from to vdd floor} {
+    foreach node {v(nbl) v(wl) v(we)} {
+        if {![dict exists $waves $node]} {
+            error "the waves hold no $node"
+        }
+    }
+    set half [expr {$vdd / 2.0}]
+    set rise [single_crossing [dict get $waves v(nbl)] $half rise $from $to]
+    set level [highest [dict get $waves v(wl)] $from $rise]
+    if {$level <= 2 * $floor} {
+        error [format "the word line is at %.1f mV when nbl rises, so it was never selected" [expr {1e3 * $level}]]
+    }
+    set wl_half [single_crossing [dict get $waves v(wl)] [expr {$level / 2.0}] fall $rise $to]
+    set wl_low [single_crossing [dict get $waves v(wl)] $floor fall $rise $to]
+    set fall [single_crossing [dict get $waves v(nbl)] $half fall $rise $to]
+    set we_fall [single_crossing [dict get $waves v(we)] $half fall $rise $to]
+    return [dict create lead [expr {$wl_half - $rise}] clearance [expr {$fall - $wl_low}] before_we [expr {$we_fall - $fall}]]
+}

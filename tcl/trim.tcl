@@ -2,11 +2,19 @@
 
 namespace eval inuwel::calibration {}
 
-# Map the two 25 C ring counts to the 4-bit fuse code
+# Map the two 25 C ring counts to the 4-bit fuse code of the base or the assist mode
 proc inuwel::fuse_code {args} {
-    if {[llength $args] != 2} {
-        error "usage: inuwel::fuse_code n_count p_count"
+    set mode base
+    if {[lindex $args 0] eq "-mode"} {
+        if {[llength $args] < 2} {
+            error "usage: inuwel::fuse_code ?-mode base|assist? n_count p_count"
+        }
+        set args [lassign $args - mode]
     }
+    if {[llength $args] != 2} {
+        error "usage: inuwel::fuse_code ?-mode base|assist? n_count p_count"
+    }
+    set coefficients [mode_coefficients $mode]
     lassign $args n p
     foreach name {n p} {
         set count [set $name]
@@ -26,7 +34,25 @@ proc inuwel::fuse_code {args} {
     if {$ratio < $low || $ratio > $high} {
         error [format "the n/p count ratio %.3f lies outside the calibrated range %.3f to %.3f" $ratio $low $high]
     }
-    return [map_code $n $p $inuwel::calibration::coefficients]
+    return [map_code $n $p $coefficients]
+}
+
+# Map coefficients of a mode from the calibration
+proc inuwel::mode_coefficients {mode} {
+    switch -- $mode {
+        base {
+            return $inuwel::calibration::coefficients
+        }
+        assist {
+            if {![info exists inuwel::calibration::assist] || ![dict exists $inuwel::calibration::assist coefficients]} {
+                error "the calibration holds no map for the assist mode"
+            }
+            return [dict get $inuwel::calibration::assist coefficients]
+        }
+        default {
+            error "the mode '$mode' is neither base nor assist"
+        }
+    }
 }
 
 # Code of the linear map at a count pair, clamped to the fuse range
@@ -50,11 +76,11 @@ proc inuwel::exact_code {n_periods p_periods {coefficients ""}} {
 }
 
 # Codes of every pair of the given n and p counts
-proc inuwel::count_codes {n_counts p_counts} {
+proc inuwel::count_codes {n_counts p_counts {mode base}} {
     set codes {}
     foreach n $n_counts {
         foreach p $p_counts {
-            lappend codes [fuse_code $n $p]
+            lappend codes [fuse_code -mode $mode $n $p]
         }
     }
     return [lsort -integer -unique $codes]
@@ -127,7 +153,9 @@ proc inuwel::worst_of {lists} {
 # Count pairs that one sensor gives at a corner, as {n p weight} rows that add up to one.
 # A fixed-seed Monte Carlo draws each ring's count error from a normal of the given sigma and its phase
 # at the gate from a uniform, so a ring of x periods in the gate counts floor(x + error + phase).
-proc inuwel::count_pairs {n_periods p_periods sigma_n sigma_p {samples 100000} {seed 1}} {
+# A tolerance of the test conditions (from test_tolerance) adds one uniform VDD error and one uniform
+# temperature error a part, which move both rings' periods through their slopes.
+proc inuwel::count_pairs {n_periods p_periods sigma_n sigma_p {samples 100000} {seed 1} {tolerance {}}} {
     foreach name {n_periods p_periods sigma_n sigma_p} {
         number [set $name] [string map {_ " "} $name]
     }
@@ -140,20 +168,89 @@ proc inuwel::count_pairs {n_periods p_periods sigma_n sigma_p {samples 100000} {
     if {![string is integer -strict $samples] || $samples < 1000} {
         error "'$samples' samples are too few to place the window"
     }
+    if {[llength $tolerance]} {
+        check_tolerance $tolerance
+    }
     expr {srand($seed)}
     set found [dict create]
     for {set i 0} {$i < $samples} {incr i} {
+        set shifts {0.0 0.0}
+        if {[llength $tolerance]} {
+            set shifts [test_shift $tolerance [expr {[dict get $tolerance vdd_mv] * (2.0 * rand() - 1.0)}] \
+                [expr {[dict get $tolerance temp_c] * (2.0 * rand() - 1.0)}]]
+        }
         set pair {}
-        foreach periods [list $n_periods $p_periods] sigma [list $sigma_n $sigma_p] {
+        foreach periods [list $n_periods $p_periods] sigma [list $sigma_n $sigma_p] shift $shifts {
             set error 0.0
             if {$sigma > 0} {
                 set error [expr {$sigma * sqrt(-2.0 * log(1.0 - rand())) * cos(6.283185307179586 * rand())}]
             }
-            lappend pair [expr {int(floor($periods + $error + rand()))}]
+            lappend pair [expr {int(floor($periods + $shift + $error + rand()))}]
         }
         dict incr found $pair
     }
     return [lmap {pair count} $found {list {*}$pair [expr {double($count) / $samples}]}]
+}
+
+# Check a test tolerance: its bounds and both rings' slopes against VDD (periods a mV) and temperature
+# (periods a degree, below and above 25 C)
+proc inuwel::check_tolerance {tolerance} {
+    if {[llength $tolerance] % 2} {
+        error "the test tolerance '$tolerance' is not a list of keys and values"
+    }
+    foreach key {vdd_mv temp_c n_vdd p_vdd n_cold n_hot p_cold p_hot} {
+        if {![dict exists $tolerance $key]} {
+            error "the test tolerance holds no $key"
+        }
+        number [dict get $tolerance $key] "the test tolerance's $key"
+    }
+    foreach key {vdd_mv temp_c} {
+        if {[dict get $tolerance $key] < 0} {
+            error "the test tolerance's $key is negative"
+        }
+    }
+}
+
+# Shifts of the n and p periods for an error of VDD (mV) and of temperature (C) at the test
+proc inuwel::test_shift {tolerance vdd_error_mv temp_error_c} {
+    number $vdd_error_mv "the VDD error"
+    number $temp_error_c "the temperature error"
+    set shifts {}
+    foreach ring {n p} {
+        set temp_slope [dict get $tolerance [expr {$temp_error_c < 0 ? "${ring}_cold" : "${ring}_hot"}]]
+        lappend shifts [expr {[dict get $tolerance ${ring}_vdd] * $vdd_error_mv + $temp_slope * $temp_error_c}]
+    }
+    return $shifts
+}
+
+# Slopes of both rings' counts at 25 C and VDD 1.0 V from the ring fit record's simulated counts of one process:
+# per mV of VDD (between 0.95 and 1.05 V), per degree below 25 C (to -40 C) and per degree above (to 125 C)
+proc inuwel::count_slopes {record process} {
+    set counts [dict create]
+    foreach line [split $record \n] {
+        set fields [lmap field [split $line |] {string trim $field}]
+        if {[llength $fields] != 8 || [lindex $fields 0] ne $process} {
+            continue
+        }
+        lassign $fields - temp vdd n - p -
+        foreach value [list $temp $vdd $n $p] {
+            number $value "the ring fit record's value"
+        }
+        dict set counts [list [expr {round($temp)}] [format %.2f $vdd]] [list $n $p]
+    }
+    set slopes [dict create]
+    foreach point {{25 0.95} {25 1.05} {25 1.00} {-40 1.00} {125 1.00}} {
+        if {![dict exists $counts $point]} {
+            error "the ring fit record holds no counts of $process at [lindex $point 0] C and VDD [lindex $point 1] V"
+        }
+    }
+    foreach ring {n p} index {0 1} {
+        set middle [lindex [dict get $counts {25 1.00}] $index]
+        dict set slopes ${ring}_vdd [expr {([lindex [dict get $counts {25 1.05}] $index] - [lindex [dict get $counts {25 0.95}] $index]) / 100.0}]
+        dict set slopes ${ring}_cold [expr {($middle - [lindex [dict get $counts {-40 1.00}] $index]) / 65.0}]
+        dict set slopes ${ring}_hot [expr {([lindex [dict get $counts {125 1.00}] $index] - $middle) / 100.0}]
+    }
+    return $slopes
 }
 
 # Lowest and highest code between the 0.135% and 99.865% points of the codes that count pairs give

@@ -79,4 +79,72 @@ test deck-1 {a column run is a write or a read} -body {
     inuwel::column_deck erase 1.0 1000 $stored
 } -returnCodes error -match glob -result {*not 'erase'*}
 
+puts "unselected cells' moves"
+
+set move_stored [dict create xrow0 1 xcol1 0 xcol2 1]
+set move_waves [dict create \
+    v(xcolumn.xrow0.q) {{0 1.2} {1e-9 0.0}} v(xcolumn.xrow0.qb) {{0 0.0} {1e-9 1.2}} \
+    v(xcolumn.xcol1.q) {{0 0.0} {1e-9 0.03}} v(xcolumn.xcol1.qb) {{0 1.2} {1e-9 1.19}} \
+    v(xcolumn.xcol2.q) {{0 1.2} {1e-9 1.15}} v(xcolumn.xcol2.qb) {{0 0.0} {1e-9 0.02}}]
+
+test move-1 {the largest move of an unselected node from its rail, the written cell left out} -body {
+    lassign [inuwel::disturbance $move_waves $move_stored 1.2 xcolumn xrow0] move where
+    list [format %.1f $move] $where
+} -result {50.0 xcol2.q}
+
+test move-2 {the move of a low node counts upward, of a high node downward} -body {
+    set waves [dict replace $move_waves v(xcolumn.xcol2.q) {{0 1.2} {1e-9 1.2}} v(xcolumn.xcol1.q) {{0 0.0} {1e-9 0.08}}]
+    lassign [inuwel::disturbance $waves $move_stored 1.2 xcolumn xrow0] move where
+    list [format %.1f $move] $where
+} -result {80.0 xcol1.q}
+
+test move-3 {without the exception the written cell's flip is the largest move} -body {
+    lindex [inuwel::disturbance $move_waves $move_stored 1.2 xcolumn] 1
+} -result {xrow0.q}
+
+test move-4 {a missing node fails} -body {
+    inuwel::disturbance [dict remove $move_waves v(xcolumn.xcol1.qb)] $move_stored 1.2 xcolumn xrow0
+} -returnCodes error -match glob -result {*no v(xcolumn.xcol1.qb)*}
+
+test move-5 {a garbled level fails} -body {
+    inuwel::disturbance [dict replace $move_waves v(xcolumn.xcol1.qb) {{0 1.2} {1e-9 1.x}}] $move_stored 1.2 xcolumn xrow0
+} -returnCodes error -match glob -result {*not a number*}
+
+test deck-2 {a column run has a base or an assist mode} -body {
+    inuwel::column_deck write 1.0 1000 $stored -mode turbo
+} -returnCodes error -match glob -result {*neither base nor assist*}
+
+test deck-3 {a boost time outside the write time fails} -body {
+    list [catch {inuwel::column_deck write 1.0 1000 $stored -mode assist -boost 2.5} one] $one \
+        [catch {inuwel::column_deck write 1.0 1000 $stored -mode assist -boost 0} two]
+} -match glob -result {1 {*does not lie within the write time*} 1}
+
+puts "recorded depths"
+
+proc with_depths {depths body} {
+    set saved [expr {[info exists inuwel::assist_depth::depths] ? $inuwel::assist_depth::depths : {}}]
+    set inuwel::assist_depth::depths $depths
+    set code [catch {uplevel 1 $body} result]
+    set inuwel::assist_depth::depths $saved
+    return -code $code $result
+}
+
+test depth-1 {the depth of a corner, temperature, VDD and VSM, each key written its own way} -body {
+    with_depths {{tt -40 0.95 1.14} 96.5 {tt -40 0.95 1.26} 104.0 {ss 125 0.95 1.14} 88.0} {
+        list [inuwel::held_depth tt -40 0.95 1.14] [inuwel::held_depth tt -40.0 0.950 1.26] [inuwel::held_depth ss 125 0.95 1.140]
+    }
+} -result {96.5 104.0 88.0}
+
+test depth-2 {a corner or VSM without a depth fails} -body {
+    with_depths {{tt -40 0.95 1.14} 96.5} {
+        list [catch {inuwel::held_depth nokit -40 0.95 1.14} one] $one [catch {inuwel::held_depth tt -40 0.95 1.2} two] $two
+    }
+} -match glob -result {1 {*no depth of nokit*} 1 {*VSM 1.2 V}}
+
+test depth-3 {a negative or garbled depth fails} -body {
+    with_depths {{tt -40 0.95 1.14} -3.0 {tt 125 0.95 1.14} 9x} {
+        list [catch {inuwel::held_depth tt -40 0.95 1.14} one] $one [catch {inuwel::held_depth tt 125 0.95 1.14} two] $two
+    }
+} -match glob -result {1 {*below zero} 1 {*not a number*}}
+
 cleanupTests

@@ -190,4 +190,34 @@ test clamped-6 {a garbled sample fails} -body {
     inuwel::clamped_rings [dict create v(ro_n) {{0 0} {1e-9 high}} v(ro_p) {{0 0} {1e-9 0.0}}] 1.0 0 1.5e-9
 } -returnCodes error -match glob -result {*not a time and a value*}
 
+puts "calibrated test tolerance"
+
+proc with_tolerance {body} {
+    foreach name {test_tolerance count_slopes} {
+        set saved($name) [expr {[info exists inuwel::calibration::$name] ? [set inuwel::calibration::$name] : {}}]
+    }
+    set inuwel::calibration::test_tolerance {vdd_mv 10 temp_c 5}
+    set inuwel::calibration::count_slopes {tt {n_vdd 0.15 p_vdd 0.1 n_cold 0.04 n_hot 0.02 p_cold 0.01 p_hot 0.02}}
+    set code [catch {uplevel 1 $body} result]
+    foreach name {test_tolerance count_slopes} {
+        set inuwel::calibration::$name $saved($name)
+    }
+    return -code $code $result
+}
+
+test tolerance-1 {a corner's tolerance joins the bounds and its slopes} -body {
+    with_tolerance {lmap key {vdd_mv temp_c n_vdd p_hot} {dict get [inuwel::test_tolerance tt] $key}}
+} -result {10 5 0.15 0.02}
+
+test tolerance-2 {a corner without slopes fails} -body {
+    with_tolerance {inuwel::test_tolerance nokit}
+} -returnCodes error -match glob -result {*no count slopes for corner 'nokit'}
+
+test tolerance-3 {a garbled slope fails} -body {
+    with_tolerance {
+        set inuwel::calibration::count_slopes {tt {n_vdd 0.15 p_vdd x n_cold 0.04 n_hot 0.02 p_cold 0.01 p_hot 0.02}}
+        inuwel::test_tolerance tt
+    }
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests

@@ -229,6 +229,21 @@ test trips-5 {the path's points match its sweep} -body {
     list [inuwel::path_points $path] [llength [dict get [write_block $path 0.3 0.3] v(blw)]]
 } -result {681 681}
 
+test trips-6 {a path run below ground reads a trip below ground on either side} -body {
+    set path [inuwel::write_path 1.14 -0.3]
+    list [lmap trip [inuwel::write_trips [write_block $path -0.0711 -0.1211] $path 1.14] {format %.0f $trip}] \
+        [lmap trip [inuwel::write_trips [write_block $path -0.1211 -0.0711] $path 1.14] {format %.0f $trip}]
+} -result {{-71 -121} {-121 -71}}
+
+test trips-7 {the path below ground starts by writing a one from the low end, and has the points of its longer ramps} -body {
+    set path [inuwel::write_path 1.14 -0.3]
+    list [lindex $path 0] [lindex $path 2] [inuwel::path_points $path] [inuwel::path_points [inuwel::write_path 1.14]]
+} -result {{20 1.14 1.14 -0.3 1.14} {450 0.6 -0.3 1.14 1.14} 981 681}
+
+test trips-8 {a low end at or above the fine ramp's top, or garbled, fails} -body {
+    list [catch {inuwel::write_path 1.14 0.7} one] $one [catch {inuwel::write_path 1.14 -0.x} two]
+} -match glob -result {1 {*not below the fine ramp*} 1}
+
 puts "mismatch header"
 
 test mismatch-1 {the corner's MOS sections become their mismatch twins, without a seed} -setup {
@@ -343,5 +358,34 @@ test grid-7 {k from the grid, read falling and write rising with the level} -bod
     list [near [dict get $low read k_1] [expr {130 / 12.0}] 1e-9] [near [dict get $low write k_1] 5 1e-9] \
         [expr {[dict get $high read k] < [dict get $low read k]}] [expr {[dict get $high write k] > [dict get $low write k]}]
 } -result {ok ok 1 1}
+
+test grid-8 {a held-equivalent depth adds to both write sides and leaves the reads alone} -body {
+    set plain [inuwel::grid_k [grid {1.0 1.02 1.04}] 1.0 200]
+    set assisted [inuwel::grid_k [grid {1.0 1.02 1.04}] 1.0 200 100]
+    list [near [dict get $assisted write k_1] 10 1e-9] [near [dict get $assisted write k_2] 10.25 1e-9] \
+        [near [dict get $assisted write mean_1] [expr {[dict get $plain write mean_1] + 100}] 1e-9] \
+        [expr {[dict get $assisted read k] == [dict get $plain read k]}]
+} -result {ok ok ok 1}
+
+test grid-9 {a depth of half as much adds half as much k} -body {
+    set half [inuwel::grid_k [grid {1.0 1.02 1.04}] 1.0 200 50]
+    near [dict get $half write k_1] 7.5 1e-9
+} -result ok
+
+test grid-10 {a negative or garbled depth fails} -body {
+    list [catch {inuwel::grid_k [grid {1.0 1.02 1.04}] 1.0 200 -20} one] $one [catch {inuwel::grid_k [grid {1.0 1.02 1.04}] 1.0 200 1o0} two]
+} -match glob -result {1 {*negative*} 1}
+
+test grid-11 {k from a grid of write draws alone matches the full grid's write k} -body {
+    set full [grid {1.0 1.02 1.04}]
+    set writes [lmap row $full {list [lindex $row 0] {*}[lrange $row 5 8]}]
+    set alone [inuwel::write_grid_k $writes 1.03 200 40]
+    set both [dict get [inuwel::grid_k $full 1.03 200 40] write]
+    list [near [dict get $alone k] [dict get $both k] 1e-12] [near [dict get $alone k_1] [expr {(253 + 40 - 150) / 20.0}] 1e-9]
+} -result {ok ok}
+
+test grid-12 {a write grid row of the full grid's width fails} -body {
+    inuwel::write_grid_k [grid {1.0 1.02 1.04}] 1.03 200
+} -returnCodes error -match glob -result {*two means and sigmas*}
 
 cleanupTests

@@ -516,4 +516,36 @@ test select-line-1 {a select's line in ns, mV and fC} -body {
     inuwel::select_line {read 1} [lindex [inuwel::select_timing [select_waves] {0.5e-9 7.9e-9} 1.0 5e-3 50e-3 2e-9] 0]
 } -result {read 1: word line at 1200.0 mV, within 5 mV 1.146 ns after sel rises, below 50 mV 0.725 ns after sel falls, 500.0 mV when the precharge opens; VSM charge 99.7 fC at the select and 45.2 fC at the deselect}
 
+puts "boost timing"
+
+# nbl high from 2 to 4 ns, the word line at 1.1 V falling from 3 to 3.2 ns, we falling at 4.5 ns
+proc boost_waves {{nbl_rise 2e-9} {nbl_fall 4e-9}} {
+    dict create \
+        v(nbl) [list {0 0.0} [list [expr {$nbl_rise - 1e-11}] 0.0] [list [expr {$nbl_rise + 1e-11}] 1.0] [list [expr {$nbl_fall - 1e-11}] 1.0] [list [expr {$nbl_fall + 1e-11}] 0.0] {6e-9 0.0}] \
+        v(wl) {{0 1.1} {1e-9 1.1} {2e-9 1.1} {3e-9 1.1} {3.2e-9 0.0} {6e-9 0.0}} \
+        v(we) {{0 1.0} {4.49e-9 1.0} {4.51e-9 0.0} {6e-9 0.0}}
+}
+
+test boost-1 {the lead, the clearance and the time before we falls of a known write} -body {
+    set timing [inuwel::boost_timing [boost_waves] 1e-9 5.5e-9 1.0 0.05]
+    lmap key {lead clearance before_we} {format %.3f [expr {1e9 * [dict get $timing $key]}]}
+} -result {1.100 0.809 0.500}
+
+test boost-2 {nbl rising as the word line falls gives a short lead from its full level, and falling early a negative clearance} -body {
+    set timing [inuwel::boost_timing [boost_waves 3.05e-9 3.15e-9] 1e-9 5.5e-9 1.0 0.05]
+    lmap key {lead clearance} {format %.3f [expr {1e9 * [dict get $timing $key]}]}
+} -result {0.050 -0.041}
+
+test boost-2b {nbl rising after the word line's half point fails} -body {
+    inuwel::boost_timing [boost_waves 3.15e-9 3.3e-9] 1e-9 5.5e-9 1.0 0.05
+} -returnCodes error -match glob -result {*not once*}
+
+test boost-3 {a missing node fails} -body {
+    inuwel::boost_timing [dict remove [boost_waves] v(we)] 1e-9 5.5e-9 1.0 0.05
+} -returnCodes error -match glob -result {*no v(we)*}
+
+test boost-4 {nbl that never rises in the window fails} -body {
+    inuwel::boost_timing [boost_waves] 2.5e-9 5.5e-9 1.0 0.05
+} -returnCodes error -match glob -result {*not once*}
+
 cleanupTests

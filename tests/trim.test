@@ -311,4 +311,93 @@ test search-5 {a corner without pairs fails} -body {
     inuwel::search_map $corners {0.5} {0}
 } -returnCodes error -match glob -result {*holds no pairs*}
 
+test mode-1 {the assist mode maps the same counts through its own coefficients} -setup {
+    use_test_calibration
+    set inuwel::calibration::assist {coefficients {4.0 -0.3 0.2}}
+} -body {
+    list [inuwel::fuse_code 40 38] [inuwel::fuse_code -mode base 40 38] [inuwel::fuse_code -mode assist 40 38] [inuwel::fuse_code -mode assist 38 40]
+} -result {6 6 0 1}
+
+test mode-2 {an unknown mode fails} -setup use_test_calibration -body {
+    inuwel::fuse_code -mode fast 40 38
+} -returnCodes error -match glob -result {*neither base nor assist*}
+
+test mode-3 {a calibration without the assist map fails in the assist mode} -setup {
+    use_test_calibration
+    unset -nocomplain inuwel::calibration::assist
+} -body {
+    inuwel::fuse_code -mode assist 40 38
+} -returnCodes error -match glob -result {*no map for the assist mode*}
+
+test mode-4 {a mode without counts fails} -setup use_test_calibration -body {
+    inuwel::fuse_code -mode assist 40
+} -returnCodes error -match glob -result {usage:*}
+
+test mode-5 {the assist mode checks its counts like the base mode} -setup {
+    use_test_calibration
+    set inuwel::calibration::assist {coefficients {4.0 -0.3 0.2}}
+} -body {
+    inuwel::fuse_code -mode assist 0 38
+} -returnCodes error -match glob -result {*dead or saturated*}
+
+# Slopes of 1 n period and 0.5 p period a mV, 0.1 and 0.2 a degree below 25 C, 0.3 and 0.4 above
+proc slopes {} {
+    return {vdd_mv 10 temp_c 5 n_vdd 1.0 p_vdd 0.5 n_cold 0.1 n_hot 0.3 p_cold 0.2 p_hot 0.4}
+}
+
+test shift-1 {a VDD error moves each ring by its own slope} -body {
+    list [inuwel::test_shift [slopes] 10 0] [inuwel::test_shift [slopes] -10 0]
+} -result {{10.0 5.0} {-10.0 -5.0}}
+
+test shift-2 {a temperature error takes the cold slope below 25 C and the hot slope above} -body {
+    lmap value [concat [inuwel::test_shift [slopes] 0 -5] [inuwel::test_shift [slopes] 0 5]] {format %.2f $value}
+} -result {-0.50 -1.00 1.50 2.00}
+
+test shift-3 {a tolerance without a slope fails} -body {
+    inuwel::count_pairs 46.5 40.5 0 0 1000 1 {vdd_mv 10 temp_c 5 n_vdd 1.0}
+} -returnCodes error -match glob -result {*holds no p_vdd*}
+
+test shift-4 {a garbled slope fails} -body {
+    inuwel::count_pairs 46.5 40.5 0 0 1000 1 [dict replace [slopes] n_hot 0.x]
+} -returnCodes error -match glob -result {*not a number*}
+
+test shift-5 {no tolerance leaves the pairs as they were} -body {
+    expr {[inuwel::count_pairs 46.3 40.6 0.4 0.3 5000 3] eq [inuwel::count_pairs 46.3 40.6 0.4 0.3 5000 3 {}]}
+} -result 1
+
+test shift-6 {a VDD tolerance of 10 mV at 1 period a mV spreads the n counts over 21 periods and the phase} -body {
+    set tolerance [dict replace [slopes] temp_c 0 p_vdd 0.0]
+    set counts [lsort -integer -unique [lmap row [inuwel::count_pairs 46.5 40.5 0 0 20000 1 $tolerance] {lindex $row 0}]]
+    set ps [lsort -integer -unique [lmap row [inuwel::count_pairs 46.5 40.5 0 0 20000 1 $tolerance] {lindex $row 1}]]
+    list [lindex $counts 0] [lindex $counts end] $ps
+} -result {36 57 {40 41}}
+
+test shift-7 {the tolerance widens the code window at a known map} -body {
+    set coefficients {0.0 0.1 0.0}
+    set narrow [inuwel::code_window [inuwel::count_pairs 46.5 40.5 0 0 20000 1] $coefficients]
+    set wide [inuwel::code_window [inuwel::count_pairs 46.5 40.5 0 0 20000 1 [dict replace [slopes] temp_c 0]] $coefficients]
+    list $narrow $wide
+} -result {{5 5} {4 6}}
+
+set record "Process | temp (C) | VDD (V) | n count | n model | p count | p model | worst error (%)
+tt | -40.0 | 1.0 | 47.65 | 47.95 | 33.52 | 33.29 | 0.67
+tt | 125.0 | 1.0 | 52.50 | 52.61 | 36.64 | 36.52 | 0.35
+tt | 25.0 | 0.95 | 42.57 | 42.14 | 29.28 | 29.54 | 1.01
+tt | 25.0 | 1.0 | 50.15 | 49.74 | 34.16 | 34.53 | 1.08
+tt | 25.0 | 1.05 | 58.02 | 57.66 | 39.24 | 39.72 | 1.23
+ss | 25.0 | 1.0 | 36.42 | 36.14 | 23.97 | 24.31 | 1.43"
+
+test slopes-1 {the slopes of a process from the simulated counts of the ring fit record} -body {
+    set slopes [inuwel::count_slopes $record tt]
+    lmap key {n_vdd p_vdd n_cold n_hot p_cold p_hot} {format %.4f [dict get $slopes $key]}
+} -result {0.1545 0.0996 0.0385 0.0235 0.0098 0.0248}
+
+test slopes-2 {a process without its rows fails} -body {
+    inuwel::count_slopes $record ss
+} -returnCodes error -match glob -result {*holds no counts of ss at 25 C and VDD 0.95 V*}
+
+test slopes-3 {a garbled count fails} -body {
+    inuwel::count_slopes [string map {58.02 5x.02} $record] tt
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests
