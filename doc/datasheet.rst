@@ -258,7 +258,7 @@ Write assist
 
 The monitor's write driver has a second mode, the negative bit-line write assist. In the assist mode the written bit line is pulled below ground for the last part of the write, so a cell whose write trip lies below ground is still written, while the word line keeps the fused code and the other cells of the row see an ordinary read. The trim then moves the code down for the reads (``inuwel::fuse_code -mode assist``). A macro either uses the assist in every write or never does, and is trimmed with that mode's map. Tie nbl low for the base mode, in which the driver writes as described above.
 
-Both pull-downs share one source, held to ground by a footer. When nbl rises during a write, the footer lets go and a plate falls from VDD, which couples a 63 fF MIM capacitor's step into the shared source against a 294 fF MIM capacitor to ground. The pull-down of the written line stays on, so the line follows the source below ground, and the written cell's current is drawn from the capacitors, not from a floating line. The design (doc/notes/write_assist.rst) was reviewed before it was built (findings F1 to F5 and N1 to N10 in doc/design_review.rst).
+Both pull-downs share one source, held to ground by a footer. When nbl rises during a write, the footer lets go and a plate falls from VDD, which couples a 64 fF MIM capacitor's step into the shared source against a 296 fF MIM capacitor to ground. The pull-down of the written line stays on, so the line follows the source below ground, and the written cell's current is drawn from the capacitors, not from a floating line. The design (doc/notes/write_assist.rst) was reviewed before it was built (findings F1 to F5 and N1 to N10 in doc/design_review.rst).
 
 Drive nbl in this order:
 

@@ -298,7 +298,7 @@ Findings
    * - F1
      - A bit line that is grounded, released and coupled below ground through a minimum MIM capacitor (2.1 fF) is recharged by the written cell's pull-up (about 26 uA) within about 80 ps, so at ff, -40 C it went only to -41 mV and was back above ground 20 ps later.
      - high
-     - The pull-downs stay on and the step is coupled into their shared source after the footer lets go, from a 63 fF boost capacitor against a 294 fF depth capacitor on the shared source (doc/notes/write_assist.rst). The credited depth is the held-equivalent depth that a transient write delivers, 121.9 to 165.9 mV over every corner, -40 and 125 C, VDD 0.95 and 1.05 V and VSM 1.14 and 1.26 V (``make assist-depth``, schematic column, doc/assist_depth_record.txt).
+     - The pull-downs stay on and the step is coupled into their shared source after the footer lets go, from a 64 fF boost capacitor against a 296 fF depth capacitor on the shared source (doc/notes/write_assist.rst). The credited depth is the held-equivalent depth that a transient write delivers, 121.9 to 165.9 mV over every corner, -40 and 125 C, VDD 0.95 and 1.05 V and VSM 1.14 and 1.26 V (``make assist-depth``, schematic column, doc/assist_depth_record.txt).
      - own rows column_assist_depth (every corner, -40 and 125 C), column_assist_vdd_ends (tt, both VDD ends) and column_assist_writes; ``make assist-depth``
    * - F2
      - With the driver's lowest level at VDD, the plan's k of 8.2 at a 100 mV depth was overstated, because no depth changes a read and code 0 gives a read k of 7.01 at fs, 125 C, VDD 1.05 V.
@@ -323,7 +323,7 @@ Findings
    * - N1
      - A cell that has not yet flipped drives its pull-up current (about 33 uA at VSMA 1.26 V, -40 C) into the boosted node, and with 30 fF and 150 fF the depth fell by about 80 mV in 0.4 ns. The review's own cell did not write at code 0 with VSMA 1.26 V in either mode.
      - high
-     - The capacitors were sized for that charge (63 fF and 294 fF, about 1.8 times the total), and the assist mode's write k is also judged at VSM 1.26 V, with the depth recorded there. On the project's cell the held-equivalent depth at VSM 1.26 V is 135.9 to 165.9 mV (``make assist-depth``).
+     - The capacitors were sized for that charge (64 fF and 296 fF, about 1.8 times the total), and the assist mode's write k is also judged at VSM 1.26 V, with the depth recorded there. On the project's cell the held-equivalent depth at VSM 1.26 V is 135.9 to 165.9 mV (``make assist-depth``).
      - ``make assist-depth`` at both VSM ends; margins testbench and ``make calibrate`` (assist write k at VSM 1.26 V)
    * - N2
      - With nbl already high when we rises, the footer let go before the line reached ground, and the precharge could charge the floating source: the write failed at eight corner cases where the base mode wrote.

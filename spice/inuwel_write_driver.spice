@@ -49,12 +49,13 @@ xpb boost boost_b vdd vdd sg13_lv_pmos w=6u l=0.13u
 * footer gate and plate, both inverted from boost, so the footer lets go as the plate starts to fall
 xnf foot boost vss vss sg13_lv_nmos w=0.5u l=0.13u
 xpf foot boost vdd vdd sg13_lv_pmos w=1u l=0.13u
-xnpl plate boost vss vss sg13_lv_nmos w=6u l=0.13u     $ the plate's 63 fF falls within about 0.1 ns at ss, -40 C, VDD 0.95 V
+xnpl plate boost vss vss sg13_lv_nmos w=6u l=0.13u     $ the plate's 64 fF falls within about 0.1 ns at ss, -40 C, VDD 0.95 V
 xppl plate boost vdd vdd sg13_lv_pmos w=12u l=0.13u
 
-* boost and depth capacitors
-xcboost plate shared_source cap_cmim w=6.5u l=6.5u   $ 63 fF, a 150 mV step with the depth capacitor and the line
-xcdepth shared_source vss cap_cmim w=14u l=14u       $ 294 fF, holds the depth while a cell that has not flipped draws about 33 uA
+* Take the boost and depth capacitors from the kit's MIM model card (sides in um) without the cap_cmim wrapper's
+* 55 mOhm contact resistor, which made the power testbench's transient stop with 'timestep too small'.
+cboost plate shared_source cmim_core w=6.5 l=6.5   $ 64 fF, a 150 mV step with the depth capacitor and the line
+cdepth shared_source vss cmim_core w=14 l=14       $ 296 fF, holds the depth while a cell that has not flipped draws about 33 uA
 
 * hold enables, low while a line is to stay high
 xphbl hold_bl_n we vdd vdd sg13_lv_pmos w=0.3u l=0.13u

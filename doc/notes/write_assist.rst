@@ -33,15 +33,15 @@ In the assist mode, ``nbl`` rises late in the write while ``we`` is high. A NAND
      - drives the plate inverter's 18 um of gate
    * - footer gate inverter and plate inverter, both from ``boost``
      - 0.5u/1u and 6u/12u
-     - the small one turns the footer off as the large one starts the plate's fall, and the plate (63 fF) falls within about 0.1 ns at ss, -40 C, VDD 0.95 V
-   * - boost capacitor, plate to shared source
-     - kit MIM, 6.5 x 6.5 um (about 63 fF)
+     - the small one turns the footer off as the large one starts the plate's fall, and the plate (64 fF) falls within about 0.1 ns at ss, -40 C, VDD 0.95 V
+   * - boost capacitor, plate to shared source (the kit MIM model card, without the cap_cmim wrapper's 55 mOhm contact resistor, which made the power testbench's transient fail)
+     - kit MIM, 6.5 x 6.5 um (about 64 fF)
      - a step of about 150 mV with the depth capacitor and the line
    * - depth capacitor, shared source to ground
-     - kit MIM, 14 x 14 um (about 294 fF)
+     - kit MIM, 14 x 14 um (about 296 fF)
      - sets the depth with the boost capacitor, stands for the rest of a longer product column, and holds the depth while a cell that has not flipped drives about 33 uA into the line (VSMA 1.26 V, -40 C)
 
-The depth is set by the ratio of the two kit capacitors and the line's own capacitance (about 20 fF on the monitor's 16-cell line), times the plate's swing, which is VDD. The ratio is about 63 / (63 + 294 + 25), so the shared source steps by about 160 mV at VDD 1.0 V. Both capacitors are MIM, so their corner moves them together and the ratio holds. A clamp was not chosen, because it spends charge and the kit has no device that turns on near -100 mV. The stated depth is 100 mV, the held-equivalent depth that the write must deliver.
+The depth is set by the ratio of the two kit capacitors and the line's own capacitance (about 20 fF on the monitor's 16-cell line), times the plate's swing, which is VDD. The ratio is about 64 / (64 + 296 + 25), so the shared source steps by about 160 mV at VDD 1.0 V. Both capacitors are MIM, so their corner moves them together and the ratio holds. A clamp was not chosen, because it spends charge and the kit has no device that turns on near -100 mV. The stated depth is 100 mV, the held-equivalent depth that the write must deliver.
 
 The first sizing (30 fF and 150 fF, plate inverter 4u/8u, a two-input NAND that turned the footer off two gates before the plate fell) held the depth for only about 0.4 ns against a cell that had not flipped at VSMA 1.26 V. The review of this plan showed it (findings N1 and N6 of doc/design_review.rst), and hand runs of the prototype column at tt, -40 C, VDD 0.95 V and VSMA 1.26 V gave a held-equivalent depth of 114 mV with the first sizing and 138 mV with the larger capacitors, with nbl 0.6 ns before the word line fell.
 

@@ -1,6 +1,6 @@
 # INUWEL
 
-INUWEL is a word-line underdrive controller for the SRAM of an automotive microcontroller on IHP SG13G2. It sets the level of a selected word line between the 1.0 V logic rail (VDD) and the 1.2 V array rail (VSM) in 16 steps. A ratioed pull-up of fifteen equal pMOS units, each sourced from VDD or from VSM, sets the level, so the level is a ratio of matched devices and tracks process and temperature. A process sensor (an nMOS-weighted and a pMOS-weighted ring oscillator) is counted at test by a SystemVerilog counter, a Tcl procedure maps the two counts to a 4-bit fuse code, and the fuses hold that code for the life of the part. Outside test the rings can be powered down through pd. A Verilog-A model (model/inuwel.va) gives the word-line level against code and supplies and both ring counts against process, temperature and VDD, for simulations of a larger system.
+INUWEL is a word-line underdrive controller for the SRAM of an automotive microcontroller on IHP SG13G2. It sets the level of a selected word line between the 1.0 V logic rail (VDD) and the 1.2 V array rail (VSM) in 16 steps. A ratioed pull-up of fifteen equal pMOS units, each sourced from VDD or from VSM, sets the level, so the level is a ratio of matched devices and tracks process and temperature. A process sensor (an nMOS-weighted and a pMOS-weighted ring oscillator) is counted at test by a SystemVerilog counter, a Tcl procedure maps the two counts to a 4-bit fuse code, and the fuses hold that code for the life of the part. Outside test the rings can be powered down through pd. The monitor's write driver has a second mode, a negative bit-line write assist (pin nbl), which pulls the written bit line below ground late in each write, so that the trim can move the code down for the reads, with a fuse map of its own. A Verilog-A model (model/inuwel.va) gives the word-line level against code and supplies and both ring counts against process, temperature and VDD, for simulations of a larger system.
 
 ```
           VDD 1.0 V                                   VSM 1.2 V
@@ -19,8 +19,9 @@ INUWEL is a word-line underdrive controller for the SRAM of an automotive microc
             |  15 VDD twins + 15 VSM twins, nMOS pull-down|         |
             +--------------------------------------------+         shared cell
                                                                     |
- pre_n, we, din ------------------------------------------------> critical column (16 cells),
+ pre_n, we, din, nbl -------------------------------------------> critical column (16 cells),
                                                                    precharge, write driver (VSMA)
+                                                                   with the negative bit-line boost
 ```
 
 ## Results
@@ -78,7 +79,7 @@ The drawn sensor is slower than its schematic: ro_n by 6% and ro_p by 24% at tt,
 
 ## Trim
 
-At test the rings are counted at 25 C, VDD 1.0 V and VSM 1.2 V, and `inuwel::fuse_code` maps the two counts to the fuse code. A cell fails by the mismatch of its own six devices, so the map is chosen for the largest worst margin in sigma of that mismatch (k, below). A part's code can differ from its corner's code for two reasons: either ring can read one count off with its phase at the gate, and the part carries one sensor, whose own local mismatch moves every cell of the part by the same code error. `make calibrate` therefore draws both rings of the extracted sensor 100 times at every corner under the kit's mismatch models, takes each count sigma at the upper 95% bound of its estimate, and judges each corner by the codes between the 0.135% and 99.865% points of a fixed-seed Monte Carlo of both counts (normal count errors at the bound sigmas and a uniform phase). It searches the map's three coefficients directly for the largest worst k of those codes over the five corners (record in doc/calibration_record.txt, the table of k over every code in doc/sigma_table.txt, extracted driver levels and rings, schematic cell). The margins testbench judges the same codes, so every k below is what a part at 3 sigma of its sensor gets. The target level of a corner is the 25 C, nominal-supply level of the code at its exact counts.
+At test the rings are counted at 25 C, VDD 1.0 V and VSM 1.2 V, and `inuwel::fuse_code` maps the two counts to the fuse code, with the map of the base mode or, given `-mode assist`, of the write-assist mode. A cell fails by the mismatch of its own six devices, so the map is chosen for the largest worst margin in sigma of that mismatch (k, below). A part's code can differ from its corner's code for two reasons: either ring can read one count off with its phase at the gate, and the part carries one sensor, whose own local mismatch moves every cell of the part by the same code error. `make calibrate` therefore draws both rings of the extracted sensor 100 times at every corner under the kit's mismatch models, takes each count sigma at the upper 95% bound of its estimate, and judges each corner by the codes between the 0.135% and 99.865% points of a fixed-seed Monte Carlo of both counts (normal count errors at the bound sigmas, a uniform phase, and a uniform error of the test conditions within 10 mV of VDD and 5 C, through each corner's count slopes from the ring fit record). With that tolerance every corner's codes are the same as without it, in both modes (doc/calibration_record.txt). It searches each mode's three coefficients directly for the largest worst k of those codes over the five corners (record in doc/calibration_record.txt, the table of k over every code in doc/sigma_table.txt, extracted driver levels and rings, schematic cell). The margins testbench judges the same codes, so every k below is what a part at 3 sigma of its sensor gets. The target level of a corner is the 25 C, nominal-supply level of the code at its exact counts.
 
 | Corner | n and p count (exact) | Codes by phase | Codes by phase and mismatch | Shifted counts and fused code | Level error before trim | Level error after trim, exact counts | Level error after trim, worst code at 3 sigma |
 |---|---|---|---|---|---|---|---|
@@ -124,7 +125,7 @@ Run the main job at the typical corner (wake the sensor from power-down, measure
 
     make run
 
-It builds what it needs and runs the system testbench at tt on one core, with the drawn driver and sensor extracted, which took 300 s of wall time on a fresh clone of commit 471cba8 with an empty HOME, build included (204 s for the wake and the measurement, 88 s for the write and read). While it runs, it prints a line as each phase starts and ends (wake, count and shift in the first run, trim, then drive, write and read in the second) with the simulated time reached. At the end it prints the run's figures and its rows (errors, shifted counts, fused code, word-line level, select and deselect times, the word line when the precharge opens and the VSM charge of a select and a deselect, the reads' bit-line split at the sense time, and the high bit line's lowest level in the writes).
+It builds what it needs and runs the system testbench at tt on one core (the write and read run once at the base mode's code and once at the assist mode's code with nbl), with the drawn driver and sensor extracted, which took 300 s of wall time on a fresh clone of commit 471cba8 with an empty HOME, build included (204 s for the wake and the measurement, 88 s for the write and read). While it runs, it prints a line as each phase starts and ends (wake, count and shift in the first run, trim, then drive, write and read in the second) with the simulated time reached. At the end it prints the run's figures and its rows (errors, shifted counts, fused code, word-line level, select and deselect times, the word line when the precharge opens and the VSM charge of a select and a deselect, the reads' bit-line split at the sense time, and the high bit line's lowest level in the writes).
 
 Run the tests (the Tcl unit tests, the counter's RTL testbench, the own rule check on the drawn driver and sensor, then `signoff run` on every configuration in `signoff/`, the drawn blocks' beside the whole design's):
 
@@ -139,7 +140,8 @@ The other targets write records that are too long for CI, and each rewrites a co
 | `make layout`, `make screenshot` | the driver's and the sensor's KLayout scripts | build/layout/inuwel_driver.gds, build/layout/inuwel_sensor.gds, doc/inuwel_driver_layout.png, doc/inuwel_sensor_layout.png |
 | `make model` | OpenVAF on model/inuwel.va | build/model/inuwel.osdi |
 | `make ring-fit` | the rings testbench at 5 corners, 3 temperatures and 3 supplies, then a fit | model/ring_fit.vams, doc/ring_fit_record.txt |
-| `make calibrate` | the calibration bench at the five corners, -40 and 125 C, and the ring mismatch bench at the five corners, 100 draws each (about an hour on 8 cores) | tcl/calibration.tcl, doc/calibration_record.txt, doc/sigma_table.txt |
+| `make assist-depth` | the column testbench at the five corners, -40 and 125 C, VDD 0.95 and 1.05 V and VSM 1.14 and 1.26 V (about 7 minutes on 8 cores) | tcl/assist_depth.tcl, doc/assist_depth_record.txt |
+| `make calibrate` | the calibration bench at the five corners, -40 and 125 C (with the write side drawn again at VSM 1.26 V for the assist mode), and the ring mismatch bench at the five corners, 100 draws each (about an hour on 8 cores); it reads the depth record, so run `make assist-depth` first | tcl/calibration.tcl, doc/calibration_record.txt, doc/sigma_table.txt |
 | `make model-curves` | the model, fitted to the driver at each corner and temperature, over both supply ranges | doc/model_curves_record.txt |
 | `make calibration-check` | `inuwel::fuse_code` on the model's counts over a fine grid of process and temperature | doc/calibration_check.txt |
 | `make settling` | word-line settling into 64, 128 and 256-cell rows at ss, -40 C | doc/settling_record.txt |
