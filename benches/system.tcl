@@ -292,7 +292,7 @@ save v(bl) v(blb) v(wl) v(sel) v(pre_n) v(we) v(nbl) i(vsm) [join $nodes]
     }
     set worst_read [inuwel::worst_read $reads]
 
-    # Take the high bit line's lowest level in each write while the word line is up, and the low line's
+    # Take the high bit line's lowest level in each write while the word line is up
     set writes [inuwel::write_high_levels $waves [list 1 {*}[lmap time $write_one {inuwel::seconds $time}] \
         0 {*}[lmap time $write_zero {inuwel::seconds $time}]]]
     foreach write $writes {
@@ -300,8 +300,10 @@ save v(bl) v(blb) v(wl) v(sel) v(pre_n) v(we) v(nbl) i(vsm) [join $nodes]
             $mode [dict get $write value] [dict get $write line] [expr {1e3 * [dict get $write lowest]}] [expr {1e9 * [dict get $write rise]}] [expr {1e9 * [dict get $write fall]}]]
     }
     set write_high_min [inuwel::least $writes lowest]
+    # Take the written line's lowest level until we falls, because the boost of the assist mode reaches its depth
+    # after sel has fallen
     set low_lines {}
-    foreach {window line} [list $write_one blb $write_zero bl] {
+    foreach {window line} [list {3n 10n} blb {24n 31n} bl] {
         lappend low_lines [inuwel::lowest [dict get $waves v($line)] {*}[lmap time $window {inuwel::seconds $time}]]
     }
     set low_line [tcl::mathfunc::max {*}$low_lines]

@@ -161,6 +161,8 @@ Operation
      - 193.7 fC
      - 202.3 fC
 
+The table gives the base mode's codes. At the assist mode's codes (1 to 6 in the CI run) the select takes 1.03 to 1.90 ns (worst ss, code 4) and the deselect 0.259 to 0.571 ns, with wl at most 0.6 mV when pre_n falls (system testbench, CI run).
+
 At the ends of the code range, codes 15 and 0, the deselect takes at most 0.589 ns (ss, -40 C, code 15) over every corner at -40 and 125 C, and the select at most 2.23 ns (ss, 125 C, code 0), where the last 5 mV come through the VDD twins alone (deselect testbench, CI run, extracted driver). At the crossings of the supply ranges the deselect takes at most 0.589 ns, at ss, -40 C, VDD 0.95 V and VSM 1.14 V (deselect testbench on ac4b410, doc/crossings.rst).
 
 Longer rows take longer to select, as the table below gives for the far end of a row with 0.5 fF of wire a cell (``make settling`` on ac4b410, doc/settling_record.txt, ss, -40 C, VDD 0.95 V, VSM 1.14 V, extracted driver).
@@ -300,6 +302,10 @@ The stated depth is 100 mV, credited as the held-equivalent depth: the differenc
      - 27.1 mV (ff, VDD 0.95 V, VSM 1.26 V)
      - 122.8 mV
 
+The column testbench of the CI run gives the same figures at each corner's own supplies (held-equivalent depth 121.9 to 161.9 mV, at tt, -40 C 147.8 mV at VDD 0.95 V and 161.9 mV at 1.05 V, schematic column).
+
+With the rings' phase, 3 sigma of their mismatch and the test tolerance counted, the assist mode's map gives a worst lower bound of k of 6.13 for the read (fs, 125 C) and 6.69 for the write (ss, -40 C, VSM 1.26 V), against 5.16 and 5.24 in the base mode, and 5.85 and 6.06 with the assist mode's best fixed code (4). "Margins in sigma" gives the table.
+
 In the assist mode the read k is that of the base mode at the same code, and the write k adds the held-equivalent depth of its corner, temperature and supplies to both sides' trips over the same draws of the cell. The assist mode's low codes keep the word line near VDD while a higher VSM strengthens the cell's pull-up, so its write k is taken at VSM 1.14 and 1.26 V. Without the depth, the trip at the assist mode's codes is below the specification's 150 mV at the cold corners (141.3 mV at tt, -40 C, VDD 0.95 V, VSM 1.26 V). The specification's margin rows are judged in the base mode, and a macro that uses the assist relies on the negative bit line for its writes.
 
 Electrical characteristics
@@ -359,10 +365,10 @@ Minimum and maximum are over the five corners of the specification (tt, ss at -4
      - ff, -40 and 125 C, VDD 0.95 and 1.05 V, VSM 1.26 V (typical: tt, code 8)
      - crowbar and power, CI run, extracted
    * - Select time, sel's half point to wl within 5 mV of its level, 16-cell row
-     - 0.94 ns
+     - 0.93 ns
      - 1.29 ns
-     - 1.66 ns
-     - trimmed code (worst ss)
+     - 1.90 ns
+     - trimmed code of either mode (worst ss, the assist mode's code 4; 1.66 ns at the base mode's code 13)
      - system, CI run, extracted
    * - Select time at codes 15 and 0
      - 1.09 ns
@@ -385,8 +391,8 @@ Minimum and maximum are over the five corners of the specification (tt, ss at -4
    * - wl when pre_n falls, 1 ns after sel
      -
      - 0.0 mV
-     - 0.3 mV
-     - trimmed code (worst ss)
+     - 0.6 mV
+     - trimmed code of either mode (worst ss)
      - system, CI run, extracted
    * - Charge from VSM in the 2 ns after sel rises, above the draw at its end
      - 193.7 fC
@@ -401,51 +407,57 @@ Minimum and maximum are over the five corners of the specification (tt, ss at -4
      - trimmed code (highest ss)
      - system, CI run, extracted
    * - wl dip below ground at select
-     - 130.7 mV
-     - 138.8 mV
-     - 159.2 mV
-     - worst fs
+     - 145.8 mV
+     - 159.6 mV
+     - 175.2 mV
+     - trimmed code of either mode (worst ff)
      - system, CI run, extracted
    * - Read split 0.3 ns after wl crosses half its level, shared cell
-     - 581.2 mV
-     - 861.0 mV
-     - 1171.4 mV
+     - 582.3 mV
+     - 876.8 mV
+     - 1222.4 mV
      - trimmed code, 16-cell column (worst ss)
+     - system, CI run, extracted driver and sensor, schematic monitor
+   * - The same at the assist mode's code
+     - 332.5 mV
+     - 615.5 mV
+     - 1072.7 mV
+     - assist map's code (worst ss, code 4)
      - system, CI run, extracted driver and sensor, schematic monitor
    * - Read split's time to 50 mV from wl's half level
      -
-     - 0.050 ns
-     - 0.084 ns
-     - same (worst ss)
+     - 0.073 ns
+     - 0.128 ns
+     - either mode's code (worst ss, the assist mode's code 4)
      - system, CI run, extracted driver and sensor, schematic monitor
    * - Read split 0.3 ns after wl's half level, wl at VDD (code 0)
-     - 502.7 mV
+     - 504.5 mV
      -
-     - 1148.6 mV
+     - 1222.2 mV
      - every corner at -40 and 125 C, wl through the driver's output resistance of 832 to 1568 Ohm (worst ss, -40 C)
      - column, CI run, schematic column
    * - High bit line's drop below VSMA while wl is up in a write
-     - 13.3 mV
-     - 16.2 mV
-     - 17.0 mV
-     - trimmed code (worst ff)
+     - 12.9 mV
+     - 15.5 mV
+     - 16.3 mV
+     - trimmed code of either mode (worst ff)
      - system, CI run, extracted driver, schematic monitor
    * - High bit line's drop below VSMA, wl at VSMA
-     - 18.6 mV
+     - 18.7 mV
      -
-     - 26.4 mV
+     - 26.1 mV
      - every corner at -40 and 125 C (worst fs, 125 C)
      - column, CI run, schematic column
-   * - Lowest wl at which a 2 ns write lands
-     - 788.7 mV
+   * - Lowest wl at which a 2 ns write lands, base mode
+     - 771.1 mV
      -
-     - 968.0 mV
+     - 950.4 mV
      - every corner at -40 and 125 C (highest sf, -40 C)
      - column, CI run, schematic column
    * - DC write trip of that weakest written cell
-     - 51.3 mV
+     - 37.4 mV
      -
-     - 75.7 mV
+     - 57.7 mV
      - same (worst ff, 125 C), so every cell with a trip of 150 mV is written
      - column, CI run, schematic column and half cell
    * - wl with sel low through power-up
@@ -574,7 +586,7 @@ The read static noise margin is Seevinck's square on the monitor cell with its b
 Margins in sigma
 ----------------
 
-A cell fails by the local mismatch of its own six devices, so each margin is also given in units of the cell's local sigma over its limit, k = (mean - limit) / sigma. The read SNM has two lobes, and k adds the tails of both (k = -Phi^-1(Phi(-k_1) + Phi(-k_2))). The write trip adds the tails of writing a 0 into either side. Each figure below is the lower 95% bound of k, k less 1.645 standard errors (sqrt((1 + k^2 / 2) / n)), from 200 fixed-seed draws of the cell's devices under the kit's mismatch models, worst over -40 and 125 C and VDD 0.95 and 1.05 V at VSM 1.14 V. Each set of codes is drawn at the word-line level of its lowest nominal read SNM for the read k and of its lowest nominal write trip for the write k. k assumes normal lobes and trips. The word-line level of each code comes from the extracted driver, the codes from the extracted sensor's counts, and the cell is the schematic (margins testbench, CI run).
+A cell fails by the local mismatch of its own six devices, so each margin is also given in units of the cell's local sigma over its limit, k = (mean - limit) / sigma. The read SNM has two lobes, and k adds the tails of both (k = -Phi^-1(Phi(-k_1) + Phi(-k_2))). The write trip adds the tails of writing a 0 into either side. Each figure below is the lower 95% bound of k, k less 1.645 standard errors (sqrt((1 + k^2 / 2) / n)), from 200 fixed-seed draws of the cell's devices under the kit's mismatch models, worst over -40 and 125 C and VDD 0.95 and 1.05 V at VSM 1.14 V, and for the assist mode's writes also at VSM 1.26 V. Each set of codes is drawn at the word-line level of its lowest nominal read SNM for the read k and of its lowest nominal write trip for the write k. k assumes normal lobes and trips. The word-line level of each code comes from the extracted driver, the codes from the extracted sensor's counts, and the cell is the schematic (margins testbench, CI run).
 
 .. list-table::
    :header-rows: 1
@@ -595,8 +607,16 @@ A cell fails by the local mismatch of its own six devices, so each margin is als
      - 4.89
      - 3.81
      - write at sf, -40 C (k 4.18)
+   * - assist mode, trimmed with its own map
+     - 6.13
+     - 6.69
+     - read at fs, 125 C (k 6.69), write at ss, -40 C, VSM 1.26 V (k 7.30)
+   * - assist mode, best fixed code 4
+     - 5.85
+     - 6.06
+     - read at fs, 125 C (k 6.38)
 
-The calibration searches the map for the largest worst k over the codes that a part of each corner can be fused at, so the trimmed part keeps a lower bound above 5 where the best fixed code and the code of typical silicon fall below it. The curves give the worst k of every code at each corner, from the calibration's grid of word-line levels (``make calibrate``, doc/sigma_table.txt, extracted driver levels and rings, schematic cell, 200 draws a level), with those codes marked. The stretch figure of 6 is missed at fs and tt, because the driver's range leaves no code that serves both the cold write and the hot read there. The negative bit-line write assist is the way to it.
+The calibration searches the map for the largest worst k over the codes that a part of each corner can be fused at, so the trimmed part keeps a lower bound above 5 where the best fixed code and the code of typical silicon fall below it. The curves give the worst k of every code at each corner, from the calibration's grid of word-line levels (``make calibrate``, doc/sigma_table.txt, extracted driver levels and rings, schematic cell, 200 draws a level), with those codes marked. In the base mode the stretch figure of 6 is missed at fs and tt, because the driver's range leaves no code that serves both the cold write and the hot read there. The assist mode reaches it: its write k adds the held-equivalent depth of its corner and supplies (``make assist-depth``), its write is judged at VSM 1.14 and 1.26 V, and its own map moves the codes down for the reads. Its stretch figure of 7 is missed, because the read k does not depend on the bit line and the driver's lowest level is VDD, where code 0 gives k 7.01 at fs, 125 C, VDD 1.05 V (see "Write assist"). The curves show the assist mode's write k dashed, and its codes as open dots.
 
 .. image:: sigma_curves.png
 

@@ -629,3 +629,40 @@ The ``.ci/run`` of 2ce2069 on a clean clone with an empty HOME (package install,
      - 728 s
 
 The system runs are shorter than in the run of 8cafdbb (616 s at ff), although run B now holds the row cells' column loads and the write driver's holds. The two runs were not made under the same load, and the difference was not traced further. A hand run of the margins testbench at tt on one core took 237 s of CPU before the plain word line was added and 278 s after.
+
+Run times with the write assist
+-------------------------------
+
+The ``.ci/run`` of 6dae3fd on a clean clone with an empty HOME (package install, build, layout, tests, the own rule check on both drawn blocks, ``signoff run`` on the three configurations with all seven planted faults, and ``make plots``) took 1107 s of wall time on 8 cores, 6.5 minutes inside the 25-minute budget. The system testbench now writes and reads in both modes, the column testbench bisects in both modes with the assist's extra writes, and the margins testbench draws the assist mode's codes at both VSM ends. An earlier run of this work (0ef0338, 1126 s) did not pass: the power testbench's transient stopped with 'timestep too small' at 41.8 ns on the counter's clock, which hand runs of its deck traced to the 55 mOhm contact resistor inside the kit's cap_cmim wrapper (the same deck ran with the MIM model card alone), and the regenerated bl hold fault had lost its header.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - b76c499
+     - 6dae3fd
+   * - system, slowest corner
+     - 370 s (ff)
+     - 398 s (ff)
+   * - power, tt
+     - 378 s
+     - 308 s
+   * - margins, slowest run
+     - 182 s (fs, -40 C)
+     - 240 s (sf, -40 C)
+   * - column, each run
+     - 27 to 30 s (10 runs)
+     - 74 to 77 s (12 runs)
+   * - model, each of 5 runs
+     - 45 to 50 s
+     - 38 to 47 s
+   * - deselect, each of 10 runs
+     - 14 to 17 s
+     - 13 to 18 s
+   * - faults of signoff/inuwel.toml, wall
+     - 150 s
+     - 198 s
+   * - spec group of signoff/inuwel.toml, wall
+     - 728 s
+     - 872 s
+

@@ -26,7 +26,7 @@ INUWEL is a word-line underdrive controller for the SRAM of an automotive microc
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of this repository (commit b76c499) with an empty HOME, which took 919 s (15.3 minutes) on 8 cores. The runs were: `signoff run` of signoff/inuwel.toml, signoff/inuwel_driver.toml and signoff/inuwel_sensor.toml, over the five corners of the locked limits (tt, ss at 0.95 V and -40 C, ff at 1.05 V and -40 C, sf and fs) and each row's own temperatures and supplies. The driver with its level shifters and the process sensor with both rings are drawn (layout/inuwel_driver.py, layout/inuwel_sensor.py), and every row that uses either simulates its extracted layout (Magic, capacitance only). The bit cells, the precharge, the write driver, the column and the array stay schematics with estimated wire loads, as do the wires between the blocks, so signoff's status for the rows of signoff/inuwel.toml reads "on the schematic" even where the driver and the sensor in them are extracted. The View column says which. The rows on `signoff/pending` are the two missed stretch rows and the missed code sigma under the rings' own mismatch. The supply current counts the driver's VSM current and its return into VDD each by magnitude.
+Every figure below comes from one run of `.ci/run` on a clean clone of this repository (commit 6dae3fd) with an empty HOME, which took 1107 s (18.5 minutes) on 8 cores. The runs were: `signoff run` of signoff/inuwel.toml, signoff/inuwel_driver.toml and signoff/inuwel_sensor.toml, over the five corners of the locked limits (tt, ss at 0.95 V and -40 C, ff at 1.05 V and -40 C, sf and fs) and each row's own temperatures and supplies. The driver with its level shifters and the process sensor with both rings are drawn (layout/inuwel_driver.py, layout/inuwel_sensor.py), and every row that uses either simulates its extracted layout (Magic, capacitance only). The bit cells, the precharge, the write driver, the column and the array stay schematics with estimated wire loads, as do the wires between the blocks, so signoff's status for the rows of signoff/inuwel.toml reads "on the schematic" even where the driver and the sensor in them are extracted. The View column says which. The rows on `signoff/pending` are the four missed stretch rows (two a mode) and the missed code sigma under the rings' own mismatch. The supply current counts the driver's VSM current and its return into VDD each by magnitude.
 
 | Row | Limit | Worst | Where | View |
 |---|---|---|---|---|
@@ -41,12 +41,22 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this repo
 | write trip in sigma, trimmed code, lower 95% bound of k (own row) | at least 5 | 5.24 (k 5.73) | tt, -40 C | extracted driver levels and sensor, schematic cell, 200 draws |
 | the same two figures held at 6 (own stretch rows) | at least 6 | missed, 5.16 and 5.24 | fs, 125 C and tt, -40 C | as above |
 | sensor, counter and driver current | at most 500 uA | 305.8 uA (rings 109.5, counter 106.8, driver 89.5) | tt | extracted driver and sensor, counter as kit cells |
-| whole circuit, errors (wake from power-down, measure, trim, write and read) | 0 | 0 at every corner | tt, ss, ff, sf, fs | extracted driver and sensor, schematic rest, counter RTL |
-| whole circuit, bit-line split 0.3 ns after the word line crosses half its level, smaller read (own row) | at least 100 mV | 581.2 mV (50 mV after 0.084 ns) | ss | extracted driver and sensor, schematic monitor |
-| column, bit-line split 0.3 ns after the word line crosses half its level, word line at VDD (code 0) (own row) | at least 100 mV | 502.7 mV | ss, -40 C | schematic column, word line through the extracted driver's output resistance |
-| column, held high bit line's drop below VSMA in a write, word line at VSMA (own row) | at most 50 mV | 26.4 mV | fs, 125 C | schematic column |
-| column, DC write trip of the weakest cell that a 2 ns write still writes (own row) | at most 150 mV | 75.7 mV | ff, 125 C | schematic column and half cell |
-| column, write at VSMA, low line at ground and no other cell disturbed, errors (own row) | 0 | 0 | every corner, -40 and 125 C | schematic column |
+| whole circuit, errors (wake from power-down, measure, trim, write and read in both modes, the boost's window) | 0 | 0 at every corner | tt, ss, ff, sf, fs | extracted driver and sensor, schematic rest, counter RTL |
+| whole circuit, bit-line split 0.3 ns after the word line crosses half its level, smaller read (own row) | at least 100 mV | 582.3 mV (50 mV after at most 0.128 ns, either mode) | ss | extracted driver and sensor, schematic monitor |
+| column, bit-line split 0.3 ns after the word line crosses half its level, word line at VDD (code 0) (own row) | at least 100 mV | 504.5 mV | ss, -40 C | schematic column, word line through the extracted driver's output resistance |
+| column, held high bit line's drop below VSMA in a write, word line at VSMA (own row) | at most 50 mV | 26.1 mV | fs, 125 C | schematic column |
+| column, DC write trip of the weakest cell that a 2 ns write still writes (own row) | at most 150 mV | 57.7 mV | ff, 125 C | schematic column and half cell |
+| column, writes of both modes, low line at ground in the base mode and no other cell disturbed, errors (own row) | 0 | 0 | every corner, -40 and 125 C | schematic column |
+| column, assist mode: held-equivalent depth, difference of the DC write trips at each mode's lowest writing word line (own row) | at least 80 mV | 121.9 mV | ss, -40 C | schematic column and half cell |
+| column, assist mode: the same at both ends of VDD (own row) | at least 80 mV | 147.8 mV (VDD 0.95 V) | tt, -40 C | schematic column and half cell |
+| column, assist mode: shared source's lowest level below ground (own row) | at most 250 mV | 174.0 mV | ff, -40 C | schematic column |
+| column, assist mode: writes where the base mode writes, with nbl in its window and already high when we rises, misses (own row) | 0 | 0 | every corner, -40 and 125 C | schematic column |
+| column, assist mode: written line below ground when the word line falls, longest write, flipped cell, a one beside the line in every other cell (own row) | at least 50 mV | 72.6 mV | ff, -40 C | schematic column |
+| column, assist mode: the same for a cell that never flips (own row) | at least 0 mV | 44.8 mV | ff, -40 C | schematic column |
+| assist mode: read SNM in sigma, assist map's codes, lower 95% bound of k (own row) | at least 6 | 6.13 (k 6.69) | fs, 125 C | extracted driver levels and sensor, schematic cell, 200 draws |
+| assist mode: write trip plus held-equivalent depth in sigma, VSM 1.14 and 1.26 V, lower 95% bound of k (own row) | at least 6 | 6.69 (k 7.30) | ss, -40 C, VSM 1.26 V | extracted driver levels and sensor, schematic cell, 200 draws, depth record |
+| the same two figures held at 7 (own stretch rows) | at least 7 | missed, 6.13 and 6.69 | fs, 125 C and ss, -40 C | as above |
+| whole circuit, assist mode's code, bit-line split 0.3 ns after the word line crosses half its level, smaller read (own row) | at least 100 mV | 332.5 mV | ss | extracted driver and sensor, schematic monitor |
 | ring start-up after osc_en | at most 10 ns | 9.24 ns | ss | extracted sensor |
 | model against transistors, word-line level, every code | at most 5 mV | 0.05 mV | tt | model, extracted driver |
 | model's ring counts against the rings (own row) | at most 3% | 1.24% | fs | model, extracted sensor |
@@ -57,9 +67,9 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this repo
 | counter flow, hold slack with 5% derate | at least 0 ns | 0.12 ns | slow and fast Liberty | routed counter |
 | word line with sel low through power-up, rails ramping in 1 us (own row) | at most 100 mV | 81.1 mV | ss, -40 C | extracted driver |
 | whole circuit, sel's half point to the word line below 50 mV, longest of four deselects at the trimmed code (own row) | at most 0.7 ns | 0.587 ns | ss | extracted driver and sensor, schematic monitor |
-| whole circuit, word line when pre_n falls 1 ns after sel (own row) | at most 50 mV | 0.27 mV | ss | extracted driver and sensor, schematic monitor |
+| whole circuit, word line when pre_n falls 1 ns after sel (own row) | at most 50 mV | 0.63 mV | ss | extracted driver and sensor, schematic monitor |
 | driver into the critical row, deselect at codes 15 and 0 (own row) | at most 0.7 ns | 0.589 ns | ss, -40 C | extracted driver |
-| word line's dip below ground at select (own row) | at most 300 mV | 159.2 mV | fs | extracted driver |
+| word line's dip below ground at select (own row) | at most 300 mV | 175.2 mV | ff | extracted driver |
 | sensor current in power-down (own row) | at most 300 nA | 153.5 nA | ff, 125 C | extracted sensor |
 | peak sensor current at wake (own row) | at most 2000 uA | 50.1 uA | ff, -40 C | extracted sensor |
 | switched rail within 1% after the header turns on (own row) | at most 10 ns | 7.97 ns | ss | extracted sensor |
@@ -73,9 +83,9 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this repo
 | DRC (kit deck), LVS (Magic and netgen) of the drawn driver and sensor | 0 errors, match | 0, match (120 and 452 devices) | | layout |
 | LU.b and wide-metal spacing, own check (`make rules`) | 0 violations | 0 (farthest N+ 16.0 um from a tie in the driver, 5.2 um in the sensor) | | layout |
 
-signoff/inuwel.toml and signoff/inuwel_driver.toml ended in SIGNOFF PASS, and signoff/inuwel_sensor.toml in SIGNOFF OPEN, with its one failure on signoff/pending (the missed code sigma under the rings' mismatch, 0.428 at tt from 25 draws of the extracted sensor). The two stretch rows of k at 6 are missed at fs and tt, where the driver's range leaves no code that serves both the cold write and the hot read, and they stand on `signoff/pending` as 'tool:' rows, because signoff fails a plain pending row under a stretch row. The negative bit-line write assist is the way to 6. The ring start-up row grew from 3.3 ns to 7.8 ns when the rings moved behind the power-down header, to 8.8 ns with the rings resized for matching, and to 9.24 ns with the drawn sensor, whose wiring slows the rings. The startup testbench raises osc_en 1 ns after VDD, while the header's weak gate buffer is still turning the switched rail on. A hand run of the same deck at ss with osc_en 30 ns after VDD on the schematic sensor, when the rail stood at 0.95 V, gave 3.4 ns, which is the case in operation, because the counter raises osc_en only after the wake wait. The testbench was left as it is.
+signoff/inuwel.toml and signoff/inuwel_driver.toml ended in SIGNOFF PASS, and signoff/inuwel_sensor.toml in SIGNOFF OPEN, with its one failure on signoff/pending (the missed code sigma under the rings' mismatch, 0.428 at tt from 25 draws of the extracted sensor). The base mode's two stretch rows of k at 6 are missed at fs and tt, where the driver's range leaves no code that serves both the cold write and the hot read. The assist mode meets 6 with its own map (6.13 and 6.69), and its stretch rows at 7 are missed, because the read does not depend on the bit line and the driver's lowest level is VDD (doc/notes/write_assist.rst). All four stand on `signoff/pending` as 'tool:' rows, because signoff fails a plain pending row under a stretch row. The ring start-up row grew from 3.3 ns to 7.8 ns when the rings moved behind the power-down header, to 8.8 ns with the rings resized for matching, and to 9.24 ns with the drawn sensor, whose wiring slows the rings. The startup testbench raises osc_en 1 ns after VDD, while the header's weak gate buffer is still turning the switched rail on. A hand run of the same deck at ss with osc_en 30 ns after VDD on the schematic sensor, when the rail stood at 0.95 V, gave 3.4 ns, which is the case in operation, because the counter raises osc_en only after the wake wait. The testbench was left as it is.
 
-The drawn sensor is slower than its schematic: ro_n by 6% and ro_p by 24% at tt, from the wire on each ring node (doc/notes/sensor.rst, review finding D1 in doc/design_review.rst). The calibration, the model's ring fit and the counter's ring clock constraints were all redone on the drawn rings. The read SNM is Seevinck's square with the bit lines held by the precharge devices, not clamped at VSMA, which reads 2 to 4 mV higher (doc/notes/memory.rst). The margin rows judge every code that a part of the corner can be fused at, with the rings' phase and their own mismatch counted (see Trim), at VDD 0.95 V and 1.05 V. The code sigma under the rings' mismatch is 0.27 to 0.46 over the corners in `make calibrate` on the drawn rings (0.30 to 0.45 on the schematic rings, 0.60 to 0.81 before the rings were resized), so the row at 0.33 stays open (doc/notes/sensor.rst). The longest single run was the power testbench's at tt, at 378 s, and every run stayed under its 15-minute limit (run times in doc/design_review.rst). The planted faults are caught in the same run: a VDD twin unit sourced from VSM in schematic and layout alike fails level_monotonic, the fuse pins of legs 1 and 2 swapped at their level shifters fail model_agreement (30.2 to 31.8 mV at the five corners), the gate of the write driver's bl hold wired to its level shifter's inverted output, so that the hold fights every read of a zero, fails column_read_split (65.7 to 87.7 mV), a count cleared on the first enabled ring edge fails logic_bench, a unit drain left off wl in the driver's layout fails LVS, and a ring stage whose gates are cut off the stage before in the sensor's layout fails LVS. Each block's shortest testbench was also run once at the crossings of the ranges (ss cold at low supply, ff hot at low supply, and the widest and narrowest rail gap at sf and fs, both temperatures), outside CI, and every row held there except the span and step rows, which are stated at nominal supplies only (doc/crossings.rst). The driver's testbenches (level, crowbar, powerup and deselect) ran there again on commit ac4b410 with the driver redrawn for the deselect: the longest deselect was 0.589 ns (ss, -40 C, VDD 0.95 V, VSM 1.14 V), the highest word line through power-up 81.1 mV (same crossing) and the largest current from VSM into VDD 83.8 uA (sf, -40 C, VDD 0.95 V, VSM 1.26 V). The array's testbenches ran there on commit 8b20feb, before the sensor was drawn and the driver redrawn. The startup testbench ran again on commit d2e6618 with the extracted sensor, and its slowest start-up was 9.24 ns at ss, -40 C and VDD 0.95 V, against the 10 ns limit. The column testbench ran there on commit e6a93a5, and every one of its rows held: the smallest read split was 502.7 mV (ss, -40 C, VDD 0.95 V), the largest drop of the held line 28.3 mV (fs, 125 C, VDD 0.95 V, VSM 1.26 V) and the largest trip of the weakest written cell 97.4 mV (sf, -40 C, VDD 0.95 V, VSM 1.26 V).
+The drawn sensor is slower than its schematic: ro_n by 6% and ro_p by 24% at tt, from the wire on each ring node (doc/notes/sensor.rst, review finding D1 in doc/design_review.rst). The calibration, the model's ring fit and the counter's ring clock constraints were all redone on the drawn rings. The read SNM is Seevinck's square with the bit lines held by the precharge devices, not clamped at VSMA, which reads 2 to 4 mV higher (doc/notes/memory.rst). The margin rows judge every code that a part of the corner can be fused at, with the rings' phase and their own mismatch counted (see Trim), at VDD 0.95 V and 1.05 V. The code sigma under the rings' mismatch is 0.27 to 0.46 over the corners in `make calibrate` on the drawn rings (0.30 to 0.45 on the schematic rings, 0.60 to 0.81 before the rings were resized), so the row at 0.33 stays open (doc/notes/sensor.rst). The longest single run was the system testbench's at ff, at 398 s with both modes' writes and reads, and every run stayed under its 15-minute limit (run times in doc/design_review.rst). The planted faults are caught in the same run: a VDD twin unit sourced from VSM in schematic and layout alike fails level_monotonic, the fuse pins of legs 1 and 2 swapped at their level shifters fail model_agreement (30.2 to 31.8 mV at the five corners), the gate of the write driver's bl hold wired to its level shifter's inverted output, so that the hold fights every read of a zero, fails column_read_split (65.7 to 87.7 mV), the boost capacitor of the write driver wired to ground instead of the shared source fails column_assist_vdd_ends (the write with nbl already high when we rises no longer lands, so no depth is measured, and the longest write holds the line only 2.2 mV below ground), a count cleared on the first enabled ring edge fails logic_bench, a unit drain left off wl in the driver's layout fails LVS, and a ring stage whose gates are cut off the stage before in the sensor's layout fails LVS. Each block's shortest testbench was also run once at the crossings of the ranges (ss cold at low supply, ff hot at low supply, and the widest and narrowest rail gap at sf and fs, both temperatures), outside CI, and every row held there except the span and step rows, which are stated at nominal supplies only (doc/crossings.rst). The driver's testbenches (level, crowbar, powerup and deselect) ran there again on commit ac4b410 with the driver redrawn for the deselect: the longest deselect was 0.589 ns (ss, -40 C, VDD 0.95 V, VSM 1.14 V), the highest word line through power-up 81.1 mV (same crossing) and the largest current from VSM into VDD 83.8 uA (sf, -40 C, VDD 0.95 V, VSM 1.26 V). The array's testbenches ran there on commit 8b20feb, before the sensor was drawn and the driver redrawn. The startup testbench ran again on commit d2e6618 with the extracted sensor, and its slowest start-up was 9.24 ns at ss, -40 C and VDD 0.95 V, against the 10 ns limit. The column testbench ran there on commit e6a93a5, and every one of its rows held: the smallest read split was 502.7 mV (ss, -40 C, VDD 0.95 V), the largest drop of the held line 28.3 mV (fs, 125 C, VDD 0.95 V, VSM 1.26 V) and the largest trip of the weakest written cell 97.4 mV (sf, -40 C, VDD 0.95 V, VSM 1.26 V).
 
 ## Trim
 
@@ -101,6 +111,17 @@ k is (mean - limit) / sigma of a margin under the kit's mismatch models, from 20
 | sf | 7.68 and 5.57 | 7.97 and 5.01 | 8.26 and 3.81 | 7.68 and 6.13 |
 | fs | 5.16 and 5.46 | 4.63 and 9.55 | 4.89 and 8.46 | 4.37 and 10.64 |
 | worst | 5.16 (k 5.64) | 4.63 (k 5.06) | 3.81 (k 4.18) | 4.37 (k 4.79) |
+
+The assist mode has its own map (`inuwel::fuse_code -mode assist`), which moves the codes down for the reads, because its write k gains the held-equivalent depth of the negative bit line (121.9 to 165.9 mV over every corner, temperature and both ends of VDD and VSM, `make assist-depth`, doc/assist_depth_record.txt). Its write k is judged at VSM 1.14 and 1.26 V, because its low codes keep the word line near VDD while the pull-up grows with VSM. The table gives the lower bounds of k from the same CI run (margins and system testbenches), worst over both temperatures.
+
+| Corner | Assist codes by phase, mismatch and test tolerance | Fused code | Read and write, trimmed | Best fixed code 4 |
+|---|---|---|---|---|
+| tt | 3 4 | 3 | 7.57 and 6.92 | 7.57 and 8.05 |
+| ss | 4 5 | 4 | 8.83 and 6.69 | 8.98 and 6.69 |
+| ff | 2 3 4 | 3 | 6.19 and 7.30 | 6.19 and 9.57 |
+| sf | 5 6 7 | 6 | 8.86 and 7.15 | 9.33 and 6.06 |
+| fs | 1 2 | 1 | 6.13 and 7.05 | 5.85 and 10.63 |
+| worst | | | 6.13 (k 6.69) and 6.69 (k 7.30) | 5.85 and 6.06 |
 
 With the rings' mismatch counted, the trim keeps a worst k of 5.64 on the drawn rings (calibration grid, make calibrate), against 5.67 on the schematic rings. The earlier map, judged at the same 3-sigma part of the first rings, fell to about 5.1 (review finding C1, arithmetic on the earlier table of k).
 
