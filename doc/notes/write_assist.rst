@@ -43,7 +43,7 @@ In the assist mode, ``nbl`` rises late in the write while ``we`` is high. A NAND
 
 The depth is set by the ratio of the two kit capacitors and the line's own capacitance (about 20 fF on the monitor's 16-cell line), times the plate's swing, which is VDD. The ratio is about 64 / (64 + 296 + 25), so the shared source steps by about 160 mV at VDD 1.0 V. Both capacitors are MIM, so their corner moves them together and the ratio holds. A clamp was not chosen, because it spends charge and the kit has no device that turns on near -100 mV. The stated depth is 100 mV, the held-equivalent depth that the write must deliver.
 
-The first sizing (30 fF and 150 fF, plate inverter 4u/8u, a two-input NAND that turned the footer off two gates before the plate fell) held the depth for only about 0.4 ns against a cell that had not flipped at VSMA 1.26 V. The review of this plan showed it (findings N1 and N6 of doc/design_review.rst), and hand runs of the prototype column at tt, -40 C, VDD 0.95 V and VSMA 1.26 V gave a held-equivalent depth of 114 mV with the first sizing and 138 mV with the larger capacitors, with nbl 0.6 ns before the word line fell.
+The first sizing (30 fF and 150 fF, plate inverter 4u/8u, a two-input NAND that turned the footer off two gates before the plate fell) held the depth for only about 0.4 ns against a cell that had not flipped at VSMA 1.26 V (the review's arithmetic). The review of this plan showed it (findings N1 and N6 of doc/design_review.rst), and hand runs of the prototype column at tt, -40 C, VDD 0.95 V and VSMA 1.26 V gave a held-equivalent depth of 114 mV with the first sizing and 138 mV with the larger capacitors, with nbl 0.6 ns before the word line fell.
 
 Timing
 ------
@@ -116,3 +116,19 @@ Cell size
 ---------
 
 The cell was not re-sized. In the calibration on this circuit (``make calibrate``, doc/calibration_record.txt) the assist mode's worst k over the sensor's codes is 6.69, set by the read at fs, 125 C, VDD 1.05 V, and the best that any code gives there is 7.01 at code 0 (lower bound 6.42). A lower bound of 7 would need a read k near 7.6, which only a stronger pull-down gives, and a stronger pull-down lowers the base mode's write trip, whose k row already stands at 5.24 against 5 (about 5 mV of trip to spare, finding F5). The stretch rows of the assist mode therefore stay open on signoff/pending.
+
+Design failures
+---------------
+
+Boost chain too slow at ss
+   The first delayed-``we`` gate was a three-input NAND of ``we``, its delayed copy and ``nbl`` with 1.5 um devices in series. At ss, -40 C, VDD 0.95 V the plate reached ground 0.5 ns after ``nbl`` rose, so with ``nbl`` 0.6 ns before the word line fell the assist wrote no weaker cell than the base mode (held-equivalent depth 0 mV, first ``make assist-depth`` run). The delayed ``we`` now meets ``we``'s inverse in a NOR that settles long before ``nbl`` rises, ``nbl`` drives a two-input NAND, and the ``boost`` inverter is 3u/6u. The window's short end moved from 0.6 ns (82 mV there) to 0.7 ns (122 mV).
+
+Unflipped cell against the hold row
+   The longest write's row first took the lower of a flipped cell and a cell that never flips, and the unflipped cell left the line only 27.1 mV below ground at ff, -40 C, VDD 0.95 V, VSM 1.26 V with ``nbl`` 1.1 ns before the word line fell. The row on half the stated depth now judges the flipped cell, as the hot bleed asks, and a row of its own holds the unflipped cell's line below ground.
+
+Power testbench stopped by the MIM wrapper
+   With the capacitors as the kit's cap_cmim subcircuits, the power testbench's transient stopped at 41.8 ns with 'timestep too small' on the counter's clock (CI run on 0ef0338). The same deck ran with ideal capacitors and with the kit's MIM model card alone (``cmim_core``, the same 64.4 fF in a short check), so the 55 mOhm contact resistor inside the wrapper was the cause. The write driver uses the model card.
+
+Whole-circuit line level taken too early
+   The whole-circuit testbench first took the written line's lowest level until sel fell, before the boost had reached its depth at ss, and printed -33.2 mV (CI run on 6dae3fd). It now takes it until ``we`` falls, which gives -133.6 mV at ss (hand run of the system testbench at ss). No row judges that figure.
+
