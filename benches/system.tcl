@@ -311,20 +311,20 @@ save v(bl) v(blb) v(wl) v(sel) v(pre_n) v(we) v(nbl) i(vsm) [join $nodes]
 
     # Check the boost's window in each assisted write: nbl 0.7 to 1.1 ns before the word line falls through half its
     # level, low again only after the word line is below 50 mV, and at least 0.1 ns before we falls
-    set leads {}
+    set advances {}
     if {$mode eq "assist"} {
         foreach {name window} [list {write 1} {3n 10.8n} {write 0} {24n 31.8n}] {
             set timing [inuwel::boost_timing $waves {*}[lmap time $window {inuwel::seconds $time}] $::env(SIGNOFF_VDD) 0.05]
-            set lead [expr {1e9 * [dict get $timing lead]}]
+            set advance [expr {1e9 * [dict get $timing advance]}]
             set clearance [expr {1e9 * [dict get $timing clearance]}]
             set before_we [expr {1e9 * [dict get $timing before_we]}]
             puts [format "assist mode: %s: nbl rises %.3f ns before the word line's half point, falls %.3f ns after the word line is below 50 mV and %.3f ns before we falls" \
-                $name $lead $clearance $before_we]
-            if {$lead < 0.7 || $lead > 1.1 || $clearance <= 0 || $before_we < 0.1} {
+                $name $advance $clearance $before_we]
+            if {$advance < 0.7 || $advance > 1.1 || $clearance <= 0 || $before_we < 0.1} {
                 puts "assist mode: $name: the boost lies outside its window"
                 incr errors
             }
-            lappend leads $lead
+            lappend advances $advance
         }
     }
 
@@ -347,7 +347,7 @@ save v(bl) v(blb) v(wl) v(sel) v(pre_n) v(we) v(nbl) i(vsm) [join $nodes]
     # Take the word line's dip below ground as the pull-down lets go at each select
     set undershoot [expr {-1e3 * [inuwel::lowest [dict get $waves v(wl)] 0 43e-9]}]
     return [dict create errors $errors worst_read $worst_read write_high_min $write_high_min low_line $low_line \
-        timings $timings level [dict get [lindex $timings 1] level] undershoot $undershoot leads $leads]
+        timings $timings level [dict get [lindex $timings 1] level] undershoot $undershoot advances $advances]
 }
 set base [write_and_read base $code]
 set assist [write_and_read assist $assist_code]
@@ -369,8 +369,8 @@ inuwel::report [dict create \
     wl_level_mv [expr {1e3 * [dict get $base level]}] \
     wl_level_assist_mv [expr {1e3 * [dict get $assist level]}] \
     wl_undershoot_mv [expr {max([dict get $base undershoot], [dict get $assist undershoot])}] \
-    boost_lead_min_ns [tcl::mathfunc::min {*}[dict get $assist leads]] \
-    boost_lead_max_ns [tcl::mathfunc::max {*}[dict get $assist leads]]]
+    boost_advance_min_ns [tcl::mathfunc::min {*}[dict get $assist advances]] \
+    boost_advance_max_ns [tcl::mathfunc::max {*}[dict get $assist advances]]]
 inuwel::report [inuwel::select_figures [concat [dict get $base timings] [dict get $assist timings]]]
 
 # Leave the time to 50 mV out when a read never got there, which the errors count already holds

@@ -351,7 +351,7 @@ Findings
      - The footer's gate and the plate are both inverted from one boost node, by a small and a large inverter, so the footer lets go as the plate starts to fall. The boost still takes about 0.3 ns from nbl to the plate at ss, -40 C, VDD 0.95 V, where a window from 0.6 ns gave 82 mV, so the window begins at 0.7 ns (121.9 mV).
      - own row column_assist_depth at the window's short end
    * - N7
-     - The whole-circuit testbench timed nbl from sel, so the lead that the cell sees included the driver's deselect delay.
+     - The whole-circuit testbench timed nbl from sel, so the time from nbl's rise to the word line's fall that the cell sees included the driver's deselect delay.
      - medium
      - The whole-circuit testbench measures, in each assisted write, nbl's rise to the word line's half point on its fall, the word line below 50 mV to nbl's fall, and nbl's fall to we's fall, and counts an error outside 0.7 to 1.1 ns, at or before the word line's fall or within 0.1 ns of we.
      - function_typical and function_corners (system errors); ``inuwel::boost_timing`` in tests/signals.test

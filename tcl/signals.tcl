@@ -554,7 +554,7 @@ proc inuwel::select_figures {timings} {
 }
 
 # Timing of the assist's boost in one write window: nbl's rise to the word line's fall through half its level (the
-# lead), the word line below the floor to nbl's fall (the clearance), and nbl's fall to we's fall, in seconds
+# advance), the word line below the floor to nbl's fall (the clearance), and nbl's fall to we's fall, in seconds
 proc inuwel::boost_timing {waves from to vdd floor} {
     foreach node {v(nbl) v(wl) v(we)} {
         if {![dict exists $waves $node]} {
@@ -571,5 +571,5 @@ proc inuwel::boost_timing {waves from to vdd floor} {
     set wl_low [single_crossing [dict get $waves v(wl)] $floor fall $rise $to]
     set fall [single_crossing [dict get $waves v(nbl)] $half fall $rise $to]
     set we_fall [single_crossing [dict get $waves v(we)] $half fall $rise $to]
-    return [dict create lead [expr {$wl_half - $rise}] clearance [expr {$fall - $wl_low}] before_we [expr {$we_fall - $fall}]]
+    return [dict create advance [expr {$wl_half - $rise}] clearance [expr {$fall - $wl_low}] before_we [expr {$we_fall - $fall}]]
 }

@@ -526,14 +526,14 @@ proc boost_waves {{nbl_rise 2e-9} {nbl_fall 4e-9}} {
         v(we) {{0 1.0} {4.49e-9 1.0} {4.51e-9 0.0} {6e-9 0.0}}
 }
 
-test boost-1 {the lead, the clearance and the time before we falls of a known write} -body {
+test boost-1 {the advance, the clearance and the time before we falls of a known write} -body {
     set timing [inuwel::boost_timing [boost_waves] 1e-9 5.5e-9 1.0 0.05]
-    lmap key {lead clearance before_we} {format %.3f [expr {1e9 * [dict get $timing $key]}]}
+    lmap key {advance clearance before_we} {format %.3f [expr {1e9 * [dict get $timing $key]}]}
 } -result {1.100 0.809 0.500}
 
-test boost-2 {nbl rising as the word line falls gives a short lead from its full level, and falling early a negative clearance} -body {
+test boost-2 {nbl rising as the word line falls gives a short advance from its full level, and falling early a negative clearance} -body {
     set timing [inuwel::boost_timing [boost_waves 3.05e-9 3.15e-9] 1e-9 5.5e-9 1.0 0.05]
-    lmap key {lead clearance} {format %.3f [expr {1e9 * [dict get $timing $key]}]}
+    lmap key {advance clearance} {format %.3f [expr {1e9 * [dict get $timing $key]}]}
 } -result {0.050 -0.041}
 
 test boost-2b {nbl rising after the word line's half point fails} -body {
