@@ -69,9 +69,9 @@ proc write_run {mode level stored args} {
         $mode $level $q [expr {$landed ? "written" : "not written"}] [expr {1e3 * $lowest}] [expr {1e3 * $low_line}] [expr {1e3 * $source}]]
     return [dict create landed $landed low_line $low_line]
 }
-proc write_lands {mode level} {
+proc write_lands {mode boost_ns level} {
     global alternate
-    return [dict get [write_run $mode $level $alternate] landed]
+    return [dict get [write_run $mode $level $alternate -boost $boost_ns] landed]
 }
 
 # Read the stored zero at the driver's lowest level, code 0 at VDD
@@ -100,7 +100,7 @@ if {$reach ne {}} {
 set steps 8
 set base_level {}
 try {
-    set base_level [inuwel::bisect 0.3 $vsm $steps {write_lands base}]
+    set base_level [inuwel::bisect 0.3 $vsm $steps [list write_lands base $shortest_boost_ns]]
     puts [format "base mode: lowest word line that writes within %.1f ns: %.4f V (%d steps from 0.3 V to VSMA)" $inuwel::write_ns $base_level $steps]
     dict set figures write_level_mv [expr {1e3 * $base_level}]
 
@@ -126,7 +126,7 @@ dict set figures high_line_drop_mv [expr {1e3 * ($vsm - $high_min)}]
 # with nbl already high when we rises
 set assist_misses 0
 foreach level [concat $vsm $base_level] {
-    if {![write_lands assist $level]} {
+    if {![write_lands assist $shortest_boost_ns $level]} {
         puts [format "assist mode: the write at word line %.4f V, where the base mode writes, did not land" $level]
         incr assist_misses
     }
@@ -139,10 +139,7 @@ dict set figures assist_misses $assist_misses
 
 # Bisect, in the assist mode, below the base mode's lowest level, with nbl at the shortest boost time
 if {$base_level ne {} && !$assist_misses} {
-    set assist_level [inuwel::bisect 0.5 $base_level $steps [list apply {{level} {
-        global alternate shortest_boost_ns
-        dict get [write_run assist $level $alternate -boost $shortest_boost_ns] landed
-    }}]]
+    set assist_level [inuwel::bisect 0.5 $base_level $steps [list write_lands assist $shortest_boost_ns]]
     puts [format "assist mode: lowest word line that writes within %.1f ns with nbl %.1f ns before the word line falls: %.4f V (%d steps from 0.5 V to the base mode's level)" \
         $inuwel::write_ns $shortest_boost_ns $assist_level $steps]
     dict set figures assist_level_mv [expr {1e3 * $assist_level}]

@@ -26,6 +26,11 @@ foreach vdd {0.95 1.05} {
     }
 }
 
+# Margins of a point with the assist mode's depth added to its write trip
+proc with_depth {margins depth} {
+    dict replace $margins write_trip_mv [expr {[dict get $margins write_trip_mv] + $depth}]
+}
+
 # Judge each code at both ends of the logic supply, the trimmed codes and the untrimmed ones for comparison.
 # Code 15 drives the word line from VSM alone, as a macro without underdrive does.
 # Points are {code vdd vsm}, and the assist mode's points carry the depth in their write trip.
@@ -43,7 +48,7 @@ foreach code [lsort -integer -unique [list {*}$codes {*}$assist_codes $typical_c
         puts [format "code %d at VDD %.2f V: level %.1f mV, read SNM %.1f mV, write trip %.1f mV" \
             $code $vdd [dict get $margins level_mv] [dict get $margins rsnm_mv] [dict get $margins write_trip_mv]]
         dict set points [list $code $vdd $vsm] $margins
-        dict set assist_points [list $code $vdd $vsm] [dict replace $margins write_trip_mv [expr {[dict get $margins write_trip_mv] + [dict get $depths [list $vdd $vsm]]}]]
+        dict set assist_points [list $code $vdd $vsm] [with_depth $margins [dict get $depths [list $vdd $vsm]]]
         foreach figure {rsnm_mv write_trip_mv} {
             dict set lowest $figure [expr {min([dict get $lowest $figure], [dict get $margins $figure])}]
         }
@@ -54,6 +59,7 @@ foreach code [lsort -integer -unique [list {*}$codes {*}$assist_codes $typical_c
 # Take the assist mode's write trips again at VSM 1.26 V, where its low codes are hardest to write, because their
 # word line stays near VDD while the pull-up grows
 set high_points [dict create]
+set high_bare [dict create]
 foreach code [lsort -integer -unique [list {*}$assist_codes $assist_fixed_code]] {
     foreach vdd {0.95 1.05} {
         set name margins_code${code}_vdd[string map {. p} $vdd]_vsm[string map {. p} $high_vsm]
@@ -63,7 +69,8 @@ foreach code [lsort -integer -unique [list {*}$assist_codes $assist_fixed_code]]
         set depth [dict get $depths [list $vdd $high_vsm]]
         puts [format "code %d at VDD %.2f V, VSM %.2f V: level %.1f mV, write trip %.1f mV, with the depth %.1f mV" \
             $code $vdd $high_vsm [dict get $margins level_mv] [dict get $margins write_trip_mv] [expr {[dict get $margins write_trip_mv] + $depth}]]
-        dict set high_points [list $code $vdd $high_vsm] [dict replace $margins write_trip_mv [expr {[dict get $margins write_trip_mv] + $depth}]]
+        dict set high_bare [list $code $vdd $high_vsm] $margins
+        dict set high_points [list $code $vdd $high_vsm] [with_depth $margins $depth]
     }
 }
 
@@ -111,7 +118,7 @@ dict for {name members} $sets {
     }
 }
 
-set every_point [dict merge $points $high_points]
+set every_point [dict merge $points $high_bare]
 
 # Draw each word-line level once at each VSM, because the draws see nothing of a point but its level and VSM
 set levels [dict create]
@@ -205,7 +212,7 @@ inuwel::report [dict merge $figures [dict create \
     assist_code [lindex $assist_codes 0] \
     assist_code_high [lindex $assist_codes end] \
     assist_depth_low_mv [tcl::mathfunc::min {*}[dict values $depths]] \
-    assist_write_trip_bare_mv [expr {[dict get [dict merge $assist_points $high_points] [dict get $chosen assist write] write_trip_mv] - [dict get $depths [lrange [dict get $chosen assist write] 1 2]]}] \
+    assist_write_trip_bare_mv [dict get $every_point [dict get $chosen assist write] write_trip_mv] \
     exact_code $exact_code \
     code [lindex $codes 0] \
     code_high [lindex $codes end] \

@@ -54,7 +54,6 @@ proc inuwel::column_deck {kind level resistance stored args} {
     number $resistance "driver resistance"
     set mode base
     set boost_ns 0.7
-    set write $write_ns
     set early 0
     foreach {option value} $args {
         switch -- $option {
@@ -65,7 +64,6 @@ proc inuwel::column_deck {kind level resistance stored args} {
                 set mode $value
             }
             -boost {set boost_ns [number $value "boost time"]}
-            -write {set write [number $value "write time"]}
             -early {
                 if {$value ni {0 1}} {
                     error "the early nbl flag '$value' is not 0 or 1"
@@ -75,8 +73,8 @@ proc inuwel::column_deck {kind level resistance stored args} {
             default {error "inuwel::column_deck: unknown option $option"}
         }
     }
-    if {$boost_ns <= 0 || $boost_ns >= $write} {
-        error "the boost time $boost_ns ns does not lie within the write time $write ns"
+    if {$boost_ns <= 0 || $boost_ns >= $write_ns} {
+        error "the boost time $boost_ns ns does not lie within the write time $write_ns ns"
     }
     set deck "[header]\n.include $::env(SIGNOFF_NETLIST)\n.include $stdcells\n"
     append deck "
@@ -94,7 +92,7 @@ vdin din_source 0 0
 "
     if {$kind eq "write"} {
         set rise 2.0
-        set fall [expr {$rise + 0.05 + $write}]
+        set fall [expr {$rise + 0.05 + $write_ns}]
         set stop [expr {$fall + 1.5}]
         append deck [format "vpre pre_source 0 pwl(0 0 1n 0 1.1n {vdd} %.2fn {vdd} %.2fn 0)\n" [expr {$fall + 0.5}] [expr {$fall + 0.6}]]
         append deck [format "vwe we_source 0 pwl(0 0 1n 0 1.1n {vdd} %.2fn {vdd} %.2fn 0)\n" [expr {$fall + 0.3}] [expr {$fall + 0.4}]]
@@ -135,11 +133,7 @@ run
 wrdata column.txt $vectors
 .endc
 "
-    set result [dict create deck $deck rise_s [expr {$rise * 1e-9}] fall_s [expr {$kind eq "write" ? $fall * 1e-9 : Inf}] stop_s [expr {$stop * 1e-9}]]
-    if {$kind eq "write" && $mode eq "assist"} {
-        dict set result boost_s [expr {($early ? 0.1 : $fall - $boost_ns) * 1e-9}]
-    }
-    return $result
+    return [dict create deck $deck rise_s [expr {$rise * 1e-9}] fall_s [expr {$kind eq "write" ? $fall * 1e-9 : Inf}] stop_s [expr {$stop * 1e-9}]]
 }
 
 # Largest move in mV of any stored node of the instance's cells from the rail that it holds, both nodes of each cell
