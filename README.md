@@ -112,7 +112,7 @@ k is (mean - limit) / sigma of a margin under the kit's mismatch models, from 20
 | fs | 5.16 and 5.46 | 4.63 and 9.55 | 4.89 and 8.46 | 4.37 and 10.64 |
 | worst | 5.16 (k 5.64) | 4.63 (k 5.06) | 3.81 (k 4.18) | 4.37 (k 4.79) |
 
-The assist mode has its own map (`inuwel::fuse_code -mode assist`), which moves the codes down for the reads, because its write k gains the held-equivalent depth of the negative bit line (121.9 to 165.9 mV over every corner, temperature and both ends of VDD and VSM, `make assist-depth`, doc/assist_depth_record.txt). Its write k is judged at VSM 1.14 and 1.26 V, because its low codes keep the word line near VDD while the pull-up grows with VSM. The table gives the lower bounds of k from the same CI run (margins and system testbenches), worst over both temperatures.
+The assist mode has its own map (`inuwel::fuse_code -mode assist`), which moves the codes down for the reads, because its write k gains the held-equivalent depth of the negative bit line (121.9 to 165.9 mV over every corner, temperature and both ends of VDD and VSM, `make assist-depth`, doc/assist_depth_record.txt). Its write k is judged at VSM 1.14 and 1.26 V, because its low codes keep the word line near VDD while the pull-up grows with VSM. The table gives the lower bounds of k from the same CI run (margins and system testbenches, extracted driver levels and sensor, schematic cell, 200 draws, depth from the schematic column), worst over both temperatures.
 
 | Corner | Assist codes by phase, mismatch and test tolerance | Fused code | Read and write, trimmed | Best fixed code 4 |
 |---|---|---|---|---|
