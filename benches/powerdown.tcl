@@ -50,7 +50,8 @@ xl_done done_pad done logic 0 sg13g2_buf_1
 xl_sync_n sync_n_pad sync_n logic 0 sg13g2_buf_1
 xl_sync_p sync_p_pad sync_p logic 0 sg13g2_buf_1
 
-* Start the switched rail discharged, as after a long power-down, which is the slowest wake and the largest in-rush.
+* Set the switched rail to 0 V at the start. The runs at tt and ff still started the wake with the rail partly
+* charged, so they do not give the peak current of a wake from a discharged rail.
 .ic v(xsensor.vring)=0
 
 .tran 20p [format %.0fn [expr {$stop * 1e9}]]

@@ -9,7 +9,8 @@
 
 * Rail sequences at 1 V/us:
 * 0 to 8 us, VSM up, VDD up, VDD down, VSM down (the datasheet order)
-* 8 to 16 us, VDD leads VSM by 0.3 V up and lags it by 0.3 V down
+* 8 to 16 us, VDD leads VSM by 0.3 V up and lags it by 0.3 V down, starting from the state that the first
+*   sequence leaves, not from discharged rails
 * 16 to 22 us, VSM alone, rising from 0 to its level in vsm_ramp and falling as fast
 * 22 to 30 us, VDD up fully while VSM is 0 (forbidden, reported apart)
 * The row has a VSM source of its own, so that i(vsm) is the driver's alone.

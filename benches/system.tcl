@@ -121,7 +121,7 @@ vpd pd_source 0 pwl(0 {vdd} [format %.1fn [expr {$pd_fall * 1e9}]] {vdd} [format
 vstart start_source 0 pwl(0 0 159n 0 159.1n {vdd} 167n {vdd} 167.1n 0)
 vshift shift_source 0 pwl(0 0 [format %.1fn [expr {$shift_from * 1e9}]] 0 [format %.1fn [expr {$shift_from * 1e9 + 0.1}]] {vdd})
 
-* Start the switched rail discharged, as after a long power-down.
+* Set the switched rail to 0 V at the start, as the powerdown testbench does.
 .ic v(xsensor.vring)=0
 "
 append deck {

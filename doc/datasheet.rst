@@ -203,7 +203,7 @@ Hold VDD at the sensor's pins within 10 mV of 1.0 V and the part within 5 C of 2
 Rail order
 ----------
 
-Every driver pMOS has its n-well on VSM, so VSM must rise before VDD and fall after it, and VDD must never exceed VSM by more than 0.3 V. While VDD is below about 0.5 V, a detector on VSM deselects the row and holds wl low. With sel low, wl stays below 100 mV in either rail order and with VDD off (figure in the table below), as long as VSM takes at least 1 us to rise from 0 V to its level.
+Every driver pMOS has its n-well on VSM, so VSM must rise before VDD and fall after it, and VDD must never exceed VSM by more than 0.3 V. While VDD is below about 0.5 V, a detector on VSM deselects the row and holds wl low. With sel low, wl stays below 100 mV when VSM reaches its level before VDD starts to rise, and with VDD off (figure in the table below), as long as VSM takes at least 1 us to rise from 0 V to its level. If VDD rises while VSM is below its level (both together, VSM only partly up, or VDD first), wl rises above 100 mV. Just above the detector's trip the detector has let go and the VDD-side pull-down does not conduct yet, so nothing holds wl, and it follows VSM through the units' junctions and overlaps, or VDD through the VDD twins. The power-up testbench's sequence in which VDD leads VSM starts from the state that its first sequence leaves, not from discharged rails.
 
 That ramp is the fastest that the power-up testbench runs. With VDD off, the units' n-well junctions lift wl with VSM until the detector's hold conducts near VSM 0.4 V, so a faster ramp lifts wl further. The table gives the highest wl while VSM and VSMA rise alone (``make ramps`` on ac4b410, doc/powerup_ramp_record.txt, extracted driver). A wider or shorter hold does not help, because nothing conducts before VSM reaches about 0.4 V (doc/notes/driver.rst).
 
@@ -249,7 +249,7 @@ Drive the column in this order (the figures below were simulated with these time
    * - lower we after sel falls
      - 0.3 ns or more
    * - lower pre_n after sel falls
-     - 0.5 ns or more, and we low for at least 1 ns before the next read's sel rises, because the hold's gate takes about 0.5 ns to return to VSMA
+     - 1 ns or more (at 0.5 ns the word line is still high at ss, -40 C), and we low for at least 1 ns before the next read's sel rises, because the hold's gate takes about 0.5 ns to return to VSMA
 
 pre_n may rise together with we, as it does in the whole-circuit testbench. The precharge's equaliser is then still on for about 0.1 ns while the low line starts to fall, and it pulls the high line down by up to about 110 mV (ff) before the hold takes it back to VSMA. The word line is still low then, so no cell sees the dip, and the high-line figures below are taken while the word line is above half of its level.
 
@@ -464,7 +464,7 @@ Minimum and maximum are over the five corners of the specification (tt, ss at -4
      - 30.6 mV
      -
      - 81.1 mV
-     - either rail order and VDD off, rails ramping in 1 us, -40 and 125 C (worst ss, -40 C)
+     - VSM up before VDD, and VDD off, rails ramping in 1 us, -40 and 125 C (worst ss, -40 C)
      - powerup, CI run, extracted
    * - Read SNM, trimmed code, VSM 1.14 V
      - 195.8 mV
@@ -511,14 +511,14 @@ Minimum and maximum are over the five corners of the specification (tt, ss at -4
    * - Peak sensor current at wake
      -
      -
-     - 50.1 uA
-     - ff, -40 C, VDD 1.05 V, switched rail discharged
+     - not stated
+     - the peak at wake from a discharged rail is not stated (the runs at tt and ff started with the rail partly charged)
      - powerdown, CI run, extracted sensor
    * - Switched rail within 1% of VDD after ro_off falls
-     - 0.87 ns
-     - 0.87 ns
+     -
+     -
      - 7.97 ns
-     - tt, ss and ff, rail discharged (worst ss)
+     - ss, rail discharged; the runs at tt and ff started with the rail partly charged
      - powerdown, CI run, extracted sensor
    * - pd falling to done of the first measurement
      -

@@ -370,6 +370,11 @@ Findings
      - low
      - The row holds the shared source above -250 mV, where the off devices' leakage into it is still under a microampere. A depth capacitor that was left out would take the source to about -0.8 V.
      - own row column_assist_source
+   * - J1
+     - Datasheet allowed pre_n 0.5 ns after sel, wl below 100 mV in either rail order, and a wake peak from a partly charged rail.
+     - medium
+     - 1 ns; VSM up before VDD; peak withdrawn.
+     - precharge_clear, powerup_wl; none for the wake
 
 Run times (R1)
 --------------

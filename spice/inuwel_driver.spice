@@ -113,7 +113,7 @@ xmp_vddclamp3 gate_vdd3 vsm vdd vsm sg13_lv_pmos w=3u l=0.13u
 * pull-down from VDD logic
 xmn_pdinv pd_gate sel vss vss sg13_lv_nmos w=2u l=0.13u   $ equal rise and fall at VDD
 xmp_pdinv pd_gate sel vdd vdd sg13_lv_pmos w=4u l=0.13u     $ drives 16 um of gate and the riser: the pull-down and the select buffer
-xmn_pd0 wl pd_gate vss vss sg13_lv_nmos w=2u l=0.13u   $ 4 um with pd1: empties wl within 0.1 ns once the units are off; outweighs the VDD twins while VDD leads VSM at power-up
+xmn_pd0 wl pd_gate vss vss sg13_lv_nmos w=2u l=0.13u   $ 4 um with pd1: empties wl within 0.1 ns once the units are off; outweighs the VDD twins while VDD leads VSM at power-up, once VDD is high enough to turn it on
 xmn_pd1 wl pd_gate vss vss sg13_lv_nmos w=2u l=0.13u
 
 * VDD-loss detector on VSM

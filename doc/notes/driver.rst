@@ -171,8 +171,10 @@ wl lifted again on the extracted driver
    gate_vsm3. The det capacitor is two 4 um by 4 um pMOS gates, and the hold
    is 1 um wide, which leaks about 25 nA at ff, 125 C. With VDD off wl now
    peaks at 68, 84, 55, 76 and 61 mV at -40 C (tt, ss, ff, sf, fs), and at
-   125 C, where the order in which VDD leads is the worst, at 70, 81, 49, 88
-   and 65 mV (``signoff sim signoff/inuwel.toml powerup``, extracted driver).
+   125 C, where the testbench's order in which VDD leads is the worst, at 70,
+   81, 49, 88 and 65 mV (``signoff sim signoff/inuwel.toml powerup``,
+   extracted driver). That order starts from the state that the testbench's
+   first sequence leaves, not from discharged rails.
    This is the third recorded attempt at this case. Hand runs of the same
    deck showed that a wider hold alone (2 um) gives only 103 mV, because det's
    lag, not the hold's width, sets when wl is caught.
@@ -227,7 +229,8 @@ Open items
 ----------
 
 * powerup_wl is judged at every corner at -40 and 125 C with VSM ramps of
-  1 us, the fastest that the datasheet allows.
+  1 us, the fastest that the datasheet allows. Its 100 mV holds with VSM up
+  before VDD and with VDD off (datasheet, "Rail order").
 * In the forbidden order (VDD at 1.05 V with VSM at 0 V) wl stays below 75 mV
   (72 mV at sf, 125 C), but the VDD twins' sources and the VDD twin gate
   clamps forward-bias into the n-well and draw 161 mA from VDD at ff, 125 C

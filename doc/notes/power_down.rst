@@ -90,7 +90,7 @@ Budgets
 Tests
 -----
 
-Two testbenches show the sequence on transistors. The leakage testbench holds the sensor in power-down for 2 us and takes its current from VDD over the last 0.5 us. The power-down testbench runs the sensor with the counter's RTL in Icarus (as the system testbench does), with the switched rail discharged at the start. It resets the counter with ``pd`` high and drops ``pd``, checks that ``pd``, ``ro_off`` and ``ro_hold`` fall once each and in order before the start on the 8th clock, times the switched rail to 1% of VDD, which must come before the clamps let go, takes the peak current into the sensor while the rail charges, and checks that the ring outputs stay low while clamped. It ends at 162 ns, before that start. Since the sensor was drawn, run A of the system testbench wakes the sensor the same way at every corner, with the rail discharged, and then measures: it checks the same order, the clamped outputs and ``done``, compares the shifted counts with the ring edges in each synchronised gate, and gives the time from ``pd`` to ``done``. The measurement after the wake used to run in the power-down testbench as well, at tt, ss and ff; on the extracted sensor that took about 400 s more a run (doc/design_review.rst, D3). A second measurement was planned to show that the first one after wake is not disturbed, but the rail settles in under 8 ns against the 32 ns wait (7.97 ns at ss on the extracted sensor), and the run time of a second measurement (about 4 more minutes a corner) was not spent. The SystemVerilog logic testbench checks the sequence itself: start ignored in power-down and while waking, ``pd`` during a measurement followed by a measurement after wake whose counts equal the ring edges, reset with ``pd`` held high (``ro_off`` never falls), reset while waking, and ``ro_hold`` released exactly 4 clocks after ``ro_off`` falls.
+Two testbenches show the sequence on transistors. The leakage testbench holds the sensor in power-down for 2 us and takes its current from VDD over the last 0.5 us. The power-down testbench runs the sensor with the counter's RTL in Icarus (as the system testbench does), with the switched rail set to 0 V at the start. The runs at tt and ff still started the wake with the rail partly charged, so the peak at wake from a discharged rail is not stated. It resets the counter with ``pd`` high and drops ``pd``, checks that ``pd``, ``ro_off`` and ``ro_hold`` fall once each and in order before the start on the 8th clock, times the switched rail to 1% of VDD, which must come before the clamps let go, takes the peak current into the sensor while the rail charges, and checks that the ring outputs stay low while clamped. It ends at 162 ns, before that start. Since the sensor was drawn, run A of the system testbench wakes the sensor the same way at every corner and then measures: it checks the same order, the clamped outputs and ``done``, compares the shifted counts with the ring edges in each synchronised gate, and gives the time from ``pd`` to ``done``. The measurement after the wake used to run in the power-down testbench as well, at tt, ss and ff; on the extracted sensor that took about 400 s more a run (doc/design_review.rst, D3). A second measurement was planned to show that the first one after wake is not disturbed, but the rail settles in under 8 ns against the 32 ns wait (7.97 ns at ss on the extracted sensor), and the run time of a second measurement (about 4 more minutes a corner) was not spent. The SystemVerilog logic testbench checks the sequence itself: start ignored in power-down and while waking, ``pd`` during a measurement followed by a measurement after wake whose counts equal the ring edges, reset with ``pd`` held high (``ro_off`` never falls), reset while waking, and ``ro_hold`` released exactly 4 clocks after ``ro_off`` falls.
 
 The plan was reviewed before design by a reviewer who saw only the specification and this note. The findings and their fixes are rows PD1 to PD5 of doc/design_review.rst.
 

@@ -65,14 +65,14 @@ Every figure below comes from one run of `.ci/run` on a clean clone of this repo
 | counter flow, routing violations | 0 | 0 | slow and fast Liberty | routed counter |
 | counter flow, setup slack with 5% derate | at least 0 ns | 0.41 ns | slow and fast Liberty | routed counter |
 | counter flow, hold slack with 5% derate | at least 0 ns | 0.12 ns | slow and fast Liberty | routed counter |
-| word line with sel low through power-up, rails ramping in 1 us (own row) | at most 100 mV | 81.1 mV | ss, -40 C | extracted driver |
+| word line with sel low through power-up, VSM up before VDD, and VDD off, rails ramping in 1 us (own row) | at most 100 mV | 81.1 mV | ss, -40 C | extracted driver |
 | whole circuit, sel's half point to the word line below 50 mV, longest of four deselects at the trimmed code (own row) | at most 0.7 ns | 0.587 ns | ss | extracted driver and sensor, schematic monitor |
 | whole circuit, word line when pre_n falls 1 ns after sel (own row) | at most 50 mV | 0.63 mV | ss | extracted driver and sensor, schematic monitor |
 | driver into the critical row, deselect at codes 15 and 0 (own row) | at most 0.7 ns | 0.589 ns | ss, -40 C | extracted driver |
 | word line's dip below ground at select (own row) | at most 300 mV | 175.2 mV | ff | extracted driver |
 | sensor current in power-down (own row) | at most 300 nA | 153.5 nA | ff, 125 C | extracted sensor |
-| peak sensor current at wake (own row) | at most 2000 uA | 50.1 uA | ff, -40 C | extracted sensor |
-| switched rail within 1% after the header turns on (own row) | at most 10 ns | 7.97 ns | ss | extracted sensor |
+| peak sensor current at wake (own row) | at most 2000 uA | the peak at wake from a discharged rail is not stated (the runs at tt and ff started with the rail partly charged) | ff, -40 C | extracted sensor |
+| switched rail within 1% after the header turns on (own row) | at most 10 ns | 7.97 ns | ss, rail discharged | extracted sensor |
 | pd falling to done of the first measurement (own row, whole-circuit run) | at most 260 ns | 255.6 ns | tt | extracted sensor, counter RTL |
 | power-down and wake, errors (own row) | 0 | 0 | tt, ss, ff | extracted sensor, counter RTL |
 | level sigma under mismatch, code 8 (stretch) | at most 3 mV | 0.29 mV | tt, 30 samples | extracted driver |
