@@ -203,7 +203,7 @@ Hold VDD at the sensor's pins within 10 mV of 1.0 V and the part within 5 C of 2
 Rail order
 ----------
 
-Every driver pMOS has its n-well on VSM, so VSM must rise before VDD and fall after it, and VDD must never exceed VSM by more than 0.3 V. While VDD is below about 0.5 V, a detector on VSM deselects the row and holds wl low. With sel low, wl stays below 100 mV when VSM reaches its level before VDD starts to rise, and with VDD off (figure in the table below), as long as VSM takes at least 1 us to rise from 0 V to its level. If VDD rises while VSM is below its level (both together, VSM only partly up, or VDD first), wl rises above 100 mV. Just above the detector's trip the detector has let go and the VDD-side pull-down does not conduct yet, so nothing holds wl, and it follows VSM through the units' junctions and overlaps, or VDD through the VDD twins. The power-up testbench's sequence in which VDD leads VSM starts from the state that its first sequence leaves, not from discharged rails.
+Every driver pMOS has its n-well on VSM, so VSM must rise before VDD and fall after it, and VDD must never exceed VSM by more than 0.3 V. While VDD is below about 0.5 V, a detector on VSM deselects the row and holds wl low. With sel low, wl stays below 100 mV when VSM reaches its level before VDD starts to rise, and with VDD off (figure in the table below), as long as VSM takes at least 1 us to rise from 0 V to its level. If VDD rises while VSM is below its level (both together, VSM only partly up, or VDD first), wl rises above 100 mV. Just above the detector's trip the detector has let go and the VDD-side pull-down does not conduct yet, so nothing holds wl, and it follows VSM through the units' junctions and overlaps, or VDD through the VDD twins.
 
 That ramp is the fastest that the power-up testbench runs. With VDD off, the units' n-well junctions lift wl with VSM until the detector's hold conducts near VSM 0.4 V, so a faster ramp lifts wl further. The table gives the highest wl while VSM and VSMA rise alone (``make ramps`` on ac4b410, doc/powerup_ramp_record.txt, extracted driver). A wider or shorter hold does not help, because nothing conducts before VSM reaches about 0.4 V (doc/notes/driver.rst).
 
